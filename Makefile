@@ -1,0 +1,47 @@
+# cuapair-cells: views, layout checks and sign-off
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := $(sort $(basename $(notdir $(wildcard params/*.tcl))))
+GENERATOR := $(wildcard cells/*.tcl)
+MAGS := $(CELLS:%=build/mag/%.mag)
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all cells views test signoff pictures clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+cells: $(MAGS)
+
+# one Magic run writes all three views of a cell
+build/mag/%.mag build/views/spice/%.spice build/views/lef/%.lef: params/%.tcl $(GENERATOR)
+	@mkdir -p build/log
+	@echo "generate $*"
+	@CUAPAIR_CELL=$* $(MAGIC) cells/generate.tcl > build/log/$*.generate.log 2>&1 \
+		|| { grep '^generate:' build/log/$*.generate.log >&2 || tail -5 build/log/$*.generate.log >&2; exit 1; }
+
+views: cells
+	@mkdir -p views/spice views/lef
+	cp build/views/spice/*.spice views/spice/
+	cp build/views/lef/*.lef views/lef/
+
+test:
+	@tclsh tests/run.tcl
+
+signoff: cells
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build
+
+# pictures for doc/primitives.md
+PICTURES := $(CELLS:%=doc/pictures/%.png)
+pictures: $(PICTURES)
+
+doc/pictures/%.png: build/mag/%.mag doc/render.py doc/gds.tcl
+	@CUAPAIR_CELL=$* $(MAGIC) doc/gds.tcl > build/log/$*.gds.log 2>&1
+	klayout -zz -r doc/render.py -rd gds=build/gds/$*.gds -rd png=$@

@@ -1,0 +1,22 @@
+# Routing helpers: via1 stacks, horizontal met2 buses, vertical met1 spines
+
+namespace eval route {
+    variable via 260     ;# Magic's via1 contact with its met1 and met2 enclosure (via.1a + 2 via.4a)
+    variable spine 400
+    variable spine_space 300
+}
+
+# A via1 area centred on x, spanning y1..y2 of a bus
+proc route::via1 {x y1 y2 net} {
+    variable via
+    set half [expr {$via / 2}]
+    shapes::rect via1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $net
+}
+
+proc route::bus {x1 x2 y1 y2 net} {
+    shapes::rect m2 $x1 $y1 $x2 $y2 $net
+}
+
+proc route::spine {x1 x2 y1 y2 net} {
+    shapes::rect m1 $x1 $y1 $x2 $y2 $net
+}

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of the library and the mixer was reviewed before any design work, and again by a second reading of the plan and the specification. Each finding below is a failing case, worked through the plan with small ngspice runs on the kit's models or with arithmetic. The plan was fixed for each one, and no limit of the specification was eased. The last column names the test or run that covers the finding, or says that none exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Inverter chains drive each switch gate with a 50 % square wave, so one switch is always on and the pair's conductance has almost no 2fLO term. The loss was 39 to 63 dB at tt, ss and ff, against a limit of 15 dB.
+     - high
+     - The LO buffer makes one narrow pulse per LO period in each of two mirror-image paths, 15 to 25 % duty at every corner, the two pulses half a period apart and not overlapping. The LO input is differential (``LOP``, ``LON``).
+     - None yet. The ``losweep`` study and the ``conversion`` testbench, which prints each gate's duty, are not built (``brief:study:lo_sweep``, ``brief:study:benches`` in ``signoff/pending``).
+   * - R2
+     - At ss, 1.1 V and 85 C a pair of 30 um switches stays at 17 to 19 dB even with ideal pulses, because its on-resistance is hundreds of ohms against the 50 ohm source.
+     - high
+     - The switch width is set by the study at ``ss_1v10``, expected at 150 to 300 um a switch. A narrow pulse through the coupling cap lifts the gate above the rail. The library's ``cuapair_swpair_w120`` (120 um a switch) is the study's first size; its on-resistance is 15.4 ohm at ``ss_1v10`` in ``signoff sim signoff/primitives.toml swpair --corner ss_1v10``.
+     - The ``swpair`` bench of ``signoff/primitives.toml`` holds the on-resistance rows. The loss study is not built yet (``brief:study:analysis``).
+   * - R3
+     - ``linearize`` over 100 to 300 ns with a 48.828125 ps step keeps 4097 points, ngspice pads the record to 8192 points and applies a Hann window. The bins move, and the 10 MHz product leaks into the 15 MHz bin, so ``rej1x_db`` reads about 6 dB whatever the circuit does. A single-tone test would not show it.
+     - high
+     - Stop at start plus 4095 steps (299.951171875 ns), set ``specwindow=none``, and stop with an error unless the vector holds 4096 points.
+     - None yet. The two-tone FFT test (10 mV at 10 MHz and 0.1 mV at 15 MHz must read 40.0 dB apart within 0.05 dB, and a 4097-point record must fail) comes with the FFT script (``brief:study:benches``).
+   * - R4
+     - The 1x rejection row takes mean - 3 sigma of a dB figure. Under random mismatch that figure has a sigma near 10 dB at any size, so with 30 um switches and ideal drive the statistic was 26 dB at tt and 15 to 23 dB at ss, although every sample was above 34 dB.
+     - high
+     - Budget a mean of at least 57 dB at every corner from switch area and overdrive, a skew sigma of at most 5 ps between the pulse paths, and matched coupling caps. The statistic stays as specified.
+     - None yet (``shm2x:spec:rej1x``).
+   * - R5
+     - The planted ``pair_off_centroid`` pattern ``AABB/BBAA`` is itself common-centroid, so the centroid check would pass it. The example dict had 4 letters of each device for 8 fingers.
+     - high
+     - The fault plants the ``ABBA/BABA`` form, whose centroids sit half a finger pitch apart. The example pattern is ``ABBAABBA/BAABBAAB``.
+     - ``params-example`` and ``generate-example`` in ``make test`` accept the example dict and draw it. The centroid check, its ``AABB/BBAA`` and ``ABBA/BABA`` cases and the planted fault are not written yet (``brief:check:centroid``).
+   * - R6
+     - A generator that writes straight into the committed ``views/`` makes ``[[rebuilt]]`` compare each view with itself, so it can never fail.
+     - high
+     - The generator writes only into ``build/views/``. ``make views`` copies into ``views/``, and ``[[rebuilt]]`` compares the two.
+     - Fault ``stale_view`` (one finger width changed in a committed view) is caught by ``rebuilt`` in ``signoff run signoff/primitives.toml``.
+   * - R7
+     - A 20 % wider switch leaves the LO leakage 58 to 75 dB below the LO drive against a 30 dB limit, because the IF hold cap shunts the unbalanced gate coupling, and 1x rejection stays above 25 dB at most corners. Neither row can be made to fail without weakening the design.
+     - medium
+     - Both fault entries stay, run only with ``--release``, and their misses are listed as ``brief:fault:`` rows with the measured margins.
+     - None yet; the patch is not written (``brief:fault:wide_switch_iso``, ``brief:fault:wide_switch_rej``).
+   * - R8
+     - One conversion run costs 6.4 to 7 s, 6 s of it reading the model library, or 9 s of CPU when runs share cores. The 610 conversion runs first planned need 37 to 49 min on 2 cores, before DRC, LVS and builds, past the 60 min limit of CI.
+     - high
+     - Budget 9 s a run, make the two widened-switch faults release-only and keep sweeps inside one run.
+     - A whole ``.ci/run`` timed on a clean clone with its processes held to 2 CPUs (``taskset -c 0,1``); the minutes are given in the closing note of each landing. The mixer's runs are not in CI yet.
+   * - S1
+     - The fallback gate-bias trim for 1x rejection exists only in the testbench. The bench would search the best offset for each sample at each corner and the row would pass, while the block has no trim element, port or stored code, so a part would show the untrimmed figure.
+     - high
+     - No bench search. If sizing alone misses the row, the trim is built into the block with finite steps, a control port and a written calibration, and one code per sample must hold across supply and temperature.
+     - None yet; the mixer is not built. The rule stands in the ``shm2x:spec:rej1x`` row of ``signoff/pending``.
+   * - S2
+     - The centroid check groups devices by gate net only. A 1:1 mirror drawn ``RROO`` puts all four fingers on the one gate net ``DREF``, leaves one group and passes, and matched caps have no gate at all.
+     - high
+     - Group transistors by gate net together with their unordered drain and source nets, and capacitors by plate nets. A matched primitive that yields fewer than two groups fails. Off-centroid mirror and MIM cases join the check's tests.
+     - None yet; the check, the mirror and the MIM array are not built. The rule stands in the ``brief:check:centroid``, ``brief:cell:mirror`` and ``brief:cell:mimarray`` rows of ``signoff/pending``.

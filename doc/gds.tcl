@@ -1,0 +1,6 @@
+# Writes build/gds/NAME.gds from build/mag/NAME.mag, for pictures: CUAPAIR_CELL=NAME magic ... doc/gds.tcl
+magic::path search build/mag
+magic::load $::env(CUAPAIR_CELL)
+file mkdir build/gds
+magic::gds write build/gds/$::env(CUAPAIR_CELL).gds
+quit -noprompt

@@ -1,0 +1,3 @@
+kind     diffpair
+name     cuapair_diffpair_early
+w        2.0

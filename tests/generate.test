@@ -1,0 +1,90 @@
+# The generator in Magic, run through make on a scratch copy of the project
+
+proc scratch {name cases} {
+    set dir build/tests/$name
+    file delete -force $dir
+    file mkdir $dir/params
+    file copy cells $dir/cells
+    file copy Makefile $dir/Makefile
+    foreach case $cases {
+        file copy tests/cases/$case.tcl $dir/params/$case.tcl
+    }
+    return $dir
+}
+
+proc run_make {dir args} {
+    set status [catch {exec make -C $dir {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "make did not run: $output"
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status $output]
+}
+
+proc views_of {dir name} {
+    set found {}
+    foreach path [list build/mag/$name.mag build/views/spice/$name.spice build/views/lef/$name.lef] {
+        if {[file exists $dir/$path]} { lappend found $path }
+    }
+    return $found
+}
+
+# bad dicts stop make with the generator's message and leave no view behind
+foreach {case message} {
+    cuapair_swpair_unknown_key "unknown key 'colour'"
+    cuapair_swpair_nokit       "device 'nokit' is not a device of the kit"
+    cuapair_swpair_narrow      "least width of 0.42 um"
+    cuapair_swpair_short       "least length of 0.15 um"
+    cuapair_swpair_count       "has 4 fingers of A, but fingers is 3"
+    cuapair_swpair_oddrows     "a 2D common centroid needs an even row count"
+} {
+    case generate-refuses-[string range $case 15 end] "make fails on $case and writes none of its views" -body {
+        set dir [scratch [string range $case 15 end] [list $case]]
+        lassign [run_make $dir cells] status output
+        list [expr {$status != 0}] [string match "*$message*" $output] [views_of $dir $case]
+    } -result {1 1 {}}
+}
+
+case generate-missing-params "make fails for a cell with no params file" -body {
+    set dir [scratch missing {}]
+    lassign [run_make $dir build/mag/cuapair_swpair_absent.mag] status output
+    list [expr {$status != 0}] [views_of $dir cuapair_swpair_absent]
+} -result {1 {}}
+
+case generate-missing-params-direct "the generator itself fails for a cell with no params file" -body {
+    set dir [scratch missing_direct {}]
+    set magicrc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set status [catch {
+        exec env CUAPAIR_CELL=cuapair_swpair_absent sh -c "cd $dir && magic -dnull -noconsole -rcfile $magicrc cells/generate.tcl" 2>@1
+    } output]
+    list $status [string match "*no params file params/cuapair_swpair_absent.tcl*" $output]
+} -result {1 1}
+
+case generate-clears-stale "a refused dict removes views left by an earlier build" -body {
+    set dir [scratch stale {cuapair_swpair_count}]
+    foreach path {build/mag build/views/spice build/views/lef} { file mkdir $dir/$path }
+    foreach path {build/mag/cuapair_swpair_count.mag build/views/spice/cuapair_swpair_count.spice build/views/lef/cuapair_swpair_count.lef} {
+        close [open $dir/$path w]
+    }
+    lassign [run_make $dir -B cells] status output
+    list [expr {$status != 0}] [views_of $dir cuapair_swpair_count]
+} -result {1 {}}
+
+case generate-example "the example dict gives three views with 8 fingers a switch and 4 dummies" -body {
+    set dir [scratch example {cuapair_swpair_example}]
+    lassign [run_make $dir cells] status output
+    set channel [open $dir/build/views/spice/cuapair_swpair_example.spice]
+    set spice [read $channel]
+    close $channel
+    set channel [open $dir/build/views/lef/cuapair_swpair_example.lef]
+    set lef [read $channel]
+    close $channel
+    list $status [llength [views_of $dir cuapair_swpair_example]] \
+        [regexp -all -line {^XA\d+ D GA S VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15$} $spice] \
+        [regexp -all -line {^XB\d+ D GB S VSS } $spice] \
+        [regexp -all -line {^XDUM\d+ S VSS S VSS } $spice] \
+        [regexp -all -line {^  PIN (\S+)$} $lef]
+} -result {0 3 8 8 4 5}
