@@ -3,6 +3,7 @@
 namespace eval route {
     variable via 260     ;# Magic's via1 contact with its met1 and met2 enclosure (via.1a + 2 via.4a)
     variable spine 400
+    variable current_spine 2000
     variable spine_space 300
 }
 
@@ -11,6 +12,11 @@ proc route::via1 {x y1 y2 net} {
     variable via
     set half [expr {$via / 2}]
     shapes::rect via1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $net
+}
+
+# A via1 area over a wide crossing; Magic fills it with an array of cuts
+proc route::via1_area {x1 y1 x2 y2 net} {
+    shapes::rect via1 $x1 $y1 $x2 $y2 $net
 }
 
 proc route::bus {x1 x2 y1 y2 net} {

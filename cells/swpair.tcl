@@ -59,14 +59,20 @@ proc swpair::draw {params} {
         set places [linsert $places 0 $place]
     }
 
-    # spines beside the rows: D and GA on the left, GB and S on the right
+    # spines beside the rows: D and GA on the left, GB and S on the right; the D and S
+    # spines carry the switch current and are wide
     set strap_half [expr {$strap / 2}]
     set last [expr {$count * $pitch}]
+    set space $route::spine_space
+    set gate $route::spine
+    set wide $route::current_spine
+    set left [expr {-$strap_half - $space}]
+    set right [expr {$last + $strap_half + $space}]
     set spine_x [dict create \
-        GA [list [expr {-$strap_half - $route::spine_space - $route::spine}] [expr {-$strap_half - $route::spine_space}]] \
-        D  [list [expr {-$strap_half - 2 * ($route::spine_space + $route::spine)}] [expr {-$strap_half - 2 * $route::spine_space - $route::spine}]] \
-        GB [list [expr {$last + $strap_half + $route::spine_space}] [expr {$last + $strap_half + $route::spine_space + $route::spine}]] \
-        S  [list [expr {$last + $strap_half + 2 * $route::spine_space + $route::spine}] [expr {$last + $strap_half + 2 * ($route::spine_space + $route::spine)}]]]
+        GA [list [expr {$left - $gate}] $left] \
+        D  [list [expr {$left - $gate - $space - $wide}] [expr {$left - $gate - $space}]] \
+        GB [list $right [expr {$right + $gate}]] \
+        S  [list [expr {$right + $gate + $space}] [expr {$right + $gate + $space + $wide}]]]
     set spans [dict create]
 
     set half_via [expr {$route::via / 2}]
@@ -83,7 +89,7 @@ proc swpair::draw {params} {
             if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
             lassign [dict get $spine_x $net] sx1 sx2
             route::bus [expr {min($sx1, -$strap_half - 100)}] [expr {max($sx2, $last + $strap_half + 100)}] $y1 $y2 $net
-            route::via1 [expr {($sx1 + $sx2) / 2}] $y1 $y2 $net
+            route::via1_area [expr {$sx1 + 70}] $y1 [expr {$sx2 - 70}] $y2 $net
             dict lappend spans $net $y1 $y2
             for {set k 0} {$k < [llength $strips]} {incr k} {
                 if {[lindex $strips $k] eq $net} {

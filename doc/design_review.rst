@@ -20,7 +20,7 @@ The plan of the library and the mixer was reviewed before any design work, and a
    * - R2
      - At ss, 1.1 V and 85 C a pair of 30 um switches stays at 17 to 19 dB even with ideal pulses, because its on-resistance is hundreds of ohms against the 50 ohm source.
      - high
-     - The switch width is set by the study at ``ss_1v10``, expected at 150 to 300 um a switch. A narrow pulse through the coupling cap lifts the gate above the rail. The library's ``cuapair_swpair_w120`` (120 um a switch) is the study's first size; its on-resistance is 15.4 ohm at ``ss_1v10`` in ``signoff sim signoff/primitives.toml swpair --corner ss_1v10``.
+     - The switch width is set by the study at ``ss_1v10``, expected at 150 to 300 um a switch. A narrow pulse through the coupling cap lifts the gate above the rail. The library's ``cuapair_swpair_w120`` (120 um a switch) is the study's first size; its on-resistance, wiring resistance included, is 18.8 ohm at ``ss_1v10`` in ``signoff run signoff/primitives.toml``.
      - The ``swpair`` bench of ``signoff/primitives.toml`` holds the on-resistance rows. The loss study is not built yet (``brief:study:analysis``).
    * - R3
      - ``linearize`` over 100 to 300 ns with a 48.828125 ps step keeps 4097 points, ngspice pads the record to 8192 points and applies a Hann window. The bins move, and the 10 MHz product leaks into the 15 MHz bin, so ``rej1x_db`` reads about 6 dB whatever the circuit does. A single-tone test would not show it.

@@ -18,7 +18,7 @@ A dict that breaks a rule stops the generator with a message that names the key 
 
 Two nfet switches, A and B, sit between the same drain (`D`) and source (`S`) nets with separate gates. The fingers share one diffusion strip per row, so the two switches differ only in gate order. The pattern gives the gate order of each row, top row first, and rows are split by `/`. A 2D pattern such as `ABBAABBA/BAABBAAB` puts the centroids of A and B on the same point. Each row ends in dummy fingers whose gate is tied to `VSS` and whose drain and source are shorted onto the strip next to them, so both ends of every matched finger see the same neighbourhood.
 
-The S/D strips are contacted along their whole width and strapped in met1. Over each row, alternate met2 buses collect `D` and `S` (one pair per 2.5 um of finger width). The gates are contacted on the outer side of their row and run in met1 to the `GA` and `GB` buses, and met1 spines at the sides join the buses of all rows. A p+ tap ring on `VSS` surrounds the pair and ties the bodies; the dummy gates reach it in li.
+The S/D strips are contacted along their whole width and strapped in met1. Over each row, alternate met2 buses collect `D` and `S` (one pair per 2.5 um of finger width). The gates are contacted on the outer side of their row and run in met1 to the `GA` and `GB` buses, and met1 spines at the sides join the buses of all rows. The `D` and `S` spines are 2 um wide because they carry the switch current from the far row to the pins. A p+ tap ring on `VSS` surrounds the pair and ties the bodies; the dummy gates reach it in li.
 
 | Key | Meaning | Default | Limits |
 |---|---|---|---|
@@ -43,8 +43,8 @@ The S/D strips are contacted along their whole width and strapped in met1. Over 
 
 | Cell | Fingers a switch | Finger W/L (um) | Pattern | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
-| `cuapair_swpair_w8` | 4 | 2.0/0.15 | `ABBA/BAAB` | 7.74 x 9.90 | 81.1 |
-| `cuapair_swpair_w120` | 16 | 7.5/0.15 | `ABBAABBAABBAABBA/BAABBAABBAABBAAB` | 13.50 x 20.90 | 290.8 |
+| `cuapair_swpair_w8` | 4 | 2.0/0.15 | `ABBA/BAAB` | 10.94 x 9.90 | 113.6 |
+| `cuapair_swpair_w120` | 16 | 7.5/0.15 | `ABBAABBAABBAABBA/BAABBAABBAABBAAB` | 16.70 x 20.90 | 358.5 |
 
 The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff run signoff/primitives.toml`, which include the implant around the ring.
 
@@ -52,16 +52,18 @@ The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff ru
 
 *`cuapair_swpair_w120`, rendered by `make pictures`.*
 
-The `swpair` testbench (`benches/swpair.sp`) turns each switch on with its gate at VDD and 10 mV across it. The table below is the one that `signoff run signoff/primitives.toml` wrote on the extracted netlists, at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at tt for the match rows. The limits are the library's own datasheet values.
+The `swpair` testbench (`benches/swpair.sp`) turns each switch on with its gate at VDD and 10 mV across it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is the one that `signoff run signoff/primitives.toml` wrote on those netlists, at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at tt for the match rows. The limits are the library's own datasheet values.
 
 | Row | Limit | Worst | Unit | Where |
 |---|---|---|---|---|
-| On-resistance of switch A of `cuapair_swpair_w8` | at most 320 | 246.59 | ohm | ss_1v10 |
-| On-resistance of switch B of `cuapair_swpair_w8` | at most 320 | 246.59 | ohm | ss_1v10 |
-| On-resistance of switch A of `cuapair_swpair_w120` | at most 20 | 15.407 | ohm | ss_1v10 |
-| On-resistance of switch B of `cuapair_swpair_w120` | at most 20 | 15.407 | ohm | ss_1v10 |
-| A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 3.13 | % | tt, 20 samples |
-| A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.71 | % | tt, 20 samples |
+| On-resistance of switch A of `cuapair_swpair_w8` | at most 320 | 275.2 | ohm | ss_1v10 |
+| On-resistance of switch B of `cuapair_swpair_w8` | at most 320 | 275.3 | ohm | ss_1v10 |
+| On-resistance of switch A of `cuapair_swpair_w120` | at most 20 | 18.82 | ohm | ss_1v10 |
+| On-resistance of switch B of `cuapair_swpair_w120` | at most 20 | 18.82 | ohm | ss_1v10 |
+| A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 1.81 | % | tt, 20 samples |
+| A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.42 | % | tt, 20 samples |
+
+Without wiring resistance (`parasitics = "c"`) the same bench read 15.4 ohm for `cuapair_swpair_w120` at `ss_1v10`. Of the 3.4 ohm difference, part is the metal and part is how Magic's resistance extraction lumps each finger's contact arrays into a few nodes. The figure moved from 18.4 to 20.4 ohm when the met2 buses over a row were changed from one pair to six pairs, although more buses can only shorten the real current path. We sign off on the larger figure.
 
 ## Guard rings (`ring`)
 
