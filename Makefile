@@ -10,7 +10,7 @@ GENERATOR := $(wildcard cells/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all cells views test signoff pictures clean
+.PHONY: all cells views check test signoff pictures clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -29,10 +29,21 @@ views: cells
 	cp build/views/spice/*.spice views/spice/
 	cp build/views/lef/*.lef views/lef/
 
-test:
+# layout checks read back from the flattened layout
+FLATS := $(CELLS:%=build/checks/%.flat)
+
+build/checks/%.flat: build/mag/%.mag checks/flatten.tcl
+	@mkdir -p build/log build/checks
+	@CUAPAIR_CELL=$* $(MAGIC) checks/flatten.tcl > build/log/$*.flatten.log 2>&1 \
+		|| { grep '^flatten:' build/log/$*.flatten.log >&2 || tail -5 build/log/$*.flatten.log >&2; exit 1; }
+
+check: $(FLATS)
+	@tclsh checks/run.tcl $(CELLS)
+
+test: check
 	@tclsh tests/run.tcl
 
-signoff: cells
+signoff: check
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -7,39 +7,46 @@ namespace eval ring {
     variable pn_gap 300      ;# p+ tap to the n ring's well
 }
 
-# Four overlapping bands of one layer around a box
-proc ring::annulus {layer box width net} {
+# The band of one side of a ring around a box; left and right bands cover the corners
+proc ring::side {box width side} {
     lassign $box x1 y1 x2 y2
-    shapes::rect $layer [expr {$x1 - $width}] [expr {$y1 - $width}] $x1 [expr {$y2 + $width}] $net
-    shapes::rect $layer $x2 [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $net
-    shapes::rect $layer $x1 [expr {$y1 - $width}] $x2 $y1 $net
-    shapes::rect $layer $x1 $y2 $x2 [expr {$y2 + $width}] $net
+    switch $side {
+        left   { return [list [expr {$x1 - $width}] [expr {$y1 - $width}] $x1 [expr {$y2 + $width}]] }
+        right  { return [list $x2 [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]] }
+        bottom { return [list $x1 [expr {$y1 - $width}] $x2 $y1] }
+        top    { return [list $x1 $y2 $x2 [expr {$y2 + $width}]] }
+    }
 }
 
-# Contact strips along the middle of each side; corners are left without cuts
-proc ring::contacts {layer box width net} {
+# The contact strip along the middle of one side; corners are left without cuts
+proc ring::strip {box width side} {
     variable corner_clear
     lassign $box x1 y1 x2 y2
     set half [expr {[shapes::nm $rules::licon_1] / 2}]
     set middle [expr {$width / 2}]
-    set xl [expr {$x1 - $middle}]
-    set xr [expr {$x2 + $middle}]
-    set yb [expr {$y1 - $middle}]
-    set yt [expr {$y2 + $middle}]
-    shapes::rect $layer [expr {$xl - $half}] [expr {$y1 + $corner_clear}] [expr {$xl + $half}] [expr {$y2 - $corner_clear}] $net
-    shapes::rect $layer [expr {$xr - $half}] [expr {$y1 + $corner_clear}] [expr {$xr + $half}] [expr {$y2 - $corner_clear}] $net
-    shapes::rect $layer [expr {$x1 + $corner_clear}] [expr {$yb - $half}] [expr {$x2 - $corner_clear}] [expr {$yb + $half}] $net
-    shapes::rect $layer [expr {$x1 + $corner_clear}] [expr {$yt - $half}] [expr {$x2 - $corner_clear}] [expr {$yt + $half}] $net
+    switch $side {
+        left   { set x [expr {$x1 - $middle}] }
+        right  { set x [expr {$x2 + $middle}] }
+        bottom { set y [expr {$y1 - $middle}] }
+        top    { set y [expr {$y2 + $middle}] }
+    }
+    if {$side in {left right}} {
+        return [list [expr {$x - $half}] [expr {$y1 + $corner_clear}] [expr {$x + $half}] [expr {$y2 - $corner_clear}]]
+    }
+    return [list [expr {$x1 + $corner_clear}] [expr {$y - $half}] [expr {$x2 - $corner_clear}] [expr {$y + $half}]]
 }
 
-# One tap ring whose inside edge is box
+# One tap ring whose inside edge is box, with li and met1 over it, contacted all round
 proc ring::tap {box tap contact net} {
     variable band
-    annulus $tap $box $band $net
-    annulus li $box $band $net
-    annulus m1 $box $band $net
-    contacts $contact $box $band $net
-    contacts mcon $box $band $net
+    foreach side {left right bottom top} {
+        foreach layer [list $tap li m1] {
+            shapes::rect $layer {*}[side $box $band $side] $net
+        }
+        foreach layer [list $contact mcon] {
+            shapes::rect $layer {*}[strip $box $band $side] $net
+        }
+    }
 }
 
 proc ring::grow {box by} {
@@ -67,7 +74,9 @@ proc ring::draw {type box} {
         if {$type eq "pn"} {
             set outer [grow $outer $pn_gap]
         }
-        annulus nwell $outer $well_band VDD
+        foreach side {left right bottom top} {
+            shapes::rect nwell {*}[side $outer $well_band $side] VDD
+        }
         set inset [expr {($well_band - $band) / 2}]
         tap [grow $outer $inset] nsd nsc VDD
         set outer [grow $outer $well_band]

@@ -36,7 +36,7 @@ The plan of the library and the mixer was reviewed before any design work, and a
      - The planted ``pair_off_centroid`` pattern ``AABB/BBAA`` is itself common-centroid, so the centroid check would pass it. The example dict had 4 letters of each device for 8 fingers.
      - high
      - The fault plants the ``ABBA/BABA`` form, whose centroids sit half a finger pitch apart. The example pattern is ``ABBAABBA/BAABBAAB``.
-     - ``params-example`` and ``generate-example`` in ``make test`` accept the example dict and draw it. The centroid check, its ``AABB/BBAA`` and ``ABBA/BABA`` cases and the planted fault are not written yet (``brief:check:centroid``).
+     - ``params-example`` and ``generate-example`` in ``make test`` accept the example dict and draw it. ``centroid-aabb`` passes ``AABB/BBAA`` and ``centroid-abba-baba`` fails ``ABBA/BABA`` with a 0.25 um offset. The planted fault ``pair_off_centroid`` is caught by ``make check`` in ``signoff run signoff/primitives.toml``.
    * - R6
      - A generator that writes straight into the committed ``views/`` makes ``[[rebuilt]]`` compare each view with itself, so it can never fail.
      - high
@@ -61,4 +61,4 @@ The plan of the library and the mixer was reviewed before any design work, and a
      - The centroid check groups devices by gate net only. A 1:1 mirror drawn ``RROO`` puts all four fingers on the one gate net ``DREF``, leaves one group and passes, and matched caps have no gate at all.
      - high
      - Group transistors by gate net together with their unordered drain and source nets, and capacitors by plate nets. A matched primitive that yields fewer than two groups fails. Off-centroid mirror and MIM cases join the check's tests.
-     - None yet; the check, the mirror and the MIM array are not built. The rule stands in the ``brief:check:centroid``, ``brief:cell:mirror`` and ``brief:cell:mimarray`` rows of ``signoff/pending``.
+     - The centroid check groups this way. ``centroid-mirror-rroo`` and ``centroid-mim-aabb`` fail, ``centroid-mirror-roor`` and ``centroid-mim-abba`` pass, and ``centroid-one-group`` fails, all in ``make test``. The mirror and MIM array themselves are not built yet (``brief:cell:mirror``, ``brief:cell:mimarray``).

@@ -1,0 +1,114 @@
+# Dummy check: in every diffusion row that holds matched devices, both end devices are dummies
+
+source [file join [file dirname [file normalize [info script]]] flat.tcl]
+
+namespace eval dummies {}
+
+proc dummies::touch {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    # sharing an edge or overlapping; a shared corner alone does not join diffusion
+    if {$ax1 > $bx2 || $bx1 > $ax2 || $ay1 > $by2 || $by1 > $ay2} { return 0 }
+    return [expr {($ax1 < $bx2 && $bx1 < $ax2) || ($ay1 < $by2 && $by1 < $ay2)}]
+}
+
+# Connected pieces of diffusion, each a list of rectangles
+proc dummies::rows {rects} {
+    set count [llength $rects]
+    set parent {}
+    for {set i 0} {$i < $count} {incr i} { lappend parent $i }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[touch [lindex $rects $i] [lindex $rects $j]]} {
+                set root_i [root $parent $i]
+                set root_j [root $parent $j]
+                if {$root_i != $root_j} { lset parent $root_i $root_j }
+            }
+        }
+    }
+    set pieces [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        dict lappend pieces [root $parent $i] [lindex $rects $i]
+    }
+    return [dict values $pieces]
+}
+
+proc dummies::root {parent i} {
+    while {[lindex $parent $i] != $i} { set i [lindex $parent $i] }
+    return $i
+}
+
+proc dummies::check {layout} {
+    set lines {}
+    set verdict pass
+    set index 0
+    set placed 0
+    foreach row [rows [dict get $layout diff]] {
+        set members {}
+        foreach device [dict get $layout devices] {
+            lassign $device model x1 y1 x2 y2 nets
+            foreach rect $row {
+                if {[touch $rect [list $x1 $y1 $x2 $y2]]} {
+                    lappend members $device
+                    break
+                }
+            }
+        }
+        set matched 0
+        foreach device $members {
+            if {![flat::dummy [lindex $device 5]]} { set matched 1 }
+        }
+        if {!$matched} continue
+        incr index
+        incr placed [llength $members]
+
+        # order along the row's longer spread of gate centres
+        set xs {}
+        set ys {}
+        foreach device $members {
+            lassign $device model x1 y1 x2 y2
+            lappend xs [expr {($x1 + $x2) / 2.0}]
+            lappend ys [expr {($y1 + $y2) / 2.0}]
+        }
+        set spread_x [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+        set spread_y [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+        set axis [expr {$spread_x >= $spread_y ? "x" : "y"}]
+        set key [expr {$axis eq "x" ? 1 : 2}]
+        set ordered [lsort -real -index $key $members]
+
+        set ends {}
+        foreach {end device} [list first [lindex $ordered 0] last [lindex $ordered end]] {
+            lassign $device model x1 y1 x2 y2 nets
+            set where [format "(%.3f, %.3f)" [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            if {[flat::dummy $nets]} {
+                lappend ends "$end is a dummy on [lindex $nets 0] at $where"
+            } else {
+                lappend ends "$end is NOT a dummy, its gate is on [lindex $nets 0] at $where"
+                set verdict fail
+            }
+        }
+        lappend lines "dummies: row $index along $axis, [llength $members] devices: [join $ends {; }]"
+    }
+    if {$index == 0} {
+        lappend lines "dummies: no diffusion row holds a matched device"
+        if {[llength [dict get $layout devices]]} { set verdict fail }
+    } elseif {$placed != [llength [dict get $layout devices]]} {
+        lappend lines "dummies: [expr {[llength [dict get $layout devices]] - $placed}] devices lie in no row with matched devices"
+    }
+    lappend lines "dummies: $verdict"
+    return [list $verdict $lines]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh checks/dummies.tcl build/checks/NAME.flat"
+        exit 2
+    }
+    if {[catch {dummies::check [flat::read [lindex $argv 0]]} result]} {
+        puts "dummies: fail, $result"
+        exit 1
+    }
+    lassign $result verdict lines
+    puts [join $lines \n]
+    exit [expr {$verdict ne "pass"}]
+}

@@ -1,0 +1,92 @@
+# Reader of the flat layout files that checks/flatten.tcl writes
+
+namespace eval flat {}
+
+# Returns a dict: cell, devices {model x1 y1 x2 y2 nets}, and rectangle lists tap_p tap_n diff li met1.
+# Every line must parse, and the file must end with "end".
+proc flat::read {path} {
+    if {![file exists $path]} {
+        error "no flat layout $path"
+    }
+    set channel [open $path r]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set layout [dict create cell "" devices {} tap_p {} tap_n {} diff {} li {} met1 {}]
+    set ended 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} continue
+        if {$ended} {
+            error "$path:$number: text after the end line"
+        }
+        if {[catch {llength $line}]} {
+            error "$path:$number: unreadable line '$line'"
+        }
+        set keyword [lindex $line 0]
+        switch -- $keyword {
+            cell {
+                if {[llength $line] != 2} { error "$path:$number: cell line needs one name" }
+                dict set layout cell [lindex $line 1]
+            }
+            device {
+                if {[llength $line] < 8} { error "$path:$number: device line needs a model, a rectangle and nets" }
+                set rect [rectangle $path $number [lrange $line 2 5]]
+                dict lappend layout devices [list [lindex $line 1] {*}$rect [lrange $line 6 end]]
+            }
+            tap {
+                if {[llength $line] != 6 || [lindex $line 1] ni {p n}} {
+                    error "$path:$number: tap line needs p or n and a rectangle"
+                }
+                dict lappend layout tap_[lindex $line 1] [rectangle $path $number [lrange $line 2 5]]
+            }
+            diff - li - met1 {
+                if {[llength $line] != 5} { error "$path:$number: $keyword line needs a rectangle" }
+                dict lappend layout $keyword [rectangle $path $number [lrange $line 1 4]]
+            }
+            end {
+                set ended 1
+            }
+            default {
+                error "$path:$number: unknown line '$line'"
+            }
+        }
+    }
+    if {!$ended} {
+        error "$path: no end line, so the file is cut short"
+    }
+    if {[dict get $layout cell] eq ""} {
+        error "$path: no cell line"
+    }
+    return $layout
+}
+
+proc flat::rectangle {path number values} {
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$path:$number: '$value' is not a number"
+        }
+    }
+    lassign $values x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "$path:$number: empty rectangle $values"
+    }
+    return $values
+}
+
+proc flat::supply {net} {
+    return [expr {$net in {VSS VDD}}]
+}
+
+# A transistor is a dummy when its gate is on a supply, a capacitor when every plate is
+proc flat::dummy {nets} {
+    if {[llength $nets] == 3} {
+        return [supply [lindex $nets 0]]
+    }
+    foreach net $nets {
+        if {![supply $net]} { return 0 }
+    }
+    return 1
+}

@@ -1,0 +1,226 @@
+# Writes build/checks/NAME.flat: the flattened cell's devices with their gate rectangles and
+# nets, and the tap, diffusion, li and met1 rectangles, in um.
+# Run in Magic from the project root: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC checks/flatten.tcl
+
+namespace eval flatten {
+    # layers of a saved .mag, by what the checks need of them
+    variable classes {
+        fet     {nmos nmoslvt nmosmvt pmos pmoslvt pmosmvt pmoshvt mvnmos mvpmos mvnnmos nnmos
+                 scnmos scpmos scpmoshvt npd npass ppu}
+        diff    {ndiff pdiff ndiffc pdiffc mvndiff mvpdiff mvndiffc mvpdiffc}
+        tap_p   {psubdiff psubdiffcont mvpsubdiff mvpsubdiffcont}
+        tap_n   {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
+        li      {locali ndiffc pdiffc psubdiffcont nsubdiffcont polycont viali
+                 mvndiffc mvpdiffc mvpsubdiffcont mvnsubdiffcont}
+        met1    {metal1 viali via1}
+        ignored {poly metal2 metal3 metal4 metal5 via2 via3 via4 nwell pwell dnwell
+                 checkpaint labels properties end}
+    }
+}
+
+# rectangles of each layer of a .mag, in nm
+proc flatten::read_mag {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set unit 10
+    set layer ""
+    set layers [dict create]
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {10.0 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            set known 0
+            dict for {class types} $flatten::classes {
+                if {$layer in $types} { set known 1 }
+            }
+            if {!$known} {
+                error "$path: layer '$layer' has no class in checks/flatten.tcl"
+            }
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            set rect {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend rect [expr {round($value * $unit)}]
+            }
+            dict lappend layers $layer $rect
+        }
+    }
+    return $layers
+}
+
+# canonical node names after the .ext file's merge lines
+proc flatten::find {aliases name} {
+    while {[dict exists $aliases $name]} {
+        set name [dict get $aliases $name]
+    }
+    return $name
+}
+
+# devices of a .ext file: model, lower-left corner of the gate in nm, nets
+proc flatten::read_ext {path unit} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set aliases [dict create]
+    set devices {}
+    foreach line $lines {
+        if {[string match "merge *" $line]} {
+            lassign $line keyword first second
+            set first [find $aliases $first]
+            set second [find $aliases $second]
+            if {$first ne $second} {
+                # keep a labelled name over a generated one
+                if {[string match "*#*" $first]} {
+                    dict set aliases $first $second
+                } else {
+                    dict set aliases $second $first
+                }
+            }
+        } elseif {[string match "device *" $line]} {
+            set fields $line
+            set model [lindex $fields 2]
+            set x [expr {round([lindex $fields 3] * $unit)}]
+            set y [expr {round([lindex $fields 4] * $unit)}]
+            set index 7
+            while {[string match "*=*" [lindex $fields $index]]} { incr index }
+
+            # substrate, then name, length and attributes of each terminal
+            set nets {}
+            for {set i [expr {$index + 1}]} {$i < [llength $fields]} {incr i 3} {
+                lappend nets [lindex $fields $i]
+            }
+            lappend devices [list $model $x $y $nets]
+        }
+    }
+    set resolved {}
+    foreach device $devices {
+        lassign $device model x y nets
+        set canonical {}
+        foreach net $nets { lappend canonical [find $aliases $net] }
+        lappend resolved [list $model $x $y $canonical]
+    }
+    return $resolved
+}
+
+# the gate of a device: fet tiles connected to the tile at its corner, which must form a rectangle
+proc flatten::gate {tiles x y} {
+    set start ""
+    foreach tile $tiles {
+        lassign $tile x1 y1 x2 y2
+        if {$x >= $x1 && $x < $x2 && $y >= $y1 && $y < $y2} {
+            set start $tile
+        }
+    }
+    if {$start eq ""} {
+        error "no transistor layer at the device corner ([expr {$x / 1000.0}], [expr {$y / 1000.0}]) um"
+    }
+    set gate [list $start]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach tile $tiles {
+            if {$tile in $gate} continue
+            lassign $tile ax1 ay1 ax2 ay2
+            foreach part $gate {
+                lassign $part bx1 by1 bx2 by2
+                if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2
+                    && ($ax1 < $bx2 && $bx1 < $ax2 || $ay1 < $by2 && $by1 < $ay2)} {
+                    lappend gate $tile
+                    set grown 1
+                    break
+                }
+            }
+        }
+    }
+    set area 0
+    lassign [lindex $gate 0] gx1 gy1 gx2 gy2
+    foreach tile $gate {
+        lassign $tile x1 y1 x2 y2
+        incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        set gx1 [expr {min($gx1, $x1)}]
+        set gy1 [expr {min($gy1, $y1)}]
+        set gx2 [expr {max($gx2, $x2)}]
+        set gy2 [expr {max($gy2, $y2)}]
+    }
+    if {$area != ($gx2 - $gx1) * ($gy2 - $gy1)} {
+        error "the gate at ([expr {$x / 1000.0}], [expr {$y / 1000.0}]) um is not a rectangle"
+    }
+    return [list $gx1 $gy1 $gx2 $gy2]
+}
+
+proc flatten::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc flatten::main {name} {
+    set root [pwd]
+    set work build/checks/$name
+    set output build/checks/$name.flat
+    file delete $output
+    file delete -force $work
+    file mkdir $work
+
+    magic::path search build/mag
+    magic::load $name
+    magic::flatten ${name}_flat
+    magic::load ${name}_flat
+    cd $work
+    magic::save ${name}_flat
+    magic::extract all
+    cd $root
+
+    set layers [read_mag $work/${name}_flat.mag]
+    if {![file exists $work/${name}_flat.ext]} {
+        error "Magic wrote no extraction of ${name}_flat"
+    }
+
+    # ext corners are in the .ext's own unit, a lambda over its scale's last figure
+    set channel [open $work/${name}_flat.ext r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^scale (\d+) (\d+) (\d+)$} $text -> rscale cscale lscale]} {
+        error "${name}_flat.ext has no scale line"
+    }
+    set unit [expr {$lscale / 100000.0}]
+    set devices [read_ext $work/${name}_flat.ext $unit]
+
+    set tiles {}
+    foreach type [dict get $flatten::classes fet] {
+        if {[dict exists $layers $type]} { lappend tiles {*}[dict get $layers $type] }
+    }
+
+    set lines [list "# flat layout of $name, written by checks/flatten.tcl" "cell $name"]
+    foreach device $devices {
+        lassign $device model x y nets
+        set rect {}
+        foreach value [gate $tiles $x $y] { lappend rect [um $value] }
+        lappend lines "device $model $rect $nets"
+    }
+    foreach class {tap_p tap_n diff li met1} {
+        set types [dict get $flatten::classes $class]
+        if {$class eq "diff"} { lappend types {*}[dict get $flatten::classes fet] }
+        foreach type $types {
+            if {![dict exists $layers $type]} continue
+            foreach rect [dict get $layers $type] {
+                set values {}
+                foreach value $rect { lappend values [um $value] }
+                lappend lines "[string map {_ " "} $class] $values"
+            }
+        }
+    }
+    lappend lines end
+
+    set channel [open $output w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {![info exists ::env(CUAPAIR_CELL)]} {
+    puts stderr "flatten: set CUAPAIR_CELL to the cell's name"
+    exit 2
+}
+if {[catch {flatten::main $::env(CUAPAIR_CELL)} message]} {
+    puts stderr "flatten: $::env(CUAPAIR_CELL): $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,198 @@
+# Ring check: a flood fill from every gate never reaches the cell boundary through a tap ring
+# or through the li strap on it. The grid is compressed to the edges of the walls, so a gap
+# of one grid step is one grid column.
+
+source [file join [file dirname [file normalize [info script]]] flat.tcl]
+
+namespace eval ring {
+    variable margin 0.5
+}
+
+proc ring::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
+}
+
+# Flood from seed over the grid of the walls within box; returns "" when closed, else the escape
+# point: the last cell on the way out that has walls on two opposite sides, or the seed itself.
+proc ring::flood {walls seed box} {
+    lassign $box bx1 by1 bx2 by2
+    set xs [list $bx1 $bx2]
+    set ys [list $by1 $by2]
+    foreach wall $walls {
+        lassign $wall x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+
+    set blocked [dict create]
+    for {set i 0} {$i < $columns} {incr i} {
+        set cx [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+        for {set j 0} {$j < $rows} {incr j} {
+            set cy [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
+            foreach wall $walls {
+                lassign $wall x1 y1 x2 y2
+                if {$cx > $x1 && $cx < $x2 && $cy > $y1 && $cy < $y2} {
+                    dict set blocked $i,$j 1
+                    break
+                }
+            }
+        }
+    }
+
+    lassign $seed sx sy
+    for {set i 0} {$i < $columns} {incr i} {
+        if {$sx >= [lindex $xs $i] && $sx <= [lindex $xs [expr {$i + 1}]]} { set si $i; break }
+    }
+    for {set j 0} {$j < $rows} {incr j} {
+        if {$sy >= [lindex $ys $j] && $sy <= [lindex $ys [expr {$j + 1}]]} { set sj $j; break }
+    }
+
+    set parent [dict create $si,$sj ""]
+    set queue [list [list $si $sj]]
+    while {[llength $queue]} {
+        set queue [lassign $queue cell]
+        lassign $cell i j
+        if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
+            return [escape $blocked $parent $i $j $xs $ys $sx $sy]
+        }
+        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+            set ni [expr {$i + $di}]
+            set nj [expr {$j + $dj}]
+            if {[dict exists $blocked $ni,$nj] || [dict exists $parent $ni,$nj]} continue
+            dict set parent $ni,$nj $i,$j
+            lappend queue [list $ni $nj]
+        }
+    }
+    return ""
+}
+
+# The point where the fill leaves the ring: the middle of the edge from the last cell on the way
+# out that lies between walls, in its row or its column, to the next cell; the seed when none does.
+proc ring::escape {blocked parent i j xs ys sx sy} {
+    set spans [dict create]
+    foreach key [dict keys $blocked] {
+        lassign [split $key ,] bi bj
+        foreach {axis index value} [list row $bj $bi column $bi $bj] {
+            if {[dict exists $spans $axis,$index]} {
+                lassign [dict get $spans $axis,$index] low high
+                dict set spans $axis,$index [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+            } else {
+                dict set spans $axis,$index [list $value $value]
+            }
+        }
+    }
+
+    set next ""
+    set cell $i,$j
+    while {$cell ne ""} {
+        lassign [split $cell ,] i j
+        set between 0
+        foreach {axis index value} [list row $j $i column $i $j] {
+            if {[dict exists $spans $axis,$index]} {
+                lassign [dict get $spans $axis,$index] low high
+                if {$low < $value && $value < $high} { set between 1 }
+            }
+        }
+        if {$between && $next ne ""} {
+            lassign [split $next ,] ni nj
+            if {$ni == $i} {
+                set x [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+                set y [lindex $ys [expr {max($j, $nj)}]]
+            } else {
+                set x [lindex $xs [expr {max($i, $ni)}]]
+                set y [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
+            }
+            return [list $x $y]
+        }
+        set next $cell
+        set cell [dict get $parent $cell]
+    }
+    return [list $sx $sy]
+}
+
+proc ring::check {layout} {
+    variable margin
+    set lines {}
+    set verdict pass
+
+    # seeds: gate centres, or the middle of a cell that has no device
+    set all {}
+    foreach key {tap_p tap_n diff li met1} { lappend all {*}[dict get $layout $key] }
+    set seeds {}
+    foreach device [dict get $layout devices] {
+        lassign $device model x1 y1 x2 y2
+        lappend seeds [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        lappend all [list $x1 $y1 $x2 $y2]
+    }
+    if {[llength $all] == 0} {
+        return [list fail [list "ring: fail, the layout is empty"]]
+    }
+    lassign [lindex $all 0] bx1 by1 bx2 by2
+    foreach rect $all {
+        lassign $rect x1 y1 x2 y2
+        set bx1 [expr {min($bx1, $x1)}]
+        set by1 [expr {min($by1, $y1)}]
+        set bx2 [expr {max($bx2, $x2)}]
+        set by2 [expr {max($by2, $y2)}]
+    }
+    if {[llength $seeds] == 0} {
+        set seeds [list [list [expr {($bx1 + $bx2) / 2.0}] [expr {($by1 + $by2) / 2.0}]]]
+    }
+    set box [list [expr {$bx1 - $margin}] [expr {$by1 - $margin}] [expr {$bx2 + $margin}] [expr {$by2 + $margin}]]
+
+    set rings 0
+    foreach type {p n} {
+        set taps [dict get $layout tap_$type]
+        if {[llength $taps] == 0} continue
+        incr rings
+        set strap {}
+        foreach rect [dict get $layout li] {
+            foreach tap $taps {
+                if {[overlaps $rect $tap]} { lappend strap $rect; break }
+            }
+        }
+        foreach {layer walls} [list "$type+ tap" $taps "li strap of the $type+ tap" $strap] {
+            set open ""
+            foreach seed $seeds {
+                set point [flood $walls $seed $box]
+                if {$point ne ""} {
+                    set open [format "open: the fill from (%.3f, %.3f) leaves the ring at (%.4f, %.4f) um" \
+                        {*}$seed {*}$point]
+                    break
+                }
+            }
+            if {$open eq ""} {
+                lappend lines "ring: $layer closed around [llength $seeds] seed(s)"
+            } else {
+                lappend lines "ring: $layer $open"
+                set verdict fail
+            }
+        }
+    }
+    if {$rings == 0} {
+        lappend lines "ring: no tap in the layout, so there is no guard ring"
+        set verdict fail
+    }
+    lappend lines "ring: $verdict"
+    return [list $verdict $lines]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh checks/ring.tcl build/checks/NAME.flat"
+        exit 2
+    }
+    if {[catch {ring::check [flat::read [lindex $argv 0]]} result]} {
+        puts "ring: fail, $result"
+        exit 1
+    }
+    lassign $result verdict lines
+    puts [join $lines \n]
+    exit [expr {$verdict ne "pass"}]
+}

@@ -1,0 +1,61 @@
+# Runs the layout checks of each named cell on build/checks/NAME.flat, writes build/checks/NAME.txt
+# and exits non-zero when any check misses: tclsh checks/run.tcl NAME ...
+
+set here [file dirname [file normalize [info script]]]
+foreach part {flat centroid dummies ring} {
+    source [file join $here $part.tcl]
+}
+source [file join $here .. cells params.tcl]
+
+# checks that apply to each kind of primitive
+set applies {
+    swpair   {centroid dummies ring}
+    diffpair {centroid dummies ring}
+    mirror   {centroid dummies ring}
+    mimarray {centroid ring}
+    ring     {ring}
+}
+
+if {[llength $argv] == 0} {
+    puts stderr "usage: tclsh checks/run.tcl NAME ..."
+    exit 2
+}
+file mkdir build/checks
+set failed {}
+foreach name $argv {
+    set lines {}
+    if {[catch {
+        set kind [dict get [params::load params/$name.tcl] kind]
+        if {![dict exists $applies $kind]} {
+            error "no layout checks are set for kind '$kind'"
+        }
+        set layout [flat::read build/checks/$name.flat]
+        foreach check [dict get $applies $kind] {
+            lassign [${check}::check $layout] verdict report
+            lappend lines {*}$report
+            if {$verdict ne "pass"} { lappend failed "$name:$check" }
+        }
+    } message]} {
+        lappend lines "checks: fail, $message"
+        lappend failed "$name:run"
+    }
+    set channel [open build/checks/$name.txt w]
+    puts $channel [join $lines \n]
+    close $channel
+    # the verdicts, and every line of a check that missed
+    set missed {}
+    foreach entry $failed {
+        if {[string match "$name:*" $entry]} { lappend missed [lindex [split $entry :] 1] }
+    }
+    foreach line $lines {
+        set check [lindex [split $line :] 0]
+        if {[regexp {^\S+: (pass|fail)} $line] || $check in $missed || "run" in $missed} {
+            puts "$name $line"
+        }
+    }
+}
+if {[llength $failed]} {
+    puts "layout checks failed: [join $failed {, }]"
+    exit 1
+}
+puts "layout checks passed on [llength $argv] cells"

@@ -63,7 +63,7 @@ The `swpair` testbench (`benches/swpair.sp`) turns each switch on with its gate 
 | A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 1.81 | % | tt, 20 samples |
 | A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.42 | % | tt, 20 samples |
 
-Without wiring resistance (`parasitics = "c"`) the same bench read 15.4 ohm for `cuapair_swpair_w120` at `ss_1v10`. Of the 3.4 ohm difference, part is the metal and part is how Magic's resistance extraction lumps each finger's contact arrays into a few nodes. The figure moved from 18.4 to 20.4 ohm when the met2 buses over a row were changed from one pair to six pairs, although more buses can only shorten the real current path. We sign off on the larger figure.
+Without wiring resistance (`parasitics = "c"`) the same bench read 15.4 ohm for `cuapair_swpair_w120` at `ss_1v10`. Of the 3.4 ohm difference, part is the metal and part is how Magic's resistance extraction lumps each finger's contact arrays into a few nodes. The figure moved from 18.4 to 20.4 ohm when the met2 buses over a row were changed from one pair to six pairs, although more buses give the current more parallel paths. We sign off on the larger figure.
 
 ## Guard rings (`ring`)
 
@@ -100,4 +100,25 @@ A `p` ring is a closed p+ tap band on `VSS`. An `n` ring is an n-well band holdi
 
 `signoff/primitives.toml` lists every cell. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` bench at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
 
-The read-back checks of centroid, dummies and ring closure are not written yet. They are open items in `signoff/pending`.
+The planted faults `ring_gap` and `pair_off_centroid` are caught by the layout checks below, which signoff runs as `make check` on a patched copy.
+
+## Layout checks
+
+DRC and LVS do not see placement, and extraction here holds only R and C, so a pair whose centroids sit apart, a row without its end dummy or an open guard ring would all sign off. `make check` (part of `make test` and `make`) therefore reads every cell back from its layout. `checks/flatten.tcl` loads the cell in Magic, flattens and extracts it, and writes `build/checks/NAME.flat`: one line per device with its gate rectangle and its nets, and the rectangles of the tap, diffusion, li and met1 layers. The checks in tclsh read that file, print what they measured into `build/checks/NAME.txt` and fail the make when they miss. A missing, empty, cut-short or garbled file fails every check with the line it could not read.
+
+| Check | Passes when | Applies to |
+|---|---|---|
+| centroid | the area-weighted gate centroids of all matched groups agree within 0.005 um (one grid step) in x and in y, and there are at least two groups | `swpair` (and the mirror, pair and MIM array to come) |
+| dummies | in every connected piece of diffusion that holds a matched device, the first and the last device along the row are dummies | `swpair` |
+| ring | a flood fill from every gate, over a grid compressed to the edges of the tap, never reaches the cell boundary through the tap or through the li strap on it, for each tap type present | every cell |
+
+A matched group is a set of transistors with the same gate net and the same pair of drain and source nets, or capacitors with the same plate nets. Grouping by the drain nets too matters for a mirror, where the reference and output fingers share one gate net. A transistor whose gate is on `VSS` or `VDD`, or a capacitor with both plates on a supply, is a dummy and belongs to no group. A cell with no device is flooded from its middle.
+
+As an example, here is the centroid check on `cuapair_swpair_w8` (`ABBA/BAAB`, from `build/checks/cuapair_swpair_w8.txt`). The gates are 0.15 x 2.0 um, so every finger has the same weight. Switch A has its bottom-row fingers centred at x 5.23 and 5.71 um (y 3.7) and its top-row fingers at 4.75 and 6.19 um (y 6.2). Its centroid is therefore ((5.23 + 5.71 + 4.75 + 6.19) / 4, (3.7 + 3.7 + 6.2 + 6.2) / 4) = (5.47, 4.95) um. Switch B holds the other four positions and lands on the same point:
+
+    centroid: group {GB D S} of 4 devices at (5.4700, 4.9500) um
+    centroid: group {GA D S} of 4 devices at (5.4700, 4.9500) um
+    centroid: {GB D S} to {GA D S}: dx 0.0000 dy 0.0000 um
+    centroid: pass, largest offset 0.0000 um against 0.005 um
+
+With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` becomes `BABABABABABABABA`. The check then reports a largest offset of 0.2400 um, half the 0.48 um finger pitch, and fails. With the `ring_gap` patch, the top segment of every ring is missing, and the ring check reports where the fill leaves the cell, for example `p+ tap open: the fill from (12.430, 6.450) leaves the ring at (8.3500, 20.9000) um` for `cuapair_swpair_w120`.
