@@ -10,7 +10,7 @@ GENERATOR := $(wildcard cells/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all cells views check test signoff pictures clean
+.PHONY: all cells views check test signoff pictures analysis clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,3 +56,7 @@ pictures: $(PICTURES)
 doc/pictures/%.png: build/mag/%.mag doc/render.py doc/gds.tcl
 	@CUAPAIR_CELL=$* $(MAGIC) doc/gds.tcl > build/log/$*.gds.log 2>&1
 	klayout -zz -r doc/render.py -rd gds=build/gds/$*.gds -rd png=$@
+
+# conductance study (not in CI): analysis against ngspice, written to doc/results
+analysis:
+	tclsh analysis/study.tcl

@@ -100,15 +100,5 @@ proc dummies::check {layout} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh checks/dummies.tcl build/checks/NAME.flat"
-        exit 2
-    }
-    if {[catch {dummies::check [flat::read [lindex $argv 0]]} result]} {
-        puts "dummies: fail, $result"
-        exit 1
-    }
-    lassign $result verdict lines
-    puts [join $lines \n]
-    exit [expr {$verdict ne "pass"}]
+    flat::main dummies $argv
 }

@@ -90,3 +90,18 @@ proc flat::dummy {nets} {
     }
     return 1
 }
+
+# Command-line entry of a check: tclsh checks/CHECK.tcl build/checks/NAME.flat
+proc flat::main {check arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh checks/$check.tcl build/checks/NAME.flat"
+        exit 2
+    }
+    if {[catch {${check}::check [read [lindex $arguments 0]]} result]} {
+        puts "$check: fail, $result"
+        exit 1
+    }
+    lassign $result verdict lines
+    puts [join $lines \n]
+    exit [expr {$verdict ne "pass"}]
+}

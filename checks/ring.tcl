@@ -184,15 +184,5 @@ proc ring::check {layout} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh checks/ring.tcl build/checks/NAME.flat"
-        exit 2
-    }
-    if {[catch {ring::check [flat::read [lindex $argv 0]]} result]} {
-        puts "ring: fail, $result"
-        exit 1
-    }
-    lassign $result verdict lines
-    puts [join $lines \n]
-    exit [expr {$verdict ne "pass"}]
+    flat::main ring $argv
 }

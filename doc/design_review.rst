@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library and the mixer was reviewed before any design work, and again by a second reading of the plan and the specification. Each finding below is a failing case, worked through the plan with small ngspice runs on the kit's models or with arithmetic. The plan was fixed for each one, and no limit of the specification was eased. The last column names the test or run that covers the finding, or says that none exists yet.
+Each row below is a failing case found in the architecture of the library and the mixer, first by a design review before any design work (R1 to R8) and then by a second reading of the architecture against the specification (S1 and S2). R1 to R8 were worked with small ngspice runs on the kit's models or with arithmetic, and S1 and S2 were found by reading alone. Each case led to a fix of the architecture, and no limit of the specification was eased. The last column names the test or run that covers the case, or says that none exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan of the library and the mixer was reviewed before any design work, and a
      - Inverter chains drive each switch gate with a 50 % square wave, so one switch is always on and the pair's conductance has almost no 2fLO term. The loss was 39 to 63 dB at tt, ss and ff, against a limit of 15 dB.
      - high
      - The LO buffer makes one narrow pulse per LO period in each of two mirror-image paths, 15 to 25 % duty at every corner, the two pulses half a period apart and not overlapping. The LO input is differential (``LOP``, ``LON``).
-     - None yet. The ``losweep`` study and the ``conversion`` testbench, which prints each gate's duty, are not built (``brief:study:lo_sweep``, ``brief:study:benches`` in ``signoff/pending``).
+     - ``make analysis`` (``doc/results/analysis.md``) sweeps the duty of ideal pulses. At tt the core deck reads 51 to 61 dB at 50 % duty and about 10 dB at 15 %. The LO buffer and the ``conversion`` testbench, which prints each gate's duty, are not built yet (``brief:study:lo_sweep``, ``brief:study:benches`` in ``signoff/pending``).
    * - R2
      - At ss, 1.1 V and 85 C a pair of 30 um switches stays at 17 to 19 dB even with ideal pulses, because its on-resistance is hundreds of ohms against the 50 ohm source.
      - high
      - The switch width is set by the study at ``ss_1v10``, expected at 150 to 300 um a switch. A narrow pulse through the coupling cap lifts the gate above the rail. The library's ``cuapair_swpair_w120`` (120 um a switch) is the study's first size; its on-resistance, wiring resistance included, is 18.8 ohm at ``ss_1v10`` in ``signoff run signoff/primitives.toml``.
-     - The ``swpair`` bench of ``signoff/primitives.toml`` holds the on-resistance rows. The loss study is not built yet (``brief:study:analysis``).
+     - ``make analysis`` at ``ss_1v10`` with ideal pulses of duty 0.15 and a 0.917 V swing: the analysis predicts 10.29 dB at 120 um and 10.10 dB at 480 um a switch, and the core deck reads 9.60 dB at 480 um. The ``swpair`` bench of ``signoff/primitives.toml`` holds the on-resistance rows. The width for the block waits for the LO buffer and the coupling caps (``brief:study:lo_sweep``).
    * - R3
      - ``linearize`` over 100 to 300 ns with a 48.828125 ps step keeps 4097 points, ngspice pads the record to 8192 points and applies a Hann window. The bins move, and the 10 MHz product leaks into the 15 MHz bin, so ``rej1x_db`` reads about 6 dB whatever the circuit does. A single-tone test would not show it.
      - high
-     - Stop at start plus 4095 steps (299.951171875 ns), set ``specwindow=none``, and stop with an error unless the vector holds 4096 points.
-     - None yet. The two-tone FFT test (10 mV at 10 MHz and 0.1 mV at 15 MHz must read 40.0 dB apart within 0.05 dB, and a 4097-point record must fail) comes with the FFT script (``brief:study:benches``).
+     - Stop at start plus 4095 steps (299.951171875 ns) and stop with an error unless the record holds 4096 points at a uniform step. The decks write the linearised record with ``wrdata``, and ``benches/lib/spectrum.tcl`` takes the bins by a DFT over exactly those points, with no window and no padding. ngspice's ``fft`` is not used, because a control script shared with ``source`` replaces the current circuit and so cannot serve inside a sweep.
+     - ``spectrum-two-tones`` (40.0 dB within 0.05 dB), ``spectrum-amplitude`` (10 mV reads 10 mV), ``spectrum-4097`` and ``spectrum-raw`` (a record that was not linearised) in ``make test``, each on a record made by ngspice as the decks make it.
    * - R4
      - The 1x rejection row takes mean - 3 sigma of a dB figure. Under random mismatch that figure has a sigma near 10 dB at any size, so with 30 um switches and ideal drive the statistic was 26 dB at tt and 15 to 23 dB at ss, although every sample was above 34 dB.
      - high
