@@ -100,13 +100,34 @@ case spectrum-missing "a missing waveform file fails" -body {
 } -result "no waveform file build/tests/spectrum/absent.txt"
 
 case spectrum-garbled "a waveform line with a word in it fails" -body {
-    set path build/tests/spectrum/garbled.txt
-    set channel [open $path w]
-    puts $channel "time v(b)\n1e-7 0.001\n1.1e-7 oops"
-    close $channel
-    catch {spectrum::read $path} message
+    catch {spectrum::read tests/cases/wave_garbled.txt} message
     set message
-} -result "build/tests/spectrum/garbled.txt:3: unreadable line '1.1e-7 oops'"
+} -result "tests/cases/wave_garbled.txt:3: unreadable line '1.1e-7 oops'"
+
+# 4096 points with their time axis bent just past the tolerance of 1 % of a step
+proc bent_time {start jump} {
+    set time {}
+    for {set i 0} {$i < 4096} {incr i} {
+        set t [expr {$start + $i * $spectrum::step}]
+        if {$i >= 2048} { set t [expr {$t + $jump}] }
+        lappend time $t
+    }
+    return $time
+}
+
+case spectrum-start-late "a record that starts 2 % of a step late fails" -body {
+    catch {spectrum::check [bent_time [expr {100e-9 + 0.02 * $spectrum::step}] 0.0]} message
+    string match "the record starts at *" $message
+} -result 1
+
+case spectrum-start-near "a record that starts 0.5 % of a step late passes" -body {
+    spectrum::check [bent_time [expr {100e-9 + 0.005 * $spectrum::step}] 0.0]
+} -result {}
+
+case spectrum-step-bent "a record with one step 2 % long fails" -body {
+    catch {spectrum::check [bent_time 100e-9 [expr {0.02 * $spectrum::step}]]} message
+    string match "the record is not linearised: step * at point 2048" $message
+} -result 1
 
 case spectrum-no-column "asking for a column the record lacks fails" -body {
     catch {spectrum::bins [record twotone] v(if) 2} message

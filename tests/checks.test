@@ -139,6 +139,11 @@ case ring-pn-open-n "an open n ring fails although the p ring inside it is close
     list [verdict ring ring_pn_open_n] [string match "*p+ tap closed*" $text] [string match "*n+ tap open*" $text]
 } -result {fail 1 1}
 
+case ring-pn-open-p "an open p ring fails although the n ring around it is closed" -body {
+    set text [report ring ring_pn_open_p]
+    list [verdict ring ring_pn_open_p] [string match "*p+ tap open*" $text] [string match "*n+ tap closed*" $text]
+} -result {fail 1 1}
+
 # unreadable input fails every check
 foreach {name message} {
     flat_absent     "no flat layout*"

@@ -63,7 +63,7 @@ The `swpair` testbench (`benches/swpair.sp`) turns each switch on with its gate 
 | A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 1.81 | % | tt, 20 samples |
 | A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.42 | % | tt, 20 samples |
 
-Without wiring resistance (`parasitics = "c"`) the same bench read 15.4 ohm for `cuapair_swpair_w120` at `ss_1v10`. Of the 3.4 ohm difference, part is the metal and part is how Magic's resistance extraction lumps each finger's contact arrays into a few nodes. The figure moved from 18.4 to 20.4 ohm when the met2 buses over a row were changed from one pair to six pairs, although more buses give the current more parallel paths. We sign off on the larger figure.
+Without wiring resistance (`parasitics = "c"`), `signoff run signoff/primitives.toml` read 15.4 ohm for `cuapair_swpair_w120` at `ss_1v10` on the same bench. Of the 3.4 ohm difference, part is the metal and part is how Magic's resistance extraction lumps each finger's contact arrays into a few nodes. On trial layouts with one and with six pairs of met2 buses over each row, `signoff sim signoff/primitives.toml swpair --corner ss_1v10` read 18.4 and 20.4 ohm, although more buses give the current more parallel paths. We sign off on the larger figure.
 
 ## Guard rings (`ring`)
 
