@@ -91,6 +91,7 @@ A `p` ring is a closed p+ tap band on `VSS`. An `n` ring is an n-well band holdi
 |---|---|---|---|
 | `cuapair_ring_p10x10` | 10 x 10 | 11.0 x 11.0 | 126.6 |
 | `cuapair_ring_n10x10` | 10 x 10 | 12.0 x 12.0 | 144.0 |
+| `cuapair_ring_pn10x10` | 10 x 10 | 13.6 x 13.6 | 185.0 |
 
 ![cuapair_ring_n10x10](pictures/cuapair_ring_n10x10.png)
 
