@@ -3,6 +3,8 @@
 # DC sweep at zero drain-source voltage. The pair's g(t) repeats at fLO, and its Fourier terms
 # fill a conversion matrix over the sidebands fIF + n fLO, closed by the source and IF terminations.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib spectrum.tcl]
+
 namespace eval conductance {
     variable pi [expr {acos(-1)}]
     variable f_lo 200e6
@@ -14,26 +16,18 @@ namespace eval conductance {
     variable least_gain 1e-10
 }
 
-# g(VGS) of one finger, from a wrdata file (a header, then VGS and g in each line)
+# g(VGS) of one finger, from a wrdata file of VGS and g
 proc conductance::read_table {path} {
     if {![file exists $path]} {
         error "no conductance table $path"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set record [spectrum::read $path]
+    if {[llength [dict get $record columns]] != 1} {
+        error "$path holds [llength [dict get $record columns]] value columns, not one of g"
+    }
     set table {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {$number == 1 && ![string is double -strict [lindex $fields 0]]} continue
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
-            || ![string is double -strict [lindex $fields 1]]} {
-            error "$path:$number: unreadable line '[string trim $line]'"
-        }
-        lappend table $fields
+    foreach v [dict get $record time] g [lindex [dict get $record columns] 0] {
+        lappend table [list $v $g]
     }
     set table [lsort -real -index 0 -unique $table]
     if {[llength $table] < 2} {

@@ -4,14 +4,6 @@ source [file join [file dirname [file normalize [info script]]] flat.tcl]
 
 namespace eval dummies {}
 
-proc dummies::touch {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    # sharing an edge or overlapping; a shared corner alone does not join diffusion
-    if {$ax1 > $bx2 || $bx1 > $ax2 || $ay1 > $by2 || $by1 > $ay2} { return 0 }
-    return [expr {($ax1 < $bx2 && $bx1 < $ax2) || ($ay1 < $by2 && $by1 < $ay2)}]
-}
-
 # Connected pieces of diffusion, each a list of rectangles
 proc dummies::rows {rects} {
     set count [llength $rects]
@@ -19,7 +11,7 @@ proc dummies::rows {rects} {
     for {set i 0} {$i < $count} {incr i} { lappend parent $i }
     for {set i 0} {$i < $count} {incr i} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            if {[touch [lindex $rects $i] [lindex $rects $j]]} {
+            if {[flat::touch [lindex $rects $i] [lindex $rects $j]]} {
                 set root_i [root $parent $i]
                 set root_j [root $parent $j]
                 if {$root_i != $root_j} { lset parent $root_i $root_j }
@@ -48,7 +40,7 @@ proc dummies::check {layout} {
         foreach device [dict get $layout devices] {
             lassign $device model x1 y1 x2 y2 nets
             foreach rect $row {
-                if {[touch $rect [list $x1 $y1 $x2 $y2]]} {
+                if {[flat::touch $rect [list $x1 $y1 $x2 $y2]]} {
                     lappend members $device
                     break
                 }

@@ -76,6 +76,14 @@ proc flat::rectangle {path number values} {
     return $values
 }
 
+# Two rectangles that share an edge or overlap; a shared corner alone does not join them
+proc flat::touch {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    if {$ax1 > $bx2 || $bx1 > $ax2 || $ay1 > $by2 || $by1 > $ay2} { return 0 }
+    return [expr {($ax1 < $bx2 && $bx1 < $ax2) || ($ay1 < $by2 && $by1 < $ay2)}]
+}
+
 proc flat::supply {net} {
     return [expr {$net in {VSS VDD}}]
 }

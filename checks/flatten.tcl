@@ -2,6 +2,8 @@
 # nets, and the tap, diffusion, li and met1 rectangles, in um.
 # Run in Magic from the project root: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC checks/flatten.tcl
 
+source [file join [file dirname [file normalize [info script]]] flat.tcl]
+
 namespace eval flatten {
     # layers of a saved .mag, by what the checks need of them
     variable classes {
@@ -120,11 +122,8 @@ proc flatten::gate {tiles x y} {
         set grown 0
         foreach tile $tiles {
             if {$tile in $gate} continue
-            lassign $tile ax1 ay1 ax2 ay2
             foreach part $gate {
-                lassign $part bx1 by1 bx2 by2
-                if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2
-                    && ($ax1 < $bx2 && $bx1 < $ax2 || $ay1 < $by2 && $by1 < $ay2)} {
+                if {[flat::touch $tile $part]} {
                     lappend gate $tile
                     set grown 1
                     break

@@ -48,7 +48,7 @@ case analysis-missing-table "a missing table fails" -body {
     set message
 } -result "no conductance table tests/cases/gvgs_absent.txt"
 
-case analysis-garbled-table "a line with three fields fails" -body {
+case analysis-garbled-table "a line with a third field fails" -body {
     catch {conductance::read_table tests/cases/gvgs_garbled.txt} message
     set message
 } -result "tests/cases/gvgs_garbled.txt:3: unreadable line '0.5 0.002 extra'"
