@@ -20,11 +20,11 @@ proc report {check name} {
 }
 
 # centroid
-case centroid-clean "ABBA/BAAB has coinciding centroids" -body {
+named_test centroid-clean "ABBA/BAAB has coinciding centroids" -body {
     verdict centroid centroid_clean
 } -result pass
 
-case centroid-hand "the centroid of ABBA/BAAB matches the hand calculation" -body {
+named_test centroid-hand "the centroid of ABBA/BAAB matches the hand calculation" -body {
     # Gates are 0.15 um wide at a 0.5 um pitch, rows at y 2..3 and 0..1, all of equal area.
     # A sits at x 0 and 1.5 in the top row and 0.5 and 1.0 in the bottom row, so its centres are
     # 0.075, 1.575, 0.575 and 1.075: mean 3.3 / 4 = 0.825. Its y centres are 2.5, 2.5, 0.5, 0.5: mean 1.5.
@@ -33,7 +33,7 @@ case centroid-hand "the centroid of ABBA/BAAB matches the hand calculation" -bod
     list [expr {abs($x - 0.825) < 0.001}] [expr {abs($y - 1.5) < 0.001}]
 } -result {1 1}
 
-case centroid-weighted "the centroid is weighted by gate area" -body {
+named_test centroid-weighted "the centroid is weighted by gate area" -body {
     # A: a 0.15 x 1 gate centred at x 0.075 (area 0.15) and a 0.3 x 1 gate centred at 1.15 (area 0.3).
     # Weighted: (0.15 * 0.075 + 0.3 * 1.15) / 0.45 = 0.35625 / 0.45 = 0.79167; unweighted it would be 0.6125.
     set layout [flat::read tests/cases/centroid_weighted.flat]
@@ -41,105 +41,105 @@ case centroid-weighted "the centroid is weighted by gate area" -body {
     list [expr {abs($x - 0.79167) < 0.001}] [expr {abs($y - 0.5) < 0.001}]
 } -result {1 1}
 
-case centroid-aabb "AABB/BBAA is common-centroid and passes" -body {
+named_test centroid-aabb "AABB/BBAA is common-centroid and passes" -body {
     verdict centroid centroid_aabb
 } -result pass
 
-case centroid-abba-baba "ABBA/BABA leaves the centroids half a pitch apart and fails" -body {
+named_test centroid-abba-baba "ABBA/BABA leaves the centroids half a pitch apart and fails" -body {
     list [verdict centroid centroid_abba_baba] [string match "*largest offset 0.2500 um*" [report centroid centroid_abba_baba]]
 } -result {fail 1}
 
-case centroid-at-limit "centroids 0.005 um apart are within the tolerance" -body {
+named_test centroid-at-limit "centroids 0.005 um apart are within the tolerance" -body {
     verdict centroid centroid_at_limit
 } -result pass
 
-case centroid-past-left "A 0.010 um to the left fails" -body {
+named_test centroid-past-left "A 0.010 um to the left fails" -body {
     list [verdict centroid centroid_past_left] [string match "*largest offset 0.0100 um*" [report centroid centroid_past_left]]
 } -result {fail 1}
 
-case centroid-past-right "A 0.010 um to the right fails" -body {
+named_test centroid-past-right "A 0.010 um to the right fails" -body {
     list [verdict centroid centroid_past_right] [string match "*largest offset 0.0100 um*" [report centroid centroid_past_right]]
 } -result {fail 1}
 
-case centroid-worst-x "the larger of the x and y offsets is judged when x is larger" -body {
+named_test centroid-worst-x "the larger of the x and y offsets is judged when x is larger" -body {
     list [verdict centroid centroid_past_x] [string match "*largest offset 0.0100 um*" [report centroid centroid_past_x]]
 } -result {fail 1}
 
-case centroid-worst-y "the larger of the x and y offsets is judged when y is larger" -body {
+named_test centroid-worst-y "the larger of the x and y offsets is judged when y is larger" -body {
     list [verdict centroid centroid_past_y] [string match "*largest offset 0.0100 um*" [report centroid centroid_past_y]]
 } -result {fail 1}
 
-case centroid-one-group "a single matched group fails" -body {
+named_test centroid-one-group "a single matched group fails" -body {
     list [verdict centroid centroid_one_group] [string match "*1 matched group(s) found*" [report centroid centroid_one_group]]
 } -result {fail 1}
 
-case centroid-mirror-rroo "a mirror drawn RROO fails, grouped by drain net" -body {
+named_test centroid-mirror-rroo "a mirror drawn RROO fails, grouped by drain net" -body {
     verdict centroid centroid_mirror_rroo
 } -result fail
 
-case centroid-mirror-roor "a mirror drawn ROOR passes" -body {
+named_test centroid-mirror-roor "a mirror drawn ROOR passes" -body {
     verdict centroid centroid_mirror_roor
 } -result pass
 
-case centroid-mim-aabb "MIM units drawn AABB fail, grouped by plate nets" -body {
+named_test centroid-mim-aabb "MIM units drawn AABB fail, grouped by plate nets" -body {
     verdict centroid centroid_mim_aabb
 } -result fail
 
-case centroid-mim-abba "MIM units drawn ABBA pass, with the dummy units left out" -body {
+named_test centroid-mim-abba "MIM units drawn ABBA pass, with the dummy units left out" -body {
     verdict centroid centroid_mim_abba
 } -result pass
 
 # dummies
-case dummies-clean "a row with a dummy at each end passes" -body {
+named_test dummies-clean "a row with a dummy at each end passes" -body {
     verdict dummies dummies_clean
 } -result pass
 
-case dummies-no-left "a row without its left dummy fails" -body {
+named_test dummies-no-left "a row without its left dummy fails" -body {
     list [verdict dummies dummies_no_left] [string match "*first is NOT a dummy*" [report dummies dummies_no_left]]
 } -result {fail 1}
 
-case dummies-no-right "a row without its right dummy fails" -body {
+named_test dummies-no-right "a row without its right dummy fails" -body {
     list [verdict dummies dummies_no_right] [string match "*last is NOT a dummy*" [report dummies dummies_no_right]]
 } -result {fail 1}
 
-case dummies-vertical "a row that runs along y is ordered along y" -body {
+named_test dummies-vertical "a row that runs along y is ordered along y" -body {
     list [verdict dummies dummies_vertical] [string match "*along y*" [report dummies dummies_vertical]]
 } -result {pass 1}
 
-case dummies-second-row "one bad row of two fails the cell" -body {
+named_test dummies-second-row "one bad row of two fails the cell" -body {
     verdict dummies dummies_second_row
 } -result fail
 
 # ring
-case ring-clean "a closed ring passes" -body {
+named_test ring-clean "a closed ring passes" -body {
     verdict ring ring_clean
 } -result pass
 
-case ring-gap-tap "a tap gap of one grid step fails, and the escape is at the gap" -body {
+named_test ring-gap-tap "a tap gap of one grid step fails, and the escape is at the gap" -body {
     set text [report ring ring_gap_tap]
     list [verdict ring ring_gap_tap] [string match "*p+ tap open*leaves the ring at (3.0025, 6.0000)*" $text] \
         [string match "*li strap of the p+ tap closed*" $text]
 } -result {fail 1 1}
 
-case ring-gap-li "a gap of one grid step in the li strap fails" -body {
+named_test ring-gap-li "a gap of one grid step in the li strap fails" -body {
     set text [report ring ring_gap_li]
     list [verdict ring ring_gap_li] [string match "*li strap of the p+ tap open*" $text]
 } -result {fail 1}
 
-case ring-outside "a gate outside the ring fails" -body {
+named_test ring-outside "a gate outside the ring fails" -body {
     verdict ring ring_outside
 } -result fail
 
-case ring-none "a layout with no tap fails" -body {
+named_test ring-none "a layout with no tap fails" -body {
     list [verdict ring ring_none] [string match "*no tap in the layout*" [report ring ring_none]]
 } -result {fail 1}
 
-case ring-pn-open-n "an open n ring fails although the p ring inside it is closed" -body {
+named_test ring-pn-open-n "an open n ring fails although the p ring inside it is closed" -body {
     set text [report ring ring_pn_open_n]
     list [verdict ring ring_pn_open_n] [string match "*p+ tap closed*" $text] [string match "*n+ tap open*" $text]
 } -result {fail 1 1}
 
-case ring-pn-open-p "an open p ring fails although the n ring around it is closed" -body {
+named_test ring-pn-open-p "an open p ring fails although the n ring around it is closed" -body {
     set text [report ring ring_pn_open_p]
     list [verdict ring ring_pn_open_p] [string match "*p+ tap open*" $text] [string match "*n+ tap closed*" $text]
 } -result {fail 1 1}
@@ -154,7 +154,7 @@ foreach {name message} {
     flat_open_brace "*unreadable line*"
 } {
     foreach check {centroid dummies ring} {
-        case $check-[string map {_ -} $name] "$check fails on $name" -body {
+        named_test $check-[string map {_ -} $name] "$check fails on $name" -body {
             lassign [run_check $check $name] verdict text
             list $verdict [string match $message $text]
         } -result {error 1}
@@ -162,7 +162,7 @@ foreach {name message} {
 }
 
 # the runner on a cell whose flat layout is missing
-case checks-run-missing "the check runner fails on a cell with no flat layout" -body {
+named_test checks-run-missing "the check runner fails on a cell with no flat layout" -body {
     set status [catch {exec tclsh checks/run.tcl cuapair_swpair_absent 2>@1} output]
     list $status [string match "*no params file params/cuapair_swpair_absent.tcl*" $output]
 } -result {1 1}

@@ -41,20 +41,20 @@ foreach {case message} {
     cuapair_swpair_count       "has 4 fingers of A, but fingers is 3"
     cuapair_swpair_oddrows     "a 2D common centroid needs an even row count"
 } {
-    case generate-refuses-[string range $case 15 end] "make fails on $case and writes none of its views" -body {
+    named_test generate-refuses-[string range $case 15 end] "make fails on $case and writes none of its views" -body {
         set dir [scratch [string range $case 15 end] [list $case]]
         lassign [run_make $dir cells] status output
         list [expr {$status != 0}] [string match "*$message*" $output] [views_of $dir $case]
     } -result {1 1 {}}
 }
 
-case generate-missing-params "make fails for a cell with no params file" -body {
+named_test generate-missing-params "make fails for a cell with no params file" -body {
     set dir [scratch missing {}]
     lassign [run_make $dir build/mag/cuapair_swpair_absent.mag] status output
     list [expr {$status != 0}] [views_of $dir cuapair_swpair_absent]
 } -result {1 {}}
 
-case generate-missing-params-direct "the generator itself fails for a cell with no params file" -body {
+named_test generate-missing-params-direct "the generator itself fails for a cell with no params file" -body {
     set dir [scratch missing_direct {}]
     set magicrc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
     set status [catch {
@@ -63,7 +63,7 @@ case generate-missing-params-direct "the generator itself fails for a cell with 
     list $status [string match "*no params file params/cuapair_swpair_absent.tcl*" $output]
 } -result {1 1}
 
-case generate-clears-stale "a refused dict removes views left by an earlier build" -body {
+named_test generate-clears-stale "a refused dict removes views left by an earlier build" -body {
     set dir [scratch stale {cuapair_swpair_count}]
     foreach path {build/mag build/views/spice build/views/lef} { file mkdir $dir/$path }
     foreach path {build/mag/cuapair_swpair_count.mag build/views/spice/cuapair_swpair_count.spice build/views/lef/cuapair_swpair_count.lef} {
@@ -73,7 +73,7 @@ case generate-clears-stale "a refused dict removes views left by an earlier buil
     list [expr {$status != 0}] [views_of $dir cuapair_swpair_count]
 } -result {1 {}}
 
-case generate-example "the example dict gives three views with 8 fingers a switch and 4 dummies" -body {
+named_test generate-example "the example dict gives three views with 8 fingers a switch and 4 dummies" -body {
     set dir [scratch example {cuapair_swpair_example}]
     lassign [run_make $dir cells] status output
     set channel [open $dir/build/views/spice/cuapair_swpair_example.spice]

@@ -12,106 +12,106 @@ proc check_case {name} {
 }
 
 # accepted dicts
-case params-example "the example dict, ABBAABBA/BAABBAAB with 8 fingers, is accepted" -body {
+named_test params-example "the example dict, ABBAABBA/BAABBAAB with 8 fingers, is accepted" -body {
     check_case cuapair_swpair_example
 } -result ok
 
-case params-least-width "w of 0.8 um, the switch pair's least, is accepted" -body {
+named_test params-least-width "w of 0.8 um, the switch pair's least, is accepted" -body {
     check_case cuapair_swpair_w0p8
 } -result ok
 
-case params-least-ring "a ring of 0.37 um inside, its least, is accepted" -body {
+named_test params-least-ring "a ring of 0.37 um inside, its least, is accepted" -body {
     check_case cuapair_ring_least
 } -result ok
 
-case params-defaults "defaults fill the keys that a dict leaves out" -body {
+named_test params-defaults "defaults fill the keys that a dict leaves out" -body {
     set full [params::check [params::load tests/cases/cuapair_swpair_w0p8.tcl] cuapair_swpair_w0p8]
     list [dict get $full device] [dict get $full l] [dict get $full dummies] [dict get $full ring]
 } -result {nfet_01v8_lvt 0.15 1 p}
 
 # refused dicts: each message names the key and the limit
-case params-unknown-key "an unknown key is refused by name" -body {
+named_test params-unknown-key "an unknown key is refused by name" -body {
     check_case cuapair_swpair_unknown_key
 } -match glob -result "error: unknown key 'colour' for kind swpair*"
 
-case params-nokit "a device that the kit lacks is refused" -body {
+named_test params-nokit "a device that the kit lacks is refused" -body {
     check_case cuapair_swpair_nokit
 } -match glob -result "error: device 'nokit' is not a device of the kit*"
 
-case params-pfet "a kit device that a switch pair cannot use is refused" -body {
+named_test params-pfet "a kit device that a switch pair cannot use is refused" -body {
     check_case cuapair_swpair_pfet
 } -match glob -result "error: device 'pfet_01v8_lvt' cannot be drawn as a switch pair*"
 
-case params-narrow "w just below the model's 0.42 um bin is refused" -body {
+named_test params-narrow "w just below the model's 0.42 um bin is refused" -body {
     check_case cuapair_swpair_narrow
 } -result "error: w 0.415 um is below the nfet_01v8_lvt model's least width of 0.42 um"
 
-case params-bus-room "w just below 0.8 um leaves no room for the buses" -body {
+named_test params-bus-room "w just below 0.8 um leaves no room for the buses" -body {
     check_case cuapair_swpair_busroom
 } -match glob -result "error: w 0.795 um is below 0.8 um*"
 
-case params-short "l just below 0.15 um is refused" -body {
+named_test params-short "l just below 0.15 um is refused" -body {
     check_case cuapair_swpair_short
 } -result "error: l 0.145 um is below the nfet_01v8_lvt model's least length of 0.15 um"
 
-case params-off-grid "a width off the 5 nm grid is refused" -body {
+named_test params-off-grid "a width off the 5 nm grid is refused" -body {
     check_case cuapair_swpair_offgrid
 } -result "error: w 2.002 is off the 0.005 um manufacturing grid"
 
-case params-count "a pattern whose letter count differs from fingers is refused" -body {
+named_test params-count "a pattern whose letter count differs from fingers is refused" -body {
     check_case cuapair_swpair_count
 } -result "error: pattern 'ABBA/BAAB' has 4 fingers of A, but fingers is 3"
 
-case params-odd-rows "a 2D pattern with an odd row count is refused" -body {
+named_test params-odd-rows "a 2D pattern with an odd row count is refused" -body {
     check_case cuapair_swpair_oddrows
 } -result "error: pattern 'AB/BA/AB' has 3 rows; a 2D common centroid needs an even row count"
 
-case params-letters "a pattern with a letter other than A and B is refused" -body {
+named_test params-letters "a pattern with a letter other than A and B is refused" -body {
     check_case cuapair_swpair_letters
 } -match glob -result "error: pattern 'ACCA' may hold only the letters A and B*"
 
-case params-no-dummy "zero dummies is refused" -body {
+named_test params-no-dummy "zero dummies is refused" -body {
     check_case cuapair_swpair_nodummy
 } -match glob -result "error: dummies '0' must be an integer of at least 1*"
 
-case params-n-ring "an n ring alone leaves the nfet bodies untied" -body {
+named_test params-n-ring "an n ring alone leaves the nfet bodies untied" -body {
     check_case cuapair_swpair_nring
 } -match glob -result "error: ring 'n' leaves the nfet bodies without a p+ tap*"
 
-case params-renamed "a name that differs from its file is refused" -body {
+named_test params-renamed "a name that differs from its file is refused" -body {
     check_case cuapair_swpair_renamed
 } -result "error: name 'cuapair_swpair_other' differs from its params file 'cuapair_swpair_renamed'"
 
-case params-kind-not-built "a kind that is not built yet is refused" -body {
+named_test params-kind-not-built "a kind that is not built yet is refused" -body {
     check_case cuapair_diffpair_early
 } -match glob -result "error: kind 'diffpair' is not built yet*"
 
-case params-ring-small "a ring just below its least inside is refused" -body {
+named_test params-ring-small "a ring just below its least inside is refused" -body {
     check_case cuapair_ring_small
 } -result "error: w 0.365 um is below 0.37 um, the least inside of a contacted ring"
 
-case params-ring-type "an unknown ring type is refused" -body {
+named_test params-ring-type "an unknown ring type is refused" -body {
     check_case cuapair_ring_kind
 } -result "error: ring 'x' is not one of: p n pn"
 
 # unreadable input
-case params-missing "a missing params file is refused" -body {
+named_test params-missing "a missing params file is refused" -body {
     check_case cuapair_swpair_absent
 } -result "error: no params file tests/cases/cuapair_swpair_absent.tcl"
 
-case params-garbled "a file that is no dict is refused" -body {
+named_test params-garbled "a file that is no dict is refused" -body {
     check_case cuapair_swpair_garbled
 } -result "error: tests/cases/cuapair_swpair_garbled.tcl is not a dict of key and value pairs"
 
-case params-empty "an empty file is refused" -body {
+named_test params-empty "an empty file is refused" -body {
     check_case cuapair_swpair_empty
 } -result "error: tests/cases/cuapair_swpair_empty.tcl is empty"
 
 # dummies are shorted onto their neighbouring strip, gate on VSS
-case swpair-row-nets "a row's dummies take the net of the strip beside them" -body {
+named_test swpair-row-nets "a row's dummies take the net of the strip beside them" -body {
     swpair::row_nets ABBA 1
 } -result {{VSS GA GB GB GA VSS} {S S D S D S S}}
 
-case swpair-row-nets-odd "with an odd row length the right dummy sits on D" -body {
+named_test swpair-row-nets-odd "with an odd row length the right dummy sits on D" -body {
     swpair::row_nets ABA 2
 } -result {{VSS VSS GA GB GA VSS VSS} {S S S D S D D D}}

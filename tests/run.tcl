@@ -12,7 +12,7 @@ namespace eval harness {
 }
 
 # A tcltest test whose name is kept when it fails, so that listed misses can be told apart
-proc case {name description args} {
+proc named_test {name description args} {
     set before $tcltest::numTests(Failed)
     uplevel 1 [list tcltest::test $name $description {*}$args]
     if {$tcltest::numTests(Failed) > $before} {
