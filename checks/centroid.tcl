@@ -72,5 +72,5 @@ proc centroid::check {layout} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    flat::main centroid $argv
+    flat::main centroid centroid $argv
 }

@@ -92,5 +92,5 @@ proc dummies::check {layout} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    flat::main dummies $argv
+    flat::main dummies dummies $argv
 }

@@ -100,12 +100,12 @@ proc flat::dummy {nets} {
 }
 
 # Command-line entry of a check: tclsh checks/CHECK.tcl build/checks/NAME.flat
-proc flat::main {check arguments} {
+proc flat::main {check namespace arguments} {
     if {[llength $arguments] != 1} {
         puts stderr "usage: tclsh checks/$check.tcl build/checks/NAME.flat"
         exit 2
     }
-    if {[catch {${check}::check [read [lindex $arguments 0]]} result]} {
+    if {[catch {${namespace}::check [read [lindex $arguments 0]]} result]} {
         puts "$check: fail, $result"
         exit 1
     }

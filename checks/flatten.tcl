@@ -156,6 +156,12 @@ proc flatten::main {name} {
     set work build/checks/$name
     set output build/checks/$name.flat
     file delete $output
+
+    # Magic falls back to its minimum tech when the rcfile is missing, and then reads no layer of the cell
+    if {[magic::tech name] ne "sky130A"} {
+        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(unset)"}]
+        error "Magic loaded the tech '[magic::tech name]', not sky130A from PDK_ROOT=$pdk"
+    }
     file delete -force $work
     file mkdir $work
 

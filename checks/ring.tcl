@@ -1,14 +1,14 @@
-# Ring check: a flood fill from every gate never reaches the cell boundary through a tap ring
-# or through the li strap on it. The grid is compressed to the edges of the walls, so a gap
-# of one grid step is one grid column.
+# Ring check: a flood fill from every gate never reaches the cell boundary through a tap ring,
+# the li strap on it or its met1 band. The grid is compressed to the edges of the walls, so a
+# gap of one grid step is one grid column.
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
 
-namespace eval ring {
+namespace eval closure {
     variable margin 0.5
 }
 
-proc ring::overlaps {a b} {
+proc closure::overlaps {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
@@ -16,7 +16,7 @@ proc ring::overlaps {a b} {
 
 # Flood from seed over the grid of the walls within box; returns "" when closed, else the escape
 # point: the last cell on the way out that has walls on two opposite sides, or the seed itself.
-proc ring::flood {walls seed box} {
+proc closure::flood {walls seed box} {
     lassign $box bx1 by1 bx2 by2
     set xs [list $bx1 $bx2]
     set ys [list $by1 $by2]
@@ -74,7 +74,7 @@ proc ring::flood {walls seed box} {
 
 # The point where the fill leaves the ring: the middle of the edge from the last cell on the way
 # out that lies between walls, in its row or its column, to the next cell; the seed when none does.
-proc ring::escape {blocked parent i j xs ys sx sy} {
+proc closure::escape {blocked parent i j xs ys sx sy} {
     set spans [dict create]
     foreach key [dict keys $blocked] {
         lassign [split $key ,] bi bj
@@ -116,7 +116,7 @@ proc ring::escape {blocked parent i j xs ys sx sy} {
     return [list $sx $sy]
 }
 
-proc ring::check {layout} {
+proc closure::check {layout} {
     variable margin
     set lines {}
     set verdict pass
@@ -151,13 +151,17 @@ proc ring::check {layout} {
         set taps [dict get $layout tap_$type]
         if {[llength $taps] == 0} continue
         incr rings
-        set strap {}
-        foreach rect [dict get $layout li] {
-            foreach tap $taps {
-                if {[overlaps $rect $tap]} { lappend strap $rect; break }
+        set bands [list "$type+ tap" $taps]
+        foreach {metal name} [list li "li strap" met1 "met1 band"] {
+            set band {}
+            foreach rect [dict get $layout $metal] {
+                foreach tap $taps {
+                    if {[overlaps $rect $tap]} { lappend band $rect; break }
+                }
             }
+            lappend bands "$name of the $type+ tap" $band
         }
-        foreach {layer walls} [list "$type+ tap" $taps "li strap of the $type+ tap" $strap] {
+        foreach {layer walls} $bands {
             set open ""
             foreach seed $seeds {
                 set point [flood $walls $seed $box]
@@ -184,5 +188,5 @@ proc ring::check {layout} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    flat::main ring $argv
+    flat::main ring closure $argv
 }

@@ -7,14 +7,12 @@ foreach part {flat centroid dummies ring} {
 }
 source [file join $here .. cells params.tcl]
 
-# checks that apply to each kind of primitive
+# checks that apply to each kind of primitive built so far, and the namespace of each check
 set applies {
-    swpair   {centroid dummies ring}
-    diffpair {centroid dummies ring}
-    mirror   {centroid dummies ring}
-    mimarray {centroid ring}
-    ring     {ring}
+    swpair {centroid dummies ring}
+    ring   {ring}
 }
+set namespaces {centroid centroid dummies dummies ring closure}
 
 if {[llength $argv] == 0} {
     puts stderr "usage: tclsh checks/run.tcl NAME ..."
@@ -31,7 +29,7 @@ foreach name $argv {
         }
         set layout [flat::read build/checks/$name.flat]
         foreach check [dict get $applies $kind] {
-            lassign [${check}::check $layout] verdict report
+            lassign [[dict get $namespaces $check]::check $layout] verdict report
             lappend lines {*}$report
             if {$verdict ne "pass"} { lappend failed "$name:$check" }
         }

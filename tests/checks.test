@@ -4,8 +4,10 @@ foreach part {flat centroid dummies ring} {
     source checks/$part.tcl
 }
 
+set namespaces {centroid centroid dummies dummies ring closure}
+
 proc run_check {check name} {
-    if {[catch {${check}::check [flat::read tests/cases/$name.flat]} result]} {
+    if {[catch {[dict get $::namespaces $check]::check [flat::read tests/cases/$name.flat]} result]} {
         return [list error $result]
     }
     return $result
@@ -123,7 +125,29 @@ named_test ring-gap-tap "a tap gap of one grid step fails, and the escape is at 
 
 named_test ring-gap-li "a gap of one grid step in the li strap fails" -body {
     set text [report ring ring_gap_li]
-    list [verdict ring ring_gap_li] [string match "*li strap of the p+ tap open*" $text]
+    list [verdict ring ring_gap_li] [string match "*li strap of the p+ tap open*" $text] \
+        [string match "*met1 band of the p+ tap closed*" $text]
+} -result {fail 1 1}
+
+named_test ring-gap-met1 "a gap of one grid step in the met1 band fails, and the escape is at the gap" -body {
+    set text [report ring ring_gap_met1]
+    list [verdict ring ring_gap_met1] \
+        [string match "*met1 band of the p+ tap open*leaves the ring at (3.0025, 6.0000)*" $text] \
+        [string match "*p+ tap closed*" $text] [string match "*li strap of the p+ tap closed*" $text]
+} -result {fail 1 1 1}
+
+named_test ring-no-met1 "a tap and li strap with no met1 over them fail" -body {
+    list [verdict ring ring_no_met1] [string match "*met1 band of the p+ tap open*" [report ring ring_no_met1]]
+} -result {fail 1}
+
+named_test ring-cell-clean "a closed ring cell with no device passes, flooded from its middle" -body {
+    list [verdict ring ring_cell_clean] [string match "*from (3.000, 3.000)*" [report ring ring_cell_clean]] \
+        [string match "*p+ tap closed around 1 seed(s)*" [report ring ring_cell_clean]]
+} -result {pass 0 1}
+
+named_test ring-cell-gap-tap "a ring cell with no device and one tap segment removed fails" -body {
+    set text [report ring ring_cell_gap_tap]
+    list [verdict ring ring_cell_gap_tap] [string match "*p+ tap open: the fill from (3.000, 3.000)*" $text]
 } -result {fail 1}
 
 named_test ring-outside "a gate outside the ring fails" -body {
@@ -143,6 +167,57 @@ named_test ring-pn-open-p "an open p ring fails although the n ring around it is
     set text [report ring ring_pn_open_p]
     list [verdict ring ring_pn_open_p] [string match "*p+ tap open*" $text] [string match "*n+ tap closed*" $text]
 } -result {fail 1 1}
+
+# Met1 gaps that a random draw of layout faults cut into the built cells, with the tap and the li
+# strap left whole: the cell's flat layout with the box removed from its met1 rectangles
+proc cut_met1 {layout box} {
+    set kept {}
+    set cut 0
+    lassign $box bx1 by1 bx2 by2
+    foreach rect [dict get $layout met1] {
+        lassign $rect x1 y1 x2 y2
+        if {![closure::overlaps $rect $box]} {
+            lappend kept $rect
+            continue
+        }
+        incr cut
+        set middle_x1 [expr {max($x1, $bx1)}]
+        set middle_x2 [expr {min($x2, $bx2)}]
+        foreach piece [list \
+            [list $x1 $y1 $bx1 $y2] [list $bx2 $y1 $x2 $y2] \
+            [list $middle_x1 $y1 $middle_x2 $by1] [list $middle_x1 $by2 $middle_x2 $y2]] {
+            lassign $piece px1 py1 px2 py2
+            if {$px2 > $px1 && $py2 > $py1} { lappend kept $piece }
+        }
+    }
+    if {$cut == 0} {
+        error "the box $box cuts no met1 rectangle"
+    }
+    dict set layout met1 $kept
+    return $layout
+}
+
+foreach {cell side box type} {
+    cuapair_swpair_w120  left            {0.000 3.885 0.500 4.025}   p
+    cuapair_ring_p10x10  right           {10.500 5.360 11.000 6.125} p
+    cuapair_ring_pn10x10 top-of-p-ring   {6.405 11.800 6.505 12.300} p
+    cuapair_ring_n10x10  top             {3.245 11.250 3.815 11.750} n
+    cuapair_swpair_w8    top             {8.855 9.400 9.515 9.900}   p
+    cuapair_swpair_w8    right           {10.440 3.890 10.940 4.240} p
+} {
+    named_test ring-met1-$cell-$side "a met1 gap cut in the $side of $cell fails" -body {
+        set layout [cut_met1 [flat::read build/checks/$cell.flat] $box]
+        lassign [closure::check $layout] verdict lines
+        set text [join $lines \n]
+        list $verdict [string match "*met1 band of the $type+ tap open*" $text] \
+            [string match "*ring: $type+ tap closed*" $text] [string match "*li strap of the $type+ tap closed*" $text]
+    } -result {fail 1 1 1}
+}
+
+named_test ring-met1-cut-misses "a cut that misses every met1 rectangle is an error, not a case" -body {
+    catch {cut_met1 [flat::read tests/cases/ring_clean.flat] {2.0 2.0 3.0 3.0}} message
+    set message
+} -result "the box 2.0 2.0 3.0 3.0 cuts no met1 rectangle"
 
 # unreadable input fails every check
 foreach {name message} {
@@ -166,3 +241,19 @@ named_test checks-run-missing "the check runner fails on a cell with no flat lay
     set status [catch {exec tclsh checks/run.tcl cuapair_swpair_absent 2>@1} output]
     list $status [string match "*no params file params/cuapair_swpair_absent.tcl*" $output]
 } -result {1 1}
+
+# the Magic side, on a scratch copy with no sky130A tech
+named_test flatten-no-tech "flatten fails, naming PDK_ROOT, when Magic has not loaded sky130A" -body {
+    set dir build/tests/flatten_tech
+    file delete -force $dir
+    file mkdir $dir/build/mag $dir/build/checks
+    file copy checks $dir/checks
+    file copy build/mag/cuapair_ring_p10x10.mag $dir/build/mag/
+    close [open $dir/build/checks/cuapair_ring_p10x10.flat w]
+    set status [catch {
+        exec env CUAPAIR_CELL=cuapair_ring_p10x10 PDK_ROOT=$dir/nopdk sh -c \
+            "cd $dir && magic -dnull -noconsole -rcfile nopdk/sky130A.magicrc checks/flatten.tcl" 2>@1
+    } output]
+    list $status [string match "*not sky130A from PDK_ROOT=$dir/nopdk*" $output] \
+        [file exists $dir/build/checks/cuapair_ring_p10x10.flat]
+} -result {1 1 0}
