@@ -8,9 +8,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(sort $(basename $(notdir $(wildcard params/*.tcl))))
 GENERATOR := $(wildcard cells/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
-CONFIGS := signoff/primitives.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells views check test signoff pictures analysis clean
+.PHONY: all cells views check listed configs test signoff pictures analysis clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -40,10 +40,18 @@ build/checks/%.flat: build/mag/%.mag checks/flatten.tcl
 check: $(FLATS)
 	@tclsh checks/run.tcl $(CELLS)
 
-test: check
+# every dict is a cell of a configuration, and every listed cell has a dict
+listed:
+	@tclsh checks/listed.tcl $(CONFIGS)
+
+# the configurations that make and CI sign off
+configs:
+	@echo $(CONFIGS)
+
+test: check listed
 	@tclsh tests/run.tcl
 
-signoff: check
+signoff: check listed
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

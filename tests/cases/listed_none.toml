@@ -1,0 +1,5 @@
+# a configuration with no cell
+kind = "cells"
+
+[[spec]]
+name = "cuapair_a"

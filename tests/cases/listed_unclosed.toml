@@ -1,0 +1,4 @@
+# a cells list that is never closed
+[library]
+cells = [
+    "cuapair_a",

@@ -1,0 +1,70 @@
+# The check that every dict in params/ is signed off by a configuration
+
+source checks/listed.tcl
+
+proc listed_case {dicts args} {
+    set configs {}
+    foreach name $args { lappend configs tests/cases/$name.toml }
+    if {[catch {listed::check $dicts $configs} result]} {
+        return "error: $result"
+    }
+    return $result
+}
+
+named_test listed-clean "three dicts, each listed once, give no problem" -body {
+    listed_case {cuapair_c cuapair_b cuapair_a} listed_clean
+} -result {}
+
+named_test listed-cells "the cells of the library table and the name of each cell table are read, and nothing else" -body {
+    listed::cells tests/cases/listed_clean.toml
+} -result {cuapair_a cuapair_b cuapair_c}
+
+named_test listed-multiline "a cells list over several lines is read whole" -body {
+    listed::cells tests/cases/listed_multiline.toml
+} -result {cuapair_a cuapair_b}
+
+named_test listed-unlisted-dict "a dict in no configuration is named" -body {
+    listed_case {cuapair_a cuapair_b cuapair_c cuapair_d} listed_clean
+} -match glob -result {{cuapair_d: params/cuapair_d.tcl is in no configuration *}}
+
+named_test listed-no-dict "a listed cell with no dict is named" -body {
+    listed_case {cuapair_a cuapair_c} listed_clean
+} -result {{cuapair_b: listed in tests/cases/listed_clean.toml but has no params/cuapair_b.tcl}}
+
+named_test listed-both "a missing dict and an unlisted one are both named, in either configuration order" -body {
+    list [listed_case {cuapair_a cuapair_b cuapair_c cuapair_e} listed_multiline listed_clean] \
+        [listed_case {cuapair_a cuapair_b cuapair_c cuapair_e} listed_clean listed_multiline]
+} -match glob -result {{{cuapair_e: *}} {{cuapair_e: *}}}
+
+named_test listed-garbled "an unquoted name in the cells list fails" -body {
+    listed_case {cuapair_a} listed_garbled
+} -result {error: tests/cases/listed_garbled.toml:3: 'cuapair_b' in the cells list is not a quoted name}
+
+named_test listed-unclosed "a cells list that is never closed fails" -body {
+    listed_case {cuapair_a} listed_unclosed
+} -result {error: tests/cases/listed_unclosed.toml:3: the cells list is never closed}
+
+named_test listed-none "a configuration that lists no cell fails" -body {
+    listed_case {cuapair_a} listed_none
+} -result {error: tests/cases/listed_none.toml lists no cell}
+
+named_test listed-missing "a missing configuration fails" -body {
+    listed_case {cuapair_a} listed_absent
+} -result {error: no configuration tests/cases/listed_absent.toml}
+
+named_test listed-no-configuration "no configuration at all fails" -body {
+    listed_case {cuapair_a}
+} -result {error: no sign-off configuration is given}
+
+# the command on a scratch project that holds one dict more than its configuration lists
+named_test listed-command "the command fails and names a dict that no configuration lists" -body {
+    set dir build/tests/listed
+    file delete -force $dir
+    file mkdir $dir/params $dir/signoff
+    file copy checks $dir/checks
+    foreach path [glob params/*.tcl] { file copy $path $dir/params/ }
+    file copy signoff/primitives.toml $dir/signoff/
+    close [open $dir/params/cuapair_ring_p12x12.tcl w]
+    set status [catch {exec sh -c "cd $dir && tclsh checks/listed.tcl signoff/primitives.toml" 2>@1} output]
+    list $status [string match "*cuapair_ring_p12x12: params/cuapair_ring_p12x12.tcl is in no configuration*" $output]
+} -result {1 1}
