@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row below is a failing case found in the architecture of the library and the mixer, first by a design review before any design work (R1 to R8) and then by a second reading of the architecture against the specification (S1 and S2). R1 to R8 were worked with small ngspice runs on the kit's models or with arithmetic, and S1 and S2 were found by reading alone. Each case led to a fix of the architecture, and no limit of the specification was eased. The last column names the test or run that covers the case, or says that none exists yet.
+Each row below is a failing case found in the architecture of the library and the mixer, first by a design review before any design work (R1 to R8) and then by a second reading of the architecture against the specification (S1 to S5). R1 to R8 were worked with small ngspice runs on the kit's models or with arithmetic, and S1 to S5 were found by reading alone. Each case led to a fix of the architecture, and no limit of the specification was eased. The last column names the test or run that covers the case, or says that none exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,18 @@ Each row below is a failing case found in the architecture of the library and th
      - high
      - Group transistors by gate net together with their unordered drain and source nets, and capacitors by plate nets. A matched primitive that yields fewer than two groups fails. Off-centroid mirror and MIM cases join the check's tests.
      - The centroid check groups this way. ``centroid-mirror-rroo`` and ``centroid-mim-aabb`` fail, ``centroid-mirror-roor`` and ``centroid-mim-abba`` pass, and ``centroid-one-group`` fails, all in ``make test``. The mirror and MIM array themselves are not built yet (``brief:cell:mirror``, ``brief:cell:mimarray``).
+   * - S3
+     - With a 3 pF coupling cap, a 0.6 pF gate and a 100 kohm bias resistor, the bias time constant is 360 ns. After 100 ns of settling the gate still sits about 0.1 V high, so the loss reads low at ``ss_1v10``.
+     - high
+     - Settle for at least five of the slowest bias time constants, or start from the settled bias. The conversion testbench fails when the mean voltage of either switch gate differs by more than 2 mV between the two halves of its window.
+     - None yet; the mixer and its conversion testbench are not built (``shm2x:spec:cl_ssb``, ``brief:study:benches`` in ``signoff/pending``).
+   * - S4
+     - The ring check started its fill only from gates, so a ring cell, or a ringed MIM array, with one segment deleted had no start point and passed.
+     - high
+     - A cell with no device is flooded from the middle of its bounding box, and a cell with taps and no start point fails.
+     - ``ring-cell-gap-tap`` (a ring cell with no device and its top tap segment removed fails) and ``ring-cell-clean`` (the same cell closed passes) in ``make test``. The planted fault ``ring_gap`` removes the top segment of every ring, the three ring cells included, and is caught by ``make check`` in ``signoff run signoff/primitives.toml``.
+   * - S5
+     - ``LOP`` and ``LON`` had no stated DC level. A ground-referenced 50 ohm source peaks at 0.45 V, below a CMOS threshold at ss, so no pulses are made.
+     - high
+     - The LO ports are ground-referenced. The LO buffer AC-couples and self-biases its inputs, and the testbenches drive it from sources at 0 V DC.
+     - None yet; the LO buffer and its testbenches are not built (``shm2x:spec:idd``, ``brief:study:benches`` in ``signoff/pending``).

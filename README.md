@@ -4,16 +4,22 @@ cuapair-cells is a library of matched layout primitives for SKY130 low-threshold
 
 The library so far holds the common-centroid switch pair (`swpair`) and the p+ and n-well guard rings (`ring`). Each cell in `params/` is drawn by `cells/generate.tcl` into a Magic layout, a SPICE subcircuit written from the dict alone, and a LEF abstract. The layout checks in `checks/` then read each cell back from its layout and check that the matched devices share one centroid, that every row ends in dummies and that the guard ring is closed. `doc/primitives.md` describes the cells and the checks, and `doc/design_review.rst` keeps the design review of the architecture as a table of failing cases.
 
+## Set-up
+
+The project installs no EDA tool of its own. Magic, Netgen, ngspice, KLayout and the `signoff` command are expected on `PATH`, as they are on the project's build machine (Magic 8.3.629, Netgen 1.5.321, ngspice 45, KLayout 0.30.8). The sky130A kit is read from `$PDK_ROOT/sky130A`, and `PDK_ROOT` defaults to `/opt/pdk`. The Makefile takes Magic's tech from `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` and the models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. When that kit is missing, the generator and `checks/flatten.tcl` stop with a message that names `PDK_ROOT`, and no view is written. From Debian, `make test` and sign-off need `tcl` (with its own tcltest), `make` and `patch`, which `.ci/run` installs, and `make analysis` needs `gnuplot`.
+
+A single cell is built with `make build/mag/NAME.mag`, which writes its layout and its SPICE and LEF views from `params/NAME.tcl`. `make build/checks/NAME.flat` then reads it back, and `tclsh checks/run.tcl NAME` runs its layout checks. A new dict in `params/` must also be listed in a configuration in `signoff/`, or `make test` fails and names it. After a failed build, `make clean` removes everything under `build/`, so the next `make` starts from the dicts.
+
 ## Commands
 
 On a fresh machine, from the project root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view from `params/`, runs the layout checks and then `signoff run` on each configuration in `signoff/` |
-| `make test` | runs the layout checks and the unit tests in `tests/`; the last line is `N passed, N failed` |
+| `make` | builds every view from `params/`, runs the layout checks and the listed check, and then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the layout checks, the listed check and the unit tests in `tests/`; the last line is `N passed, N failed` |
 
-Other targets: `make cells` builds the views into `build/`, `make check` runs only the layout checks, `make analysis` runs the conductance study of the switch pair against ngspice and writes `doc/results/analysis.md` (about 4 minutes, not part of CI), `make views` copies the SPICE and LEF views into the committed `views/`, and `make pictures` renders the layout pictures of `doc/pictures/`. After a change of the generator or a dict, run `make views` and commit the views, because sign-off compares them with the ones just built.
+Other targets: `make cells` builds the views into `build/`, `make check` runs only the layout checks, `make listed` checks that every dict in `params/` is a cell of a configuration and that every listed cell has a dict, and `make configs` prints the configurations that `make` and CI sign off (every `signoff/*.toml` but the limits files). `make analysis` runs the conductance study of the switch pair against ngspice and writes `doc/results/analysis.md` (about 4 minutes, not part of CI). `make views` copies the SPICE and LEF views into the committed `views/`, and `make pictures` renders the layout pictures and overwrites the committed ones in `doc/pictures/`. After a change of the generator or a dict, run `make views` and commit the views, because sign-off compares them with the ones just built.
 
 ## Tools
 
@@ -22,11 +28,11 @@ Other targets: `make cells` builds the views into `build/`, `make check` runs on
 | `magic` 8.3 with the sky130A tech files under `$PDK_ROOT` | drawing and extraction |
 | `netgen` | LVS, run by `signoff` |
 | `ngspice` 45 | testbenches, with `libs.tech/combined/sky130.lib.spice` |
-| `tclsh` 8.6 with `tcllib` | tests and analysis |
+| `tclsh` 8.6 with tcltest | tests and analysis |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification rows and the planted faults |
 | `klayout` | only for `make pictures` |
 | `gnuplot` | only for `make analysis` |
 
 `signoff run signoff/NAME.toml` ends in one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, which CI prints. No release is cut while that list holds a row.
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, builds every view from source, runs `signoff run` on each configuration and prints `signoff/pending`. It fails when any of these fails.
+`.ci/run` installs the Debian packages it uses, builds every view from source, runs `make test`, runs `signoff run` on each configuration that `make configs` names and prints `signoff/pending`. It fails when any of these fails.

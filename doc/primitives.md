@@ -52,7 +52,7 @@ The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff ru
 
 *`cuapair_swpair_w120`, rendered by `make pictures`.*
 
-The `swpair` testbench (`benches/swpair.sp`) turns each switch on with its gate at VDD and 10 mV across it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is the one that `signoff run signoff/primitives.toml` wrote on those netlists, at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at tt for the match rows. The limits are the library's own datasheet values.
+The `swpair` testbench (`benches/swpair.sp`) turns each switch on with its gate at VDD and 10 mV across it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is the one that `signoff run signoff/primitives.toml` wrote on those netlists, at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
 
 | Row | Limit | Worst | Unit | Where |
 |---|---|---|---|---|
@@ -60,10 +60,15 @@ The `swpair` testbench (`benches/swpair.sp`) turns each switch on with its gate 
 | On-resistance of switch B of `cuapair_swpair_w8` | at most 320 | 275.3 | ohm | ss_1v10 |
 | On-resistance of switch A of `cuapair_swpair_w120` | at most 20 | 18.82 | ohm | ss_1v10 |
 | On-resistance of switch B of `cuapair_swpair_w120` | at most 20 | 18.82 | ohm | ss_1v10 |
-| A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 1.81 | % | tt, 20 samples |
-| A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.42 | % | tt, 20 samples |
+| A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 2.50 | % | ss_1v10, 20 samples |
+| A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.63 | % | ss_1v10, 20 samples |
 
-Without wiring resistance (`parasitics = "c"`), `signoff run signoff/primitives.toml` read 15.4 ohm for `cuapair_swpair_w120` at `ss_1v10` on the same bench. Of the 3.4 ohm difference, part is the metal and part is how Magic's resistance extraction lumps each finger's contact arrays into a few nodes. On trial layouts with one and with six pairs of met2 buses over each row, `signoff sim signoff/primitives.toml swpair --corner ss_1v10` read 18.4 and 20.4 ohm, although more buses give the current more parallel paths. We sign off on the larger figure.
+The match rows are run at every corner because mismatch grows as the overdrive falls. The same run gave these mean + 3 sigma figures at each corner:
+
+| Cell | tt (%) | ss_1v10 (%) | ff_1v32 (%) |
+|---|---|---|---|
+| `cuapair_swpair_w8` | 1.81 | 2.50 | 1.30 |
+| `cuapair_swpair_w120` | 0.42 | 0.63 | 0.34 |
 
 ## Guard rings (`ring`)
 
@@ -97,12 +102,6 @@ A `p` ring is a closed p+ tap band on `VSS`. An `n` ring is an n-well band holdi
 
 *`cuapair_ring_n10x10`, rendered by `make pictures`.*
 
-## Sign-off
-
-`signoff/primitives.toml` lists every cell. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` bench at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
-
-The planted faults `ring_gap` and `pair_off_centroid` are caught by the layout checks below, which signoff runs as `make check` on a patched copy.
-
 ## Layout checks
 
 DRC and LVS do not see placement, and extraction here holds only R and C, so a pair whose centroids sit apart, a row without its end dummy or an open guard ring would all sign off. `make check` (part of `make test` and `make`) therefore reads every cell back from its layout. `checks/flatten.tcl` loads the cell in Magic, flattens and extracts it, and writes `build/checks/NAME.flat`: one line per device with its gate rectangle and its nets, and the rectangles of the tap, diffusion, li and met1 layers. The checks in tclsh read that file, print what they measured into `build/checks/NAME.txt` and fail the make when they miss. A missing, empty, cut-short or garbled file fails every check with the line it could not read.
@@ -111,9 +110,11 @@ DRC and LVS do not see placement, and extraction here holds only R and C, so a p
 |---|---|---|
 | centroid | the area-weighted gate centroids of all matched groups agree within 0.005 um (one grid step) in x and in y, and there are at least two groups | `swpair` (and the mirror, pair and MIM array to come) |
 | dummies | in every connected piece of diffusion that holds a matched device, the first and the last device along the row are dummies | `swpair` |
-| ring | a flood fill from every gate, over a grid compressed to the edges of the tap, never reaches the cell boundary through the tap or through the li strap on it, for each tap type present | every cell |
+| ring | a flood fill from every gate, over a grid compressed to the edges of the walls, never reaches the cell boundary through the tap, through the li strap on it or through its met1 band, for each tap type present | every cell |
 
-A matched group is a set of transistors with the same gate net and the same pair of drain and source nets, or capacitors with the same plate nets. Grouping by the drain nets too matters for a mirror, where the reference and output fingers share one gate net. A transistor whose gate is on `VSS` or `VDD`, or a capacitor with both plates on a supply, is a dummy and belongs to no group. A cell with no device is flooded from its middle.
+A matched group is a set of transistors with the same gate net and the same pair of drain and source nets, or capacitors with the same plate nets. Grouping by the drain nets too matters for a mirror, where the reference and output fingers share one gate net. A transistor whose gate is on `VSS` or `VDD`, or a capacitor with both plates on a supply, is a dummy and belongs to no group.
+
+The ring check floods three walls in turn for each tap type: the tap itself, the li rectangles that overlap it and the met1 rectangles that overlap it. A gap of one grid step in any of the three lets the fill out, and the check reports the point where it leaves. A ring with no li or no met1 over its tap fails for the same reason. A cell with no device, such as a ring cell, is flooded from the middle of its bounding box.
 
 As an example, here is the centroid check on `cuapair_swpair_w8` (`ABBA/BAAB`, from `build/checks/cuapair_swpair_w8.txt`). The gates are 0.15 x 2.0 um, so every finger has the same weight. Switch A has its bottom-row fingers centred at x 5.23 and 5.71 um (y 3.7) and its top-row fingers at 4.75 and 6.19 um (y 6.2). Its centroid is therefore ((5.23 + 5.71 + 4.75 + 6.19) / 4, (3.7 + 3.7 + 6.2 + 6.2) / 4) = (5.47, 4.95) um. Switch B holds the other four positions and lands on the same point:
 
@@ -123,3 +124,9 @@ As an example, here is the centroid check on `cuapair_swpair_w8` (`ABBA/BAAB`, f
     centroid: pass, largest offset 0.0000 um against 0.005 um
 
 With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` becomes `BABABABABABABABA`. The check then reports a largest offset of 0.2400 um, half the 0.48 um finger pitch, and fails. With the `ring_gap` patch, the top segment of every ring is missing, and the ring check reports where the fill leaves the cell, for example `p+ tap open: the fill from (12.430, 6.450) leaves the ring at (8.3500, 20.9000) um` for `cuapair_swpair_w120`.
+
+## Sign-off
+
+`signoff/primitives.toml` lists every cell, and `make listed` (part of `make test` and `make`) fails on a dict in `params/` that no configuration lists, so a new cell can't reach sign-off without its DRC and LVS. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` bench at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
+
+The planted faults `ring_gap` and `pair_off_centroid` are caught by the layout checks above, which signoff runs as `make check` on a patched copy.
