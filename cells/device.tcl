@@ -8,7 +8,7 @@ proc device::metrics {w l} {
     set pad [expr {max($l, $contact + 2 * [shapes::nm $rules::licon_8])}]
     set gap [shapes::nm $rules::licon_11]
     set needed [expr {($pad + [shapes::nm $rules::poly_2] - $contact - $l) / 2.0}]
-    set gap [shapes::up5 [expr {max($gap, $needed)}]]
+    set gap [shapes::grid_up [expr {max($gap, $needed)}]]
     set pitch [expr {$contact + $l + 2 * $gap}]
 
     # Contact rows above the diffusion: strip li ends 80 nm past its contacts, and the gate
@@ -16,7 +16,7 @@ proc device::metrics {w l} {
     set strip_li [shapes::nm $rules::li_5]
     set strip_top [expr {$strip_li - [shapes::nm $rules::licon_5c]}]
     set pad_li [expr {$contact / 2}]
-    set poly_contact [shapes::up5 [expr {$strip_top + [shapes::nm $rules::li_3] + $pad_li}]]
+    set poly_contact [shapes::grid_up [expr {$strip_top + [shapes::nm $rules::li_3] + $pad_li}]]
     set poly_contact [expr {max($poly_contact, [shapes::nm $rules::licon_14])}]
 
     return [dict create w $w l $l pitch $pitch gap $gap contact $contact pad $pad \
@@ -69,7 +69,7 @@ proc device::row {metrics index gates strips base mirrored layer} {
         set x2 [expr {$x1 + $l}]
         set center2 [expr {$x1 + $x2}]
         set contact_x1 [expr {($center2 - $contact) / 2}]
-        set contact_x1 [expr {$contact_x1 - $contact_x1 % 5}]
+        set contact_x1 [shapes::grid_down $contact_x1]
         set contact_x2 [expr {$contact_x1 + $contact}]
         set pad_x1 [expr {min($x1, $contact_x1 - [shapes::nm $rules::licon_8])}]
         set pad_x2 [expr {max($x2, $contact_x2 + [shapes::nm $rules::licon_8])}]

@@ -5,7 +5,7 @@ namespace eval generate {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules shapes params device ring route swpair views} {
+foreach part {rules shapes params route device ring swpair views} {
     source [file join $generate::here $part.tcl]
 }
 

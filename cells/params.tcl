@@ -47,8 +47,9 @@ proc params::number {params key} {
     if {![string is double -strict $value] || $value <= 0} {
         error "$key '$value' is not a positive number"
     }
-    if {abs($value * 200.0 - round($value * 200.0)) > 1e-6} {
-        error "$key $value is off the 0.005 um manufacturing grid"
+    set steps [expr {$value / $rules::grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$key $value is off the $rules::grid um manufacturing grid"
     }
     return $value
 }
@@ -57,7 +58,7 @@ proc params::kit_device {device} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set, so device '$device' cannot be looked up in the kit"
     }
-    set models [glob -nocomplain [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_pr spice sky130_fd_pr__${device}.*]]
+    set models [glob -nocomplain [file join $::env(PDK_ROOT) $rules::tech libs.ref sky130_fd_pr spice sky130_fd_pr__${device}.*]]
     return [expr {[llength $models] > 0}]
 }
 

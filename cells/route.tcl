@@ -1,7 +1,8 @@
 # Routing helpers: via1 stacks, horizontal met2 buses, vertical met1 spines
 
 namespace eval route {
-    variable via 260     ;# Magic's via1 contact with its met1 and met2 enclosure (via.1a + 2 via.4a)
+    # Magic's via1 contact with its met1 and met2 enclosure, in nm
+    variable via [expr {[shapes::nm $rules::via_1a] + 2 * [shapes::nm $rules::via_4a]}]
     variable spine 400
     variable current_spine 2000
     variable spine_space 300

@@ -10,10 +10,15 @@ proc shapes::reset {} {
     variable labels {}
 }
 
+# The manufacturing grid in nm
+proc shapes::grid {} {
+    return [expr {round($rules::grid * 1000.0)}]
+}
+
 proc shapes::nm {um} {
     set value [expr {round($um * 1000.0)}]
-    if {$value % 5 != 0} {
-        error "$um um is off the 0.005 um manufacturing grid"
+    if {$value % [grid] != 0} {
+        error "$um um is off the $rules::grid um manufacturing grid"
     }
     return $value
 }
@@ -22,18 +27,24 @@ proc shapes::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
-# round up to the 5 nm grid
-proc shapes::up5 {nm} {
-    return [expr {int(ceil($nm / 5.0)) * 5}]
+# nm rounded up or down to the grid
+proc shapes::grid_up {nm} {
+    set grid [grid]
+    return [expr {int(ceil($nm / double($grid))) * $grid}]
+}
+
+proc shapes::grid_down {nm} {
+    return [expr {$nm - $nm % [grid]}]
 }
 
 proc shapes::rect {layer x1 y1 x2 y2 {net ""}} {
     variable rects
     if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
     if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
+    set grid [grid]
     foreach value [list $x1 $y1 $x2 $y2] {
-        if {$value % 5 != 0} {
-            error "shape on $layer at ($x1 $y1 $x2 $y2) is off the 5 nm grid"
+        if {$value % $grid != 0} {
+            error "shape on $layer at ($x1 $y1 $x2 $y2) is off the $grid nm grid"
         }
     }
     if {$x1 == $x2 || $y1 == $y2} {

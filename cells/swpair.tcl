@@ -38,7 +38,7 @@ proc swpair::draw {params} {
     set count [expr {[string length [lindex $rows 0]] + 2 * $dummies}]
     set pairs [expr {max(1, $w / $bus_pitch)}]
     set buses [expr {2 * $pairs}]
-    set slot [expr {($w / $buses) - ($w / $buses) % 5}]
+    set slot [shapes::grid_down [expr {$w / $buses}]]
 
     # rows bottom-up; row 0 is the top row and has its gate contacts above it
     set places {}
