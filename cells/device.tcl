@@ -2,92 +2,99 @@
 
 namespace eval device {}
 
-# Fixed offsets of a row, in nm, from the finger size
+# Offsets of a row in nm that follow from the finger size and the kit rules
 proc device::metrics {w l} {
     set contact [shapes::nm $rules::licon_1]
     set pad [expr {max($l, $contact + 2 * [shapes::nm $rules::licon_8])}]
-    set gap [shapes::nm $rules::licon_11]
     set needed [expr {($pad + [shapes::nm $rules::poly_2] - $contact - $l) / 2.0}]
-    set gap [shapes::grid_up [expr {max($gap, $needed)}]]
+    set gap [shapes::grid_up [expr {max([shapes::nm $rules::licon_11], $needed)}]]
     set pitch [expr {$contact + $l + 2 * $gap}]
 
-    # Contact rows above the diffusion: strip li ends 80 nm past its contacts, and the gate
+    # Contact rows above the diffusion: strip li ends li.5 past its contacts, and the gate
     # contact's li pad must clear it by li.3.
-    set strip_li [shapes::nm $rules::li_5]
-    set strip_top [expr {$strip_li - [shapes::nm $rules::licon_5c]}]
+    set strip_top [expr {[shapes::nm $rules::li_5] - [shapes::nm $rules::licon_5c]}]
     set pad_li [expr {$contact / 2}]
     set poly_contact [shapes::grid_up [expr {$strip_top + [shapes::nm $rules::li_3] + $pad_li}]]
     set poly_contact [expr {max($poly_contact, [shapes::nm $rules::licon_14])}]
 
     return [dict create w $w l $l pitch $pitch gap $gap contact $contact pad $pad \
                 strip_top $strip_top poly_contact $poly_contact pad_li $pad_li \
-                strap 260 stub 260 bus 400 bus_space 300 \
-                gate_bus1 700 gate_bus2 1400 gate_region 1800 \
                 diff_end [expr {$contact / 2 + [shapes::nm $rules::licon_5c]}]]
 }
 
 # Draw one row. gates: net of each gate, left to right (dummies on VSS);
 # strips: net of each S/D strip, one more than gates. Returns the row's placement.
 proc device::row {metrics index gates strips base mirrored layer} {
-    dict with metrics {}
+    set w [dict get $metrics w]
     set count [llength $gates]
     if {[llength $strips] != $count + 1} {
         error "row $index: [llength $strips] strips for $count gates"
     }
 
-    set place [dict create base $base mirrored $mirrored w $w]
+    set x_left [expr {-[dict get $metrics diff_end]}]
+    set x_right [expr {$count * [dict get $metrics pitch] + [dict get $metrics diff_end]}]
+    set contact_low [expr {$w + [dict get $metrics poly_contact]}]
+    set place [dict create base $base mirrored $mirrored w $w gates $gates strips $strips \
+                   x_left $x_left x_right $x_right contact_low $contact_low \
+                   contact_high [expr {$contact_low + [dict get $metrics contact]}]]
 
-    # diffusion
-    set x_left [expr {-$diff_end}]
-    set x_right [expr {$count * $pitch + $diff_end}]
     row_rect $place ndiff $x_left 0 $x_right $w ""
+    row_strips $place $metrics
+    dict set place gate_x [row_gates $place $metrics $layer]
+    return $place
+}
 
-    # S/D strips
-    set half [expr {$contact / 2}]
-    set strap_half [expr {$strap / 2}]
+# S/D strips, contacted over the whole finger width; each met1 strap is as wide as the via1 on it
+proc device::row_strips {place metrics} {
+    set w [dict get $place w]
+    set pitch [dict get $metrics pitch]
+    set strip_top [dict get $metrics strip_top]
+    set half [expr {[dict get $metrics contact] / 2}]
+    set strap_half [expr {$route::via / 2}]
     set enclosure [shapes::nm $rules::licon_5c]
-    for {set k 0} {$k <= $count} {incr k} {
+    set k 0
+    foreach net [dict get $place strips] {
         set x [expr {$k * $pitch}]
-        set net [lindex $strips $k]
         row_rect $place ndc [expr {$x - $half}] $enclosure [expr {$x + $half}] [expr {$w - $enclosure}] $net
         row_rect $place li [expr {$x - $half}] [expr {-$strip_top}] [expr {$x + $half}] [expr {$w + $strip_top}] $net
         row_rect $place mcon [expr {$x - $half}] $enclosure [expr {$x + $half}] [expr {$w - $enclosure}] $net
         row_rect $place m1 [expr {$x - $strap_half}] 0 [expr {$x + $strap_half}] $w $net
+        incr k
     }
+}
 
-    # gates, each with its contact above the diffusion
+# Gates, each with its contact above the diffusion. Returns the x span of each gate contact.
+proc device::row_gates {place metrics layer} {
+    set w [dict get $place w]
+    set l [dict get $metrics l]
+    set pitch [dict get $metrics pitch]
+    set contact [dict get $metrics contact]
+    set pad_li [dict get $metrics pad_li]
+    set first [expr {$contact / 2 + [dict get $metrics gap]}]
     set cap [shapes::nm $rules::poly_8]
-    set pad_half [expr {$pad / 2}]
+    set pad_enclosure [shapes::nm $rules::licon_8]
     set poly_enclosure [shapes::nm $rules::licon_8a]
-    set li_enclosure [expr {$pad_li}]
-    set contact_low [expr {$w + $poly_contact}]
-    set contact_high [expr {$contact_low + $contact}]
-    set gate_x {}
-    for {set i 0} {$i < $count} {incr i} {
-        set net [lindex $gates $i]
-        set x1 [expr {$i * $pitch + $half + $gap}]
+    set contact_low [dict get $place contact_low]
+    set contact_high [dict get $place contact_high]
+    set contacts {}
+    set i 0
+    foreach net [dict get $place gates] {
+        set x1 [expr {$i * $pitch + $first}]
         set x2 [expr {$x1 + $l}]
-        set center2 [expr {$x1 + $x2}]
-        set contact_x1 [expr {($center2 - $contact) / 2}]
-        set contact_x1 [shapes::grid_down $contact_x1]
+        set contact_x1 [shapes::grid_down [expr {($x1 + $x2 - $contact) / 2}]]
         set contact_x2 [expr {$contact_x1 + $contact}]
-        set pad_x1 [expr {min($x1, $contact_x1 - [shapes::nm $rules::licon_8])}]
-        set pad_x2 [expr {max($x2, $contact_x2 + [shapes::nm $rules::licon_8])}]
-        lappend gate_x [list $contact_x1 $contact_x2]
+        set pad_x1 [expr {min($x1, $contact_x1 - $pad_enclosure)}]
+        set pad_x2 [expr {max($x2, $contact_x2 + $pad_enclosure)}]
+        lappend contacts [list $contact_x1 $contact_x2]
 
         row_rect $place poly $x1 [expr {-$cap}] $x2 [expr {$contact_low - $poly_enclosure}] $net
         row_rect $place poly $pad_x1 [expr {$contact_low - $poly_enclosure}] $pad_x2 [expr {$contact_high + $poly_enclosure}] $net
         row_rect $place $layer $x1 0 $x2 $w $net
         row_rect $place pc $contact_x1 $contact_low $contact_x2 $contact_high $net
-        row_rect $place li $contact_x1 [expr {$contact_low - $li_enclosure}] $contact_x2 [expr {$contact_high + $li_enclosure}] $net
+        row_rect $place li $contact_x1 [expr {$contact_low - $pad_li}] $contact_x2 [expr {$contact_high + $pad_li}] $net
+        incr i
     }
-
-    dict set place gate_x $gate_x
-    dict set place x_left $x_left
-    dict set place x_right $x_right
-    dict set place contact_low $contact_low
-    dict set place contact_high $contact_high
-    return $place
+    return $contacts
 }
 
 # Global y of a row-local y
@@ -96,6 +103,11 @@ proc device::row_y {place y} {
         return [expr {[dict get $place base] + [dict get $place w] - $y}]
     }
     return [expr {[dict get $place base] + $y}]
+}
+
+# Global span of a row-local span, lower edge first
+proc device::row_span {place y1 y2} {
+    return [lsort -integer [list [row_y $place $y1] [row_y $place $y2]]]
 }
 
 proc device::row_rect {place layer x1 y1 x2 y2 net} {

@@ -17,19 +17,10 @@ proc generate::outputs {name} {
 proc generate::build {name} {
     set params [params::check [params::load params/$name.tcl] $name]
     shapes::reset
-    switch [dict get $params kind] {
-        swpair { swpair::draw $params }
-        ring   { draw_ring $params }
-    }
+    ::[dict get $params kind]::draw $params
     lassign [shapes::bbox] x1 y1
     shapes::shift [expr {-$x1}] [expr {-$y1}]
     return [dict create params $params spice [views::spice $params] lef [views::lef $params]]
-}
-
-proc generate::draw_ring {params} {
-    set inside [list 0 0 [shapes::nm [dict get $params w]] [shapes::nm [dict get $params h]]]
-    ring::draw [dict get $params ring] $inside
-    swpair::ring_labels [dict get $params ring] $inside
 }
 
 proc generate::place_box {x1 y1 x2 y2} {

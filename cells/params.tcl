@@ -3,15 +3,6 @@
 namespace eval params {
     variable kinds {swpair diffpair mirror mimarray ring}
     variable built {swpair ring}
-
-    # keys of each kind, with their defaults ("" for required)
-    variable keys {
-        swpair {kind "" name "" device nfet_01v8_lvt w "" l 0.15 fingers "" pattern "" dummies 1 ring p}
-        ring   {kind "" name "" w "" h "" ring p}
-    }
-
-    # met2 buses over a switch-pair row need two tracks of via1
-    variable swpair_wmin 0.8
 }
 
 proc params::load {path} {
@@ -62,11 +53,11 @@ proc params::kit_device {device} {
     return [expr {[llength $models] > 0}]
 }
 
-# Check a dict against its kind and fill in defaults. stem is the params file's name.
+# Check a dict against its kind and fill in the defaults of KIND::defaults ("" for a key
+# that must be given). stem is the params file's name.
 proc params::check {params stem} {
     variable kinds
     variable built
-    variable keys
 
     if {![dict exists $params kind]} {
         error "key 'kind' is missing (one of: $kinds)"
@@ -78,7 +69,7 @@ proc params::check {params stem} {
     if {$kind ni $built} {
         error "kind '$kind' is not built yet (built: $built)"
     }
-    set defaults [dict get $keys $kind]
+    set defaults [::${kind}::defaults]
     foreach key [dict keys $params] {
         if {![dict exists $defaults $key]} {
             error "unknown key '$key' for kind $kind (keys: [dict keys $defaults])"
@@ -99,80 +90,6 @@ proc params::check {params stem} {
         error "name '$name' lacks the cuapair_ prefix"
     }
 
-    check_$kind $full
+    ::${kind}::check $full
     return $full
-}
-
-proc params::check_swpair {params} {
-    variable swpair_wmin
-    set device [dict get $params device]
-    if {![kit_device $device]} {
-        error "device '$device' is not a device of the kit (no sky130_fd_pr__$device model under PDK_ROOT)"
-    }
-    if {![dict exists $rules::devices $device] || [dict get $rules::devices $device type] ne "n"} {
-        error "device '$device' cannot be drawn as a switch pair (allowed: nfet_01v8_lvt nfet_01v8)"
-    }
-    set limits [dict get $rules::devices $device]
-
-    set w [number $params w]
-    set l [number $params l]
-    if {$w < [dict get $limits wmin] - 1e-9} {
-        error "w $w um is below the $device model's least width of [dict get $limits wmin] um"
-    }
-    if {$w < $swpair_wmin - 1e-9} {
-        error "w $w um is below $swpair_wmin um, which a switch pair needs for its D and S buses over each row"
-    }
-    if {$l < [dict get $limits lmin] - 1e-9} {
-        error "l $l um is below the $device model's least length of [dict get $limits lmin] um"
-    }
-
-    set fingers [dict get $params fingers]
-    if {![string is integer -strict $fingers] || $fingers < 1} {
-        error "fingers '$fingers' is not a positive integer"
-    }
-    set dummies [dict get $params dummies]
-    if {![string is integer -strict $dummies] || $dummies < 1} {
-        error "dummies '$dummies' must be an integer of at least 1, so that every row ends in a dummy"
-    }
-
-    set pattern [dict get $params pattern]
-    if {![regexp {^[AB]+(/[AB]+)*$} $pattern]} {
-        error "pattern '$pattern' may hold only the letters A and B, rows split by /"
-    }
-    set rows [split $pattern /]
-    set length [string length [lindex $rows 0]]
-    foreach row $rows {
-        if {[string length $row] != $length} {
-            error "pattern '$pattern' has rows of different lengths"
-        }
-    }
-    if {[llength $rows] > 1 && [llength $rows] % 2} {
-        error "pattern '$pattern' has [llength $rows] rows; a 2D common centroid needs an even row count"
-    }
-    foreach letter {A B} {
-        set count [regexp -all $letter $pattern]
-        if {$count != $fingers} {
-            error "pattern '$pattern' has $count fingers of $letter, but fingers is $fingers"
-        }
-    }
-
-    set ring [dict get $params ring]
-    if {$ring ni {p pn}} {
-        error "ring '$ring' leaves the nfet bodies without a p+ tap (allowed: p pn)"
-    }
-}
-
-proc params::check_ring {params} {
-    number $params w
-    number $params h
-    set least [expr {(2 * $ring::corner_clear + [shapes::nm $rules::licon_1]) / 1000.0}]
-    foreach key {w h} {
-        if {[dict get $params $key] < $least - 1e-9} {
-            error "$key [dict get $params $key] um is below $least um, the least inside of a contacted ring"
-        }
-    }
-    set ring [dict get $params ring]
-    if {$ring ni {p n pn}} {
-        error "ring '$ring' is not one of: p n pn"
-    }
 }

@@ -1,10 +1,42 @@
 # Guard rings: closed tap bands with li and met1 on top, contacted all round
 
 namespace eval ring {
-    variable band 500        ;# tap, li and met1 width of a ring
-    variable well_band 1000  ;# n-well width of an n ring
-    variable corner_clear 100
-    variable pn_gap 300      ;# p+ tap to the n ring's well
+    variable band 500          ;# tap, li and met1 width of a ring
+    variable well_band 1000    ;# n-well width of an n ring
+    variable corner_clear 100  ;# contact strip ends short of each corner
+    variable pn_gap 300        ;# p+ tap to the n ring's well
+}
+
+proc ring::defaults {} {
+    return {kind ring name "" w "" h "" ring p}
+}
+
+# Least inside of a ring in nm: one contact between the cleared corners
+proc ring::least_inside {} {
+    variable corner_clear
+    return [expr {2 * $corner_clear + [shapes::nm $rules::licon_1]}]
+}
+
+proc ring::check {params} {
+    params::number $params w
+    params::number $params h
+    set least [expr {[least_inside] / 1000.0}]
+    foreach key {w h} {
+        if {[dict get $params $key] < $least - 1e-9} {
+            error "$key [dict get $params $key] um is below $least um, the least inside of a contacted ring"
+        }
+    }
+    set type [dict get $params ring]
+    if {$type ni {p n pn}} {
+        error "ring '$type' is not one of: p n pn"
+    }
+}
+
+# The ring primitive: a ring around an opening of w by h
+proc ring::draw {params} {
+    set inside [list 0 0 [shapes::nm [dict get $params w]] [shapes::nm [dict get $params h]]]
+    around [dict get $params ring] $inside
+    labels [dict get $params ring] $inside
 }
 
 # The band of one side of a ring around a box; left and right bands cover the corners
@@ -55,13 +87,13 @@ proc ring::grow {box by} {
 }
 
 # Draw the ring of a type (p, n, pn) around an inside box. Returns the outer box.
-proc ring::draw {type box} {
+proc ring::around {type box} {
     variable band
     variable well_band
     variable pn_gap
     lassign $box x1 y1 x2 y2
     set shortest [expr {min($x2 - $x1, $y2 - $y1)}]
-    set needed [expr {2 * $ring::corner_clear + [shapes::nm $rules::licon_1]}]
+    set needed [least_inside]
     if {$shortest < $needed} {
         error "ring inside of [shapes::um $shortest] um is below [shapes::um $needed] um"
     }
@@ -82,4 +114,22 @@ proc ring::draw {type box} {
         set outer [grow $outer $well_band]
     }
     return $outer
+}
+
+# VSS on the p ring's met1, VDD on the n ring's
+proc ring::labels {type inner} {
+    variable band
+    variable well_band
+    variable pn_gap
+    lassign $inner x1 y1
+    if {$type in {p pn}} {
+        shapes::label VSS m1 [expr {$x1 - $band}] $y1 $x1 [expr {$y1 + $route::label}]
+        set inner [grow $inner $band]
+    }
+    if {$type in {n pn}} {
+        if {$type eq "pn"} { set inner [grow $inner $pn_gap] }
+        set inset [expr {($well_band - $band) / 2}]
+        lassign [grow $inner $inset] x1 y1
+        shapes::label VDD m1 [expr {$x1 - $band}] $y1 $x1 [expr {$y1 + $route::label}]
+    }
 }

@@ -3,9 +3,7 @@
 namespace eval route {
     # Magic's via1 contact with its met1 and met2 enclosure, in nm
     variable via [expr {[shapes::nm $rules::via_1a] + 2 * [shapes::nm $rules::via_4a]}]
-    variable spine 400
-    variable current_spine 2000
-    variable spine_space 300
+    variable label 400   ;# pin label length along its bus or band
 }
 
 # A via1 area centred on x, spanning y1..y2 of a bus

@@ -1,8 +1,111 @@
 # Common-centroid switch pair: rows of shared diffusion, gates to GA/GB buses, D/S buses in met2
 
 namespace eval swpair {
-    variable clearance 400   ;# inside content to the ring
-    variable bus_pitch 2500  ;# diffusion height for each D/S bus pair over a row
+    variable wmin 0.8               ;# um, finger width for a D and an S bus over each row
+    variable bus_pitch 2500         ;# finger width for each D/S bus pair over a row
+    variable bus_inset 150          ;# D/S bus inside its share of the finger width
+    variable bus_overhang 100       ;# D/S bus past the straps at the row ends
+    variable gate_bus 400           ;# GA and GB bus width
+    variable gate_bus_rise {GA 700 GB 1400}  ;# gate bus above the diffusion, GA nearer
+    variable back_space 500         ;# diffusion to diffusion of two rows back to back
+    variable region_space 300       ;# gate region to gate region of two row pairs
+    variable gate_spine 400         ;# GA and GB spine width
+    variable current_spine 2000     ;# D and S spine width
+    variable spine_space 300        ;# spine to spine, and spine to the row-end straps
+    variable spine_via_inset 70     ;# via1 area inside a D or S spine
+    variable clearance 400          ;# content to the ring's inside edge
+}
+
+proc swpair::defaults {} {
+    set device nfet_01v8_lvt
+    return [dict create kind swpair name "" device $device w "" \
+                l [dict get $rules::devices $device lmin] fingers "" pattern "" dummies 1 ring p]
+}
+
+proc swpair::check {params} {
+    variable wmin
+    set device [dict get $params device]
+    if {![params::kit_device $device]} {
+        error "device '$device' is not a device of the kit (no sky130_fd_pr__$device model under PDK_ROOT)"
+    }
+    set allowed {}
+    dict for {name limits} $rules::devices {
+        if {[dict get $limits type] eq "n"} { lappend allowed $name }
+    }
+    if {$device ni $allowed} {
+        error "device '$device' cannot be drawn as a switch pair (allowed: $allowed)"
+    }
+    set limits [dict get $rules::devices $device]
+
+    set w [params::number $params w]
+    set l [params::number $params l]
+    if {$w < [dict get $limits wmin] - 1e-9} {
+        error "w $w um is below the $device model's least width of [dict get $limits wmin] um"
+    }
+    if {$w < $wmin - 1e-9} {
+        error "w $w um is below $wmin um, which a switch pair needs for its D and S buses over each row"
+    }
+    if {$l < [dict get $limits lmin] - 1e-9} {
+        error "l $l um is below the $device model's least length of [dict get $limits lmin] um"
+    }
+
+    set fingers [dict get $params fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "fingers '$fingers' is not a positive integer"
+    }
+    set dummies [dict get $params dummies]
+    if {![string is integer -strict $dummies] || $dummies < 1} {
+        error "dummies '$dummies' must be an integer of at least 1, so that every row ends in a dummy"
+    }
+
+    set pattern [dict get $params pattern]
+    if {![regexp {^[AB]+(/[AB]+)*$} $pattern]} {
+        error "pattern '$pattern' may hold only the letters A and B, rows split by /"
+    }
+    set rows [split $pattern /]
+    set length [string length [lindex $rows 0]]
+    foreach row $rows {
+        if {[string length $row] != $length} {
+            error "pattern '$pattern' has rows of different lengths"
+        }
+    }
+    if {[llength $rows] > 1 && [llength $rows] % 2} {
+        error "pattern '$pattern' has [llength $rows] rows; a 2D common centroid needs an even row count"
+    }
+    foreach letter {A B} {
+        set count [regexp -all $letter $pattern]
+        if {$count != $fingers} {
+            error "pattern '$pattern' has $count fingers of $letter, but fingers is $fingers"
+        }
+    }
+
+    set ring [dict get $params ring]
+    if {$ring ni {p pn}} {
+        error "ring '$ring' leaves the nfet bodies without a p+ tap (allowed: p pn)"
+    }
+}
+
+proc swpair::draw {params} {
+    variable clearance
+    set metrics [device::metrics [shapes::nm [dict get $params w]] [shapes::nm [dict get $params l]]]
+    set places [rows $params $metrics]
+    set spines [spines $metrics [llength [dict get [lindex $places 0] gates]]]
+
+    set routed {}
+    foreach place $places {
+        set buses [source_drain_buses $place $metrics $spines]
+        lappend buses {*}[gate_buses $place $metrics $spines]
+        gate_stubs $place $metrics
+        dict set place buses $buses
+        lappend routed $place
+    }
+    draw_spines $routed $spines
+
+    set inner [ring::grow [shapes::bbox] $clearance]
+    set outer [ring::around [dict get $params ring] $inner]
+    tie_dummies $routed $metrics $inner [dict get $params dummies]
+    pins [lindex $routed 0] $spines $outer
+    ring::labels [dict get $params ring] $inner
 }
 
 # Net of each gate and strip of one row; the dummies' strips take the net of their
@@ -24,178 +127,188 @@ proc swpair::row_nets {letters dummies} {
     return [list $gates $strips]
 }
 
-proc swpair::draw {params} {
-    variable clearance
-    variable bus_pitch
-    set w [shapes::nm [dict get $params w]]
-    set l [shapes::nm [dict get $params l]]
+# Rows bottom-up, top row first in the result. Odd rows are mirrored, so that two rows sit back
+# to back with their gate regions (contacts and both gate buses) outside.
+proc swpair::rows {params metrics} {
+    variable gate_bus
+    variable gate_bus_rise
+    variable back_space
+    variable region_space
+    set w [dict get $metrics w]
     set dummies [dict get $params dummies]
     set layer [dict get $rules::devices [dict get $params device] layer]
-    set metrics [device::metrics $w $l]
-    dict with metrics {}
+    set region [expr {[dict get $gate_bus_rise GB] + $gate_bus}]
+    set patterns [split [dict get $params pattern] /]
 
-    set rows [split [dict get $params pattern] /]
-    set count [expr {[string length [lindex $rows 0]] + 2 * $dummies}]
-    set pairs [expr {max(1, $w / $bus_pitch)}]
-    set buses [expr {2 * $pairs}]
-    set slot [shapes::grid_down [expr {$w / $buses}]]
-
-    # rows bottom-up; row 0 is the top row and has its gate contacts above it
     set places {}
     set cursor 0
-    for {set r [expr {[llength $rows] - 1}]} {$r >= 0} {incr r -1} {
-        set mirrored [expr {$r % 2}]
+    for {set index [expr {[llength $patterns] - 1}]} {$index >= 0} {incr index -1} {
+        set mirrored [expr {$index % 2}]
         if {$mirrored} {
-            set base [expr {$cursor + $gate_region}]
-            set cursor [expr {$base + $w + 500}]
+            set base [expr {$cursor + $region}]
+            set cursor [expr {$base + $w + $back_space}]
         } else {
             set base $cursor
-            set cursor [expr {$base + $w + $gate_region + $bus_space}]
+            set cursor [expr {$base + $w + $region + $region_space}]
         }
-        lassign [row_nets [lindex $rows $r] $dummies] gates strips
-        set place [device::row $metrics $r $gates $strips $base $mirrored $layer]
-        dict set place gates $gates
-        dict set place strips $strips
-        set places [linsert $places 0 $place]
+        lassign [row_nets [lindex $patterns $index] $dummies] gates strips
+        set places [linsert $places 0 [device::row $metrics $index $gates $strips $base $mirrored $layer]]
     }
+    return $places
+}
 
-    # spines beside the rows: D and GA on the left, GB and S on the right; the D and S
-    # spines carry the switch current and are wide
-    set strap_half [expr {$strap / 2}]
-    set last [expr {$count * $pitch}]
-    set space $route::spine_space
-    set gate $route::spine
-    set wide $route::current_spine
-    set left [expr {-$strap_half - $space}]
-    set right [expr {$last + $strap_half + $space}]
-    set spine_x [dict create \
-        GA [list [expr {$left - $gate}] $left] \
-        D  [list [expr {$left - $gate - $space - $wide}] [expr {$left - $gate - $space}]] \
-        GB [list $right [expr {$right + $gate}]] \
-        S  [list [expr {$right + $gate + $space}] [expr {$right + $gate + $space + $wide}]]]
-    set spans [dict create]
+# x span of each met1 spine beside the rows: D and GA on the left, GB and S on the right.
+# The D and S spines carry the switch current and are wide.
+proc swpair::spines {metrics count} {
+    variable gate_spine
+    variable current_spine
+    variable spine_space
+    set strap_half [expr {$route::via / 2}]
+    set left_inner [expr {-$strap_half - $spine_space}]
+    set right_inner [expr {$count * [dict get $metrics pitch] + $strap_half + $spine_space}]
+    set left_outer [expr {$left_inner - $gate_spine - $spine_space}]
+    set right_outer [expr {$right_inner + $gate_spine + $spine_space}]
+    return [dict create \
+        GA [list [expr {$left_inner - $gate_spine}] $left_inner] \
+        D  [list [expr {$left_outer - $current_spine}] $left_outer] \
+        GB [list $right_inner [expr {$right_inner + $gate_spine}]] \
+        S  [list $right_outer [expr {$right_outer + $current_spine}]]]
+}
 
-    set half_via [expr {$route::via / 2}]
-    set routed {}
-    foreach place $places {
-        set gates [dict get $place gates]
-        set strips [dict get $place strips]
+# D and S buses over the diffusion, alternating from the bottom edge, each joined to its spine
+# and its strips. Returns the buses as {net y1 y2}.
+proc swpair::source_drain_buses {place metrics spines} {
+    variable bus_pitch
+    variable bus_inset
+    variable bus_overhang
+    variable spine_via_inset
+    set w [dict get $metrics w]
+    set pitch [dict get $metrics pitch]
+    set strips [dict get $place strips]
+    set strap_half [expr {$route::via / 2}]
+    set first [expr {-$strap_half - $bus_overhang}]
+    set last [expr {([llength $strips] - 1) * $pitch + $strap_half + $bus_overhang}]
+    set count [expr {2 * max(1, $w / $bus_pitch)}]
+    set share [shapes::grid_down [expr {$w / $count}]]
 
-        # D and S buses over the diffusion, alternating from the bottom edge
-        for {set i 0} {$i < $buses} {incr i} {
-            set net [expr {$i % 2 ? "D" : "S"}]
-            set y1 [device::row_y $place [expr {$i * $slot + 150}]]
-            set y2 [device::row_y $place [expr {($i + 1) * $slot - 150}]]
-            if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-            lassign [dict get $spine_x $net] sx1 sx2
-            route::bus [expr {min($sx1, -$strap_half - 100)}] [expr {max($sx2, $last + $strap_half + 100)}] $y1 $y2 $net
-            route::via1_area [expr {$sx1 + 70}] $y1 [expr {$sx2 - 70}] $y2 $net
-            dict lappend spans $net $y1 $y2
-            for {set k 0} {$k < [llength $strips]} {incr k} {
-                if {[lindex $strips $k] eq $net} {
-                    route::via1 [expr {$k * $pitch}] $y1 $y2 $net
-                }
+    set buses {}
+    for {set i 0} {$i < $count} {incr i} {
+        set net [expr {$i % 2 ? "D" : "S"}]
+        lassign [device::row_span $place [expr {$i * $share + $bus_inset}] [expr {($i + 1) * $share - $bus_inset}]] y1 y2
+        lassign [dict get $spines $net] x1 x2
+        route::bus [expr {min($x1, $first)}] [expr {max($x2, $last)}] $y1 $y2 $net
+        route::via1_area [expr {$x1 + $spine_via_inset}] $y1 [expr {$x2 - $spine_via_inset}] $y2 $net
+        set k 0
+        foreach strip $strips {
+            if {$strip eq $net} {
+                route::via1 [expr {$k * $pitch}] $y1 $y2 $net
             }
-            dict lappend place buses [list $net $y1 $y2]
+            incr k
         }
-
-        # gate buses, GA nearer the row
-        foreach net {GA GB} offset [list $gate_bus1 $gate_bus2] {
-            set y1 [device::row_y $place [expr {$w + $offset}]]
-            set y2 [device::row_y $place [expr {$w + $offset + $bus}]]
-            if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-            lassign [dict get $spine_x $net] sx1 sx2
-            set xs {}
-            foreach gate $gates x [dict get $place gate_x] {
-                if {$gate eq $net} { lappend xs [expr {([lindex $x 0] + [lindex $x 1]) / 2}] }
-            }
-            set bx1 [expr {min($sx1, [lindex $xs 0] - $strap_half)}]
-            set bx2 [expr {max($sx2, [lindex $xs end] + $strap_half)}]
-            route::bus $bx1 $bx2 $y1 $y2 $net
-            route::via1 [expr {($sx1 + $sx2) / 2}] $y1 $y2 $net
-            dict lappend spans $net $y1 $y2
-            set middle [expr {($y1 + $y2) / 2}]
-            foreach x $xs {
-                route::via1 $x [expr {$middle - $half_via}] [expr {$middle + $half_via}] $net
-            }
-            dict lappend place buses [list $net $y1 $y2]
-        }
-
-        # gate stubs from each contact to its bus
-        set contact_low [dict get $place contact_low]
-        set contact_high [dict get $place contact_high]
-        foreach gate $gates x [dict get $place gate_x] {
-            lassign $x cx1 cx2
-            if {$gate eq "VSS"} continue
-            device::row_rect $place mcon $cx1 $contact_low $cx2 $contact_high $gate
-            set top [expr {$w + ($gate eq "GA" ? $gate_bus1 : $gate_bus2) + $bus}]
-            set middle [expr {($cx1 + $cx2) / 2}]
-            device::row_rect $place m1 [expr {$middle - $strap_half}] \
-                [expr {$contact_low - [shapes::nm $rules::met1_5]}] \
-                [expr {$middle + $strap_half}] $top $gate
-        }
-        lappend routed $place
+        lappend buses [list $net $y1 $y2]
     }
-    set places $routed
+    return $buses
+}
 
+# GA and GB buses above the row, each joined to its spine and its gate stubs. Returns the buses.
+proc swpair::gate_buses {place metrics spines} {
+    variable gate_bus
+    variable gate_bus_rise
+    set w [dict get $metrics w]
+    set via_half [expr {$route::via / 2}]
+
+    set buses {}
+    dict for {net rise} $gate_bus_rise {
+        lassign [device::row_span $place [expr {$w + $rise}] [expr {$w + $rise + $gate_bus}]] y1 y2
+        lassign [dict get $spines $net] x1 x2
+        set stubs {}
+        foreach gate [dict get $place gates] contact [dict get $place gate_x] {
+            if {$gate eq $net} {
+                lappend stubs [expr {([lindex $contact 0] + [lindex $contact 1]) / 2}]
+            }
+        }
+        route::bus [expr {min($x1, [lindex $stubs 0] - $via_half)}] \
+            [expr {max($x2, [lindex $stubs end] + $via_half)}] $y1 $y2 $net
+        route::via1 [expr {($x1 + $x2) / 2}] $y1 $y2 $net
+        set middle [expr {($y1 + $y2) / 2}]
+        foreach x $stubs {
+            route::via1 $x [expr {$middle - $via_half}] [expr {$middle + $via_half}] $net
+        }
+        lappend buses [list $net $y1 $y2]
+    }
+    return $buses
+}
+
+# met1 stubs from each active gate contact up to its bus, as wide as the via1 on them
+proc swpair::gate_stubs {place metrics} {
+    variable gate_bus
+    variable gate_bus_rise
+    set w [dict get $metrics w]
+    set via_half [expr {$route::via / 2}]
+    set low [dict get $place contact_low]
+    set high [dict get $place contact_high]
+    set enclosure [shapes::nm $rules::met1_5]
+    foreach gate [dict get $place gates] contact [dict get $place gate_x] {
+        if {$gate eq "VSS"} continue
+        lassign $contact x1 x2
+        device::row_rect $place mcon $x1 $low $x2 $high $gate
+        set top [expr {$w + [dict get $gate_bus_rise $gate] + $gate_bus}]
+        set middle [expr {($x1 + $x2) / 2}]
+        device::row_rect $place m1 [expr {$middle - $via_half}] [expr {$low - $enclosure}] \
+            [expr {$middle + $via_half}] $top $gate
+    }
+}
+
+# Each spine runs from the lowest to the highest bus of its net
+proc swpair::draw_spines {places spines} {
     foreach net {GA D GB S} {
-        set ys [lsort -integer [dict get $spans $net]]
-        lassign [dict get $spine_x $net] sx1 sx2
-        route::spine $sx1 $sx2 [lindex $ys 0] [lindex $ys end] $net
+        set ys {}
+        foreach place $places {
+            foreach bus [dict get $place buses] {
+                lassign $bus bus_net y1 y2
+                if {$bus_net eq $net} { lappend ys $y1 $y2 }
+            }
+        }
+        set ys [lsort -integer $ys]
+        lassign [dict get $spines $net] x1 x2
+        route::spine $x1 $x2 [lindex $ys 0] [lindex $ys end] $net
     }
+}
 
-    # ring
-    set inner [ring::grow [shapes::bbox] $clearance]
-    set outer [ring::draw [dict get $params ring] $inner]
-    lassign $inner ix1 iy1 ix2 iy2
-    lassign $outer ox1 oy1 ox2 oy2
+# Dummy gates: li from their contacts out to the middle of the ring band
+proc swpair::tie_dummies {places metrics inner dummies} {
+    lassign $inner inner_left - inner_right
     set band_middle [expr {$ring::band / 2}]
-
-    # dummy gates: li from their contacts to the ring
+    set pad_li [dict get $metrics pad_li]
     foreach place $places {
-        set gates [dict get $place gates]
-        set gate_x [dict get $place gate_x]
+        set contacts [dict get $place gate_x]
         set low [expr {[dict get $place contact_low] - $pad_li}]
         set high [expr {[dict get $place contact_high] + $pad_li}]
-        set left [lindex $gate_x [expr {$dummies - 1}] 1]
-        set right [lindex $gate_x end-[expr {$dummies - 1}] 0]
-        device::row_rect $place li [expr {$ix1 - $band_middle}] $low $left $high VSS
-        device::row_rect $place li $right $low [expr {$ix2 + $band_middle}] $high VSS
+        set left_dummy [lindex $contacts [expr {$dummies - 1}] 1]
+        set right_dummy [lindex $contacts end-[expr {$dummies - 1}] 0]
+        device::row_rect $place li [expr {$inner_left - $band_middle}] $low $left_dummy $high VSS
+        device::row_rect $place li $right_dummy $low [expr {$inner_right + $band_middle}] $high VSS
     }
+}
 
-    # pins: the top row's buses run out to the cell edge
-    set top [lindex $places 0]
-    foreach entry [dict get $top buses] {
-        lassign $entry net y1 y2
+# Pins: the top row's last bus of each net runs out to the cell edge, GA and D on the left,
+# GB and S on the right
+proc swpair::pins {top spines outer} {
+    lassign $outer outer_left - outer_right
+    foreach bus [dict get $top buses] {
+        lassign $bus net y1 y2
         dict set top_bus $net [list $y1 $y2]
     }
     foreach net {GA D} {
         lassign [dict get $top_bus $net] y1 y2
-        lassign [dict get $spine_x $net] sx1
-        route::bus $ox1 $sx1 $y1 $y2 $net
-        shapes::label $net m2 $ox1 $y1 [expr {$ox1 + 400}] $y2
+        set spine_left [lindex [dict get $spines $net] 0]
+        route::bus $outer_left $spine_left $y1 $y2 $net
+        shapes::label $net m2 $outer_left $y1 [expr {$outer_left + $route::label}] $y2
     }
     foreach net {GB S} {
         lassign [dict get $top_bus $net] y1 y2
-        lassign [dict get $spine_x $net] sx1 sx2
-        route::bus $sx2 $ox2 $y1 $y2 $net
-        shapes::label $net m2 [expr {$ox2 - 400}] $y1 $ox2 $y2
-    }
-    ring_labels [dict get $params ring] $inner
-}
-
-# VSS on the p ring's met1, VDD on the n ring's
-proc swpair::ring_labels {type inner} {
-    lassign $inner x1 y1 x2 y2
-    set band $ring::band
-    if {$type in {p pn}} {
-        shapes::label VSS m1 [expr {$x1 - $band}] $y1 $x1 [expr {$y1 + 400}]
-        set inner [ring::grow $inner $band]
-    }
-    if {$type in {n pn}} {
-        if {$type eq "pn"} { set inner [ring::grow $inner $ring::pn_gap] }
-        set inset [expr {($ring::well_band - $band) / 2}]
-        lassign [ring::grow $inner $inset] x1 y1 x2 y2
-        shapes::label VDD m1 [expr {$x1 - $band}] $y1 $x1 [expr {$y1 + 400}]
+        set spine_right [lindex [dict get $spines $net] 1]
+        route::bus $spine_right $outer_right $y1 $y2 $net
+        shapes::label $net m2 [expr {$outer_right - $route::label}] $y1 $outer_right $y2
     }
 }

@@ -1,6 +1,6 @@
 # Dict checks of the generator, run in plain tclsh
 
-foreach part {rules shapes params ring swpair} {
+foreach part {rules shapes params route ring swpair} {
     source cells/$part.tcl
 }
 
