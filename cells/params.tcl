@@ -1,8 +1,8 @@
 # Reading and checking a primitive's dict
 
 namespace eval params {
-    variable kinds {swpair diffpair mirror mimarray ring}
     variable built {swpair ring}
+    variable planned {diffpair mirror mimarray}   ;# refused as not built yet
 }
 
 proc params::load {path} {
@@ -56,18 +56,18 @@ proc params::kit_device {device} {
 # Check a dict against its kind and fill in the defaults of KIND::defaults ("" for a key
 # that must be given). stem is the params file's name.
 proc params::check {params stem} {
-    variable kinds
     variable built
+    variable planned
 
     if {![dict exists $params kind]} {
-        error "key 'kind' is missing (one of: $kinds)"
+        error "key 'kind' is missing (one of: $built)"
     }
     set kind [dict get $params kind]
-    if {$kind ni $kinds} {
-        error "kind '$kind' is not one of: $kinds"
+    if {$kind in $planned} {
+        error "kind '$kind' is not built yet (built: $built)"
     }
     if {$kind ni $built} {
-        error "kind '$kind' is not built yet (built: $built)"
+        error "kind '$kind' is not one of: $built"
     }
     set defaults [::${kind}::defaults]
     foreach key [dict keys $params] {

@@ -48,6 +48,13 @@ foreach {case message} {
     } -result {1 1 {}}
 }
 
+named_test generate-refuses-diffpair "make refuses a kind that is not built yet and writes none of its views" -body {
+    set dir [scratch diffpair {cuapair_diffpair_early}]
+    lassign [run_make $dir cells] status output
+    list [expr {$status != 0}] [string match "*kind 'diffpair' is not built yet (built: swpair ring)*" $output] \
+        [views_of $dir cuapair_diffpair_early]
+} -result {1 1 {}}
+
 named_test generate-missing-params "make fails for a cell with no params file" -body {
     set dir [scratch missing {}]
     lassign [run_make $dir build/mag/cuapair_swpair_absent.mag] status output

@@ -84,7 +84,24 @@ named_test params-renamed "a name that differs from its file is refused" -body {
 
 named_test params-kind-not-built "a kind that is not built yet is refused" -body {
     check_case cuapair_diffpair_early
-} -match glob -result "error: kind 'diffpair' is not built yet*"
+} -result "error: kind 'diffpair' is not built yet (built: swpair ring)"
+
+named_test params-kind-planned "every planned kind is refused as not built yet" -body {
+    set messages {}
+    foreach kind {mirror mimarray} {
+        catch {params::check [list kind $kind name cuapair_${kind}_early] cuapair_${kind}_early} message
+        lappend messages $message
+    }
+    set messages
+} -result {{kind 'mirror' is not built yet (built: swpair ring)} {kind 'mimarray' is not built yet (built: swpair ring)}}
+
+named_test params-kind-missing "a dict without a kind names only the built kinds" -body {
+    check_case cuapair_swpair_nokind
+} -result "error: key 'kind' is missing (one of: swpair ring)"
+
+named_test params-kind-unknown "an unknown kind names only the built kinds" -body {
+    check_case cuapair_swpair_opamp
+} -result "error: kind 'opamp' is not one of: swpair ring"
 
 named_test params-ring-small "a ring just below its least inside is refused" -body {
     check_case cuapair_ring_small
