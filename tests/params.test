@@ -132,3 +132,25 @@ named_test swpair-row-nets "a row's dummies take the net of the strip beside the
 named_test swpair-row-nets-odd "with an odd row length the right dummy sits on D" -body {
     swpair::row_nets ABA 2
 } -result {{VSS VSS GA GB GA VSS VSS} {S S S D S D D D}}
+
+# the manufacturing grid of rules.tcl
+named_test grid-on "a length on the grid converts to nm" -body {
+    list [shapes::nm 0.005] [shapes::nm 12.345] [params::number {w 12.345} w]
+} -result {5 12345 12.345}
+
+named_test grid-off "a length one nm off the grid is refused" -body {
+    list [catch {shapes::nm 0.006} message] $message
+} -result {1 {0.006 um is off the 0.005 um manufacturing grid}}
+
+named_test grid-round "rounding to the grid goes to the next step up or down, and keeps a length on it" -body {
+    list [shapes::grid_up 145] [shapes::grid_up 146] [shapes::grid_up 145.5] \
+        [shapes::grid_down 150] [shapes::grid_down 149]
+} -result {145 150 150 150 145}
+
+named_test grid-shape "a shape one nm off the grid is refused" -body {
+    list [catch {shapes::rect m1 0 0 5 11 VSS} message] $message
+} -result {1 {shape on m1 at (0 0 5 11) is off the 5 nm grid}}
+
+named_test grid-garbled "a length that is no number is refused" -body {
+    list [catch {params::number {w 2.0um} w} message] $message
+} -result {1 {w '2.0um' is not a positive number}}
