@@ -32,6 +32,38 @@ proc views_of {dir name} {
     return $found
 }
 
+# every file under the named folders of a scratch copy
+proc files_under {dir args} {
+    set found {}
+    set pending {}
+    foreach folder $args { lappend pending $dir/$folder }
+    while {[llength $pending]} {
+        set pending [lassign $pending current]
+        foreach path [glob -nocomplain -directory $current *] {
+            if {[file isdirectory $path]} {
+                lappend pending $path
+            } else {
+                lappend found [string range $path [string length $dir/] end]
+            }
+        }
+    }
+    return [lsort $found]
+}
+
+# A kit folder for PDK_ROOT under build/tests, holding the given magicrc text, or nothing
+proc kit_folder {name {magicrc ""}} {
+    set folder [file normalize build/tests/$name]
+    file delete -force $folder
+    file mkdir $folder
+    if {$magicrc ne ""} {
+        file mkdir $folder/sky130A/libs.tech/magic
+        set channel [open $folder/sky130A/libs.tech/magic/sky130A.magicrc w]
+        puts $channel $magicrc
+        close $channel
+    }
+    return $folder
+}
+
 # bad dicts stop make with the generator's message and leave no view behind
 foreach {case message} {
     cuapair_swpair_unknown_key "unknown key 'colour'"
@@ -95,3 +127,35 @@ named_test generate-example "the example dict gives three views with 8 fingers a
         [regexp -all -line {^XDUM\d+ S VSS S VSS } $spice] \
         [regexp -all -line {^  PIN (\S+)$} $lef]
 } -result {0 3 8 8 4 5}
+
+# A PDK_ROOT without the kit leaves Magic on its 'minimum' tech; each cell must stop before
+# anything is written, with a message that names PDK_ROOT and the magicrc
+foreach {case folder magicrc} {
+    empty     kit_empty   ""
+    absent    kit_absent  ""
+    garbled   kit_garbled "tech load \{"
+} {
+    named_test generate-pdk-$case "make fails with a PDK_ROOT that holds no working sky130A magicrc, naming it, and writes no view" -body {
+        set dir [scratch pdk_$case {cuapair_ring_least cuapair_swpair_w0p8}]
+        set root [kit_folder $folder $magicrc]
+        if {$case eq "absent"} { file delete $root }
+        lassign [run_make $dir -k cells PDK_ROOT=$root] status output
+        list [expr {$status != 0}] \
+            [regexp -all -line {^generate: cuapair_\S+: Magic runs tech 'minimum', not sky130A, .*PDK_ROOT \(.+\).* sky130A/libs\.tech/magic/sky130A\.magicrc} $output] \
+            [files_under $dir build/mag build/views]
+    } -result {1 2 {}}
+}
+
+named_test generate-pdk-stale "a build with an empty PDK_ROOT removes the views of an earlier good build, and the next good build writes them again" -body {
+    set dir [scratch pdk_stale {cuapair_ring_least cuapair_swpair_w0p8}]
+    set good [lindex [run_make $dir cells] 0]
+    set before [llength [files_under $dir build/mag build/views]]
+    lassign [run_make $dir -k -B cells PDK_ROOT=[kit_folder kit_stale]] status output
+    set left [files_under $dir build/mag build/views]
+    set again [lindex [run_make $dir cells] 0]
+    set channel [open $dir/build/mag/cuapair_ring_least.mag]
+    set tech [lindex [split [read $channel] \n] 1]
+    close $channel
+    list $good $before [expr {$status != 0}] [string match "*PDK_ROOT*" $output] $left \
+        $again [llength [files_under $dir build/mag build/views]] $tech
+} -result {0 6 1 1 {} 0 6 {tech sky130A}}
