@@ -8,11 +8,15 @@ Each primitive is drawn from a Tcl dict in `params/NAME.tcl`, one cell per file.
 | SPICE subcircuit | `build/views/spice/NAME.spice`, committed in `views/spice/` | the dict alone |
 | LEF abstract | `build/views/lef/NAME.lef`, committed in `views/lef/` | the drawn shapes |
 
-Because the SPICE view never looks at the layout, LVS compares two independent descriptions of the cell. Devices are drawn finger by finger, so the extracted netlist holds one device per finger and each finger gets its own mismatch draw. The SKY130 numbers live once in `cells/rules.tcl`, each named after its rule.
+Because the SPICE view never looks at the layout, LVS compares two independent descriptions of the cell. Devices are drawn finger by finger, so the extracted netlist holds one device per finger and each finger gets its own mismatch draw. The SKY130 numbers live once in `cells/rules.tcl`, each named after its rule, and the library's own sizes (ring bands, bus and spine widths) are named once at the top of the file that draws with them. Each kind has the same three procs, `defaults`, `check` and `draw`, in its own file (`cells/swpair.tcl`, `cells/ring.tcl`).
 
-A dict that breaks a rule stops the generator with a message that names the key and the limit, and nothing is written for that cell. Views left by an earlier build of the same cell are removed, so `make` fails rather than signing off a stale layout. The same holds for a `PDK_ROOT` that does not hold the sky130A magicrc. Magic then runs its bare `minimum` tech, so the generator stops before drawing, with a message that names `PDK_ROOT` and the missing file. For example, `w 0.415` gives
+A dict that breaks a rule stops the generator with a message that names the key and the limit, and nothing is written for that cell. Views left by an earlier build of the same cell are removed, so `make` fails rather than signing off a stale layout. For example, `w 0.415` gives
 
     generate: cuapair_swpair_narrow: w 0.415 um is below the nfet_01v8_lvt model's least width of 0.42 um
+
+The same holds for a `PDK_ROOT` that does not hold the sky130A magicrc. Magic then runs its bare `minimum` tech, which knows none of our layers, so the generator stops before drawing, with a message that names `PDK_ROOT` and the missing file:
+
+    generate: cuapair_ring_n10x10: Magic runs tech 'minimum', not sky130A, because PDK_ROOT (/tmp/emptypdk) holds no sky130A/libs.tech/magic/sky130A.magicrc
 
 ## Switch pair (`swpair`)
 
