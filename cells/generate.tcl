@@ -5,7 +5,7 @@ namespace eval generate {
     variable here [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules shapes params device ring route swpair views} {
+foreach part {rules shapes params route device ring swpair views} {
     source [file join $generate::here $part.tcl]
 }
 
@@ -17,19 +17,10 @@ proc generate::outputs {name} {
 proc generate::build {name} {
     set params [params::check [params::load params/$name.tcl] $name]
     shapes::reset
-    switch [dict get $params kind] {
-        swpair { swpair::draw $params }
-        ring   { draw_ring $params }
-    }
+    ::[dict get $params kind]::draw $params
     lassign [shapes::bbox] x1 y1
     shapes::shift [expr {-$x1}] [expr {-$y1}]
     return [dict create params $params spice [views::spice $params] lef [views::lef $params]]
-}
-
-proc generate::draw_ring {params} {
-    set inside [list 0 0 [shapes::nm [dict get $params w]] [shapes::nm [dict get $params h]]]
-    ring::draw [dict get $params ring] $inside
-    swpair::ring_labels [dict get $params ring] $inside
 }
 
 proc generate::place_box {x1 y1 x2 y2} {
@@ -71,8 +62,24 @@ proc generate::write {path text} {
     close $channel
 }
 
+# Magic falls back to its 'minimum' tech when -rcfile names a missing or broken file, and
+# would then save layouts without a single shape. Stop before anything is written.
+proc generate::check_tech {} {
+    set loaded [magic::tech name]
+    if {$loaded eq $rules::tech} return
+    set magicrc [file join $rules::tech libs.tech magic $rules::tech.magicrc]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "Magic runs tech '$loaded', not $rules::tech, and PDK_ROOT is not set"
+    }
+    if {![file exists [file join $::env(PDK_ROOT) $magicrc]]} {
+        error "Magic runs tech '$loaded', not $rules::tech, because PDK_ROOT ($::env(PDK_ROOT)) holds no $magicrc"
+    }
+    error "Magic runs tech '$loaded', not $rules::tech, from PDK_ROOT ($::env(PDK_ROOT)), whose $magicrc did not load it"
+}
+
 proc generate::main {name} {
     foreach path [outputs $name] { file delete $path }
+    check_tech
     set views [build $name]
     foreach folder {build/mag build/views/spice build/views/lef} { file mkdir $folder }
     draw $name
