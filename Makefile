@@ -17,8 +17,13 @@ all: signoff
 
 cells: $(MAGS)
 
+# Cells depend on the kit's magicrc, so a new kit redraws them. Without a kit every cell is
+# remade, and the generator removes its old views and stops with a message that names PDK_ROOT.
+KIT := $(or $(wildcard $(MAGICRC)),no-kit)
+.PHONY: no-kit
+
 # one Magic run writes all three views of a cell
-build/mag/%.mag build/views/spice/%.spice build/views/lef/%.lef: params/%.tcl $(GENERATOR)
+build/mag/%.mag build/views/spice/%.spice build/views/lef/%.lef: params/%.tcl $(GENERATOR) $(KIT)
 	@mkdir -p build/log
 	@echo "generate $*"
 	@CUAPAIR_CELL=$* $(MAGIC) cells/generate.tcl > build/log/$*.generate.log 2>&1 \
@@ -32,7 +37,7 @@ views: cells
 # layout checks read back from the flattened layout
 FLATS := $(CELLS:%=build/checks/%.flat)
 
-build/checks/%.flat: build/mag/%.mag checks/flatten.tcl
+build/checks/%.flat: build/mag/%.mag checks/flatten.tcl $(KIT)
 	@mkdir -p build/log build/checks
 	@CUAPAIR_CELL=$* $(MAGIC) checks/flatten.tcl > build/log/$*.flatten.log 2>&1 \
 		|| { grep '^flatten:' build/log/$*.flatten.log >&2 || tail -5 build/log/$*.flatten.log >&2; exit 1; }

@@ -1,7 +1,6 @@
 # Common-centroid switch pair: rows of shared diffusion, gates to GA/GB buses, D/S buses in met2
 
 namespace eval swpair {
-    variable wmin 0.8               ;# um, finger width for a D and an S bus over each row
     variable bus_pitch 2500         ;# finger width for each D/S bus pair over a row
     variable bus_inset 150          ;# D/S bus inside its share of the finger width
     variable bus_overhang 100       ;# D/S bus past the straps at the row ends
@@ -22,8 +21,14 @@ proc swpair::defaults {} {
                 l [dict get $rules::devices $device lmin] fingers "" pattern "" dummies 1 ring p]
 }
 
+# Least finger width, in um, that holds a D and an S bus over the row, each wide enough for via1
+proc swpair::least_width {} {
+    variable bus_inset
+    return [shapes::um [expr {2 * ($route::via + 2 * $bus_inset)}]]
+}
+
 proc swpair::check {params} {
-    variable wmin
+    set wmin [least_width]
     set device [dict get $params device]
     if {![params::kit_device $device]} {
         error "device '$device' is not a device of the kit (no sky130_fd_pr__$device model under PDK_ROOT)"

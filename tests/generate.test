@@ -136,7 +136,7 @@ foreach {case folder magicrc} {
     garbled   kit_garbled "tech load \{"
 } {
     named_test generate-pdk-$case "make fails with a PDK_ROOT that holds no working sky130A magicrc, naming it, and writes no view" -body {
-        set dir [scratch pdk_$case {cuapair_ring_least cuapair_swpair_w0p8}]
+        set dir [scratch pdk_$case {cuapair_ring_least cuapair_swpair_w1p12}]
         set root [kit_folder $folder $magicrc]
         if {$case eq "absent"} { file delete $root }
         lassign [run_make $dir -k cells PDK_ROOT=$root] status output
@@ -147,10 +147,10 @@ foreach {case folder magicrc} {
 }
 
 named_test generate-pdk-stale "a build with an empty PDK_ROOT removes the views of an earlier good build, and the next good build writes them again" -body {
-    set dir [scratch pdk_stale {cuapair_ring_least cuapair_swpair_w0p8}]
+    set dir [scratch pdk_stale {cuapair_ring_least cuapair_swpair_w1p12}]
     set good [lindex [run_make $dir cells] 0]
     set before [llength [files_under $dir build/mag build/views]]
-    lassign [run_make $dir -k -B cells PDK_ROOT=[kit_folder kit_stale]] status output
+    lassign [run_make $dir -k cells PDK_ROOT=[kit_folder kit_stale]] status output
     set left [files_under $dir build/mag build/views]
     set again [lindex [run_make $dir cells] 0]
     set channel [open $dir/build/mag/cuapair_ring_least.mag]

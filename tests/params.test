@@ -16,8 +16,8 @@ named_test params-example "the example dict, ABBAABBA/BAABBAAB with 8 fingers, i
     check_case cuapair_swpair_example
 } -result ok
 
-named_test params-least-width "w of 0.8 um, the switch pair's least, is accepted" -body {
-    check_case cuapair_swpair_w0p8
+named_test params-least-width "w of 1.12 um, the switch pair's least, is accepted" -body {
+    check_case cuapair_swpair_w1p12
 } -result ok
 
 named_test params-least-ring "a ring of 0.37 um inside, its least, is accepted" -body {
@@ -25,7 +25,7 @@ named_test params-least-ring "a ring of 0.37 um inside, its least, is accepted" 
 } -result ok
 
 named_test params-defaults "defaults fill the keys that a dict leaves out" -body {
-    set full [params::check [params::load tests/cases/cuapair_swpair_w0p8.tcl] cuapair_swpair_w0p8]
+    set full [params::check [params::load tests/cases/cuapair_swpair_w1p12.tcl] cuapair_swpair_w1p12]
     list [dict get $full device] [dict get $full l] [dict get $full dummies] [dict get $full ring]
 } -result {nfet_01v8_lvt 0.15 1 p}
 
@@ -46,9 +46,9 @@ named_test params-narrow "w just below the model's 0.42 um bin is refused" -body
     check_case cuapair_swpair_narrow
 } -result "error: w 0.415 um is below the nfet_01v8_lvt model's least width of 0.42 um"
 
-named_test params-bus-room "w just below 0.8 um leaves no room for the buses" -body {
+named_test params-bus-room "w just below 1.12 um leaves no room for via1 on the buses" -body {
     check_case cuapair_swpair_busroom
-} -match glob -result "error: w 0.795 um is below 0.8 um*"
+} -match glob -result "error: w 1.115 um is below 1.120 um*"
 
 named_test params-short "l just below 0.15 um is refused" -body {
     check_case cuapair_swpair_short

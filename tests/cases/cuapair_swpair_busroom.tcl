@@ -1,5 +1,5 @@
 kind     swpair
 name     cuapair_swpair_busroom
-w        0.795
+w        1.115
 fingers  4
 pattern  ABBA/BAAB

@@ -1,5 +1,5 @@
 kind     swpair
-name     cuapair_swpair_w0p8
-w        0.8
+name     cuapair_swpair_w1p12
+w        1.12
 fingers  4
 pattern  ABBA/BAAB

@@ -29,7 +29,7 @@ The S/D strips are contacted along their whole width and strapped in met1. Over 
 | `kind` | `swpair` | | |
 | `name` | cell name, equal to the file's name, with the `cuapair_` prefix | | |
 | `device` | kit device | `nfet_01v8_lvt` | `nfet_01v8_lvt` or `nfet_01v8` |
-| `w` | finger width in um | | at least 0.42 (model bin) and 0.8 (room for a D and an S bus over the row), on the 0.005 um grid |
+| `w` | finger width in um | | at least 0.42 (model bin) and 1.12 (room for a D and an S bus over the row, each wide enough for via1), on the 0.005 um grid |
 | `l` | finger length in um | 0.15 | at least 0.15, on the 0.005 um grid |
 | `fingers` | fingers of each switch | | each of A and B appears exactly this often in `pattern` |
 | `pattern` | gate order, one letter a finger, rows split by `/` | | letters A and B, rows of equal length, one row or an even number of rows |
