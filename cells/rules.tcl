@@ -36,3 +36,18 @@ namespace eval rules {
         pfet_01v8_lvt {type p layer pfetlvt wmin 0.42 lmin 0.35}
     }
 }
+
+# Magic falls back to its 'minimum' tech when -rcfile names a missing or broken file, and
+# would then save layouts without a single shape. Stop before anything is written.
+proc rules::check_tech {} {
+    set loaded [magic::tech name]
+    if {$loaded eq $rules::tech} return
+    set magicrc [file join $rules::tech libs.tech magic $rules::tech.magicrc]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "Magic runs tech '$loaded', not $rules::tech, and PDK_ROOT is not set"
+    }
+    if {![file exists [file join $::env(PDK_ROOT) $magicrc]]} {
+        error "Magic runs tech '$loaded', not $rules::tech, because PDK_ROOT ($::env(PDK_ROOT)) holds no $magicrc"
+    }
+    error "Magic runs tech '$loaded', not $rules::tech, from PDK_ROOT ($::env(PDK_ROOT)), whose $magicrc did not load it"
+}

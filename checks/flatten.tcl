@@ -3,6 +3,7 @@
 # Run in Magic from the project root: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC checks/flatten.tcl
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] cells rules.tcl]
 
 namespace eval flatten {
     # layers of a saved .mag, by what the checks need of them
@@ -156,12 +157,7 @@ proc flatten::main {name} {
     set work build/checks/$name
     set output build/checks/$name.flat
     file delete $output
-
-    # Magic falls back to its minimum tech when the rcfile is missing, and then reads no layer of the cell
-    if {[magic::tech name] ne "sky130A"} {
-        set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(unset)"}]
-        error "Magic loaded the tech '[magic::tech name]', not sky130A from PDK_ROOT=$pdk"
-    }
+    rules::check_tech
     file delete -force $work
     file mkdir $work
 

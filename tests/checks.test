@@ -248,12 +248,14 @@ named_test flatten-no-tech "flatten fails, naming PDK_ROOT, when Magic has not l
     file delete -force $dir
     file mkdir $dir/build/mag $dir/build/checks
     file copy checks $dir/checks
+    file mkdir $dir/cells
+    file copy cells/rules.tcl $dir/cells/
     file copy build/mag/cuapair_ring_p10x10.mag $dir/build/mag/
     close [open $dir/build/checks/cuapair_ring_p10x10.flat w]
     set status [catch {
         exec env CUAPAIR_CELL=cuapair_ring_p10x10 PDK_ROOT=$dir/nopdk sh -c \
             "cd $dir && magic -dnull -noconsole -rcfile nopdk/sky130A.magicrc checks/flatten.tcl" 2>@1
     } output]
-    list $status [string match "*not sky130A from PDK_ROOT=$dir/nopdk*" $output] \
+    list $status [string match "*not sky130A, because PDK_ROOT ($dir/nopdk) holds no*" $output] \
         [file exists $dir/build/checks/cuapair_ring_p10x10.flat]
 } -result {1 1 0}
