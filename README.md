@@ -6,7 +6,7 @@ The library so far holds the common-centroid switch pair (`swpair`) and the p+ a
 
 ## Set-up
 
-The project installs no EDA tool of its own. Magic, Netgen, ngspice, KLayout and the `signoff` command are expected on `PATH`, as they are on the project's build machine (Magic 8.3.629, Netgen 1.5.321, ngspice 45, KLayout 0.30.8). The sky130A kit is read from `$PDK_ROOT/sky130A`, and `PDK_ROOT` defaults to `/opt/pdk`. The Makefile takes Magic's tech from `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` and the models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. Every cell depends on that magicrc, so a new kit redraws them all. When the kit is missing, the generator removes the cell's old views and stops with a message that names `PDK_ROOT`, and `checks/flatten.tcl` stops the same way. From Debian, `make test` and sign-off need `tcl` (with its own tcltest), `make` and `patch`, which `.ci/run` installs, and `make analysis` needs `gnuplot`.
+The project installs no EDA tool of its own. Magic, Netgen, ngspice, KLayout and the `signoff` command are expected on `PATH`, as they are on the project's build machine (Magic 8.3.629, Netgen 1.5.321, ngspice 45, KLayout 0.30.8). The sky130A kit is an open_pdks build of the SkyWater SKY130 kit (its `.config/nodeinfo.json` names the open_pdks commit). It is read from `$PDK_ROOT/sky130A`, and `PDK_ROOT` defaults to `/opt/pdk`. The Makefile takes Magic's tech from `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` and the models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. Every cell depends on that magicrc, so a new kit redraws them all. When the kit is missing, the generator removes the cell's old views and stops with a message that names `PDK_ROOT`, and `checks/flatten.tcl` stops the same way. From Debian, `make test` and sign-off need `tcl` (with its own tcltest), `make` and `patch`, which `.ci/run` installs, and `make analysis` needs `gnuplot`.
 
 A single cell is built with `make build/mag/NAME.mag`, which writes its layout and its SPICE and LEF views from `params/NAME.tcl`. `make build/checks/NAME.flat` then reads it back, and `tclsh checks/run.tcl NAME` runs its layout checks. A new dict in `params/` must also be listed in a configuration in `signoff/`, or `make test` fails and names it. After a failed build, `make clean` removes everything under `build/`, so the next `make` starts from the dicts.
 
