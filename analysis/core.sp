@@ -1,54 +1,61 @@
 * switch pair core between a 50 ohm RF source and the IF hold cap, gates driven by ideal pulses
 
-.param duty=0.25 swing=1.0 bias=0.4 edge=50p sine=0
-.param period=5n
+.param vdd=1.2 ratio=1 duty=0.25 bias=0.4 edge=50p sine=0 slow=1
+.param period={5n * slow} rise={edge * slow}
+.param swing={ratio * vdd}
 .param pswing={swing * (1 - sine)} sswing={swing * sine / 2}
 
 * -30 dBm available at 410 MHz: 20 mV peak open-circuit behind 50 ohm
-Vrf source 0 dc 0 sin(0 20m 410meg)
+Vrf source 0 dc 0 sin(0 20m {410meg / slow})
 Rsource source rf 50
 Xpair rf if ga gb pair
-Chold if 0 5p
+Chold if 0 {5p * slow}
 Rload if 0 1k
 
-* AC-coupled pulses of duty D about the bias, B half a period after A; sine = 1 gives sines instead
-Vga ga ga_sine pulse({bias - pswing * duty} {bias + pswing * (1 - duty)} 0 {edge} {edge} {duty * period - edge} {period})
-Vga_sine ga_sine 0 sin(0 {sswing} 200meg 0 0 0)
-Vgb gb gb_sine pulse({bias - pswing * duty} {bias + pswing * (1 - duty)} {period / 2} {edge} {edge} {duty * period - edge} {period})
-Vgb_sine gb_sine 0 sin(0 {sswing} 200meg 0 0 180)
+* AC-coupled pulses of duty D about the bias, B half a period after A; sine = 1 gives sines instead.
+* The swing is the supply times the coupling ratio, so no gate swings further than a buffer on
+* the corner's supply can drive it through a coupling cap.
+Vga ga ga_sine pulse({bias - pswing * duty} {bias + pswing * (1 - duty)} 0 {rise} {rise} {duty * period - rise} {period})
+Vga_sine ga_sine 0 sin(0 {sswing} {200meg / slow} 0 0 0)
+Vgb gb gb_sine pulse({bias - pswing * duty} {bias + pswing * (1 - duty)} {period / 2} {rise} {rise} {duty * period - rise} {period})
+Vgb_sine gb_sine 0 sin(0 {sswing} {200meg / slow} 0 0 180)
 
-* models, the pair and the sweep lists are written by analysis/study.tcl into the run folder
+* Models, the pair, the supply, the sweep lists and the transient times are written by
+* analysis/study.tcl into the run folder. With slow > 1 every time and the hold cap are
+* multiplied by slow, which keeps each termination at its sideband and divides the devices'
+* charge currents by slow.
 .include models.sp
 .include pair.sp
 .include sweep.sp
 
 .control
+set num_threads = 1
 set index = 0
 set wr_vecnames
 
-* pulses at every swing and duty, then sines at every swing
-foreach swing $swings
+* pulses at every coupling ratio and duty, then sines at every ratio
+foreach ratio $ratios
   foreach duty $duties
-    alterparam swing = $swing
+    alterparam ratio = $ratio
     alterparam duty = $duty
     reset
-    tran 48.828125p 299.951171875n 100n
-    linearize v(if)
+    tran $tstep $tstop $tstart
+    linearize v(if) v(ga)
     let index = $index + 1
     set index = "$&index"
-    wrdata core_{$index}.txt v(if)
+    wrdata core_{$index}.txt v(if) v(ga)
   end
 end
 alterparam sine = 1
 alterparam duty = 0.5
-foreach swing $swings
-  alterparam swing = $swing
+foreach ratio $ratios
+  alterparam ratio = $ratio
   reset
-  tran 48.828125p 299.951171875n 100n
-  linearize v(if)
+  tran $tstep $tstop $tstart
+  linearize v(if) v(ga)
   let index = $index + 1
   set index = "$&index"
-  wrdata core_{$index}.txt v(if)
+  wrdata core_{$index}.txt v(if) v(ga)
 end
 .endc
 .end
