@@ -133,3 +133,195 @@ named_test spectrum-no-column "asking for a column the record lacks fails" -body
     catch {spectrum::bins [record twotone] v(if) 2} message
     string match "the record has no column 'v(if)'*" $message
 } -result 1
+
+# the study's own figures and statements
+source analysis/summary.tcl
+
+named_test summary-swing "a coupling ratio of 1 gives the whole supply" -body {
+    summary::swing 1.0 1.1
+} -result 1.1
+
+named_test summary-swing-past "a coupling ratio just above 1 fails rather than clamping" -body {
+    list [catch {summary::swing 1.001 1.1} message] $message
+} -result {1 {coupling ratio 1.001 is outside 0 to 1}}
+
+named_test summary-swing-zero "a coupling ratio of 0 fails" -body {
+    catch {summary::swing 0 1.1}
+} -result 1
+
+named_test summary-swing-word "a supply that is not a number fails" -body {
+    list [catch {summary::swing 1.0 vdd} message] $message
+} -result {1 {'vdd' is not a number}}
+
+named_test summary-span-orders "the span is the same whichever end comes first" -body {
+    list [summary::span {10.5 9.5 10.0}] [summary::span {9.5 10.5 10.0}]
+} -result {{9.5 10.5} {9.5 10.5}}
+
+named_test summary-span-empty "no values fail" -body {
+    list [catch {summary::span {}} message] $message
+} -result {1 {no values}}
+
+named_test summary-span-word "a word among the values fails" -body {
+    list [catch {summary::span {1.0 inf? 2.0}} message] $message
+} -result {1 {'inf?' is not a number}}
+
+named_test summary-range-text "a range reads as one figure only when both ends format alike" -body {
+    list [summary::range_text {10.004 9.996} %.2f] [summary::range_text {10.01 9.99} %.2f]
+} -result {10.00 {9.99 to 10.01}}
+
+named_test summary-least-orders "the least loss is picked whichever point comes first" -body {
+    set low {width 480 cl 10.05}
+    set high {width 120 cl 10.06}
+    list [dict get [summary::least [list $low $high] cl] width] [dict get [summary::least [list $high $low] cl] width]
+} -result {480 480}
+
+named_test summary-least-equal "of two equal points the first is picked" -body {
+    dict get [summary::least {{width 120 cl 10.0} {width 480 cl 10.0}} cl] width
+} -result 120
+
+named_test summary-least-empty "no points fail" -body {
+    list [catch {summary::least {} cl} message] $message
+} -result {1 {no points to choose from}}
+
+named_test summary-least-missing "a point without the key fails" -body {
+    list [catch {summary::least {{width 120 cl 10.0} {width 240}} cl} message] $message
+} -result {1 {a point has no cl}}
+
+named_test summary-least-garbled "a point whose value is a word fails" -body {
+    list [catch {summary::least {{width 120 cl 10.0} {width 240 cl low}} cl} message] $message
+} -result {1 {'low' is not a number}}
+
+named_test summary-edge-lowest "the first step of a grid is its lowest edge" -body {
+    summary::edge 0.0 {0.0 0.05 0.1}
+} -result lowest
+
+named_test summary-edge-highest "the last step of a grid is its highest edge" -body {
+    summary::edge 0.1 {0.0 0.05 0.1}
+} -result highest
+
+named_test summary-edge-inside "a step between the ends is inside" -body {
+    summary::edge 0.05 {0.0 0.05 0.1}
+} -result inside
+
+named_test summary-edge-descending "a grid given from the top down has the same edges" -body {
+    list [summary::edge 0.1 {0.1 0.05 0.0}] [summary::edge 0.0 {0.1 0.05 0.0}]
+} -result {highest lowest}
+
+named_test summary-edge-computed "a step reached by arithmetic still matches its grid value" -body {
+    summary::edge [expr {0.1 + 0.2}] {0.1 0.2 0.3 0.4}
+} -result inside
+
+named_test summary-edge-off-grid "a value that is not a step of the grid fails" -body {
+    list [catch {summary::edge 0.07 {0.0 0.05 0.1}} message] $message
+} -result {1 {0.07 is not in the grid 0.0 0.05 0.1}}
+
+named_test summary-edge-one-step "a grid of one step has no inside and fails" -body {
+    list [catch {summary::edge 0.3 {0.3}} message] $message
+} -result {1 {a grid of 1 values has no inside}}
+
+named_test summary-edge-sentences "each edge gets its own sentence" -body {
+    list [summary::edge_sentence bias 0.0 {0.0 0.05 0.1} { V}] \
+        [summary::edge_sentence bias 0.1 {0.0 0.05 0.1} { V}] \
+        [summary::edge_sentence bias 0.05 {0.0 0.05 0.1} { V}]
+} -result {{The optimum bias, 0.0 V, is the lowest searched, so the search does not show whether a value below it would do better.} {The optimum bias, 0.1 V, is the highest searched, so the search does not show whether a value above it would do better.} {The optimum bias, 0.05 V, lies inside the range searched (0.0 V to 0.1 V).}}
+
+named_test summary-beyond "differences just past the limit are listed on both sides, those just inside are not" -body {
+    set points {{name a difference 1.51} {name b difference 1.49} {name c difference -1.51} {name d difference -1.49}}
+    lmap point [summary::beyond $points difference 1.5] {dict get $point name}
+} -result {a c}
+
+named_test summary-beyond-missing "a point without the key fails" -body {
+    list [catch {summary::beyond {{name a difference 2.0} {name b}} difference 1.5} message] $message
+} -result {1 {a point has no difference}}
+
+named_test summary-column "a column is read only from the points that match the filter" -body {
+    set points {{corner tt duty 0.5 cl 50} {corner ss duty 0.5 cl 52} {corner tt duty 0.15 cl 10}}
+    list [summary::column $points cl {duty 0.5}] [summary::column $points cl {corner tt}]
+} -result {{50 52} {50 10}}
+
+named_test summary-tran-times "the slowed transient keeps the coherent step count" -body {
+    list [summary::tran_times 1] [summary::tran_times 1000]
+} -result {{4.8828125e-11 2.99951171875e-07 1e-07} {4.8828125e-08 0.000299951171875 0.0001}}
+
+named_test summary-tran-times-zero "a time factor of 0 fails" -body {
+    catch {summary::tran_times 0}
+} -result 1
+
+# a 10 mV tone at 10 MHz in 1 kohm against 1 uW available: (1e-6) / (0.01^2 / 2000) = 20, or 13.010 dB
+named_test summary-loss "a 10 mV tone at 10 MHz reads 13.01 dB of loss" -body {
+    record iftone
+    set loss [summary::loss [summary::record build/tests/spectrum/iftone.txt 1]]
+    expr {abs($loss - 13.0103) < 0.01}
+} -result 1
+
+named_test summary-loss-slow "the slowed record read with its factor gives the same loss" -body {
+    record iftone_slow
+    set loss [summary::loss [summary::record build/tests/spectrum/iftone_slow.txt 1000]]
+    expr {abs($loss - 13.0103) < 0.01}
+} -result 1
+
+named_test summary-loss-slow-unscaled "the slowed record read without its factor fails" -body {
+    record iftone_slow
+    catch {summary::loss [summary::record build/tests/spectrum/iftone_slow.txt 1]} message
+    string match "the record starts at *" $message
+} -result 1
+
+named_test summary-loss-silent "a record with nothing at 10 MHz fails" -body {
+    set time {}
+    set zero {}
+    for {set i 0} {$i < 4096} {incr i} {
+        lappend time [expr {100e-9 + $i * $spectrum::step}]
+        lappend zero 0.0
+    }
+    list [catch {summary::loss [dict create names {time v(if)} time $time columns [list $zero]]} message] $message
+} -result {1 {the record has nothing at 10 MHz}}
+
+named_test summary-loss-missing "a missing record fails" -body {
+    list [catch {summary::record build/tests/spectrum/absent.txt 1} message] $message
+} -result {1 {no waveform file build/tests/spectrum/absent.txt}}
+
+named_test summary-swing-of "the gate swing reads back from the record" -body {
+    record iftone
+    expr {abs([summary::swing_of [summary::record build/tests/spectrum/iftone.txt 1] v(ga)] - 1.1) < 1e-6}
+} -result 1
+
+named_test summary-swing-of-missing "a record without the gate column fails" -body {
+    record twotone
+    catch {summary::swing_of [summary::record build/tests/spectrum/twotone.txt 1] v(ga)} message
+    set message
+} -result "the record has no column 'v(ga)'"
+
+# behavioural pair from the linear table, g = 0.01 (v + 1) a finger, three fingers, 1 mV across:
+# gate B at -1 V gives 3 * 0.015 * 1 mV = 45 uA, then gate B at 1 V adds 3 * 0.02 * 1 mV = 60 uA
+named_test summary-table-pair "the behavioural pair carries the table's current times the fingers" -body {
+    set dir build/tests/table_pair
+    file mkdir $dir
+    file copy -force tests/cases/table_pair.sp $dir/table_pair.sp
+    set channel [open $dir/pair.sp w]
+    puts -nonewline $channel [summary::table_pair [conductance::read_table tests/cases/gvgs_linear.txt] 3]
+    close $channel
+    set status [catch {exec sh -c "cd $dir && ngspice -b table_pair.sp" 2>@1} output]
+    if {$status} { error "ngspice failed on table_pair.sp: $output" }
+    set currents [regexp -all -inline {\-i\(vd\) = (\S+)} $output]
+    list [llength $currents] [expr {abs([lindex $currents 1] - 45e-6) < 1e-9}] [expr {abs([lindex $currents 3] - 105e-6) < 1e-9}]
+} -result {4 1 1}
+
+named_test summary-table-pair-short "a table of one point fails" -body {
+    list [catch {summary::table_pair {{0.5 0.01}} 3} message] $message
+} -result {1 {the conductance table holds fewer than two points}}
+
+named_test summary-table-pair-garbled "a table with a word for a conductance fails" -body {
+    list [catch {summary::table_pair {{0.0 0.01} {0.5 lots}} 3} message] $message
+} -result {1 {'lots' is not a number}}
+
+named_test summary-step "a uniform grid gives its step in either order" -body {
+    list [summary::step {0.0 0.05 0.1 0.15}] [summary::step {0.15 0.1 0.05 0.0}]
+} -result {0.05 0.05}
+
+named_test summary-step-uneven "a grid with one step 10 % long fails" -body {
+    list [catch {summary::step {0.0 0.05 0.1 0.155}} message] $message
+} -result {1 {the grid 0.0 0.05 0.1 0.155 is not uniform}}
+
+named_test summary-step-one "a grid of one value has no step" -body {
+    catch {summary::step {0.3}}
+} -result 1
