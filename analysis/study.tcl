@@ -1,10 +1,9 @@
-# The conductance study: the analysis against ngspice over a drive sweep at tt and ss_1v10, and the
-# drive and width that give the lowest loss at ss_1v10. Writes doc/results/analysis.md and its plot.
-# Run from the project root: tclsh analysis/study.tcl (make analysis)
+# The conductance study: the analysis against ngspice over a drive sweep at tt and ss_1v10, two
+# probe decks that tell where they differ, and the drive and width of least loss at ss_1v10.
+# Writes doc/results/analysis.md and its plot. Run from the project root: tclsh analysis/study.tcl
 
-set root [pwd]
 source analysis/conductance.tcl
-source benches/lib/spectrum.tcl
+source analysis/summary.tcl
 
 set corners {
     tt      {process tt temp 27 vdd 1.2}
@@ -13,19 +12,30 @@ set corners {
 set finger_um 7.5
 set widths {120 240 480}
 set duties {0.15 0.2 0.25 0.3 0.4 0.5}
-set swings {0.9 1.2}
 set bias 0.4
 set edge 50e-12
 set agreement_db 1.5
+set limit_db 15.0
 
-# the search at ss_1v10: the swing a 1.1 V buffer gives through a coupling cap of 5 gate capacitances
+# gate swing as a share of the corner's supply: through a coupling cap of five gate capacitances, and whole
+set ratios [list [expr {5.0 / 6.0}] 1.0]
+
+# the slow deck multiplies every time and the hold cap by this
+set slow 1000
+set parallel 3
+
+# search of the analysis at ss_1v10, and the duties that the LO buffer is to make
+set search_corner ss_1v10
 set search_widths {120 240 360 480}
-set search_duties {0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
-set search_biases {0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7}
-set search_swing [expr {1.1 * 5.0 / 6.0}]
+set search_duties {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
+set search_biases {0.0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7}
+set search_ratio [expr {5.0 / 6.0}]
+set buffer_duties {0.15 0.2 0.25}
 
-# available RF power of the core deck: 20 mV peak behind 50 ohm
-set available_w [expr {0.02 * 0.02 / (8.0 * 50.0)}]
+# sideband counts of the analysis, at a few points against the table deck
+set check_width 480
+set check_duties {0.25 0.5}
+set check_sidebands {24 48 96}
 
 proc write_file {path text} {
     set channel [open $path w]
@@ -33,34 +43,108 @@ proc write_file {path text} {
     close $channel
 }
 
-proc models {corner} {
-    dict with corner {}
-    return ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process\n.temp $temp\n"
+proc fingers_of {width} {
+    return [expr {int(round($width / $::finger_um))}]
 }
 
-proc ngspice {dir deck} {
-    if {[catch {exec sh -c "cd $dir && ngspice -b $deck > [file rootname $deck].log 2>&1"} message]} {
-        error "ngspice failed on $dir/$deck: $message (see [file rootname $deck].log)"
-    }
-}
-
-proc pair {fingers finger_um} {
+proc device_pair {fingers} {
     set lines [list ".subckt pair d s ga gb"]
     for {set i 1} {$i <= $fingers} {incr i} {
-        lappend lines "XA$i d ga s 0 sky130_fd_pr__nfet_01v8_lvt w=$finger_um l=0.15"
-        lappend lines "XB$i d gb s 0 sky130_fd_pr__nfet_01v8_lvt w=$finger_um l=0.15"
+        lappend lines "XA$i d ga s 0 sky130_fd_pr__nfet_01v8_lvt w=$::finger_um l=0.15"
+        lappend lines "XB$i d gb s 0 sky130_fd_pr__nfet_01v8_lvt w=$::finger_um l=0.15"
     }
     lappend lines ".ends pair"
     return "[join $lines \n]\n"
 }
 
-proc loss_of {record} {
-    set amplitude [lindex [spectrum::bins [spectrum::read $record] v(if) 2] 0]
-    return [expr {10.0 * log10($::available_w / ($amplitude * $amplitude / 2000.0))}]
+proc models {corner} {
+    dict with corner {}
+    return ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process\n.temp $temp\n"
 }
 
-# simulated and predicted loss at every point of every corner and width
-set rows {}
+proc sweep {vdd bias factor ratios duties} {
+    lassign [summary::tran_times $factor] step stop start
+    return [join [list \
+        ".param vdd=$vdd bias=$bias edge=$::edge slow=$factor" \
+        ".control" \
+        "set ratios = ( $ratios )" \
+        "set duties = ( $duties )" \
+        "set tstep = $step" \
+        "set tstop = $stop" \
+        "set tstart = $start" \
+        ".endc"] \n]\n
+}
+
+# The drive points in the order the core deck runs them
+proc drive_points {ratios duties} {
+    set points {}
+    foreach ratio $ratios {
+        foreach duty $duties { lappend points [list pulse $ratio $duty] }
+    }
+    foreach ratio $ratios { lappend points [list sine $ratio 0.5] }
+    return $points
+}
+
+# ngspice runs in the background, at most $parallel at once. Tcl work between them calls update
+# so that a finished run makes room for the next.
+namespace eval jobs {
+    variable queue {}
+    variable running 0
+    variable failures {}
+    variable output {}
+}
+
+proc jobs::add {dir deck} {
+    variable queue
+    lappend queue [list $dir $deck]
+    start
+}
+
+proc jobs::start {} {
+    variable queue
+    variable running
+    while {$running < $::parallel && [llength $queue] > 0} {
+        set queue [lassign $queue job]
+        lassign $job dir deck
+        set log [file rootname $deck].log
+        # the shell holds the pipe open until ngspice ends, then reports its exit status on it
+        set pipe [open |[list sh -c "cd '$dir' && ngspice -b '$deck' > '$log' 2>&1; echo status \$?"] r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list jobs::finish $pipe $dir $deck]
+        dict set jobs::output $pipe ""
+        incr running
+    }
+}
+
+proc jobs::finish {pipe dir deck} {
+    variable running
+    variable failures
+    variable output
+    dict append output $pipe [::read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set text [dict get $output $pipe]
+    dict unset output $pipe
+    if {[catch {close $pipe} message] || ![regexp {status 0\s*$} $text]} {
+        lappend failures "ngspice failed on $dir/$deck: [string trim "$text $message"] (see [file rootname $deck].log)"
+    }
+    incr running -1
+    start
+}
+
+proc jobs::wait {} {
+    variable queue
+    variable running
+    variable failures
+    while {$running > 0 || [llength $queue] > 0} {
+        vwait jobs::running
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+}
+
+# conductance tables
 set tables [dict create]
 foreach {name corner} $corners {
     set dir build/analysis/$name
@@ -68,122 +152,323 @@ foreach {name corner} $corners {
     file mkdir $dir
     write_file $dir/models.sp [models $corner]
     file copy analysis/gvgs.sp $dir/gvgs.sp
-    ngspice $dir gvgs.sp
-    dict set tables $name [conductance::read_table $dir/gvgs.txt]
+    jobs::add $dir gvgs.sp
+}
+jobs::wait
+foreach {name corner} $corners {
+    dict set tables $name [conductance::read_table build/analysis/$name/gvgs.txt]
+}
 
-    foreach width $widths {
-        set fingers [expr {int(round($width / $finger_um))}]
-        set run $dir/w$width
-        file mkdir $run
-        file copy $dir/models.sp $run/models.sp
-        file copy analysis/core.sp $run/core.sp
-        write_file $run/pair.sp [pair $fingers $finger_um]
-        write_file $run/sweep.sp ".param bias=$bias edge=$edge\n.control\nset swings = ( $swings )\nset duties = ( $duties )\n.endc\n"
-        puts "study: $name, $width um a switch"
-        ngspice $run core.sp
-
-        set index 0
-        set points {}
-        foreach swing $swings {
-            foreach duty $duties { lappend points [list pulse $swing $duty] }
-        }
-        foreach swing $swings { lappend points [list sine $swing 0.5] }
-        foreach point $points {
-            lassign $point shape swing duty
-            incr index
-            set drive [dict create shape $shape duty $duty edge $edge swing $swing bias $bias]
-            set predicted [dict get [conductance::predict [dict get $tables $name] $drive $fingers $fingers] cl_db]
-            set simulated [loss_of $run/core_$index.txt]
-            lappend rows [list $name $width $shape $duty $swing $bias $predicted $simulated]
+# the device, slow and table decks of every corner and width
+set decks {device slow table}
+foreach {name corner} $corners {
+    foreach kind $decks {
+        foreach width $widths {
+            set run build/analysis/$name/$kind/w$width
+            file mkdir $run
+            file copy analysis/core.sp $run/core.sp
+            set fingers [fingers_of $width]
+            if {$kind eq "table"} {
+                write_file $run/models.sp "* behavioural switches, no device models\n"
+                write_file $run/pair.sp [summary::table_pair [dict get $tables $name] $fingers]
+            } else {
+                write_file $run/models.sp [models $corner]
+                write_file $run/pair.sp [device_pair $fingers]
+            }
+            write_file $run/sweep.sp [sweep [dict get $corner vdd] $bias [expr {$kind eq "slow" ? $slow : 1}] $ratios $duties]
+            jobs::add $run core.sp
         }
     }
 }
+puts "study: [llength $jobs::queue] decks queued behind $jobs::running running"
 
-# search of the analysis at ss_1v10, then the best point simulated
-set best ""
-set best_of_width [dict create]
+# search of the analysis at ss_1v10
+set search_vdd [dict get $corners $search_corner vdd]
+set search_swing [summary::swing $search_ratio $search_vdd]
+set search {}
 foreach width $search_widths {
-    set fingers [expr {int(round($width / $finger_um))}]
+    set fingers [fingers_of $width]
     foreach duty $search_duties {
         foreach bias_try $search_biases {
             set drive [dict create shape pulse duty $duty edge $edge swing $search_swing bias $bias_try]
-            set cl [dict get [conductance::predict [dict get $tables ss_1v10] $drive $fingers $fingers] cl_db]
-            if {$best eq "" || $cl < [lindex $best 0]} {
-                set best [list $cl $width $duty $bias_try]
-            }
-            if {![dict exists $best_of_width $width] || $cl < [lindex [dict get $best_of_width $width] 0]} {
-                dict set best_of_width $width [list $cl $duty $bias_try]
-            }
+            set terms [conductance::terms [dict get $tables $search_corner] $drive $fingers $fingers [expr {2 * $conductance::sidebands}]]
+            lappend search [dict create width $width duty $duty bias $bias_try cl [conductance::loss $terms 10e6 2]]
+            update
         }
     }
 }
-lassign $best best_cl best_width best_duty best_bias
-set run build/analysis/ss_1v10/best
+set best [summary::least $search cl]
+set run build/analysis/$search_corner/best
 file mkdir $run
-file copy -force build/analysis/ss_1v10/models.sp $run/models.sp
-file copy -force analysis/core.sp $run/core.sp
-write_file $run/pair.sp [pair [expr {int(round($best_width / $finger_um))}] $finger_um]
-write_file $run/sweep.sp ".param bias=$best_bias edge=$edge\n.control\nset swings = ( [format %.4f $search_swing] )\nset duties = ( $best_duty )\n.endc\n"
-ngspice $run core.sp
-set best_simulated [loss_of $run/core_1.txt]
+file copy analysis/core.sp $run/core.sp
+write_file $run/models.sp [models [dict get $corners $search_corner]]
+write_file $run/pair.sp [device_pair [fingers_of [dict get $best width]]]
+write_file $run/sweep.sp [sweep $search_vdd [dict get $best bias] 1 $search_ratio [dict get $best duty]]
+jobs::add $run core.sp
+puts "study: search done, lowest predicted loss [format %.2f [dict get $best cl]] dB"
+
+# predictions of every point, and the pair's 2fLO term against its mean conductance
+set points {}
+foreach {name corner} $corners {
+    set vdd [dict get $corner vdd]
+    foreach width $widths {
+        set fingers [fingers_of $width]
+        set index 0
+        foreach drive_point [drive_points $ratios $duties] {
+            lassign $drive_point shape ratio duty
+            incr index
+            set swing [summary::swing $ratio $vdd]
+            set drive [dict create shape $shape duty $duty edge $edge swing $swing bias $bias]
+            set table [dict get $tables $name]
+            set predicted [dict get [conductance::predict $table $drive $fingers $fingers] cl_db]
+            set terms [conductance::terms $table $drive $fingers $fingers 2]
+            set share [expr {[conductance::cabs [dict get $terms 2]] / [conductance::cabs [dict get $terms 0]]}]
+            lappend points [dict create corner $name width $width shape $shape duty $duty ratio $ratio \
+                swing $swing index $index predicted $predicted share $share]
+            update
+        }
+    }
+}
+
+# the analysis at more sidebands, at a few points
+set checks {}
+set kept $conductance::sidebands
+foreach {name corner} $corners {
+    foreach duty $check_duties {
+        set swing [summary::swing 1.0 [dict get $corner vdd]]
+        set drive [dict create shape pulse duty $duty edge $edge swing $swing bias $bias]
+        set fingers [fingers_of $check_width]
+        set entry [dict create corner $name duty $duty]
+        foreach count $check_sidebands {
+            set conductance::sidebands $count
+            set terms [conductance::terms [dict get $tables $name] $drive $fingers $fingers [expr {2 * $count}]]
+            dict set entry $count [conductance::loss $terms 10e6 2]
+            update
+        }
+        lappend checks $entry
+    }
+}
+set conductance::sidebands $kept
+
+jobs::wait
+puts "study: every deck has run"
+
+# simulated loss of every point, with the gate swing read back from each record
+set swing_error 0.0
+set read_points {}
+foreach point $points {
+    set name [dict get $point corner]
+    set width [dict get $point width]
+    set index [dict get $point index]
+    foreach kind $decks {
+        set record [summary::record build/analysis/$name/$kind/w$width/core_$index.txt [expr {$kind eq "slow" ? $slow : 1}]]
+        dict set point $kind [summary::loss $record]
+        set applied [summary::swing_of $record v(ga)]
+        set deviation [expr {abs($applied - [dict get $point swing])}]
+        if {$deviation > 1e-3} {
+            error "the gate of $name $kind w$width point $index swings $applied V, not [dict get $point swing] V"
+        }
+        set swing_error [expr {max($swing_error, $deviation)}]
+    }
+    dict set point difference [expr {[dict get $point predicted] - [dict get $point device]}]
+    dict set point arithmetic [expr {[dict get $point predicted] - [dict get $point table]}]
+    dict set point conduction [expr {[dict get $point table] - [dict get $point slow]}]
+    dict set point charge [expr {[dict get $point slow] - [dict get $point device]}]
+    set shape [dict get $point shape]
+    dict set point group [expr {$shape eq "sine" ? "sine" : ([dict get $point duty] == 0.5 ? "half" : "narrow")}]
+    lappend read_points $point
+}
+set points $read_points
+set best_record [summary::record build/analysis/$search_corner/best/core_1.txt 1]
+set best_simulated [summary::loss $best_record]
+set checked {}
+foreach entry $checks {
+    set match [summary::column $points table [dict create corner [dict get $entry corner] width $check_width \
+        shape pulse ratio 1.0 duty [dict get $entry duty]]]
+    if {[llength $match] != 1} {
+        error "no single table deck point at [dict get $entry corner], duty [dict get $entry duty]"
+    }
+    lappend checked [dict set entry table [lindex $match 0]]
+}
+set checks $checked
 
 # report
+proc corner_list {} {
+    set names {}
+    foreach {name corner} $::corners { lappend names $name }
+    return $names
+}
+
+proc point_row {point} {
+    dict with point {}
+    return [format "| %s | %d | %s | %s | %.3f | %.3f | %.2f | %.2f | %.2f | %.2f | %+.2f |" $corner $width $shape \
+        [expr {$shape eq "sine" ? "-" : $duty}] $ratio $swing $predicted $table $slow $device $difference]
+}
+
+proc point_miss {point} {
+    dict with point {}
+    return [format "- %d um, %s, duty %s, k = %.3f, swing %.3f V: predicted %.2f dB, device deck %.2f dB" \
+        $width $shape [expr {$shape eq "sine" ? "-" : $duty}] $ratio $swing $predicted $device]
+}
+
 set lines {}
 lappend lines "# Conductance analysis against ngspice" ""
-lappend lines "Written by \`make analysis\` (\`tclsh analysis/study.tcl\`); edit those, not this file. Every figure below comes from that run."
+lappend lines "Written by \`make analysis\` (\`tclsh analysis/study.tcl\`); edit those, not this file. Every figure and every statement below is computed by that run."
 lappend lines ""
-lappend lines "The analysis (\`analysis/conductance.tcl\`) takes each switch's conductance from g(VGS) of one 7.5/0.15 um nfet_01v8_lvt finger at zero drain-source voltage, tabulated by an ngspice DC sweep (\`analysis/gvgs.sp\`) at the corner. The pair's g(t) over one LO period gives the Fourier terms of a conversion matrix over the sidebands fIF + n fLO (n = -$conductance::sidebands to $conductance::sidebands), closed by the 50 ohm source at every sideband and by 1 kohm in parallel with 5 pF at the IF port. The simulation (\`analysis/core.sp\`) drives the same pair of finger devices with ideal pulses and reads the 10 MHz product with the coherent 4096-point record (\`benches/lib/spectrum.tcl\`). The RF tone is 410 MHz at -30 dBm available. Gates are AC-coupled pulses of duty D (width at half swing), 50 ps edges, a swing about a bias of $bias V, switch B half an LO period after A. A sine drive of the same peak-to-peak swing is shown for comparison."
+lappend lines "The analysis (\`analysis/conductance.tcl\`) takes each switch's conductance from g(VGS) of one 7.5/0.15 um nfet_01v8_lvt finger at zero drain-source voltage, tabulated by an ngspice DC sweep (\`analysis/gvgs.sp\`) at the corner. The pair's g(t) over one LO period gives the Fourier terms of a conversion matrix over the sidebands fIF + n fLO (n = -$conductance::sidebands to $conductance::sidebands), closed by the 50 ohm source at every sideband and by 1 kohm in parallel with 5 pF at the IF port. The RF tone is 410 MHz at -30 dBm available. Gates are AC-coupled pulses of duty D (width at half swing) with [format %.0f [expr {$edge * 1e12}]] ps edges about a bias of $bias V, switch B half an LO period after A. A sine drive of the same peak-to-peak swing is shown for comparison."
+lappend lines ""
+set swing_texts {}
+foreach {name corner} $corners {
+    set vdd [dict get $corner vdd]
+    lappend swing_texts [format "%s V at %s (supply %.2f V)" [join [lmap ratio $ratios {format %.3f [summary::swing $ratio $vdd]}] " and "] $name $vdd]
+}
+lappend lines [format "The gate swing is the corner's supply times a coupling ratio k of %s, so it is %s. The study writes the supply into every deck as \`vdd\`, and the gate swing read back from every record is within %.2f mV of k times that supply." \
+    [join [lmap ratio $ratios {format %.3f $ratio}] " or "] [join $swing_texts ", and "] [expr {$swing_error * 1e3}]]
+lappend lines ""
+lappend lines "Three decks read the 10 MHz product of the same drive from the coherent 4096-point record (\`benches/lib/spectrum.tcl\`), all from \`analysis/core.sp\`:"
+lappend lines ""
+lappend lines "| Deck | Switches | Times and hold cap |"
+lappend lines "|---|---|---|"
+lappend lines "| device | nfet_01v8_lvt fingers of the kit's model | as given |"
+lappend lines "| slow | the same fingers | every time and the hold cap multiplied by $slow, so that each termination is the same at its sideband and the devices' charge currents are divided by $slow |"
+lappend lines "| table | behavioural switches that follow the analysis' g(VGS) table and carry no charge | as given |"
 lappend lines ""
 lappend lines "## Predicted against simulated loss" ""
-lappend lines "| Corner | Width a switch (um) | Drive | Duty | Swing (V) | Predicted (dB) | Simulated (dB) | Difference (dB) |"
-lappend lines "|---|---|---|---|---|---|---|---|"
-set misses {}
-set largest 0.0
-foreach row $rows {
-    lassign $row name width shape duty swing bias predicted simulated
-    set difference [expr {$predicted - $simulated}]
-    set duty_text [expr {$shape eq "sine" ? "-" : $duty}]
-    lappend lines [format "| %s | %d | %s | %s | %.1f | %.2f | %.2f | %+.2f |" $name $width $shape $duty_text $swing $predicted $simulated $difference]
-    if {$name eq "tt"} {
-        set largest [expr {max($largest, abs($difference))}]
-        if {abs($difference) > $agreement_db} { lappend misses $row }
-    }
+lappend lines "| Corner | Width a switch (um) | Drive | Duty | k | Swing (V) | Predicted (dB) | Table deck (dB) | Slow deck (dB) | Device deck (dB) | Predicted - device (dB) |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
+foreach point $points {
+    lappend lines [point_row $point]
 }
-lappend lines ""
-if {[llength $misses] == 0} {
-    lappend lines [format "At tt every point agrees within %.1f dB; the largest difference is %.2f dB." $agreement_db $largest]
-} else {
-    lappend lines [format "At tt %d of the points differ by more than %.1f dB (largest %.2f dB):" [llength $misses] $agreement_db $largest]
-    lappend lines ""
-    foreach row $misses {
-        lassign $row name width shape duty swing bias predicted simulated
-        lappend lines [format "- %d um, %s, duty %s, swing %.1f V: predicted %.2f dB, simulated %.2f dB" $width $shape $duty $swing $predicted $simulated]
-    }
-}
-lappend lines ""
-lappend lines "The points that differ most are those at 50 % duty, where the two switches' conductances nearly add up to a constant and the 2fLO term almost cancels, so the loss is 50 to 70 dB. The analysis leaves out the device capacitances, and we expect them to set what remains of the product there. That was not checked by a run."
 lappend lines "" "!\[predicted against simulated loss\](analysis.png)" ""
-lappend lines "## Lowest loss at ss_1v10" ""
-lappend lines [format "The analysis searched widths of %s um a switch, duties of %s and biases of %s V at ss_1v10, with a swing of %.3f V (1.1 V through a coupling cap of five gate capacitances). The lowest predicted loss is %.2f dB at %d um a switch, duty %s and bias %s V. The core deck simulated at that drive reads %.2f dB, which is %s the 15 dB limit." \
-    [join $search_widths ", "] [join $search_duties ", "] [join $search_biases ", "] $search_swing $best_cl $best_width $best_duty $best_bias $best_simulated [expr {$best_simulated < 15.0 ? "below" : "above"}]]
+
+lappend lines "## Points beyond ${agreement_db} dB" ""
+foreach name [corner_list] {
+    set at_corner [lmap point $points {expr {[dict get $point corner] eq $name ? $point : [continue]}}]
+    set misses [summary::beyond $at_corner difference $agreement_db]
+    lassign [summary::span [lmap point $at_corner {expr {abs([dict get $point difference])}}]] least largest
+    if {[llength $misses] == 0} {
+        lappend lines [format "At %s every one of the %d points agrees within %.1f dB, the largest difference being %.2f dB." $name [llength $at_corner] $agreement_db $largest]
+        lappend lines ""
+        continue
+    }
+    lappend lines [format "At %s %d of the %d points differ by more than %.1f dB (largest %.2f dB):" $name [llength $misses] [llength $at_corner] $agreement_db $largest]
+    lappend lines ""
+    foreach point $misses {
+        lappend lines [point_miss $point]
+    }
+    lappend lines ""
+}
+
+# the groups of points, and the differences between the decks
+set groups {narrow "Pulses below 50 % duty" half "Pulses at 50 % duty" sine "Sines"}
+set lowest_duty [lindex [summary::span $duties] 0]
+lappend lines "## Where the decks differ" ""
+lappend lines [format "At 50 %% duty the device deck reads %s dB and the analysis predicts %s dB. The analysis puts the pair's 2fLO conductance term there at %s %% of its mean conductance, against %s %% at duty %s." \
+    [summary::range_text [summary::column $points device {group half}] %.2f] \
+    [summary::range_text [summary::column $points predicted {group half}] %.2f] \
+    [summary::range_text [lmap share [summary::column $points share {group half}] {expr {100.0 * $share}}] %.2f] \
+    [summary::range_text [lmap share [summary::column $points share [dict create shape pulse duty $lowest_duty]] {expr {100.0 * $share}}] %.1f] \
+    $lowest_duty]
 lappend lines ""
-lappend lines "| Width a switch (um) | Lowest predicted loss (dB) | Duty | Bias (V) |"
-lappend lines "|---|---|---|---|"
-dict for {width entry} $best_of_width {
-    lassign $entry cl duty bias_try
-    lappend lines [format "| %d | %.2f | %s | %s |" $width $cl $duty $bias_try]
+lappend lines "Each difference in the table below is taken point by point over both corners and every width and k, and given as its least and greatest value."
+lappend lines ""
+lappend lines "| Difference (dB) | [join [dict values $groups] { | }] |"
+lappend lines "|---|[string repeat ---| [dict size $groups]]"
+foreach {key label} [subst {
+    difference "predicted - device deck"
+    arithmetic "predicted - table deck: the analysis against its own model"
+    conduction "table deck - slow deck: g(VGS) against the devices with their charge currents divided by $slow"
+    charge "slow deck - device deck: the devices' charge"
+}] {
+    set cells {}
+    foreach group [dict keys $groups] {
+        lappend cells [summary::range_text [lmap value [summary::column $points $key [dict create group $group]] {format %+.2f $value}] %+.2f]
+    }
+    lappend lines "| $label | [join $cells { | }] |"
 }
 lappend lines ""
-lappend lines "The optimum duty sits at the narrowest pulse searched, which is also the narrowest that the LO buffer is planned to make. Width buys little once the drive is ideal, so the choice of width for the block will rest on the gate capacitance that the LO buffer and the coupling caps must drive, and on matching."
+foreach {key label} {
+    difference "the device deck"
+    arithmetic "the table deck"
+} {
+    lassign [summary::span [summary::column $points $key {group narrow}]] low high
+    if {$low > 0} {
+        set relation [format "above that of %s by %.2f to %.2f dB at every pulse point below 50 %% duty" $label $low $high]
+    } elseif {$high < 0} {
+        set relation [format "below that of %s by %.2f to %.2f dB at every pulse point below 50 %% duty" $label [expr {-$high}] [expr {-$low}]]
+    } else {
+        set relation [format "within %.2f dB of that of %s at every pulse point below 50 %% duty, on both sides" [expr {max(-$low, $high)}] $label]
+    }
+    lappend lines "The predicted loss is $relation."
+}
 lappend lines ""
-lappend lines "The search holds only the ideal drive and the pair with its 5 pF hold cap. The LO buffer, the coupling caps and the bias resistors are not in it, and neither is mismatch."
+lappend lines [format "The analysis was also run with more sidebands at %d um a switch and k = 1:" $check_width]
+lappend lines ""
+lappend lines "| Corner | Duty | [join [lmap count $check_sidebands {format "%d sidebands (dB)" $count}] { | }] | Table deck (dB) |"
+lappend lines "|---|---|[string repeat ---| [llength $check_sidebands]]---|"
+foreach entry $checks {
+    lappend lines "| [dict get $entry corner] | [dict get $entry duty] | [join [lmap count $check_sidebands {format %.2f [dict get $entry $count]}] { | }] | [format %.2f [dict get $entry table]] |"
+}
+set fewest [lindex $check_sidebands 0]
+set most [lindex $check_sidebands end]
+set moved [lmap entry $checks {expr {[dict get $entry $most] - [dict get $entry $fewest]}}]
+set first_gap [lmap entry $checks {expr {abs([dict get $entry $fewest] - [dict get $entry table])}}]
+set last_gap [lmap entry $checks {expr {abs([dict get $entry $most] - [dict get $entry table])}}]
+lappend lines ""
+lappend lines [format "Going from %d to %d sidebands changes the prediction at these points by %s dB. Its distance from the table deck is %s dB at %d sidebands and %s dB at %d." \
+    $fewest $most [summary::range_text $moved %+.2f] [summary::range_text $first_gap %.2f] $fewest [summary::range_text $last_gap %.2f] $most]
+lappend lines ""
+
+lappend lines "## Lowest loss at $search_corner" ""
+lassign [summary::span $search_biases] bias_low bias_high
+lassign [summary::span $search_duties] duty_low duty_high
+lappend lines [format "The analysis searched widths of %s um a switch, duties of %s to %s in steps of %s and biases of %s to %s V in steps of %s V at %s, with a swing of %.3f V (k = %.3f at %.2f V). The lowest predicted loss is %.2f dB at %d um a switch, duty %s and bias %s V." \
+    [join $search_widths ", "] $duty_low $duty_high [summary::step $search_duties] \
+    $bias_low $bias_high [summary::step $search_biases] $search_corner $search_swing $search_ratio $search_vdd \
+    [dict get $best cl] [dict get $best width] [dict get $best duty] [dict get $best bias]]
+lappend lines ""
+lappend lines "[summary::edge_sentence duty [dict get $best duty] $search_duties] [summary::edge_sentence bias [dict get $best bias] $search_biases { V}] [summary::edge_sentence width [dict get $best width] $search_widths { um}]"
+lappend lines ""
+lappend lines [format "The device deck at that drive reads %.2f dB, %.2f dB %s the predicted loss and %s the specification's %.0f dB limit of SSB conversion loss." \
+    $best_simulated [expr {abs([dict get $best cl] - $best_simulated)}] [expr {$best_simulated < [dict get $best cl] ? "below" : "above"}] \
+    [expr {$best_simulated < $limit_db ? "below" : "above"}] $limit_db]
+lappend lines ""
+lappend lines "| Width a switch (um) | Lowest predicted loss (dB) | Duty | Bias (V) | At the edge of the search |"
+lappend lines "|---|---|---|---|---|"
+set width_best [dict create]
+foreach width $search_widths {
+    set entry [summary::least [lmap point $search {expr {[dict get $point width] == $width ? $point : [continue]}}] cl]
+    dict set width_best $width $entry
+    set edges {}
+    foreach {key grid} [list duty $search_duties bias $search_biases] {
+        set where [summary::edge [dict get $entry $key] $grid]
+        if {$where ne "inside"} { lappend edges "$key, $where" }
+    }
+    lappend lines [format "| %d | %.2f | %s | %s | %s |" $width [dict get $entry cl] [dict get $entry duty] [dict get $entry bias] \
+        [expr {[llength $edges] == 0 ? "no" : [join $edges "; "]}]]
+}
+set first_width [lindex $search_widths 0]
+set last_width [lindex $search_widths end]
+set gain [expr {[dict get $width_best $first_width cl] - [dict get $width_best $last_width cl]}]
+lappend lines ""
+lappend lines [format "Going from %d to %d um a switch %s the lowest predicted loss by %.2f dB." $first_width $last_width \
+    [expr {$gain >= 0 ? "lowers" : "raises"}] [expr {abs($gain)}]]
+set window [lmap point $search {expr {[dict get $point duty] in $buffer_duties ? $point : [continue]}}]
+set window_best [summary::least $window cl]
+lassign [summary::span $buffer_duties] window_low window_high
+set where [summary::edge [dict get $window_best duty] $buffer_duties]
+lappend lines [format "Within the duties of %s to %s that the LO buffer is to make, the lowest predicted loss is %.2f dB at %d um, duty %s (%s) and bias %s V, %.2f dB above the search's lowest." \
+    $window_low $window_high [dict get $window_best cl] [dict get $window_best width] [dict get $window_best duty] \
+    [dict get {lowest "the narrowest of that range" highest "the widest of that range" inside "inside that range"} $where] \
+    [dict get $window_best bias] [expr {[dict get $window_best cl] - [dict get $best cl]}]]
+lappend lines ""
+lappend lines "The search and the decks hold only the ideal drive and the pair with its 5 pF hold cap. The LO buffer, the coupling caps and the bias resistors are not in them, and neither is mismatch."
 write_file doc/results/analysis.md "[join $lines \n]\n"
 
 # plot
 set data {}
-foreach row $rows {
-    lassign $row name width shape duty swing bias predicted simulated
-    lappend data "$predicted $simulated [expr {$name eq "tt" ? 0 : 1}]"
+foreach point $points {
+    lappend data "[dict get $point predicted] [dict get $point device] [dict get $point table] [expr {[dict get $point corner] eq "tt" ? 0 : 1}]"
 }
 write_file build/analysis/points.txt "[join $data \n]\n"
 set plot [join [list \
@@ -195,8 +480,9 @@ set plot [join [list \
     "set key top left" \
     "set grid" \
     "plot x title 'equal' lc 'gray', x - $agreement_db notitle dt 2 lc 'gray', x + $agreement_db notitle dt 2 lc 'gray', \\" \
-    "  'build/analysis/points.txt' using 1:(\$3 == 0 ? \$2 : 1/0) title 'tt' pt 7 lc 'blue', \\" \
-    "  '' using 1:(\$3 == 1 ? \$2 : 1/0) title 'ss\\_1v10' pt 5 lc 'red'"] \n]
+    "  'build/analysis/points.txt' using 1:(\$4 == 0 ? \$2 : 1/0) title 'device deck, tt' pt 7 lc 'blue', \\" \
+    "  '' using 1:(\$4 == 1 ? \$2 : 1/0) title 'device deck, ss\\_1v10' pt 5 lc 'red', \\" \
+    "  '' using 1:3 title 'table deck, both corners' pt 6 lc 'black'"] \n]
 write_file build/analysis/plot.gp "$plot\n"
 exec gnuplot build/analysis/plot.gp
 puts "study: wrote doc/results/analysis.md and doc/results/analysis.png"
