@@ -13,6 +13,7 @@ Vga120 ga120 0 {vdd}
 Vgb120 gb120 0 0
 
 .control
+set num_threads = 1
 op
 let supply = v(sup)
 let ra8 = 0.01 / abs(i(vd8))
