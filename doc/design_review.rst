@@ -16,12 +16,12 @@ Each row below is a failing case found in the architecture of the library and th
      - Inverter chains drive each switch gate with a 50 % square wave, so one switch is always on and the pair's conductance has almost no 2fLO term. The loss was 39 to 63 dB at tt, ss and ff, against a limit of 15 dB.
      - high
      - The LO buffer makes one narrow pulse per LO period in each of two mirror-image paths, 15 to 25 % duty at every corner, the two pulses half a period apart and not overlapping. The LO input is differential (``LOP``, ``LON``).
-     - ``make analysis`` (``doc/results/analysis.md``) sweeps the duty of ideal pulses. At tt the core deck reads 51 to 61 dB at 50 % duty and about 10 dB at 15 %. The LO buffer and the ``conversion`` testbench, which prints each gate's duty, are not built yet (``brief:study:lo_sweep``, ``brief:study:benches`` in ``signoff/pending``).
+     - ``make analysis`` (``doc/results/analysis.md``) sweeps the duty of ideal pulses. At tt the device deck reads 51.99 to 59.42 dB at 50 % duty and 9.7 to 10.0 dB at 15 %. The LO buffer and the ``conversion`` testbench, which prints each gate's duty, are not built yet (``brief:study:lo_sweep``, ``brief:study:benches`` in ``signoff/pending``).
    * - R2
      - At ss, 1.1 V and 85 C a pair of 30 um switches stays at 17 to 19 dB even with ideal pulses, because its on-resistance is hundreds of ohms against the 50 ohm source.
      - high
      - The switch width is set by the study at ``ss_1v10``, expected at 150 to 300 um a switch. A narrow pulse through the coupling cap lifts the gate above the rail. The library's ``cuapair_swpair_w120`` (120 um a switch) is the study's first size; its on-resistance, wiring resistance included, is 18.8 ohm at ``ss_1v10`` in ``signoff run signoff/primitives.toml``.
-     - ``make analysis`` at ``ss_1v10`` with ideal pulses of duty 0.15 and a 0.917 V swing: the analysis predicts 10.29 dB at 120 um and 10.10 dB at 480 um a switch, and the core deck reads 9.60 dB at 480 um. The ``swpair`` bench of ``signoff/primitives.toml`` holds the on-resistance rows. The width for the block waits for the LO buffer and the coupling caps (``brief:study:lo_sweep``).
+     - ``make analysis`` at ``ss_1v10`` with ideal pulses and a 0.917 V swing (the 1.1 V supply through a coupling cap of five gate capacitances): the analysis predicts 10.29 dB at best at 120 um and 9.99 dB at 480 um a switch (duty 0.1, bias 0.25 V), and the device deck reads 9.35 dB at that point. The ``swpair`` bench of ``signoff/primitives.toml`` holds the on-resistance rows. The width for the block waits for the LO buffer and the coupling caps (``brief:study:lo_sweep``).
    * - R3
      - ``linearize`` over 100 to 300 ns with a 48.828125 ps step keeps 4097 points, ngspice pads the record to 8192 points and applies a Hann window. The bins move, and the 10 MHz product leaks into the 15 MHz bin, so ``rej1x_db`` reads about 6 dB whatever the circuit does. A single-tone test would not show it.
      - high
@@ -77,3 +77,43 @@ Each row below is a failing case found in the architecture of the library and th
      - high
      - The LO ports are ground-referenced. The LO buffer AC-couples and self-biases its inputs, and the testbenches drive it from sources at 0 V DC.
      - None yet; the LO buffer and its testbenches are not built (``shm2x:spec:idd``, ``brief:study:benches`` in ``signoff/pending``).
+
+Review of the primitives
+------------------------
+
+The built switch pair, rings, layout checks and conductance analysis were later tried as a new user would, probed with a random draw of 48 layout faults (seed 20261222), and read as a circuit designer would. The cases below did not hold, and each was mended at its cause with a test that failed before the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - A gap of 0.1 to 0.8 um cut in a ring's met1 alone, with the tap and li strap whole, passed the ring check on every ring and both switch pairs (6 of the 48 faults), because the check flooded only the tap and its li strap.
+     - high
+     - The ring check floods the met1 rectangles over each tap as a third wall. A tap with no met1 over it fails.
+     - ``ring-gap-met1`` (a met1 gap of one grid step), ``ring-no-met1`` and the six ``ring-met1-*`` cases, each a built cell's flat layout with the drawn fault's box removed from its met1, all fail in ``make test``. The six passed the ring check as it was before the mend.
+   * - P2
+     - With ``PDK_ROOT`` on an empty folder, Magic ran its ``minimum`` tech and the generator wrote each ring as a layout with no shapes, with its views, and reported success. Later builds kept those files, because they were newer than their dicts.
+     - medium
+     - The generator and ``checks/flatten.tcl`` stop, naming ``PDK_ROOT`` and the missing magicrc, when Magic has not loaded sky130A. The generator removes the cell's old views first. Every cell depends on the kit's magicrc in the Makefile, so a missing kit remakes, and fails, every cell.
+     - ``generate-pdk-empty``, ``generate-pdk-absent``, ``generate-pdk-garbled``, ``generate-pdk-stale`` and ``flatten-no-tech`` in ``make test``.
+   * - P3
+     - A new dict in ``params/`` was built and checked, but ``signoff`` judges only the cells its configuration lists, so the cell reached SIGNOFF PASS without DRC or LVS.
+     - high
+     - ``make listed`` (part of ``make test`` and ``make``) fails, naming the cell, on a dict that no configuration lists or a listed cell with no dict. The Makefile's ``CONFIGS`` is every ``signoff/*.toml`` but the limits files, and ``.ci/run`` takes its list from ``make configs``.
+     - ``listed-*`` in ``make test``, among them ``listed-command`` on a scratch copy with one dict more than its configuration lists.
+   * - P4
+     - The on-resistance match rows ran their mismatch samples at tt only, on the reason that the extremes move A and B together. Mismatch grows as the overdrive falls, so the slow corner is the one to judge.
+     - medium
+     - Both rows run 20 samples at tt, ``ss_1v10`` and ``ff_1v32``. At ``ss_1v10`` the mean + 3 sigma figures are 2.50 % and 0.63 %, against 1.81 % and 0.42 % at tt, and the limits of 5 % and 1 % hold. CI takes about 3 s more.
+     - ``signoff run signoff/primitives.toml``.
+   * - P5
+     - The generated analysis report carried fixed sentences that its run did not compute, gave the 1.1 V corner a 1.2 V swing, had its best bias at the lowest bias searched, and put the 50 % duty misses down to device capacitance without a run.
+     - medium
+     - Every sentence of the report is formatted from the run's figures, and the conclusions are in the hand-written ``doc/conductance.md``. The swing follows the corner's supply, the search reaches 0 V of bias and duty 0.05, and two probe decks (behavioural switches on the analysis' own g(VGS) table, and the devices with every time stretched 1000 times) split the difference. The 50 % duty misses come from the analysis' cut at 24 sidebands, not from device charge.
+     - ``make analysis``, and the ``summary-*`` tests of the report's statements in ``make test``.

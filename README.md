@@ -19,7 +19,7 @@ On a fresh machine, from the project root:
 | `make` | builds every view from `params/`, runs the layout checks and the listed check, and then `signoff run` on each configuration in `signoff/` |
 | `make test` | runs the layout checks, the listed check and the unit tests in `tests/`; the last line is `N passed, N failed` |
 
-Other targets: `make cells` builds the views into `build/`, `make check` runs only the layout checks, `make listed` checks that every dict in `params/` is a cell of a configuration and that every listed cell has a dict, and `make configs` prints the configurations that `make` and CI sign off (every `signoff/*.toml` but the limits files). `make analysis` runs the conductance study of the switch pair against ngspice and writes `doc/results/analysis.md` (about 4 minutes, not part of CI). `make views` copies the SPICE and LEF views into the committed `views/`, and `make pictures` renders the layout pictures and overwrites the committed ones in `doc/pictures/`. After a change of the generator or a dict, run `make views` and commit the views, because sign-off compares them with the ones just built.
+Other targets: `make cells` builds the views into `build/`, `make check` runs only the layout checks, `make listed` checks that every dict in `params/` is a cell of a configuration and that every listed cell has a dict, and `make configs` prints the configurations that `make` and CI sign off (every `signoff/*.toml` but the limits files). `make analysis` runs the conductance study of the switch pair against ngspice and writes `doc/results/analysis.md`, whose conclusions are drawn in `doc/conductance.md` (about 4.5 minutes with three ngspice runs at a time, 13 minutes of CPU, not part of CI). `make views` copies the SPICE and LEF views into the committed `views/`, and `make pictures` renders the layout pictures and overwrites the committed ones in `doc/pictures/`. After a change of the generator or a dict, run `make views` and commit the views, because sign-off compares them with the ones just built.
 
 ## Tools
 
