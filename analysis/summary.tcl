@@ -1,11 +1,10 @@
 # Figures and statements of the conductance study, computed from its points
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib spectrum.tcl]
+source [file join [file dirname [file normalize [info script]]] conductance.tcl]
 
 namespace eval summary {
-    # -30 dBm available: 20 mV peak behind 50 ohm
-    variable available_w [expr {0.02 * 0.02 / (8.0 * 50.0)}]
-    variable load_ohm 1000.0
+    # -30 dBm available: 20 mV peak behind the source
+    variable available_w [expr {0.02 * 0.02 / (8.0 * $conductance::source_ohm)}]
 }
 
 proc summary::number {value} {
@@ -177,7 +176,7 @@ proc summary::record {path slow} {
 # Conversion loss of a record: available RF power against the power of the 10 MHz bin in the load
 proc summary::loss {record} {
     variable available_w
-    variable load_ohm
+    set load_ohm $conductance::load_ohm
     set amplitude [lindex [spectrum::bins $record v(if) 2] 0]
     if {$amplitude <= 0.0} {
         error "the record has nothing at 10 MHz"
@@ -187,12 +186,7 @@ proc summary::loss {record} {
 
 # Peak-to-peak of one column over a checked record, to read back the gate swing a deck applied
 proc summary::swing_of {record column} {
-    spectrum::check [dict get $record time]
-    set index [lsearch -exact [dict get $record names] $column]
-    if {$index < 1} {
-        error "the record has no column '$column'"
-    }
-    lassign [span [lindex [dict get $record columns] [expr {$index - 1}]]] low high
+    lassign [span [spectrum::column $record $column]] low high
     return [expr {$high - $low}]
 }
 

@@ -289,7 +289,7 @@ named_test summary-swing-of-missing "a record without the gate column fails" -bo
     record twotone
     catch {summary::swing_of [summary::record build/tests/spectrum/twotone.txt 1] v(ga)} message
     set message
-} -result "the record has no column 'v(ga)'"
+} -result "the record has no column 'v(ga)' (columns: v(b))"
 
 # behavioural pair from the linear table, g = 0.01 (v + 1) a finger, three fingers, 1 mV across:
 # gate B at -1 V gives 3 * 0.015 * 1 mV = 45 uA, then gate B at 1 V adds 3 * 0.02 * 1 mV = 60 uA

@@ -87,13 +87,18 @@ proc spectrum::amplitude {samples k} {
 }
 
 # Bins of the named column of a checked record
-proc spectrum::bins {record column args} {
+# Samples of one column of a checked record
+proc spectrum::column {record column} {
     check [dict get $record time]
     set index [lsearch -exact [dict get $record names] $column]
     if {$index < 1} {
         error "the record has no column '$column' (columns: [lrange [dict get $record names] 1 end])"
     }
-    set samples [lindex [dict get $record columns] [expr {$index - 1}]]
+    return [lindex [dict get $record columns] [expr {$index - 1}]]
+}
+
+proc spectrum::bins {record column args} {
+    set samples [column $record $column]
     set result {}
     foreach k $args {
         lappend result [amplitude $samples $k]
