@@ -1,0 +1,250 @@
+# Duty, overlap, skew, settling and supply current of the mixer's LO drive, from its coherent record
+
+source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
+
+namespace eval drive {
+    variable period 5e-9
+    variable least_swing 0.1
+    variable least_pulses 38
+    variable most_rises 41
+}
+
+proc drive::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Midpoint between the lowest and highest sample
+proc drive::half {samples} {
+    set sorted [lsort -real $samples]
+    return [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]
+}
+
+proc drive::swing {samples} {
+    set sorted [lsort -real $samples]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# Crossings of level as {rise t} or {fall t}, each placed by linear interpolation between samples
+proc drive::crossings {time samples level} {
+    set result {}
+    set before [lindex $samples 0]
+    set then [lindex $time 0]
+    foreach now [lrange $time 1 end] value [lrange $samples 1 end] {
+        if {$before < $level && $value >= $level} {
+            set direction rise
+        } elseif {$before >= $level && $value < $level} {
+            set direction fall
+        } else {
+            set direction ""
+        }
+        if {$direction ne ""} {
+            set fraction [expr {($level - $before) / ($value - $before)}]
+            lappend result [list $direction [expr {$then + $fraction * ($now - $then)}]]
+        }
+        set before $value
+        set then $now
+    }
+    return $result
+}
+
+# Complete pulses of one gate as {rise fall}, after the checks that keep a dead or doubled
+# buffer from reading as a figure
+proc drive::pulses {name time samples} {
+    variable least_swing
+    variable least_pulses
+    variable most_rises
+
+    set swing [swing $samples]
+    if {$swing < $least_swing} {
+        error "$name has no pulse: its swing is [format %.3g $swing] V, under $least_swing V"
+    }
+
+    set crossings [crossings $time $samples [half $samples]]
+    set rises 0
+    foreach crossing $crossings {
+        if {[lindex $crossing 0] eq "rise"} { incr rises }
+    }
+    if {$rises == 0} {
+        error "$name has no pulse: it never rises through half its swing"
+    }
+    if {$rises > $most_rises} {
+        error "$name rises $rises times in the record, more than once a period"
+    }
+
+    set result {}
+    set rise ""
+    foreach crossing $crossings {
+        lassign $crossing direction t
+        if {$direction eq "rise"} {
+            set rise $t
+        } elseif {$rise ne ""} {
+            lappend result [list $rise $t]
+            set rise ""
+        }
+    }
+    if {[llength $result] < $least_pulses} {
+        error "$name has [llength $result] complete pulses in the record, fewer than $least_pulses"
+    }
+    return $result
+}
+
+proc drive::width {pulses} {
+    return [mean [lmap pulse $pulses {expr {[lindex $pulse 1] - [lindex $pulse 0]}}]]
+}
+
+proc drive::centres {pulses} {
+    return [lmap pulse $pulses {expr {([lindex $pulse 0] + [lindex $pulse 1]) / 2.0}}]
+}
+
+# Mean of A's centre minus B's centre minus half a period, each A pulse against the B pulse
+# nearest half a period before it. The first A pulse can have no B pulse before it, so pairs
+# more than a quarter period off are dropped rather than read as a whole period of skew.
+proc drive::skew {pulses_a pulses_b} {
+    variable period
+    set offsets {}
+    foreach centre_a [centres $pulses_a] {
+        set best ""
+        foreach centre_b [centres $pulses_b] {
+            set offset [expr {$centre_a - $centre_b - $period / 2.0}]
+            if {$best eq "" || abs($offset) < abs($best)} {
+                set best $offset
+            }
+        }
+        if {abs($best) <= $period / 4.0} {
+            lappend offsets $best
+        }
+    }
+    if {[llength $offsets] == 0} {
+        error "no pulse of gate_b lies near half a period before a pulse of gate_a"
+    }
+    return [mean $offsets]
+}
+
+# Intervals above level over the whole record, including those cut by its ends. The record is a
+# whole number of LO periods, so the first sample is placed again one step after the last to
+# close the record without losing its final step.
+proc drive::highs {time samples level} {
+    set end [expr {[lindex $time 0] + $spectrum::points * $spectrum::step}]
+    lappend time $end
+    lappend samples [lindex $samples 0]
+    set result {}
+    set start [expr {[lindex $samples 0] >= $level ? [lindex $time 0] : ""}]
+    foreach crossing [crossings $time $samples $level] {
+        lassign $crossing direction t
+        if {$direction eq "rise"} {
+            set start $t
+        } else {
+            lappend result [list $start $t]
+            set start ""
+        }
+    }
+    if {$start ne ""} {
+        lappend result [list $start $end]
+    }
+    return $result
+}
+
+# Time a period during which both gates are above half their swing
+proc drive::overlap {time samples_a samples_b} {
+    variable period
+    set highs_a [highs $time $samples_a [half $samples_a]]
+    set highs_b [highs $time $samples_b [half $samples_b]]
+    set total 0.0
+    foreach high_a $highs_a {
+        lassign $high_a start_a end_a
+        foreach high_b $highs_b {
+            lassign $high_b start_b end_b
+            set shared [expr {min($end_a, $end_b) - max($start_a, $start_b)}]
+            if {$shared > 0.0} {
+                set total [expr {$total + $shared}]
+            }
+        }
+    }
+    set periods [expr {$spectrum::points * $spectrum::step / $period}]
+    return [expr {$total / $periods}]
+}
+
+# Mean of the first half of the record against the mean of the second
+proc drive::settling {samples} {
+    set middle [expr {[llength $samples] / 2}]
+    set first [mean [lrange $samples 0 [expr {$middle - 1}]]]
+    set last [mean [lrange $samples $middle end]]
+    return [expr {abs($first - $last)}]
+}
+
+# spectrum::read takes nan and inf for numbers, as a diverged run can write them, so they are
+# stopped here before they print as a figure
+proc drive::finite {record name} {
+    set samples [spectrum::column $record $name]
+    set index 0
+    foreach value $samples {
+        if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "$name is not a finite number at point $index ($value)"
+        }
+        incr index
+    }
+    return $samples
+}
+
+# Figures of a record read by spectrum::read, in the order they are printed
+proc drive::figures {record} {
+    variable period
+    set time [dict get $record time]
+    set gate_a [finite $record gate_a]
+    set gate_b [finite $record gate_b]
+    set supply [finite $record supply]
+
+    set pulses_a [pulses gate_a $time $gate_a]
+    set pulses_b [pulses gate_b $time $gate_b]
+
+    set idd [mean $supply]
+    if {$idd <= 0.0} {
+        error "the mean supply current is [format %.6g $idd] A, not a current drawn from VDD"
+    }
+
+    set width_a [width $pulses_a]
+    set width_b [width $pulses_b]
+    return [dict create \
+        duty_a [expr {$width_a / $period}] \
+        duty_b [expr {$width_b / $period}] \
+        overlap_ps [expr {[overlap $time $gate_a $gate_b] * 1e12}] \
+        skew_ps [expr {[skew $pulses_a $pulses_b] * 1e12}] \
+        width_ps [expr {($width_a - $width_b) * 1e12}] \
+        settle_mv [expr {max([settling $gate_a], [settling $gate_b]) * 1e3}] \
+        idd_ma [expr {$idd * 1e3}]]
+}
+
+proc drive::measure {path} {
+    return [figures [spectrum::read $path]]
+}
+
+proc drive::lines {figures} {
+    set result {}
+    dict for {name value} $figures {
+        lappend result [format "%s = %.6g" $name $value]
+    }
+    return $result
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        if {[llength $argv] > 1} {
+            error "usage: tclsh benches/lib/drive.tcl ?FILE?"
+        } elseif {[llength $argv] == 1} {
+            set path [lindex $argv 0]
+        } elseif {[info exists env(SIGNOFF_DIR)]} {
+            set path [file join $env(SIGNOFF_DIR) drive.txt]
+        } else {
+            error "no record given and SIGNOFF_DIR is not set"
+        }
+        set lines [drive::lines [drive::measure $path]]
+    } message]} {
+        puts stderr "drive: $message"
+        exit 1
+    }
+    puts [join $lines \n]
+}

@@ -1,0 +1,179 @@
+# The LO-drive measurement, on records made by ngspice as the mixer testbench makes them
+
+source benches/lib/drive.tcl
+
+proc drive_record {deck} {
+    set dir build/tests/drive
+    file mkdir $dir
+    file copy -force tests/cases/$deck.sp $dir/$deck.sp
+    set status [catch {exec sh -c "cd $dir && ngspice -b $deck.sp" 2>@1} output]
+    if {$status} { error "ngspice failed on $deck.sp: $output" }
+    return $dir/$deck.txt
+}
+
+proc drive_figures {deck} {
+    return [drive::measure [drive_record $deck]]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# exit status, standard output and standard error of the script run as the sign-off runs it
+proc drive_run {args} {
+    set dir build/tests/drive
+    file mkdir $dir
+    set status [catch {exec tclsh benches/lib/drive.tcl {*}$args > $dir/stdout.txt 2> $dir/stderr.txt} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "tclsh did not run: $output"
+        }
+        set status [lindex $code 2]
+    }
+    set result [list $status]
+    foreach stream {stdout stderr} {
+        set channel [open $dir/$stream.txt r]
+        lappend result [string trim [read $channel]]
+        close $channel
+    }
+    return $result
+}
+
+# duty, skew and width
+# With edges of 300 ps each way, a pulse is above half its swing for PW + 300 ps, from
+# TD + 150 ps, so its centre lies at TD + 150 ps + (PW + 300 ps) / 2. In drive_ideal.sp, A has
+# TD 0.5005 ns and PW 0.705 ns (width 1.005 ns, centre 1.153 ns) and B has TD 3 ns and PW 0.7 ns
+# (width 1.000 ns, centre 3.650 ns). The B pulse half a period before A is centred at -1.350 ns,
+# so skew = 1.153 + 1.350 - 2.5 = +3 ps, width = +5 ps and duty is 0.201 and 0.200.
+named_test drive-ideal "A 5 ps wider and 3 ps late reads +5 ps, +3 ps and its duty" -body {
+    set figures [drive_figures drive_ideal]
+    list [near [dict get $figures duty_a] 0.201 0.002] [near [dict get $figures duty_b] 0.200 0.002] \
+        [near [dict get $figures skew_ps] 3.0 0.2] [near [dict get $figures width_ps] 5.0 0.2]
+} -result {1 1 1 1}
+
+# drive_swapped.sp gives A TD 0.4995 ns and PW 0.7 ns (width 1.000 ns, centre 1.1495 ns) and B
+# TD 3 ns and PW 0.705 ns (width 1.005 ns, centre 3.6525 ns): skew = 1.1495 + 1.3475 - 2.5 = -3 ps
+named_test drive-swapped "B 5 ps wider and A 3 ps early reads -5 ps and -3 ps" -body {
+    set figures [drive_figures drive_swapped]
+    list [near [dict get $figures duty_a] 0.200 0.002] [near [dict get $figures duty_b] 0.201 0.002] \
+        [near [dict get $figures skew_ps] -3.0 0.2] [near [dict get $figures width_ps] -5.0 0.2]
+} -result {1 1 1 1}
+
+# overlap
+# Each gate is above half its swing for 2.6 ns a period, A from 4.95 ns to 7.55 ns and B from
+# 2.45 ns to 5.05 ns, so they overlap from 2.45 to 2.55 ns and from 4.95 to 5.05 ns: 200 ps a
+# period. The second overlap spans the ends of the record, which are whole periods.
+named_test drive-overlap "pulses that overlap by 100 ps at each end read 200 ps a period" -body {
+    near [dict get [drive_figures drive_overlap] overlap_ps] 200.0 0.2
+} -result 1
+
+named_test drive-overlap-none "pulses that do not overlap read 0, also when 10 ps apart" -body {
+    list [dict get [drive_figures drive_ideal] overlap_ps] [dict get [drive_figures drive_near] overlap_ps]
+} -result {0.0 0.0}
+
+# settling
+# Each gate steps between samples 2047 and 2048, so its two half means differ by the step
+named_test drive-settle-a "A settling 2.02 mV against B 1 mV reads 2.02 mV" -body {
+    set settle [dict get [drive_figures drive_settle_a] settle_mv]
+    list [near $settle 2.02 0.001] [expr {$settle > 2.0}]
+} -result {1 1}
+
+named_test drive-settle-b "B settling -2.02 mV against A 1 mV reads 2.02 mV" -body {
+    set settle [dict get [drive_figures drive_settle_b] settle_mv]
+    list [near $settle 2.02 0.001] [expr {$settle > 2.0}]
+} -result {1 1}
+
+named_test drive-settle-under "A settling 1.98 mV against B 1 mV reads 1.98 mV" -body {
+    set settle [dict get [drive_figures drive_settle_under] settle_mv]
+    list [near $settle 1.98 0.001] [expr {$settle < 2.0}]
+} -result {1 1}
+
+# supply current
+named_test drive-idd "7.25 mA drawn from VDD reads 7.25 mA" -body {
+    near [dict get [drive_figures drive_ideal] idd_ma] 7.25 1e-6
+} -result 1
+
+named_test drive-idd-negative "a supply column with the branch current's sign fails" -body {
+    drive_run [drive_record drive_returned]
+} -result {1 {} {drive: the mean supply current is -0.00725 A, not a current drawn from VDD}}
+
+# dead and doubled buffers
+named_test drive-dead "a gate with only 20 mV of LO coupling fails and prints no figure" -body {
+    drive_run [drive_record drive_dead]
+} -result {1 {} {drive: gate_b has no pulse: its swing is 0.04 V, under 0.1 V}}
+
+named_test drive-stuck "a gate that falls once and never rises fails and prints no figure" -body {
+    drive_run [drive_record drive_stuck]
+} -result {1 {} {drive: gate_b has no pulse: it never rises through half its swing}}
+
+named_test drive-double "a gate with two pulses a period fails" -body {
+    drive_run [drive_record drive_double]
+} -result {1 {} {drive: gate_a rises 80 times in the record, more than once a period}}
+
+named_test drive-slow "a gate pulsing every 6 ns has too few pulses and fails" -body {
+    drive_run [drive_record drive_slow]
+} -result {1 {} {drive: gate_a has 33 complete pulses in the record, fewer than 38}}
+
+# unreadable records
+named_test drive-missing "a missing record fails" -body {
+    drive_run build/tests/drive/absent.txt
+} -result {1 {} {drive: no waveform file build/tests/drive/absent.txt}}
+
+named_test drive-garbled "a record line with a malformed number fails" -body {
+    drive_run tests/cases/drive_garbled.txt
+} -result {1 {} {drive: tests/cases/drive_garbled.txt:4: unreadable line '1.00097656e-07 0 0.0.9 0.00725'}}
+
+# ngspice writes nan for a run that diverged
+named_test drive-nan "a record with nan in a gate column fails" -body {
+    set path [drive_record drive_ideal]
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set fields [regexp -all -inline {\S+} [lindex $lines 1000]]
+    lset fields 2 nan
+    lset lines 1000 [join $fields " "]
+    set channel [open build/tests/drive/drive_nan.txt w]
+    puts $channel [join $lines \n]
+    close $channel
+    drive_run build/tests/drive/drive_nan.txt
+} -result {1 {} {drive: gate_b is not a finite number at point 999 (nan)}}
+
+named_test drive-4097 "a record of 4097 points fails" -body {
+    drive_run [drive_record drive_4097]
+} -result {1 {} {drive: the record holds 4097 points, not 4096, so its bins are not coherent}}
+
+named_test drive-no-column "a record without the supply column fails" -body {
+    drive_run [drive_record drive_nosupply]
+} -result {1 {} {drive: the record has no column 'supply' (columns: gate_a gate_b)}}
+
+# the command line
+named_test drive-command-line "the script prints the seven figures as the procs compute them" -body {
+    set path [drive_record drive_ideal]
+    lassign [drive_run $path] status printed errors
+    list $status $errors [expr {$printed eq [join [drive::lines [drive::measure $path]] \n]}] \
+        [lmap line [split $printed \n] {lindex $line 0}]
+} -result {0 {} 1 {duty_a duty_b overlap_ps skew_ps width_ps settle_mv idd_ma}}
+
+named_test drive-signoff-dir "without a file the script reads drive.txt in SIGNOFF_DIR" -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+} -body {
+    set dir build/tests/drive/signoff
+    file mkdir $dir
+    file copy -force [drive_record drive_ideal] $dir/drive.txt
+    set ::env(SIGNOFF_DIR) $dir
+    lassign [drive_run] status printed errors
+    list $status $errors [llength [split $printed \n]]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result {0 {} 7}
+
+named_test drive-no-record "without a file or SIGNOFF_DIR the script fails" -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    drive_run
+} -cleanup {
+    array set ::env $saved
+} -result {1 {} {drive: no record given and SIGNOFF_DIR is not set}}
