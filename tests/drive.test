@@ -143,6 +143,10 @@ named_test drive-4097 "a record of 4097 points fails" -body {
     drive_run [drive_record drive_4097]
 } -result {1 {} {drive: the record holds 4097 points, not 4096, so its bins are not coherent}}
 
+named_test drive-early "a record that starts at the spectrum's 100 ns, before the mixer's squarers have settled, fails" -body {
+    drive_run [drive_record drive_early]
+} -result {1 {} {drive: the record starts at 1e-07 s, not 2e-07 s}}
+
 named_test drive-no-column "a record without the supply column fails" -body {
     drive_run [drive_record drive_nosupply]
 } -result {1 {} {drive: the record has no column 'supply' (columns: gate_a gate_b)}}

@@ -2,8 +2,12 @@
 
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
+# The mixer's squarers bias themselves through 28 kohm and 2.6 pF, and that loop settles with a
+# time constant of about 35 ns at ss_1v10, so the mixer's records start at 200 ns, after five of
+# those, instead of the spectrum's 100 ns.
 namespace eval drive {
     variable period 5e-9
+    variable start 200e-9
     variable least_swing 0.1
     variable least_pulses 38
     variable most_rises 41
@@ -179,7 +183,8 @@ proc drive::settling {samples} {
 # spectrum::read takes nan and inf for numbers, as a diverged run can write them, so they are
 # stopped here before they print as a figure
 proc drive::finite {record name} {
-    set samples [spectrum::column $record $name]
+    variable start
+    set samples [spectrum::column $record $name $start]
     set index 0
     foreach value $samples {
         if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {

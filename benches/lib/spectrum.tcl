@@ -50,17 +50,20 @@ proc spectrum::read {path} {
     return [dict create names $names time [lindex $columns 0] columns [lrange $columns 1 end]]
 }
 
-# Stops unless the record is the coherent one: exactly 4096 points, a uniform step, the right start
-proc spectrum::check {time} {
+# Stops unless the record is the coherent one: exactly 4096 points, a uniform step, the right start.
+# A testbench whose bias settles slower than 20 ns gives its own later start.
+proc spectrum::check {time {start ""}} {
     variable points
     variable step
-    variable start
+    if {$start eq ""} {
+        set start $spectrum::start
+    }
     set count [llength $time]
     if {$count != $points} {
         error "the record holds $count points, not $points, so its bins are not coherent"
     }
     if {abs([lindex $time 0] - $start) > $step / 100.0} {
-        error "the record starts at [lindex $time 0] s, not $start s"
+        error "the record starts at [format %.6g [lindex $time 0]] s, not [format %.6g $start] s"
     }
     for {set i 1} {$i < $count} {incr i} {
         set delta [expr {[lindex $time $i] - [lindex $time [expr {$i - 1}]]}]
@@ -86,10 +89,9 @@ proc spectrum::amplitude {samples k} {
     return [expr {$scale * hypot($re, $im)}]
 }
 
-# Bins of the named column of a checked record
 # Samples of one column of a checked record
-proc spectrum::column {record column} {
-    check [dict get $record time]
+proc spectrum::column {record column {start ""}} {
+    check [dict get $record time] $start
     set index [lsearch -exact [dict get $record names] $column]
     if {$index < 1} {
         error "the record has no column '$column' (columns: [lrange [dict get $record names] 1 end])"
@@ -97,6 +99,7 @@ proc spectrum::column {record column} {
     return [lindex [dict get $record columns] [expr {$index - 1}]]
 }
 
+# Bins of the named column of a checked record
 proc spectrum::bins {record column args} {
     set samples [column $record $column]
     set result {}

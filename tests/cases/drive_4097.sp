@@ -1,4 +1,4 @@
-* the ideal drive record run to 300 ns, one point too many
+* the ideal drive record run to 400 ns, one point too many
 
 Va gate_a 0 pulse(0 1.8 0.5005n 300p 300p 0.705n 5n)
 Vb gate_b 0 pulse(0 1.8 3n 300p 300p 0.7n 5n)
@@ -6,7 +6,7 @@ Vdd vdd 0 1.8
 Idd vdd 0 dc 7.25m
 .control
 set num_threads = 1
-tran 48.828125p 300n 100n
+tran 48.828125p 400n 200n
 linearize
 let supply = -i(vdd)
 set wr_singlescale

@@ -6,7 +6,7 @@ Vdd vdd 0 1.8
 Idd vdd 0 dc 7.25m
 .control
 set num_threads = 1
-tran 48.828125p 299.951171875n 100n
+tran 48.828125p 399.951171875n 200n
 linearize
 let supply = -i(vdd)
 set wr_singlescale

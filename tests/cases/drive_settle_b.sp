@@ -1,14 +1,14 @@
 * drive record whose gate A rises 1 mV and gate B falls 2.02 mV at the middle of the record
 
 Va gate_a step_a pulse(0 1.8 0.5005n 300p 300p 0.705n 5n)
-Vsa step_a 0 pwl(0 0 199.97n 0 199.98n 1m)
+Vsa step_a 0 pwl(0 0 299.97n 0 299.98n 1m)
 Vb gate_b step_b pulse(0 1.8 3n 300p 300p 0.7n 5n)
-Vsb step_b 0 pwl(0 0 199.97n 0 199.98n -2.02m)
+Vsb step_b 0 pwl(0 0 299.97n 0 299.98n -2.02m)
 Vdd vdd 0 1.8
 Idd vdd 0 dc 7.25m
 .control
 set num_threads = 1
-tran 48.828125p 299.951171875n 100n
+tran 48.828125p 399.951171875n 200n
 linearize
 let supply = -i(vdd)
 set wr_singlescale
