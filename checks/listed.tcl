@@ -1,4 +1,5 @@
-# Every dict in params/ is a cell of some sign-off configuration, and every listed cell has a dict.
+# Every dict in params/ and every block in blocks/ is a cell of some sign-off configuration, and every
+# listed cell has one of them.
 # Run from the project root: tclsh checks/listed.tcl signoff/NAME.toml ...
 
 namespace eval listed {}
@@ -66,8 +67,9 @@ proc listed::cells {path} {
     return [lsort -unique $names]
 }
 
-# Problems, one line each: a dict in no configuration, a listed cell with no dict
-proc listed::check {dicts configs} {
+# Problems, one line each: a dict or a block in no configuration, a listed cell with neither.
+# A block NAME is blocks/NAME/NAME.spice, signed off as the cell cuapair_NAME.
+proc listed::check {dicts configs {blocks {}}} {
     if {[llength $configs] == 0} {
         error "no sign-off configuration is given"
     }
@@ -85,9 +87,14 @@ proc listed::check {dicts configs} {
             lappend problems "$name: params/$name.tcl is in no configuration ([join $configs {, }]), so it is never signed off"
         }
     }
+    foreach block [lsort $blocks] {
+        if {![dict exists $listed cuapair_$block]} {
+            lappend problems "cuapair_$block: blocks/$block/$block.spice is in no configuration ([join $configs {, }]), so it is never signed off"
+        }
+    }
     foreach name [lsort [dict keys $listed]] {
-        if {$name ni $dicts} {
-            lappend problems "$name: listed in [join [dict get $listed $name] {, }] but has no params/$name.tcl"
+        if {$name ni $dicts && !([string match cuapair_* $name] && [string range $name 8 end] in $blocks)} {
+            lappend problems "$name: listed in [join [dict get $listed $name] {, }] but has no params/$name.tcl and no block schematic"
         }
     }
     return $problems
@@ -98,7 +105,14 @@ proc listed::main {configs} {
     foreach path [glob -nocomplain params/*.tcl] {
         lappend dicts [file rootname [file tail $path]]
     }
-    if {[catch {check $dicts $configs} problems]} {
+    set blocks {}
+    foreach path [glob -nocomplain blocks/*/*.spice] {
+        set block [file tail [file dirname $path]]
+        if {[file tail $path] eq "$block.spice"} {
+            lappend blocks $block
+        }
+    }
+    if {[catch {check $dicts $configs $blocks} problems]} {
         puts "listed: fail, $problems"
         exit 1
     }
@@ -107,7 +121,7 @@ proc listed::main {configs} {
         puts "listed: fail"
         exit 1
     }
-    puts "listed: pass, [llength $dicts] cells in [llength $configs] configuration(s)"
+    puts "listed: pass, [llength $dicts] primitive cells and [llength $blocks] block(s) in [llength $configs] configuration(s)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

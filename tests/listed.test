@@ -2,10 +2,10 @@
 
 source checks/listed.tcl
 
-proc listed_case {dicts args} {
+proc listed_case {dicts {config {}} {blocks {}}} {
     set configs {}
-    foreach name $args { lappend configs tests/cases/$name.toml }
-    if {[catch {listed::check $dicts $configs} result]} {
+    foreach name $config { lappend configs tests/cases/$name.toml }
+    if {[catch {listed::check $dicts $configs $blocks} result]} {
         return "error: $result"
     }
     return $result
@@ -29,11 +29,23 @@ named_test listed-unlisted-dict "a dict in no configuration is named" -body {
 
 named_test listed-no-dict "a listed cell with no dict is named" -body {
     listed_case {cuapair_a cuapair_c} listed_clean
-} -result {{cuapair_b: listed in tests/cases/listed_clean.toml but has no params/cuapair_b.tcl}}
+} -result {{cuapair_b: listed in tests/cases/listed_clean.toml but has no params/cuapair_b.tcl and no block schematic}}
+
+named_test listed-block "a listed cell with a block schematic and no dict gives no problem" -body {
+    listed_case {cuapair_a cuapair_c} listed_clean {b}
+} -result {}
+
+named_test listed-unlisted-block "a block in no configuration is named" -body {
+    listed_case {cuapair_a cuapair_b cuapair_c} listed_clean {b mixer}
+} -match glob -result {{cuapair_mixer: blocks/mixer/mixer.spice is in no configuration *}}
+
+named_test listed-block-prefix "a block is matched by its whole name after the prefix, not by part of it" -body {
+    listed_case {cuapair_a cuapair_c} listed_clean {bb}
+} -match glob -result {{cuapair_bb: blocks/bb/bb.spice is in no configuration *} {cuapair_b: listed in * but has no params/cuapair_b.tcl and no block schematic}}
 
 named_test listed-both "a missing dict and an unlisted one are both named, in either configuration order" -body {
-    list [listed_case {cuapair_a cuapair_b cuapair_c cuapair_e} listed_multiline listed_clean] \
-        [listed_case {cuapair_a cuapair_b cuapair_c cuapair_e} listed_clean listed_multiline]
+    list [listed_case {cuapair_a cuapair_b cuapair_c cuapair_e} {listed_multiline listed_clean}] \
+        [listed_case {cuapair_a cuapair_b cuapair_c cuapair_e} {listed_clean listed_multiline}]
 } -match glob -result {{{cuapair_e: *}} {{cuapair_e: *}}}
 
 named_test listed-garbled "an unquoted name in the cells list fails" -body {
