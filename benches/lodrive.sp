@@ -1,0 +1,32 @@
+* cuapair_shm2x LO drive: switch-gate pulses, RF at 50 ohm to ground, IF into 1 kohm
+
+Vsupply vdd 0 {vdd}
+Xdut rf lop lon if vdd 0 cuapair_shm2x
+
+* 0 dBm available in total from two ground-referenced 50 ohm sources in anti-phase
+Vlop lop_source 0 dc 0 sin(0 0.4472 200meg 0 0 0)
+Vlon lon_source 0 dc 0 sin(0 0.4472 200meg 0 0 180)
+Rlop lop_source lop 50
+Rlon lon_source lon 50
+
+Rrf rf 0 50
+Rif if 0 1k
+
+* The default reltol of 1e-3 left timing errors of up to 20 ps between the two gates at ff_1v10,
+* from the step control alone. At 1e-4 they are under 0.2 ps, for about twice the run time.
+.options reltol=1e-4
+
+* The record is the conversion testbench's, 4096 points over 40 LO periods. It starts at 200 ns,
+* after five time constants of the squarers' self-bias loop (about 35 ns at ss_1v10).
+.control
+set num_threads = 1
+tran 48.828125p 399.951171875n 200n
+linearize v(xdut.ga) v(xdut.gb) i(vsupply)
+let gate_a = v(xdut.ga)
+let gate_b = v(xdut.gb)
+let supply = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata drive.txt gate_a gate_b supply
+.endc
+.end
