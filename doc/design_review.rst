@@ -66,7 +66,7 @@ Each row below is a failing case found in the architecture of the library and th
      - With a 3 pF coupling cap, a 0.6 pF gate and a 100 kohm bias resistor, the bias time constant is 360 ns. After 100 ns of settling the gate still sits about 0.1 V high, so the loss reads low at ``ss_1v10``.
      - high
      - Settle for at least five of the slowest bias time constants, or start from the settled bias. The conversion testbench fails when the mean voltage of either switch gate differs by more than 2 mV between the two halves of its window.
-     - None yet; the mixer and its conversion testbench are not built (``shm2x:spec:cl_ssb``, ``brief:study:benches`` in ``signoff/pending``).
+     - The LO drive testbench ``benches/lodrive.sp`` records from 200 ns, after five time constants of the slowest bias loop in the block (the squarers' self-bias, about 35 ns at ``ss_1v10``), and its row ``drive_settle`` holds each gate's mean within 2 mV between the record's halves: 0.045 mV at worst in ``signoff run signoff/shm2x.toml``. The planted fault ``slow_gate_bias`` (both gate resistors ten times their value, a time constant of about 75 ns) fails that row in the same run, and ``settle-tenfold`` in ``make test`` runs the patch at ``ss_1v10``. The conversion testbench is not built yet (``brief:study:benches``).
    * - S4
      - The ring check started its fill only from gates, so a ring cell, or a ringed MIM array, with one segment deleted had no start point and passed.
      - high
@@ -76,7 +76,7 @@ Each row below is a failing case found in the architecture of the library and th
      - ``LOP`` and ``LON`` had no stated DC level. A ground-referenced 50 ohm source peaks at 0.45 V, below a CMOS threshold at ss, so no pulses are made.
      - high
      - The LO ports are ground-referenced. The LO buffer AC-couples and self-biases its inputs, and the testbenches drive it from sources at 0 V DC.
-     - None yet; the LO buffer and its testbenches are not built (``shm2x:spec:idd``, ``brief:study:benches`` in ``signoff/pending``).
+     - ``benches/lodrive.sp`` drives ``LOP`` and ``LON`` from 50 ohm sources at 0 V DC. The buffer's phase networks take the LO directly and each squarer is AC-coupled and biased at its own trip point. At ``ss_1v10`` both gates pulse with a duty of 0.224 in ``signoff run signoff/shm2x.toml``. The conversion testbench is not built yet.
 
 Review of the primitives
 ------------------------
@@ -117,3 +117,108 @@ The built switch pair, rings, layout checks and conductance analysis were later 
      - medium
      - Every sentence of the report is formatted from the run's figures, and the conclusions are in the hand-written ``doc/conductance.md``. The swing follows the corner's supply, the search reaches 0 V of bias and duty 0.05, and two probe decks (behavioural switches on the analysis' own g(VGS) table, and the devices with every time stretched 1000 times) split the difference. The 50 % duty misses come from the analysis' cut at 24 sidebands, not from device charge.
      - ``make analysis``, and the ``summary-*`` tests of the report's statements in ``make test``.
+
+Review of the LO buffer change
+------------------------------
+
+The mixer's part of the architecture was changed after transistor-level sketches of pulse generators, and the change was read again against the specification. Four of its cases bear on the drive testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - A quadrature generator whose squarers are high about 53 % of the period gives a duty of 0.26 to 0.31, outside the 15 to 25 % window, where ideal pulses lose 14 to 15.5 dB at tt.
+     - high
+     - The built buffer sets the duty by the lag difference of two all-pass RC networks (118 degrees unloaded, about 99 degrees at the squarer inputs), centred by simulation over the corners and crossings. The gate duty is a row of the drive testbench, which also runs at the two crossings where the duty is at its ends.
+     - ``drive_duty_a`` and ``drive_duty_b`` in ``signoff run signoff/shm2x.toml``: 0.199 to 0.233 over the five corners, 0.155 at ``ss_cold_1v10`` and 0.253 at ``ff_hot_1v32``, a miss that stands in ``signoff/pending``.
+   * - L2
+     - At ff and 1.32 V a buffer of about 1.4 mA, the gate drive and the replica reach 1.5 to 1.6 mA.
+     - high
+     - The current is held as a sum at ff_1v32, with the buffer under about 1.1 mA.
+     - ``drive_idd`` in ``signoff run signoff/shm2x.toml``: 0.45 to 0.76 mA at the five corners and 1.42 mA at ``ff_hot_1v32``. A split copy of the schematic at ff_1v32 puts 0.357 mA in the squarers, 0.298 mA in the NANDs and drivers (the gate drive, about 0.09 mA, included) and 0.091 mA in the replica and gate bias (``doc/shm2x.md``). The conversion testbench's ``idd`` row is not built yet.
+   * - L3
+     - A budget of 2 ps for both skew and width difference asked for about 2.7 mA of buffer, although skew and width difference add in quadrature and spread the rejection statistic less than skew alone.
+     - high
+     - Budget a skew sigma of 3 ps and a width-difference sigma of 6 ps, and let the conversion testbench judge the rejection row itself.
+     - ``drive_skew`` and ``drive_width``, 40 samples at each corner in ``signoff run signoff/shm2x.toml``: 2.55 ps and 5.42 ps at worst over the five corners, and 3.76 ps and 8.28 ps at the crossing ``ss_cold_1v10``, a miss that stands in ``signoff/pending``. The conversion testbench is not built yet (``shm2x:spec:rej1x``).
+   * - L5
+     - The RC-CR resistors set the edges too. A relative RC error e moves an edge by about e / (2 w), so a 1 kohm res_high_po 2 um wide (0.8 % sigma) costs 3.1 ps an edge.
+     - medium
+     - The phase-network resistors are strips 5.73 um wide and 35 to 54 um long (about 0.12 % sigma). In a sketch at ``ss_1v10`` with mismatch on only in the networks, they gave 0.6 ps of skew and 1.3 ps of width sigma (16 samples), against 3.2 and 6.8 ps with narrow resistors.
+     - The sigma rows run with the mismatch of every resistor and cap on, as the kit models it.
+
+Review of the LO buffer design
+------------------------------
+
+The buffer was read once as first drawn, with resistor-loaded nfet comparators in front of the squarers, by a reader who had only the specification and the schematic, and worked by arithmetic (D1 to D7). The design was then changed, mostly by simulation, and the changed design was read again in the same way (E1 to E4). Each finding was then run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - Each squarer's trip point sits 64 to 129 mV under VDD/2, because its nfet is much stronger than its pfet, and the self-bias leaves each square wave at 44 to 47 % duty. By arithmetic the pulses would fall to 11 to 15 % duty.
+     - high
+     - The first schematic met the duty rows at all five corners in simulation, so the arithmetic overstated the loss. A squarer duty error common to I and IB narrows A and B alike and gives no skew, and the network ratio was set on simulated duty.
+     - ``drive_duty_a`` and ``drive_duty_b`` in ``signoff run signoff/shm2x.toml``, on both the first and the built schematic.
+   * - D2
+     - The comparator pairs (about 2.4 to 3.1 ps of skew between them), the four squarers (3.0 ps) and the NAND and driver pfets (1.9 to 4 ps) sum to 4.3 to 5.9 ps of skew sigma and 8.6 to 11.8 ps of width sigma.
+     - high
+     - Confirmed by simulation: the first schematic read 5.76 ps and 12.5 ps at ``ss_1v10``. The comparators were removed, the squarers were made larger (48/0.35 and 96/0.7) and fed straight from the phase networks, and the network resistors were made wide.
+     - ``drive_skew`` and ``drive_width``: 2.55 ps and 5.42 ps at worst over the five corners on the built schematic (see E2 for the slow and cold crossing).
+   * - D3
+     - The comparator tail sat in triode at every corner, with 0.17 to 0.21 V across it.
+     - medium
+     - The comparators were removed.
+     - None needed.
+   * - D4
+     - The Q network's 12.4 kohm resistor has about 65 fF to substrate and drove the comparator's input capacitance, so Q reached only 0.63 to 0.89 of I's amplitude.
+     - medium
+     - The Q network now has 2.80 kohm and 1 pF, under a quarter of the impedance, and drives a squarer through a 2 pF cap.
+     - The duty rows, which move with the lag of Q, in ``signoff run signoff/shm2x.toml``.
+   * - D5
+     - The resistor lengths left out the head resistance of res_high_po, so the 2 kohm gate resistor was 3.11 kohm and the network ratio 13.4 instead of 15.
+     - low
+     - Each resistor's value is now taken from a DC simulation of its geometry at tt, and the schematic's comments give those values.
+     - The drive rows run on the drawn geometries.
+   * - D6
+     - Resistor widths of 1 and 4 um are not among the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and MIM caps over 30 um a side cannot be one kit cell, so LVS with sizes would fail.
+     - low
+     - The resistors now use 0.35, 1.41 and 5.73 um. The MIM caps stay single devices in the schematic until the ``mimarray`` primitive exists; the schematic will then repeat the unit.
+     - None yet (``brief:cell:mimarray``, ``brief:cell:shm2x``).
+   * - D7
+     - The testbench claimed every bias time constant was under 20 ns, while the LO coupling caps and their common-mode bias had 115 to 150 ns.
+     - low
+     - The LO coupling caps and their bias divider were removed. The squarers' self-bias loop, at about 35 ns now the slowest, sets the record's start at 200 ns, and the testbench says so.
+     - ``drive_settle`` in ``signoff run signoff/shm2x.toml``.
+   * - E1
+     - The squarers' input capacitance loads the phase networks, so the lag at the squarer inputs is about 96 degrees, not 121, and no longer stationary in RC. With the squarers high only 42 to 45 % of the period, the duty margin is thin, and by arithmetic a weak LO (-6 dBm) takes the duty to 14 to 16 % at the 1.32 V corners.
+     - high
+     - Confirmed in part: the lag at the squarer inputs is 99 degrees at tt by simulation, and the schematic's comment now says so. The duty was centred by simulation over the corners and crossings (Q network 2.80 kohm). At -6 dBm the duty stays at 0.20 to 0.23 at the five corners (single runs outside CI, ``doc/shm2x.md``).
+     - ``drive_duty_a`` and ``drive_duty_b`` at seven corners in ``signoff run signoff/shm2x.toml``.
+   * - E2
+     - At ss, -40 C and 1.1 V the squarer pfets are starved, their outputs rise late, and by arithmetic the pulses fall to 8 to 13 % duty with a skew sigma near 10 ps.
+     - high
+     - Confirmed in part by simulation: the duty there is 0.155 (low passives), inside the window, but the mismatch figures miss, 3.76 ps of skew sigma and 8.28 ps of width-difference sigma. A faster squarer pfet mends it but draws 1.78 mA at ff, 85 C and 1.32 V. The case is kept as the corner ``ss_cold_1v10`` of the sigma rows and stands in ``signoff/pending``.
+     - ``drive_skew`` and ``drive_width`` at ``ss_cold_1v10`` in ``signoff run signoff/shm2x.toml``.
+   * - E3
+     - The squarers idle at their trip points, so the current rises as the LO falls, and with no LO it passes 1.5 mA.
+     - medium
+     - Confirmed by simulation: with no LO the block draws 0.59 mA at tt, 1.10 mA at ss_1v32 and ff_1v32, and 2.73 mA at ff, 85 C and 1.32 V; at -6 dBm at most 0.98 mA. No fix in the block, because the specification holds the current with the LO at 0 dBm and a current-limited squarer would cost the width budget. ``doc/shm2x.md`` tells the user to gate the block when the LO is off.
+     - Single runs outside CI (``doc/shm2x.md``).
+   * - E4
+     - The testbench gave the squarers' self-bias as 75 ns, while its RC is about 95 ns at the high-resistance corner.
+     - low
+     - The loop settles faster than its RC: at ``ss_1v10`` a squarer's mean input is within 0.1 mV of its final value after 150 ns, about 35 ns of time constant. The testbench and ``doc/shm2x.md`` give that figure, and the record starts at 200 ns.
+     - ``drive_settle`` and the planted fault ``slow_gate_bias`` in ``signoff run signoff/shm2x.toml``.

@@ -1,8 +1,10 @@
 # cuapair-cells
 
-cuapair-cells is a library of matched layout primitives for SKY130 low-threshold devices at a 1.2 V supply (1.1 V minimum), drawn by Magic Tcl scripts, and the blocks built from them. The first block will be a 2x sub-harmonic down-mixer whose anti-parallel switch pair cancels even-order products only as well as its layout is symmetric. Every primitive is therefore generated from a small Tcl dict, read back and signed off from its layout.
+cuapair-cells is a library of matched layout primitives for SKY130 low-threshold devices at a 1.2 V supply (1.1 V minimum), drawn by Magic Tcl scripts, and the blocks built from them. The first block is a 2x sub-harmonic down-mixer whose anti-parallel switch pair cancels even-order products only as well as its layout is symmetric. Every primitive is therefore generated from a small Tcl dict, read back and signed off from its layout.
 
 The library so far holds the common-centroid switch pair (`swpair`) and the p+ and n-well guard rings (`ring`). Each cell in `params/` is drawn by `cells/generate.tcl` into a Magic layout, a SPICE subcircuit written from the dict alone, and a LEF abstract. The layout checks in `checks/` then read each cell back from its layout and check that the matched devices share one centroid, that every row ends in dummies and that the guard ring is closed. `doc/primitives.md` describes the cells and the checks, and `doc/design_review.rst` keeps the design review of the architecture as a table of failing cases.
+
+The mixer, `cuapair_shm2x`, exists so far as a hand-written schematic, `blocks/shm2x/shm2x.spice`, with the testbench of its LO drive, `benches/lodrive.sp`. `doc/shm2x.md` describes the block and gives its drive figures. It is signed off on its schematic by `signoff/shm2x.toml` until it is laid out.
 
 ## Set-up
 
@@ -17,9 +19,9 @@ On a fresh machine, from the project root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view from `params/`, runs the layout checks and the listed check, and then `signoff run` on each configuration in `signoff/` |
-| `make test` | runs the layout checks, the listed check and the unit tests in `tests/`; the last line is `N passed, N failed` |
+| `make test` | runs the layout checks, the listed check and the unit tests in `tests/`, some of which run ngspice; the last line is `N passed, N failed` |
 
-Other targets: `make cells` builds the views into `build/`, `make check` runs only the layout checks, `make listed` checks that every dict in `params/` is a cell of a configuration and that every listed cell has a dict, and `make configs` prints the configurations that `make` and CI sign off (every `signoff/*.toml` but the limits files). `make analysis` runs the conductance study of the switch pair against ngspice and writes `doc/results/analysis.md`, whose conclusions are drawn in `doc/conductance.md` (about 4.5 minutes with three ngspice runs at a time, 13 minutes of CPU, not part of CI). `make views` copies the SPICE and LEF views into the committed `views/`, and `make pictures` renders the layout pictures and overwrites the committed ones in `doc/pictures/`. After a change of the generator or a dict, run `make views` and commit the views, because sign-off compares them with the ones just built.
+Other targets: `make cells` builds the views into `build/`, `make check` runs only the layout checks, `make listed` checks that every dict in `params/` and every block in `blocks/` is a cell of a configuration and that every listed cell has one of them, and `make configs` prints the configurations that `make` and CI sign off (every `signoff/*.toml` but the limits files). `make analysis` runs the conductance study of the switch pair against ngspice and writes `doc/results/analysis.md`, whose conclusions are drawn in `doc/conductance.md` (about 4.5 minutes with three ngspice runs at a time, 13 minutes of CPU, not part of CI). `make views` copies the SPICE and LEF views into the committed `views/`, and `make pictures` renders the layout pictures and overwrites the committed ones in `doc/pictures/`. After a change of the generator or a dict, run `make views` and commit the views, because sign-off compares them with the ones just built.
 
 ## Tools
 
