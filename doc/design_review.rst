@@ -51,7 +51,7 @@ Each row below is a failing case found in the architecture of the library and th
      - One conversion run costs 6.4 to 7 s, 6 s of it reading the model library, or 9 s of CPU when runs share cores. The 610 conversion runs first planned need 37 to 49 min on 2 cores, before DRC, LVS and builds, past the 60 min limit of CI.
      - high
      - Budget 9 s a run, make the two widened-switch faults release-only and keep sweeps inside one run.
-     - A whole ``.ci/run`` on a clean clone with an empty ``HOME``, its processes held to 2 CPUs (``taskset -c 0,1``), took 30 s with the primitives, their layout checks, the listed check and the unit tests. The mixer's runs are not in CI yet.
+     - A whole ``.ci/run`` on a clean clone with an empty ``HOME``, its processes held to 2 CPUs (``taskset -c 0,1``), took 975 s with the primitives, the unit tests and the mixer's LO drive testbench: 247 runs of ``lodrive`` (seven plain, 240 with mismatch) and seven more for the settling fault took 876 s and 53 s of it, about 7 s of CPU a run. The conversion testbench is not in CI yet.
    * - S1
      - The fallback gate-bias trim for 1x rejection exists only in the testbench. The bench would search the best offset for each sample at each corner and the row would pass, while the block has no trim element, port or stored code, so a part would show the untrimmed figure.
      - high

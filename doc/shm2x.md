@@ -38,7 +38,7 @@ Each driver reaches its switch gate through a 2 pF MIM coupling cap. The gate is
 
 The resistor values were found by a DC simulation of each geometry at tt, because res_high_po has a head resistance besides its 325 ohm a square of body. The MIM caps are single devices in this schematic. The layout will build them from `mimarray` units, and the schematic will then repeat the unit instance.
 
-The mean gate voltage of 0.48 V is above the 0.3 to 0.45 V that the first sketches used. The replica sets it at the switch fingers' own gate voltage for about 16 uA a finger set, which tracks the switches over the corners. The conversion testbench will show whether a lower bias is worth a weaker replica.
+The mean gate voltage of 0.48 V is above the 0.3 to 0.45 V that the first sketches used. The replica sets it at the switch fingers' own gate voltage for about 16 uA a finger, which tracks the switches over the corners. The conversion testbench will show whether a lower bias is worth a weaker replica.
 
 ## LO drive figures
 
@@ -58,7 +58,7 @@ Figures of `signoff run signoff/shm2x.toml` on the schematic, at the five corner
 
 Every drive row is met at the five corners of the specification. At the crossings, the duty of the fast and hot one is 0.2531, over the 0.25 limit, and the slow and cold one gives a skew sigma of 3.76 ps and a width-difference sigma of 8.28 ps, over the 3 ps and 6 ps budgets. These misses stand in `signoff/pending` under the drive rows. The width row has the least margin at the five corners, 5.42 ps at ss_1v10 against 6 ps.
 
-The mean of the skew over the 40 samples is 0.11 to 0.24 ps at the five corners, within 1 standard error (0.26 to 0.40 ps) of zero at each, and the mean of the width difference is -0.35 to 0.21 ps, within 0.56 to 0.86 ps. The nominal runs read skews and width differences under 0.11 ps. So the pulses have no mean skew, with mismatch or without. With the two paths identical, a mean skew could only come from a difference between them that the mismatch spreads unevenly. The earlier sketches of other buffers that showed a mean skew had no such symmetry, but we did not rerun them to find their cause.
+The mean of the skew over the 40 samples is 0.11 to 0.24 ps at the five corners, within 1 standard error (0.26 to 0.40 ps) of zero at each, and the mean of the width difference is -0.35 to 0.21 ps, within 0.56 to 0.86 ps. The nominal runs read skews and width differences under 0.11 ps. So the pulses have no mean skew, with mismatch or without. The transistor-level sketches behind the mixer section of the architecture saw a mean skew of 5 to 10 ps with mismatch on. Their decks are not in the project, so we could not rerun them. In our own early sketches a mean offset of about 1 ps, in width, came from a record that began before the squarers' self-bias had settled, and it was there with mismatch off too. With the two paths identical and the record settled, a mean skew could only come from a difference between the paths that mismatch spreads unevenly, and none shows.
 
 The current is summed at ff_1v32, the worst of the five corners, with each part on its own supply in a split copy of the schematic:
 
@@ -73,7 +73,7 @@ The gate drive itself is about 2 C V f = 0.09 mA, with C the coupling cap in ser
 
 ## Crossings, weak LO and no LO
 
-Outside CI, `benches/lodrive.sp` was run once at each crossing of the specification's ranges, on the schematic with no mismatch (15 conditions, a shell loop of ngspice runs with the kit's corner files):
+Outside CI, `benches/lodrive.sp` was run once at each of ten crossings of the specification's ranges, on the schematic with no mismatch, by a shell loop of ngspice runs with the kit's corner files:
 
 | Condition | Duty | Current |
 |---|---|---|
