@@ -2,7 +2,7 @@
 
 The mixer is the integrated form of the 2x mixer of the paper on 340 GHz 2x and 4x sub-harmonic down-mixers using anti-parallel Schottky diode pairs in 0.13 um SiGe BiCMOS (its Introduction and Section 3 give the topology and why even harmonics cancel). Two nfet_01v8_lvt switches take the place of the diode pair. Each switch is turned on by one narrow pulse per LO period, switch B half a period after switch A, so the pair conducts twice per LO period and its conductance repeats at 2fLO. The RF at 410 MHz mixes with 2fLO (400 MHz) down to 10 MHz. With the switches matched and the pulses exactly half a period apart, the conductance has no term at fLO, which rejects 1x mixing and cancels LO leakage.
 
-The schematic is `blocks/shm2x/shm2x.spice`, written by hand. Every element in it is a kit device (nfet_01v8_lvt, pfet_01v8_lvt, res_high_po, cap_mim_m3_1), and the switch pair is the library cell `cuapair_swpair_w120`, read from its generated view.
+The schematic is the SPICE netlist `blocks/shm2x/shm2x.spice`, kept as source rather than generated. Every element in it is a kit device (nfet_01v8_lvt, pfet_01v8_lvt, res_high_po, cap_mim_m3_1), and the switch pair is the library cell `cuapair_swpair_w120`, read from its generated view.
 
 ## Ports
 
