@@ -4,7 +4,7 @@ cuapair-cells is a library of matched layout primitives for SKY130 low-threshold
 
 The library so far holds the common-centroid switch pair (`swpair`) and the p+ and n-well guard rings (`ring`). Each cell in `params/` is drawn by `cells/generate.tcl` into a Magic layout, a SPICE subcircuit written from the dict alone, and a LEF abstract. The layout checks in `checks/` then read each cell back from its layout and check that the matched devices share one centroid, that every row ends in dummies and that the guard ring is closed. `doc/primitives.md` describes the cells and the checks, and `doc/design_review.rst` keeps the design review of the architecture as a table of failing cases.
 
-The mixer, `cuapair_shm2x`, exists so far as a hand-written schematic, `blocks/shm2x/shm2x.spice`, with the testbench of its LO drive, `benches/lodrive.sp`. `doc/shm2x.md` describes the block and gives its drive figures. It is signed off on its schematic by `signoff/shm2x.toml` until it is laid out.
+The mixer, `cuapair_shm2x`, exists so far as a SPICE schematic kept as source, `blocks/shm2x/shm2x.spice`, with the testbench of its LO drive, `benches/lodrive.sp`. `doc/shm2x.md` describes the block and gives its drive figures. It is signed off on its schematic by `signoff/shm2x.toml` until it is laid out.
 
 ## Set-up
 
