@@ -66,7 +66,7 @@ Each row below is a failing case found in the architecture of the library and th
      - With a 3 pF coupling cap, a 0.6 pF gate and a 100 kohm bias resistor, the bias time constant is 360 ns. After 100 ns of settling the gate still sits about 0.1 V high, so the loss reads low at ``ss_1v10``.
      - high
      - Settle for at least five of the slowest bias time constants, or start from the settled bias. The conversion testbench fails when the mean voltage of either switch gate differs by more than 2 mV between the two halves of its window.
-     - The LO drive testbench ``benches/lodrive.sp`` records from 200 ns, after five time constants of the slowest bias loop in the block (the squarers' self-bias, about 35 ns at ``ss_1v10``), and its row ``drive_settle`` holds each gate's mean within 2 mV between the record's halves: 0.045 mV at worst in ``signoff run signoff/shm2x.toml``. The planted fault ``slow_gate_bias`` (both gate resistors ten times their value, a time constant of about 75 ns) fails that row in the same run, and ``settle-tenfold`` in ``make test`` runs the patch at ``ss_1v10``. The conversion testbench is not built yet (``brief:study:benches``).
+     - The LO drive testbench ``benches/lodrive.sp`` records from 200 ns, after five time constants of the slowest bias loop in the block (the squarers' self-bias, about 35 ns at ``ss_1v10``), and its row ``drive_settle`` holds each gate's mean within 2 mV between the record's halves: 0.045 mV at worst in ``signoff run signoff/shm2x.toml``. The planted fault ``slow_gate_bias`` (both gate resistors ten times their value, a time constant of about 75 ns) fails that row in the same run. The conversion testbench is not built yet (``brief:study:benches``).
    * - S4
      - The ring check started its fill only from gates, so a ring cell, or a ringed MIM array, with one segment deleted had no start point and passed.
      - high

@@ -110,7 +110,7 @@ The comparators did not help: their outputs were too slow to steepen the edges f
 
 ## Settling
 
-Every bias node must settle before the record. The gate bias settles in under 10 ns and the squarers' self-bias loop with a time constant of about 35 ns at ss_1v10, so the record starts at 200 ns. The settling row holds each gate's mean voltage to within 2 mV between the two halves of the record. The planted fault `slow_gate_bias` draws both gate resistors for ten times their resistance (31 kohm, time constant about 75 ns), and the settling row fails on it in `signoff run`. The test `settle-tenfold` of `make test` runs the same patch at ss_1v10 outside the sign-off and reads over 2 mV.
+Every bias node must settle before the record. The gate bias settles in under 10 ns and the squarers' self-bias loop with a time constant of about 35 ns at ss_1v10, so the record starts at 200 ns. The settling row holds each gate's mean voltage to within 2 mV between the two halves of the record. The planted fault `slow_gate_bias` draws both gate resistors for ten times their resistance (31 kohm, time constant about 75 ns), and the settling row fails on it in `signoff run`.
 
 ## Open items
 
