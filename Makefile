@@ -10,7 +10,7 @@ GENERATOR := $(wildcard cells/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells views check listed configs test signoff pictures analysis clean
+.PHONY: all cells views check listed configs test signoff pictures analysis rejection clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -70,6 +70,11 @@ doc/pictures/%.png: build/mag/%.mag doc/render.py doc/gds.tcl
 	@CUAPAIR_CELL=$* $(MAGIC) doc/gds.tcl > build/log/$*.gds.log 2>&1
 	klayout -zz -r doc/render.py -rd gds=build/gds/$*.gds -rd png=$@
 
-# conductance study (not in CI): analysis against ngspice, written to doc/results
-analysis:
+# conductance study and the block against it (not in CI), written to doc/results
+analysis: cells
+	tclsh analysis/block.tcl
 	tclsh analysis/study.tcl
+
+# 1x rejection over the sign-off's mismatch samples at the five corners (not in CI), written to doc/results
+rejection: cells
+	tclsh analysis/rejection_study.tcl

@@ -31,7 +31,7 @@ Each row below is a failing case found in the architecture of the library and th
      - The 1x rejection row takes mean - 3 sigma of a dB figure. Under random mismatch that figure has a sigma near 10 dB at any size, so with 30 um switches and ideal drive the statistic was 26 dB at tt and 15 to 23 dB at ss, although every sample was above 34 dB.
      - high
      - Budget a mean of at least 57 dB at every corner from switch area and overdrive, a skew sigma of at most 5 ps between the pulse paths, and matched coupling caps. The statistic stays as specified.
-     - None yet (``shm2x:spec:rej1x``).
+     - The conversion testbench ``benches/conversion.sp``, 40 samples at each of the five corners in ``signoff run signoff/shm2x.toml``: on the schematic of the block, mean - 3 sigma is 34.3 dB at worst (``ss_1v10``), with means of 55 to 60 dB. The row waits for the layout (``shm2x:spec:rej1x``).
    * - R5
      - The planted ``pair_off_centroid`` pattern ``AABB/BBAA`` is itself common-centroid, so the centroid check would pass it. The example dict had 4 letters of each device for 8 fingers.
      - high
@@ -56,7 +56,7 @@ Each row below is a failing case found in the architecture of the library and th
      - The fallback gate-bias trim for 1x rejection exists only in the testbench. The bench would search the best offset for each sample at each corner and the row would pass, while the block has no trim element, port or stored code, so a part would show the untrimmed figure.
      - high
      - No bench search. If sizing alone misses the row, the trim is built into the block with finite steps, a control port and a written calibration, and one code per sample must hold across supply and temperature.
-     - None yet; the mixer is not built. The rule stands in the ``shm2x:spec:rej1x`` row of ``signoff/pending``.
+     - No trim is built: the block meets the row by sizing alone, 34.3 dB at worst in the conversion testbench with one run a sample and nothing searched (``signoff run signoff/shm2x.toml``).
    * - S2
      - The centroid check groups devices by gate net only. A 1:1 mirror drawn ``RROO`` puts all four fingers on the one gate net ``DREF``, leaves one group and passes, and matched caps have no gate at all.
      - high
@@ -66,7 +66,7 @@ Each row below is a failing case found in the architecture of the library and th
      - With a 3 pF coupling cap, a 0.6 pF gate and a 100 kohm bias resistor, the bias time constant is 360 ns. After 100 ns of settling the gate still sits about 0.1 V high, so the loss reads low at ``ss_1v10``.
      - high
      - Settle for at least five of the slowest bias time constants, or start from the settled bias. The conversion testbench fails when the mean voltage of either switch gate differs by more than 2 mV between the two halves of its window.
-     - The LO drive testbench ``benches/lodrive.sp`` records from 200 ns, after five time constants of the slowest bias loop in the block (the squarers' self-bias, about 35 ns at ``ss_1v10``), and its row ``drive_settle`` holds each gate's mean within 2 mV between the record's halves: 0.045 mV at worst in ``signoff run signoff/shm2x.toml``. The planted fault ``slow_gate_bias`` (both gate resistors ten times their value, a time constant of about 75 ns) fails that row in the same run. The conversion testbench is not built yet (``brief:study:benches``).
+     - The conversion testbench ``benches/conversion.sp`` records from 200 ns, after five time constants of the slowest bias loop in the block (the squarers' self-bias, about 35 ns at ``ss_1v10``). Its row ``drive_settle`` holds each gate's mean within 2 mV between the record's halves, 0.083 mV at worst in ``signoff run signoff/shm2x.toml``. On a record past 2 mV it prints its settling alone and withholds every other figure. The planted fault ``slow_gate_bias`` (both gate resistors ten times their value, a time constant of about 75 ns) fails that row in the same run, and ``conversion-settle-past`` and ``conversion-settle-under`` in ``make test`` hold the 2 mV edge.
    * - S4
      - The ring check started its fill only from gates, so a ring cell, or a ringed MIM array, with one segment deleted had no start point and passed.
      - high
@@ -76,7 +76,7 @@ Each row below is a failing case found in the architecture of the library and th
      - ``LOP`` and ``LON`` had no stated DC level. A ground-referenced 50 ohm source peaks at 0.45 V, below a CMOS threshold at ss, so no pulses are made.
      - high
      - The LO ports are ground-referenced. The LO buffer AC-couples and self-biases its inputs, and the testbenches drive it from sources at 0 V DC.
-     - ``benches/lodrive.sp`` drives ``LOP`` and ``LON`` from 50 ohm sources at 0 V DC. The buffer's phase networks take the LO directly and each squarer is AC-coupled and biased at its own trip point. At ``ss_1v10`` both gates pulse with a duty of 0.224 in ``signoff run signoff/shm2x.toml``. The conversion testbench is not built yet.
+     - ``benches/conversion.sp`` and ``benches/lodrive.sp`` drive ``LOP`` and ``LON`` from 50 ohm sources at 0 V DC. The buffer's phase networks take the LO directly and each squarer is AC-coupled and biased at its own trip point. At ``ss_1v10`` both gates pulse with a duty of 0.224 in the conversion testbench (``signoff run signoff/shm2x.toml``).
 
 Review of the primitives
 ------------------------
@@ -121,7 +121,7 @@ The built switch pair, rings, layout checks and conductance analysis were later 
 Review of the LO buffer change
 ------------------------------
 
-The mixer's part of the architecture was changed after transistor-level sketches of pulse generators, and the change was read again against the specification. Four of its cases bear on the drive testbench.
+The mixer's part of the architecture was changed after transistor-level sketches of pulse generators, and the change was read again against the specification. Its five cases bear on the conversion testbench, which now carries the drive rows too, so that each mismatch sample is simulated once.
 
 .. list-table::
    :header-rows: 1
@@ -136,22 +136,27 @@ The mixer's part of the architecture was changed after transistor-level sketches
      - A quadrature generator whose squarers are high about 53 % of the period gives a duty of 0.26 to 0.31, outside the 15 to 25 % window, where ideal pulses lose 14 to 15.5 dB at tt.
      - high
      - The built buffer sets the duty by the lag difference of two all-pass RC networks (118 degrees unloaded, about 99 degrees at the squarer inputs), centred by simulation over the corners and crossings. The gate duty is a row of the drive testbench, which also runs at the two crossings where the duty is at its ends.
-     - ``drive_duty_a`` and ``drive_duty_b`` in ``signoff run signoff/shm2x.toml``: 0.199 to 0.233 over the five corners, 0.155 at ``ss_cold_1v10`` and 0.253 at ``ff_hot_1v32``, a miss that stands in ``signoff/pending``.
+     - ``drive_duty_a`` and ``drive_duty_b`` of the conversion testbench in ``signoff run signoff/shm2x.toml``: 0.199 to 0.233 over the five corners, 0.155 at ``ss_cold_1v10`` and 0.253 at ``ff_hot_1v32``, a miss that stands in ``signoff/pending``. The conversion loss at that duty is 10.7 to 11.4 dB at the five corners (``cl_ssb``).
    * - L2
      - At ff and 1.32 V a buffer of about 1.4 mA, the gate drive and the replica reach 1.5 to 1.6 mA.
      - high
      - The current is held as a sum at ff_1v32, with the buffer under about 1.1 mA.
-     - ``drive_idd`` in ``signoff run signoff/shm2x.toml``: 0.45 to 0.76 mA at the five corners and 1.42 mA at ``ff_hot_1v32``. A split copy of the schematic at ff_1v32 puts 0.357 mA in the squarers, 0.298 mA in the NANDs and drivers (the gate drive, about 0.09 mA, included) and 0.091 mA in the replica and gate bias (``doc/shm2x.md``). The conversion testbench's ``idd`` row is not built yet.
+     - ``idd`` of the conversion testbench in ``signoff run signoff/shm2x.toml``: 0.45 to 0.76 mA at the five corners and 1.42 mA at ``ff_hot_1v32``. A split copy of the schematic at ff_1v32 puts 0.357 mA in the squarers, 0.298 mA in the NANDs and drivers (the gate drive, about 0.09 mA, included) and 0.091 mA in the replica and gate bias (``doc/shm2x.md``). The drive testbench's own current row was dropped, because ``idd`` holds the same figure to the same limit.
    * - L3
      - A budget of 2 ps for both skew and width difference asked for about 2.7 mA of buffer, although skew and width difference add in quadrature and spread the rejection statistic less than skew alone.
      - high
      - Budget a skew sigma of 3 ps and a width-difference sigma of 6 ps, and let the conversion testbench judge the rejection row itself.
-     - ``drive_skew`` and ``drive_width``, 40 samples at each corner in ``signoff run signoff/shm2x.toml``: 2.55 ps and 5.42 ps at worst over the five corners, and 3.76 ps and 8.28 ps at the crossing ``ss_cold_1v10``, a miss that stands in ``signoff/pending``. The conversion testbench is not built yet (``shm2x:spec:rej1x``).
+     - ``drive_skew`` and ``drive_width`` of the conversion testbench, 40 samples at each corner in ``signoff run signoff/shm2x.toml``: 2.53 ps and 5.48 ps at worst over the five corners, and 3.72 ps and 8.32 ps at the crossing ``ss_cold_1v10``, a miss that stands in ``signoff/pending``. The row itself, ``rej1x`` from the same samples, is 34.3 dB at worst. ``analysis/rejection_study.tcl`` sets each sample's rejection against what its skew and width predict.
+   * - L4
+     - One trim code for all samples cannot shrink a random spread, and a code a sample needs a search, which is not allowed in the testbench.
+     - medium
+     - A trim, if built, is calibrated inside each run at 1.2 V and 27 C with the run's own process and mismatch, and the code is held while the run moves to the corner's supply and temperature.
+     - No trim is built, because ``rej1x`` is met without one (34.3 dB at worst in the conversion testbench); the case applies only if a trim is added.
    * - L5
      - The RC-CR resistors set the edges too. A relative RC error e moves an edge by about e / (2 w), so a 1 kohm res_high_po 2 um wide (0.8 % sigma) costs 3.1 ps an edge.
      - medium
      - The phase-network resistors are strips 5.73 um wide and 35 to 54 um long (about 0.12 % sigma). In a sketch at ``ss_1v10`` with mismatch on only in the networks, they gave 0.6 ps of skew and 1.3 ps of width sigma (16 samples), against 3.2 and 6.8 ps with narrow resistors.
-     - The sigma rows run with the mismatch of every resistor and cap on, as the kit models it.
+     - The sigma rows and ``rej1x`` of the conversion testbench run with the mismatch of every resistor and cap on, as the kit models it.
 
 Review of the LO buffer design
 ------------------------------
@@ -176,7 +181,7 @@ The buffer was read once as first drawn, with resistor-loaded nfet comparators i
      - The comparator pairs (about 2.4 to 3.1 ps of skew between them), the four squarers (3.0 ps) and the NAND and driver pfets (1.9 to 4 ps) sum to 4.3 to 5.9 ps of skew sigma and 8.6 to 11.8 ps of width sigma.
      - high
      - Confirmed by simulation: the first schematic read 5.76 ps and 12.5 ps at ``ss_1v10``. The comparators were removed, the squarers were made larger (48/0.35 and 96/0.7) and fed straight from the phase networks, and the network resistors were made wide.
-     - ``drive_skew`` and ``drive_width``: 2.55 ps and 5.42 ps at worst over the five corners on the built schematic (see E2 for the slow and cold crossing).
+     - ``drive_skew`` and ``drive_width``: 2.53 ps and 5.48 ps at worst over the five corners on the built schematic (see E2 for the slow and cold crossing).
    * - D3
      - The comparator tail sat in triode at every corner, with 0.17 to 0.21 V across it.
      - medium
@@ -210,7 +215,7 @@ The buffer was read once as first drawn, with resistor-loaded nfet comparators i
    * - E2
      - At ss, -40 C and 1.1 V the squarer pfets are starved, their outputs rise late, and by arithmetic the pulses fall to 8 to 13 % duty with a skew sigma near 10 ps.
      - high
-     - Confirmed in part by simulation: the duty there is 0.155 (low passives), inside the window, but the mismatch figures miss, 3.76 ps of skew sigma and 8.28 ps of width-difference sigma. A faster squarer pfet mends it but draws 1.78 mA at ff, 85 C and 1.32 V. The case is kept as the corner ``ss_cold_1v10`` of the sigma rows and stands in ``signoff/pending``.
+     - Confirmed in part by simulation: the duty there is 0.155 (low passives), inside the window, but the mismatch figures miss, 3.72 ps of skew sigma and 8.32 ps of width-difference sigma. A faster squarer pfet mends it but draws 1.78 mA at ff, 85 C and 1.32 V. The case is kept as the corner ``ss_cold_1v10`` of the sigma rows and stands in ``signoff/pending``.
      - ``drive_skew`` and ``drive_width`` at ``ss_cold_1v10`` in ``signoff run signoff/shm2x.toml``.
    * - E3
      - The squarers idle at their trip points, so the current rises as the LO falls, and with no LO it passes 1.5 mA.
@@ -222,3 +227,43 @@ The buffer was read once as first drawn, with resistor-loaded nfet comparators i
      - low
      - The loop settles faster than its RC: at ``ss_1v10`` a squarer's mean input is within 0.1 mV of its final value after 150 ns, about 35 ns of time constant. The testbench and ``doc/shm2x.md`` give that figure, and the record starts at 200 ns.
      - ``drive_settle`` and the planted fault ``slow_gate_bias`` in ``signoff run signoff/shm2x.toml``.
+
+Review of the conversion testbench
+----------------------------------
+
+The conversion testbench and its measurement were tried as they were built, on the block and on stand-ins with known tones. Each case below was found by a run and mended at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - At the drive testbench's reltol of 1e-4 the step control alone put a 15 MHz product 65.5 dB under the 10 MHz one at tt with no mismatch. That floor adds to every sample's 1x product, and the rejection statistic at ``ff_1v10`` read 34.9 dB against 36.6 dB at 1e-5.
+     - medium
+     - The conversion deck runs at a reltol of 3e-5, which reads 36.3 dB there and a nominal rejection of 78.5 to 104 dB at the corners, for about 1.5 times the run time of 1e-4.
+     - Single ``signoff sim signoff/shm2x.toml conversion --samples 40`` runs at ``ff_1v10`` at the three tolerances, and the nominal runs of ``signoff run signoff/shm2x.toml`` (``doc/shm2x.md``).
+   * - C2
+     - A conversion script that stops with an error on an unsettled record voids the run, so the settling row gets no value and the planted fault ``slow_gate_bias`` is an error of the sign-off, not a catch.
+     - high
+     - On a record whose gates move more than 2 mV, the script prints the settling alone and withholds every other figure, so the settling row fails on its value and the other rows have none.
+     - ``conversion-settle-past`` and ``conversion-settle-under`` in ``make test``; ``slow_gate_bias`` caught in ``signoff run signoff/shm2x.toml``.
+   * - C3
+     - A stand-in whose IF carried 20 mV at 215 and 410 MHz read a 9 uV product at 15 MHz 0.04 dB off, close to the 0.05 dB asked of the hand calculation, because the interpolation error of the large tones in ``linearize`` lands in every bin.
+     - low
+     - The stand-in takes the mean off its squared LO term, so its IF carries no large RF tone, and its 15 MHz product is 89 uV. The block's own floor is bounded by its nominal rejection of 78.5 to 104 dB.
+     - ``conversion-hand`` in ``make test`` reads all three figures within 0.01 dB of the calculation.
+   * - C4
+     - The edge times read on the record's 48.8 ps grid run long for short edges: a linear 100 ps edge reads about 95 ps from 10 to 90 % instead of 80 ps, and the block's gate edges are 81 to 130 ps.
+     - low
+     - The comparison with the conductance analysis also predicts with edges 20 % shorter (0.01 dB away) and from the recorded gate waveforms, which need no edge figure.
+     - ``gates-edges-short`` in ``make test``; ``doc/results/block.md`` from ``make analysis``.
+   * - C5
+     - The architecture's model of the rejection, e = dt + j dw / (2 tan(pi D)), puts the statistic 2.0 to 5.0 dB under the measured one, over 3 dB at three corners, because a width difference at half the gate swing overstates the width difference of the switches' conductance pulses.
+     - low
+     - None needed in the block: the row is judged on the measured samples. The rejection study also runs the conductance analysis on each sample's own gate waveforms, which follows the samples with a correlation of 0.98 to 0.99 and puts the statistic within -0.1 to +2.7 dB of the measured one.
+     - ``make rejection`` (``doc/results/rejection.md``), on the samples and seeds of ``signoff run signoff/shm2x.toml``.

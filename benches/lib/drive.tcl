@@ -235,21 +235,32 @@ proc drive::lines {figures} {
     return $result
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+# The command line of a measurement script as the sign-off runs it: the record named on the
+# command line, or NAME.txt in $SIGNOFF_DIR; prints "name = value" lines, or stops with exit 1.
+# after, if given, runs once the figures are printed.
+proc drive::run_script {name measure {after ""}} {
+    global argv env
     if {[catch {
         if {[llength $argv] > 1} {
-            error "usage: tclsh benches/lib/drive.tcl ?FILE?"
+            error "usage: tclsh benches/lib/$name.tcl ?FILE?"
         } elseif {[llength $argv] == 1} {
             set path [lindex $argv 0]
         } elseif {[info exists env(SIGNOFF_DIR)]} {
-            set path [file join $env(SIGNOFF_DIR) drive.txt]
+            set path [file join $env(SIGNOFF_DIR) $name.txt]
         } else {
             error "no record given and SIGNOFF_DIR is not set"
         }
-        set lines [drive::lines [drive::measure $path]]
+        set lines [drive::lines [{*}$measure $path]]
     } message]} {
-        puts stderr "drive: $message"
+        puts stderr "$name: $message"
         exit 1
     }
     puts [join $lines \n]
+    if {$after ne ""} {
+        uplevel #0 $after
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    drive::run_script drive drive::measure
 }

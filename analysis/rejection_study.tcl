@@ -1,0 +1,193 @@
+# The 1x rejection over 40 mismatch samples at the five corners: what explains its spread, and
+# the statistic against what the gates' skew and width predict. Runs the conversion testbench on
+# the schematic with signoff sim, a corner at a time, and writes doc/results/rejection.md and
+# doc/results/rejection.png. Run from the project root: tclsh analysis/rejection_study.tcl
+
+source analysis/rejection.tcl
+source analysis/gates.tcl
+
+set corners {tt ss_1v10 ss_1v32 ff_1v10 ff_1v32}
+# process and temperature of each corner, for the switches' g(VGS) table
+set kit_corners {tt {tt 27} ss_1v10 {ss 85} ss_1v32 {ss 85} ff_1v10 {ff -40} ff_1v32 {ff -40}}
+set fingers 16
+set samples 40
+set limit_db 25.0
+set sim_dir build/signoff/shm2x.sim.conversion/spec/conversion
+set work build/analysis/rejection
+set period_ps 5000.0
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# --reuse reads the samples that the last whole run kept, to rewrite the report alone
+set reuse [expr {$argv eq "--reuse"}]
+if {!$reuse && [llength $argv] > 0} {
+    error "usage: tclsh analysis/rejection_study.tcl ?--reuse?"
+}
+
+file mkdir $work
+set data [dict create]
+foreach corner [expr {$reuse ? {} : $corners}] {
+    puts "rejection: $corner, $samples samples"
+    # g(VGS) of one switch finger at the corner, with no mismatch
+    lassign [dict get $kit_corners $corner] process temp
+    file mkdir $work/$corner
+    write_file $work/$corner/models.sp ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process\n.temp $temp\n"
+    file copy -force analysis/gvgs.sp $work/$corner/gvgs.sp
+    exec sh -c "cd $work/$corner && ngspice -b gvgs.sp > gvgs.log 2>&1"
+    set table [conductance::read_table $work/$corner/gvgs.txt]
+
+    if {[catch {exec signoff sim signoff/shm2x.toml conversion --corner $corner --schematic --samples $samples > $work/$corner.log 2>@1} message]} {
+        error "signoff sim failed at $corner: $message (see $work/$corner.log)"
+    }
+    set rows {}
+    for {set n 1} {$n <= $samples} {incr n} {
+        set sample [rejection::read_sample $sim_dir/${corner}_sample_$n/post.log]
+        dict set sample n $n
+        set duty [expr {([dict get $sample duty_a] + [dict get $sample duty_b]) / 2.0}]
+        dict set sample both [rejection::predict [dict get $sample skew_ps] [dict get $sample width_ps] $duty]
+        dict set sample skew_only [rejection::predict [dict get $sample skew_ps] 0.0 $duty]
+        dict set sample width_only [rejection::predict 0.0 [dict get $sample width_ps] $duty]
+        # the conductance analysis on the sample's own gate waveforms, switches matched
+        set record [spectrum::read $sim_dir/${corner}_sample_$n/conversion.txt]
+        set terms [gates::recorded_terms $table [drive::finite $record gate_a] [drive::finite $record gate_b] \
+            $fingers [expr {2 * $conductance::sidebands}]]
+        set cl1 [conductance::loss $terms 15e6 1]
+        set cl [conductance::loss $terms 10e6 2]
+        if {$cl1 eq "inf" || $cl eq "inf"} {
+            error "sample $n at $corner: the analysis finds no [expr {$cl eq "inf" ? "2x" : "1x"}] conversion"
+        }
+        dict set sample waveforms [expr {$cl1 - $cl}]
+        lappend rows $sample
+    }
+    dict set data $corner $rows
+}
+if {$reuse} {
+    set channel [open $work/samples.txt r]
+    set data [read $channel]
+    close $channel
+} else {
+    write_file $work/samples.txt $data
+}
+
+proc column {rows key} {
+    return [lmap row $rows {dict get $row $key}]
+}
+
+# per corner: the statistics and how well each prediction follows the samples
+set summary [dict create]
+set statistics [dict create]
+foreach corner $corners {
+    set rows [dict get $data $corner]
+    set measured [column $rows rej1x_db]
+    set entry [dict create mean [rejection::mean $measured] sigma [rejection::sigma $measured] \
+        statistic [rejection::statistic $measured]]
+    foreach model {both skew_only width_only waveforms} {
+        set predicted [column $rows $model]
+        if {"inf" in $predicted} {
+            error "a sample at $corner has no skew and no width difference, so no prediction"
+        }
+        dict set entry $model [dict create statistic [rejection::statistic $predicted] \
+            r [rejection::correlation $measured $predicted] rms [rejection::rms $measured $predicted]]
+    }
+    dict set entry lo_iso [rejection::statistic [column $rows lo_iso_db]]
+    dict set summary $corner $entry
+    dict set statistics $corner [dict get $entry statistic]
+}
+set worst [rejection::least $statistics]
+
+# report
+set lines {}
+lappend lines "# 1x rejection over mismatch"
+lappend lines ""
+lappend lines "Written by `tclsh analysis/rejection_study.tcl`; edit that script, not this file. Every figure below is computed by that run, which simulates the conversion testbench on the schematic of `cuapair_shm2x` with $samples mismatch samples at each corner (`signoff sim signoff/shm2x.toml conversion --corner CORNER --schematic --samples $samples`, the samples and seeds of the sign-off run)."
+lappend lines ""
+lappend lines "Each sample's rejection is predicted from its gates' skew dt and width difference dw as 47.5 dB - 20 log10(|e| / 5 ps) with e = dt + j dw / (2 tan(pi D)), D the mean duty of the two gates. The prediction holds the switches matched and takes only the gates' timing, so it reads high where the switches themselves, the coupling caps or anything else adds a 1x term. The duty difference of A and B is dw over the 5 ns period, so it carries the same information as dw."
+lappend lines ""
+lappend lines "## Statistic at each corner"
+lappend lines ""
+lappend lines "| Corner | Mean (dB) | Sigma (dB) | Mean - 3 sigma (dB) | Predicted from skew and width (dB) | Predicted from the gate waveforms (dB) | r, skew and width | r, skew alone | r, width alone | r, gate waveforms | rms error, skew and width (dB) | rms error, gate waveforms (dB) | lo_iso mean - 3 sigma (dB) |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+foreach corner $corners {
+    set e [dict get $summary $corner]
+    lappend lines [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.3f | %.3f | %.3f | %.3f | %.2f | %.2f | %.2f |" $corner \
+        [dict get $e mean] [dict get $e sigma] [dict get $e statistic] [dict get $e both statistic] \
+        [dict get $e waveforms statistic] [dict get $e both r] [dict get $e skew_only r] [dict get $e width_only r] \
+        [dict get $e waveforms r] [dict get $e both rms] [dict get $e waveforms rms] [dict get $e lo_iso]]
+}
+lappend lines ""
+lappend lines "The last prediction runs the conductance analysis (\`analysis/conductance.tcl\`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance."
+lappend lines ""
+set w [dict get $summary $worst]
+lappend lines [format "The least statistic is %.2f dB at %s, %.2f dB above the %.0f dB limit." \
+    [dict get $w statistic] $worst [expr {[dict get $w statistic] - $limit_db}] $limit_db]
+
+# which explains the spread, and the statistic against the prediction
+set explained {}
+foreach corner $corners {
+    set e [dict get $summary $corner]
+    set best [rejection::least [dict create both [expr {-[dict get $e both r]}] \
+        skew_only [expr {-[dict get $e skew_only r]}] width_only [expr {-[dict get $e width_only r]}] \
+        waveforms [expr {-[dict get $e waveforms r]}]]]
+    dict incr explained $best
+}
+set names {both "skew and width together" skew_only "skew alone" width_only "width difference alone" waveforms "the gate waveforms"}
+set counts {}
+dict for {model count} $explained {
+    lappend counts "[dict get $names $model] at [expr {$count == [llength $corners] ? "every corner" : "$count of the [llength $corners] corners"}]"
+}
+lappend lines "The prediction that follows the samples best (the highest correlation r) is [join $counts {, }]."
+foreach model {both waveforms} {
+    set gaps {}
+    foreach corner $corners {
+        set e [dict get $summary $corner]
+        lappend gaps [expr {[dict get $e statistic] - [dict get $e $model statistic]}]
+    }
+    set sorted [lsort -real $gaps]
+    set large {}
+    foreach corner $corners gap $gaps {
+        if {abs($gap) > 3.0} { lappend large [format "%s (%+.2f dB)" $corner $gap] }
+    }
+    lappend lines [format "The measured statistic minus the one predicted from %s is %+.2f to %+.2f dB over the corners; %s." \
+        [dict get {both "skew and width" waveforms "the gate waveforms"} $model] [lindex $sorted 0] [lindex $sorted end] \
+        [expr {[llength $large] == 0 ? "no corner differs by more than 3 dB" : "over 3 dB at [join $large {, }]"}]]
+}
+lappend lines ""
+lappend lines "## Samples at $worst"
+lappend lines ""
+lappend lines "!\[Histogram of rej1x_db at $worst, made by analysis/rejection_study.tcl\](rejection.png)"
+lappend lines ""
+lappend lines "| Sample | Skew (ps) | Width difference (ps) | Duty A - B (1e-3) | rej1x (dB) | From skew and width (dB) | Skew alone (dB) | Width alone (dB) | From the gate waveforms (dB) |"
+lappend lines "|---|---|---|---|---|---|---|---|---|"
+foreach row [dict get $data $worst] {
+    lappend lines [format "| %d | %+.2f | %+.2f | %+.3f | %.2f | %.2f | %.2f | %.2f | %.2f |" [dict get $row n] \
+        [dict get $row skew_ps] [dict get $row width_ps] \
+        [expr {1e3 * ([dict get $row duty_a] - [dict get $row duty_b])}] \
+        [dict get $row rej1x_db] [dict get $row both] [dict get $row skew_only] [dict get $row width_only] [dict get $row waveforms]]
+}
+write_file doc/results/rejection.md "[join $lines \n]\n"
+
+# histogram of the worst corner, 2 dB bins
+write_file $work/worst.txt "[join [column [dict get $data $worst] rej1x_db] \n]\n"
+set plot [join [list \
+    "set terminal pngcairo size 640,400 font ',10'" \
+    "set output 'doc/results/rejection.png'" \
+    "set title 'rej1x\\_db at [string map {_ \\_} $worst], $samples mismatch samples (analysis/rejection\\_study.tcl)'" \
+    "set xlabel '1x rejection (dB)'" \
+    "set ylabel 'samples'" \
+    "set style fill solid 0.5" \
+    "set boxwidth 1.8" \
+    "set grid ytics" \
+    "set arrow from $limit_db, graph 0 to $limit_db, graph 1 nohead lc 'red' dt 2" \
+    "set arrow from [dict get $w statistic], graph 0 to [dict get $w statistic], graph 1 nohead lc 'black' dt 3" \
+    "set label 'limit' at $limit_db, graph 0.95 right offset -0.5,0 tc 'red'" \
+    "set label 'mean - 3 sigma' at [dict get $w statistic], graph 0.88 left offset 0.5,0" \
+    "set xrange \[[expr {min($limit_db, [dict get $w statistic]) - 5}]:*\]" \
+    "bin(x) = 2.0 * floor(x / 2.0) + 1.0" \
+    "plot '$work/worst.txt' using (bin(\$1)):(1) smooth frequency with boxes notitle lc 'blue'"] \n]
+write_file $work/plot.gp "$plot\n"
+exec gnuplot $work/plot.gp
+puts [format "rejection: least statistic %.2f dB at %s; wrote doc/results/rejection.md and doc/results/rejection.png" [dict get $w statistic] $worst]

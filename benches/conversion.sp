@@ -1,0 +1,44 @@
+* cuapair_shm2x conversion: 2x and 1x mixing, LO leakage and supply current from one coherent record
+
+Vsupply vdd 0 {vdd}
+Xdut rf lop lon if vdd 0 cuapair_shm2x
+
+* 0 dBm LO available in total from two ground-referenced 50 ohm sources in anti-phase
+Vlop lop_source 0 dc 0 sin(0 0.4472 200meg 0 0 0)
+Vlon lon_source 0 dc 0 sin(0 0.4472 200meg 0 0 180)
+Rlop lop_source lop 50
+Rlon lon_source lon 50
+
+* Two RF tones, each -30 dBm available (20 mV peak open-circuit behind 50 ohm): 410 MHz mixes
+* with 2fLO down to 10 MHz, 215 MHz with fLO down to 15 MHz
+Vrf2x rf_tone 0 dc 0 sin(0 20m 410meg 0 0 0)
+Vrf1x rf_source rf_tone dc 0 sin(0 20m 215meg 0 0 0)
+Rrf rf_source rf 50
+
+Rif if 0 1k
+
+* The default reltol of 1e-3 leaves timing errors of up to 20 ps between the two gates. At 1e-4 the
+* step control alone left a 15 MHz product 65.5 dB under the 10 MHz one at tt with no mismatch,
+* and the rej1x statistic at ff_1v10 read 34.9 dB against 36.6 dB at 1e-5. At 3e-5 the floor is
+* over 100 dB down and the statistic reads 36.3 dB, for about 1.5 times the run time of 1e-4.
+.options reltol=3e-5
+
+* The record: 4096 points over 200 ns from 200 ns, after five time constants of the squarers'
+* self-bias loop. The sources are written too, so the post script reads the available powers
+* from the record rather than from a copy of the amplitudes above.
+.control
+set num_threads = 1
+tran 48.828125p 399.951171875n 200n
+linearize v(if) v(xdut.ga) v(xdut.gb) i(vsupply) v(rf_source) v(lop_source) v(lon_source)
+let if_out = v(if)
+let gate_a = v(xdut.ga)
+let gate_b = v(xdut.gb)
+let supply = -i(vsupply)
+let rf_open = v(rf_source)
+let lop_open = v(lop_source)
+let lon_open = v(lon_source)
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.txt if_out gate_a gate_b supply rf_open lop_open lon_open
+.endc
+.end

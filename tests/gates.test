@@ -1,0 +1,79 @@
+# The gate drive read from a record for the conductance analysis (analysis/gates.tcl)
+
+source analysis/gates.tcl
+
+proc gates_record {deck} {
+    set dir build/tests/gates
+    file mkdir $dir
+    file copy -force tests/cases/$deck.sp $dir/$deck.sp
+    set status [catch {exec sh -c "cd $dir && ngspice -b $deck.sp" 2>@1} output]
+    if {$status} { error "ngspice failed on $deck.sp: $output" }
+    return [spectrum::read $dir/$deck.txt]
+}
+
+proc gates_edges {deck column} {
+    set record [gates_record $deck]
+    return [gates::edges [dict get $record time] [drive::finite $record $column]]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# A linear edge of T takes 0.8 T from 10 % to 90 %
+# On the 48.8 ps grid a crossing near the bend of an edge is placed a few ps off, so the cases
+# allow 6 ps; a swapped rise and fall would be 160 ps off
+named_test gates-edges-slow-rise "a 400 ps rise and a 200 ps fall read 320 ps and 160 ps" -body {
+    lassign [gates_edges gates_slow_rise gate_a] rise fall
+    list [near [expr {$rise * 1e12}] 320.0 6.0] [near [expr {$fall * 1e12}] 160.0 6.0]
+} -result {1 1}
+
+named_test gates-edges-slow-fall "a 200 ps rise and a 400 ps fall read 160 ps and 320 ps" -body {
+    lassign [gates_edges gates_slow_fall gate_a] rise fall
+    list [near [expr {$rise * 1e12}] 160.0 6.0] [near [expr {$fall * 1e12}] 320.0 6.0]
+} -result {1 1}
+
+# The resolution that analysis/gates.tcl states: 100 ps edges (80 ps from 10 to 90 %) read long,
+# by less than 20 ps
+named_test gates-edges-short "100 ps edges read between 80 and 100 ps" -body {
+    lassign [gates_edges gates_trapezoid gate_a] rise fall
+    list [expr {$rise >= 80e-12 && $rise <= 100e-12}] [expr {$fall >= 80e-12 && $fall <= 100e-12}]
+} -result {1 1}
+
+named_test gates-edges-dead "a gate with no pulse fails" -body {
+    set dir build/tests/drive
+    file mkdir $dir
+    file copy -force tests/cases/drive_dead.sp $dir/drive_dead.sp
+    exec sh -c "cd $dir && ngspice -b drive_dead.sp" 2>@1
+    set record [spectrum::read $dir/drive_dead.txt]
+    catch {gates::edges [dict get $record time] [drive::finite $record gate_b]} message
+    string match "*has no edges to read*" $message
+} -result 1
+
+named_test gates-levels-orders "the least and greatest are found wherever they lie" -body {
+    list [lrange [gates::levels {0.2 1.3 0.5}] 0 1] [lrange [gates::levels {1.3 0.5 0.2}] 0 1]
+} -result {{0.2 1.3} {0.2 1.3}}
+
+# The record of a trapezoid gives the same loss as the analysis' own trapezoid of that drive
+named_test gates-terms-trapezoid "a recorded trapezoid gives the analysis' loss within 0.05 dB" -body {
+    set record [gates_record gates_trapezoid]
+    set table [conductance::read_table tests/cases/gvgs_linear.txt]
+    set kmax [expr {2 * $conductance::sidebands}]
+    set recorded [conductance::loss [gates::recorded_terms $table \
+        [drive::finite $record gate_a] [drive::finite $record gate_b] 16 $kmax] 10e6 2]
+    set drive {shape pulse duty 0.2 edge 100e-12 swing 1.0 bias 0.5}
+    set analytic [conductance::loss [conductance::terms $table $drive 16 16 $kmax] 10e6 2]
+    list [near $recorded $analytic 0.05] [string is double -strict $analytic]
+} -result {1 1}
+
+# Gate B at A's own time gives a pair whose conductance repeats at fLO, so it mixes the 215 MHz
+# tone with fLO; the anti-phase pair has no term at fLO. A swapped or doubled column would show.
+named_test gates-terms-in-phase "two gates in phase mix at fLO, the anti-phase pair does not" -body {
+    set record [gates_record gates_trapezoid]
+    set table [conductance::read_table tests/cases/gvgs_linear.txt]
+    set kmax [expr {2 * $conductance::sidebands}]
+    set gate_a [drive::finite $record gate_a]
+    set pair [conductance::loss [gates::recorded_terms $table $gate_a [drive::finite $record gate_b] 16 $kmax] 15e6 1]
+    set same [conductance::loss [gates::recorded_terms $table $gate_a $gate_a 16 $kmax] 15e6 1]
+    list [string is double -strict $same] [expr {$pair eq "inf" || $pair > $same + 40.0}]
+} -result {1 1}

@@ -1,0 +1,78 @@
+# The rejection study's own reading and arithmetic (analysis/rejection.tcl)
+
+source analysis/rejection.tcl
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# 47.5 dB at 5 ps of skew; at duty 0.25, 2 tan(pi D) = 2, so 10 ps of width difference is the same
+# error; 10 ps of skew is 6.02 dB worse
+named_test rejection-predict-reference "5 ps of skew, or 10 ps of width at duty 0.25, predicts 47.5 dB" -body {
+    list [near [rejection::predict 5.0 0.0 0.25] 47.5 1e-9] [near [rejection::predict 0.0 10.0 0.25] 47.5 1e-9] \
+        [near [rejection::predict -10.0 0.0 0.25] 41.4794 1e-3]
+} -result {1 1 1}
+
+# At duty 0.2, 2 tan(0.2 pi) = 1.4531: 3 ps of width is an error of 2.0646 ps (55.18 dB), while
+# 3 ps of skew is 3 ps (51.94 dB); skew and width swapped must not read alike
+named_test rejection-predict-orders "3 ps of skew and 3 ps of width read apart, whichever is given first" -body {
+    list [near [rejection::predict 3.0 0.0 0.2] 51.937 1e-3] [near [rejection::predict 0.0 3.0 0.2] 55.183 1e-3]
+} -result {1 1}
+
+named_test rejection-predict-none "no skew and no width difference predict no 1x term" -body {
+    rejection::predict 0.0 0.0 0.2
+} -result inf
+
+named_test rejection-predict-duty "a duty of 0.5 or more fails" -body {
+    list [catch {rejection::predict 1.0 1.0 0.5}] [catch {rejection::predict 1.0 1.0 0.0}]
+} -result {1 1}
+
+named_test rejection-read "a sample's log reads as its figures" -body {
+    set sample [rejection::read_sample tests/cases/rejection_sample.txt]
+    list [dict get $sample rej1x_db] [dict get $sample skew_ps] [dict get $sample width_ps]
+} -result {48.2 -1.5 4.2}
+
+named_test rejection-read-garbled "a figure with a word after it fails" -body {
+    catch {rejection::read_sample tests/cases/rejection_garbled.txt} message
+    set message
+} -result "tests/cases/rejection_garbled.txt:2: unreadable line 'rej1x_db = 48.2 dB'"
+
+named_test rejection-read-missing-figure "a log without the width difference fails" -body {
+    catch {rejection::read_sample tests/cases/rejection_no_width.txt} message
+    set message
+} -result "tests/cases/rejection_no_width.txt has no width_ps"
+
+named_test rejection-read-missing "a missing log fails" -body {
+    catch {rejection::read_sample tests/cases/rejection_absent.txt} message
+    set message
+} -result "no sample log tests/cases/rejection_absent.txt"
+
+# 1 to 5: mean 3, sample sigma sqrt(10 / 4) = 1.58114, mean - 3 sigma = -1.74342
+named_test rejection-statistic "mean - 3 sigma uses the sample sigma" -body {
+    near [rejection::statistic {1 2 3 4 5}] -1.74342 1e-5
+} -result 1
+
+named_test rejection-statistic-one "one value has no statistic" -body {
+    catch {rejection::statistic {40.0}}
+} -result 1
+
+named_test rejection-least-orders "the least is found first or last, and of equal values the first" -body {
+    list [rejection::least {tt 40.2 ff_1v10 36.3}] [rejection::least {ff_1v10 36.3 tt 40.2}] \
+        [rejection::least {a 36.3 b 36.3}]
+} -result {ff_1v10 ff_1v10 a}
+
+named_test rejection-correlation "lists that rise together read 1, against each other -1" -body {
+    list [near [rejection::correlation {1 2 3} {10 20 30}] 1.0 1e-12] [near [rejection::correlation {1 2 3} {30 20 10}] -1.0 1e-12]
+} -result {1 1}
+
+named_test rejection-correlation-flat "a list that does not vary fails" -body {
+    catch {rejection::correlation {1 2 3} {5 5 5}}
+} -result 1
+
+named_test rejection-correlation-lengths "lists of unequal length fail" -body {
+    list [catch {rejection::correlation {1 2 3} {1 2}}] [catch {rejection::rms {1 2 3} {1 2}}]
+} -result {1 1}
+
+named_test rejection-rms "the rms difference of {0 0} and {3 4} is 3.5355" -body {
+    near [rejection::rms {0 0} {3 4}] 3.53553 1e-5
+} -result 1

@@ -38,27 +38,26 @@ Each driver reaches its switch gate through a 2 pF MIM coupling cap. The gate is
 
 The resistor values were found by a DC simulation of each geometry at tt, because res_high_po has a head resistance besides its 325 ohm a square of body. The MIM caps are single devices in this schematic. The layout will build them from `mimarray` units, and the schematic will then repeat the unit instance.
 
-The mean gate voltage of 0.48 V is above the 0.3 to 0.45 V that the first sketches used. The replica sets it at the switch fingers' own gate voltage for about 16 uA a finger, which tracks the switches over the corners. The conversion testbench will show whether a lower bias is worth a weaker replica.
+The mean gate voltage of 0.48 V is above the 0.3 to 0.45 V that the first sketches used. The replica sets it at the switch fingers' own gate voltage for about 16 uA a finger, which tracks the switches over the corners. Whether a lower bias is worth a weaker replica is a question for the LO drive sweep of the specification's step 4.
 
-## LO drive figures
+## Drive figures
 
-`benches/lodrive.sp` holds the block with RF through 50 ohm to ground and IF into 1 kohm, and drives the LO from ground-referenced sources at 0 dBm in total. It records the two gates and the supply current over 4096 points at 48.828125 ps (40 LO periods), the record of the conversion testbench, and `benches/lib/drive.tcl` reads the figures from it. The record starts at 200 ns. Each squarer's self-bias is an RC of about 28 kohm and 2.6 pF, but its loop settles faster: at ss_1v10 the mean of a squarer's input is within 0.1 mV of its final value after 150 ns, a time constant of about 35 ns. The deck runs with a reltol of 1e-4, because the default of 1e-3 left numerical timing errors of up to 20 ps between the two gates at ff_1v10 (0.04 ps at 1e-4). One run takes about 7 s of CPU.
+The drive rows read the two switch gates from the record of the conversion testbench (next section), so that each mismatch sample is simulated once. `benches/lib/conversion.tcl` takes them from the gate columns with the code of `benches/lib/drive.tcl`. The record holds 4096 points at 48.828125 ps (40 LO periods) from 200 ns. Each squarer's self-bias is an RC of about 28 kohm and 2.6 pF, but its loop settles faster: at ss_1v10 the mean of a squarer's input is within 0.1 mV of its final value after 150 ns, a time constant of about 35 ns. The drive testbench `benches/lodrive.sp` holds the same block and LO with RF through 50 ohm to ground and no tones, at a reltol of 1e-4. No row reads it now; it stays for studies of the drive alone (`signoff sim signoff/shm2x.toml lodrive`).
 
-Figures of `signoff run signoff/shm2x.toml` on the schematic, at the five corners of the specification and at two crossings of its ranges that the configuration adds (`ss_cold_1v10`: ss, -40 C, 1.1 V, low passives; `ff_hot_1v32`: ff, 85 C, 1.32 V, high passives), with 40 mismatch samples a corner for the sigma rows:
+Figures of `signoff run signoff/shm2x.toml` on the schematic (the run of 2026-12-23 that the conversion figures below also come from), at the five corners of the specification and at two crossings of its ranges that the configuration adds (`ss_cold_1v10`: ss, -40 C, 1.1 V, low passives; `ff_hot_1v32`: ff, 85 C, 1.32 V, high passives), with 40 mismatch samples a corner for the sigma rows:
 
 | Figure | Limit | tt | ss_1v10 | ss_1v32 | ff_1v10 | ff_1v32 | ss_cold_1v10 | ff_hot_1v32 |
 |---|---|---|---|---|---|---|---|---|
-| Duty of A | 0.15 to 0.25 | 0.2152 | 0.2241 | 0.2331 | 0.1987 | 0.2145 | 0.1555 | 0.2531 |
-| Duty of B | 0.15 to 0.25 | 0.2152 | 0.2241 | 0.2332 | 0.1987 | 0.2145 | 0.1555 | 0.2531 |
+| Duty of A | 0.15 to 0.25 | 0.2151 | 0.2240 | 0.2331 | 0.1986 | 0.2145 | 0.1554 | 0.2531 |
+| Duty of B | 0.15 to 0.25 | 0.2151 | 0.2240 | 0.2331 | 0.1986 | 0.2145 | 0.1554 | 0.2531 |
 | Overlap (ps) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Settling (mV) | at most 2 | 0.003 | 0.045 | 0.016 | 0.003 | 0.005 | 0.014 | 0.013 |
-| Supply current (mA) | at most 1.5 | 0.559 | 0.449 | 0.756 | 0.462 | 0.746 | 0.379 | 1.416 |
-| Skew sigma, 40 samples (ps) | at most 3 | 1.98 | 2.55 | 1.61 | 2.50 | 1.63 | 3.76 | |
-| Width difference sigma, 40 samples (ps) | at most 6 | 4.27 | 5.42 | 3.64 | 5.24 | 3.55 | 8.28 | |
+| Settling (mV) | at most 2 | 0.024 | 0.083 | 0.013 | 0.029 | 0.029 | 0.039 | 0.021 |
+| Skew sigma, 40 samples (ps) | at most 3 | 1.98 | 2.53 | 1.62 | 2.50 | 1.63 | 3.72 | |
+| Width difference sigma, 40 samples (ps) | at most 6 | 4.27 | 5.48 | 3.67 | 5.20 | 3.54 | 8.32 | |
 
-Every drive row is met at the five corners of the specification. At the crossings, the duty of the fast and hot one is 0.2531, over the 0.25 limit, and the slow and cold one gives a skew sigma of 3.76 ps and a width-difference sigma of 8.28 ps, over the 3 ps and 6 ps budgets. These misses stand in `signoff/pending` under the drive rows. The width row has the least margin at the five corners, 5.42 ps at ss_1v10 against 6 ps.
+Every drive row is met at the five corners of the specification. At the crossings, the duty of the fast and hot one is 0.2531, over the 0.25 limit, and the slow and cold one gives a skew sigma of 3.72 ps and a width-difference sigma of 8.32 ps, over the 3 ps and 6 ps budgets. These misses stand in `signoff/pending` under the drive rows. The width row has the least margin at the five corners, 5.48 ps at ss_1v10 against 6 ps. The figures are within 0.06 ps and 0.0001 of duty of those that the drive testbench gave before the rows moved; the conversion testbench adds the RF tones and runs at a tighter reltol.
 
-The mean of the skew over the 40 samples is 0.11 to 0.24 ps at the five corners, within 1 standard error (0.26 to 0.40 ps) of zero at each, and the mean of the width difference is -0.35 to 0.21 ps, within 0.56 to 0.86 ps. The nominal runs read skews and width differences under 0.11 ps. So the pulses have no mean skew, with mismatch or without. The transistor-level sketches behind the mixer section of the architecture saw a mean skew of 5 to 10 ps with mismatch on. Their decks are not in the project, so we could not rerun them. In our own early sketches a mean offset of about 1 ps, in width, came from a record that began before the squarers' self-bias had settled, and it was there with mismatch off too. With the two paths identical and the record settled, a mean skew could only come from a difference between the paths that mismatch spreads unevenly, and none shows.
+The mean of the skew over the 40 samples is 0.12 to 0.23 ps at the five corners, within 1 standard error (0.26 to 0.40 ps) of zero at each, and the mean of the width difference is -0.33 to 0.19 ps, within 0.56 to 0.87 ps (`analysis/rejection_study.tcl`, the same samples). The nominal runs read skews under 0.11 ps and width differences under 0.09 ps. So the pulses have no mean skew, with mismatch or without. The transistor-level sketches behind the mixer section of the architecture saw a mean skew of 5 to 10 ps with mismatch on. Their decks are not in the project, so we could not rerun them. In our own early sketches a mean offset of about 1 ps, in width, came from a record that began before the squarers' self-bias had settled, and it was there with mismatch off too. With the two paths identical and the record settled, a mean skew could only come from a difference between the paths that mismatch spreads unevenly, and none shows.
 
 The current is summed at ff_1v32, the worst of the five corners, with each part on its own supply in a split copy of the schematic:
 
@@ -70,6 +69,45 @@ The current is summed at ff_1v32, the worst of the five corners, with each part 
 | Total | 0.746 mA |
 
 The gate drive itself is about 2 C V f = 0.09 mA, with C the coupling cap in series with the gate (about 0.17 pF). The buffer, squarers and paths together, takes 0.66 mA, under the 1.1 mA that the current budget leaves for it. At the fast and hot crossing the squarers draw more, and the total is 1.42 mA.
+
+## Conversion figures
+
+`benches/conversion.sp` drives RF from a 50 ohm source with two tones, each -30 dBm available: 410 MHz, whose 2x product lands at 10 MHz, and 215 MHz, whose 1x product lands at 15 MHz. The LO is 0 dBm in total from two ground-referenced 50 ohm sources, and IF goes into 1 kohm. The deck writes the IF, both gates, the supply current and the three open-circuit source voltages into one coherent record, and `benches/lib/conversion.tcl` reads the bins at 10, 15, 200, 215 and 410 MHz from it with no window:
+
+| Figure | Definition |
+|---|---|
+| `cl_db` | available power of the 410 MHz tone, read from the source's own column, minus the 10 MHz power in 1 kohm |
+| `rej1x_db` | the 1x loss (215 MHz available minus 15 MHz in 1 kohm) minus `cl_db` |
+| `lo_iso_db` | the available LO power of both sides together minus the 200 MHz power in 1 kohm |
+| `idd_ma` | the mean supply current over the record |
+
+A record that is not exactly 4096 uniform points from 200 ns fails. When either gate's mean moves by more than 2 mV between the two halves of the record, the script prints the settling alone and withholds every other figure, so the settling row fails on its value and the other rows have none. The deck runs at a reltol of 3e-5. At 1e-4 the step control alone left a 15 MHz product 65.5 dB under the 10 MHz one at tt with no mismatch, and the rejection statistic at ff_1v10 read 34.9 dB against 36.6 dB at 1e-5 (single `signoff sim` runs of 40 samples). At 3e-5 the nominal rejection is 78.5 to 104 dB at the corners and the statistic at ff_1v10 is 36.3 dB. A run takes about 10 s of CPU when eight share the machine's cores, about 1.5 times the cost at 1e-4.
+
+Figures of the same `signoff run signoff/shm2x.toml` on the schematic. The leakage and rejection rows take mean - 3 sigma of 40 mismatch samples at the five corners of the specification; the loss and current rows hold at every corner, the two added crossings included.
+
+| Row | Limit | tt | ss_1v10 | ss_1v32 | ff_1v10 | ff_1v32 | ss_cold_1v10 | ff_hot_1v32 | Worst |
+|---|---|---|---|---|---|---|---|---|---|
+| `cl_ssb` (dB) | at most 15 | 10.99 | 11.24 | 11.43 | 10.66 | 10.96 | 10.16 | 11.98 | 11.98, ff_hot_1v32 (11.43, ss_1v32, of the five) |
+| `lo_iso`, mean - 3 sigma (dB) | at least 30 | 79.75 | 80.00 | 81.00 | 78.70 | 77.35 | | | 77.35, ff_1v32 |
+| `rej1x`, mean - 3 sigma (dB) | at least 25 | 37.45 | 34.29 | 39.37 | 36.28 | 39.76 | | | 34.29, ss_1v10 |
+| `idd` (mA) | at most 1.5 | 0.559 | 0.449 | 0.756 | 0.461 | 0.746 | 0.379 | 1.415 | 1.415, ff_hot_1v32 (0.756, ss_1v32, of the five) |
+
+All four rows are met on the schematic with no trim, and wait for the layout in `signoff/pending`. The rejection's mean over the samples is 55.7 to 59.5 dB and its sigma 6.5 to 7.1 dB; the leakage's mean is 92.3 to 95.2 dB (`doc/results/rejection.md`). The leakage has the widest margin: the two gates' LO terms cancel at IF, and the 5 pF hold cap shunts what is left.
+
+![Histogram of rej1x_db at ss_1v10, made by analysis/rejection_study.tcl](results/rejection.png)
+
+### What spreads the rejection
+
+`analysis/rejection_study.tcl` reruns the conversion testbench with the sign-off's samples and seeds (its statistic at each corner equals the sign-off's) and sets each sample's rejection against three predictions, written to `doc/results/rejection.md` with every sample of the worst corner:
+- from the gates' skew dt and width difference dw, 47.5 dB - 20 log10(|e| / 5 ps) with e = dt + j dw / (2 tan(pi D)), the model of the architecture's mixer section;
+- from the skew alone, and from the width difference alone (the duty difference of A and B is dw over the period, so it says the same);
+- from the conductance analysis run on each sample's own recorded gate waveforms, with both switches matched.
+
+The skew and width together follow the samples with a correlation of 0.92 to 0.95, the skew alone 0.67 to 0.80 and the width alone 0.32 to 0.58, so both parts of the timing error matter, the skew more. The statistic predicted from skew and width is 30.9 to 37.4 dB, 2.0 to 5.0 dB under the measured one, more than 3 dB at ss_1v10, ff_1v10 and ff_1v32. The samples show why: where the width difference dominates, the formula reads low (at ss_1v10, a sample with 15.0 ps of width difference and 0.3 ps of skew is predicted at 42.5 dB and measures 47.6 dB), while the five samples with more than 4 ps of skew agree within 0.4 dB. The formula takes the width difference at half the gate swing as the width difference of the switches' conductance pulses. The switches turn on near the bottom of each gate edge, and part of the width difference comes from unequal edges, which moves the half-swing crossing more than the conductance. The analysis on the recorded gate waveforms, which sees the whole edge, follows the samples with a correlation of 0.98 to 0.99 and an rms error of 1.0 to 2.1 dB, and its statistic is within -0.1 to +2.7 dB of the measured one at every corner. That analysis leaves out the switches' own threshold mismatch and the devices' charge, which may account for what is left; no run has separated them.
+
+### The loss against the conductance analysis
+
+`analysis/block.tcl` (part of `make analysis`) runs the testbench at tt with no mismatch, reads the drive the gates actually see (low 0.186 V, high 1.354 V, mean 0.476 V, duty 0.215, 10-90 % rise 130 ps and fall 81 ps) and predicts the loss with the conductance analysis of step 1 (`doc/results/block.md`). The trapezoid of that duty, swing, bias and edges predicts 11.15 dB against the block's 10.99 dB, 0.16 dB apart, within the 1.5 dB asked of it. The recorded gate waveforms predict 11.14 dB, so the trapezoid's shape accounts for 0.01 dB and the rest comes from what the analysis leaves out: the switches' charge, their junctions at RF and IF, and the hold cap beyond 5 pF. The study of step 1 finds a difference of the same sign between the analysis and the kit's devices under exact pulses.
 
 ## Crossings, weak LO and no LO
 
@@ -110,8 +148,8 @@ The comparators did not help: their outputs were too slow to steepen the edges f
 
 ## Settling
 
-Every bias node must settle before the record. The gate bias settles in under 10 ns and the squarers' self-bias loop with a time constant of about 35 ns at ss_1v10, so the record starts at 200 ns. The settling row holds each gate's mean voltage to within 2 mV between the two halves of the record. The planted fault `slow_gate_bias` draws both gate resistors for ten times their resistance (31 kohm, time constant about 75 ns), and the settling row fails on it in `signoff run`.
+Every bias node must settle before the record. The gate bias settles in under 10 ns and the squarers' self-bias loop with a time constant of about 35 ns at ss_1v10, so the record starts at 200 ns. The settling row holds each gate's mean voltage to within 2 mV between the two halves of the conversion record; past that, the conversion script gives the settling alone. The planted fault `slow_gate_bias` draws both gate resistors for ten times their resistance (31 kohm, time constant about 75 ns), and the settling row fails on it in `signoff run`.
 
 ## Open items
 
-The conversion testbench, which reads conversion loss, 1x rejection, LO leakage and current against the specification's rows, is the next step. The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. The drive rows stand in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout, and the misses at the two crossings stand there with them.
+The RF power sweep (P1dB), the LO drive sweep and the idler testbench are the next steps of the specification. The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. The conversion and drive rows stand in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout, and the drive misses at the two crossings stand there with them.
