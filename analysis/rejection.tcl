@@ -124,3 +124,37 @@ proc rejection::least {values} {
     }
     return $best
 }
+
+# A normal deviate of unit sigma from Tcl's own generator (Box-Muller); its seed is set by the caller
+proc rejection::gauss {} {
+    set u [expr {rand()}]
+    while {$u == 0.0} {
+        set u [expr {rand()}]
+    }
+    return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
+}
+
+# What the drive's sigmas predict: sets of samples with normal skew and width difference of the
+# given sigmas (ps) at duty D, each sample's rejection from predict, and the median, 10th and 90th
+# percentile of the sets' mean - 3 sigma. The seed fixes the draw.
+proc rejection::model_statistic {sigma_skew sigma_width duty sets samples seed} {
+    if {$sigma_skew < 0.0 || $sigma_width < 0.0 || $sigma_skew + $sigma_width == 0.0} {
+        error "sigmas $sigma_skew and $sigma_width ps give no timing error"
+    }
+    if {$sets < 1 || $samples < 2} {
+        error "$sets sets of $samples samples are too few"
+    }
+    expr {srand($seed)}
+    set statistics {}
+    for {set set 0} {$set < $sets} {incr set} {
+        set values {}
+        for {set n 0} {$n < $samples} {incr n} {
+            lappend values [predict [expr {$sigma_skew * [gauss]}] [expr {$sigma_width * [gauss]}] $duty]
+        }
+        lappend statistics [statistic $values]
+    }
+    set sorted [lsort -real $statistics]
+    set last [expr {$sets - 1}]
+    return [list [lindex $sorted [expr {$last / 2}]] [lindex $sorted [expr {int(0.1 * $last)}]] \
+        [lindex $sorted [expr {int(ceil(0.9 * $last))}]]]
+}

@@ -15,6 +15,9 @@ set limit_db 25.0
 set sim_dir build/signoff/shm2x.sim.conversion/spec/conversion
 set work build/analysis/rejection
 set period_ps 5000.0
+# the draw of the sigma model: sets of 40 samples, and its fixed seed
+set model_sets 1000
+set model_seed 20261223
 
 proc write_file {path text} {
     set channel [open $path w]
@@ -94,6 +97,13 @@ foreach corner $corners {
             r [rejection::correlation $measured $predicted] rms [rejection::rms $measured $predicted]]
     }
     dict set entry lo_iso [rejection::statistic [column $rows lo_iso_db]]
+    # what the drive's sigmas predict, at the corner's mean duty
+    set sigma_skew [rejection::sigma [column $rows skew_ps]]
+    set sigma_width [rejection::sigma [column $rows width_ps]]
+    set duty [rejection::mean [concat [column $rows duty_a] [column $rows duty_b]]]
+    dict set entry sigma_skew $sigma_skew
+    dict set entry sigma_width $sigma_width
+    dict set entry model [rejection::model_statistic $sigma_skew $sigma_width $duty $model_sets $samples $model_seed]
     dict set summary $corner $entry
     dict set statistics $corner [dict get $entry statistic]
 }
@@ -119,7 +129,20 @@ foreach corner $corners {
         [dict get $e waveforms r] [dict get $e both rms] [dict get $e waveforms rms] [dict get $e lo_iso]]
 }
 lappend lines ""
-lappend lines "The last prediction runs the conductance analysis (\`analysis/conductance.tcl\`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance."
+lappend lines "## What the drive's sigmas predict"
+lappend lines ""
+lappend lines "The same model, fed not with each sample's own skew and width difference but with normal draws of the corner's measured sigmas at its mean duty, gives the statistic that those sigmas predict for a set of $samples samples: the median and the 10th and 90th percentiles over $model_sets sets (Tcl's generator, seed $model_seed)."
+lappend lines ""
+lappend lines "| Corner | Skew sigma (ps) | Width difference sigma (ps) | Predicted mean - 3 sigma, median (dB) | 10th to 90th percentile (dB) | Measured mean - 3 sigma (dB) |"
+lappend lines "|---|---|---|---|---|---|"
+foreach corner $corners {
+    set e [dict get $summary $corner]
+    lassign [dict get $e model] median low high
+    lappend lines [format "| %s | %.2f | %.2f | %.2f | %.2f to %.2f | %.2f |" $corner [dict get $e sigma_skew] \
+        [dict get $e sigma_width] $median $low $high [dict get $e statistic]]
+}
+lappend lines ""
+lappend lines "The last prediction of the first table runs the conductance analysis (\`analysis/conductance.tcl\`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance."
 lappend lines ""
 set w [dict get $summary $worst]
 lappend lines [format "The least statistic is %.2f dB at %s, %.2f dB above the %.0f dB limit." \
@@ -140,6 +163,13 @@ dict for {model count} $explained {
     lappend counts "[dict get $names $model] at [expr {$count == [llength $corners] ? "every corner" : "$count of the [llength $corners] corners"}]"
 }
 lappend lines "The prediction that follows the samples best (the highest correlation r) is [join $counts {, }]."
+set gaps {}
+foreach corner $corners {
+    lappend gaps [expr {[dict get $summary $corner statistic] - [lindex [dict get $summary $corner model] 0]}]
+}
+set sorted [lsort -real $gaps]
+lappend lines [format "The measured statistic minus the median that the drive's sigmas predict is %+.2f to %+.2f dB over the corners." \
+    [lindex $sorted 0] [lindex $sorted end]]
 foreach model {both waveforms} {
     set gaps {}
     foreach corner $corners {

@@ -51,7 +51,7 @@ Each row below is a failing case found in the architecture of the library and th
      - One conversion run costs 6.4 to 7 s, 6 s of it reading the model library, or 9 s of CPU when runs share cores. The 610 conversion runs first planned need 37 to 49 min on 2 cores, before DRC, LVS and builds, past the 60 min limit of CI.
      - high
      - Budget 9 s a run, make the two widened-switch faults release-only and keep sweeps inside one run.
-     - A whole ``.ci/run`` on a clean clone with an empty ``HOME``, its processes held to 2 CPUs (``taskset -c 0,1``), took 975 s with the primitives, the unit tests and the mixer's LO drive testbench: 247 runs of ``lodrive`` (seven plain, 240 with mismatch) and seven more for the settling fault took 876 s and 53 s of it, about 7 s of CPU a run. The conversion testbench is not in CI yet.
+     - A whole ``.ci/run`` on a clean clone with an empty ``HOME``, its processes held to 2 CPUs (``taskset -c 0,1``), took 1577 s at commit 24376b5 with the primitives, the unit tests and the mixer's conversion testbench: 247 conversion runs (seven plain, 240 with mismatch, at a reltol of 3e-5) took 1442 s of it, about 11.7 s of CPU a run, and the planted faults 91 s. That is within the project's budget of 30 minutes, with 3.7 minutes left for the compression and idler testbenches.
    * - S1
      - The fallback gate-bias trim for 1x rejection exists only in the testbench. The bench would search the best offset for each sample at each corner and the row would pass, while the block has no trim element, port or stored code, so a part would show the untrimmed figure.
      - high
@@ -263,7 +263,7 @@ The conversion testbench and its measurement were tried as they were built, on t
      - The comparison with the conductance analysis also predicts with edges 20 % shorter (0.01 dB away) and from the recorded gate waveforms, which need no edge figure.
      - ``gates-edges-short`` in ``make test``; ``doc/results/block.md`` from ``make analysis``.
    * - C5
-     - The architecture's model of the rejection, e = dt + j dw / (2 tan(pi D)), puts the statistic 2.0 to 5.0 dB under the measured one, over 3 dB at three corners, because a width difference at half the gate swing overstates the width difference of the switches' conductance pulses.
+     - The architecture's model of the rejection, e = dt + j dw / (2 tan(pi D)), applied to each sample's own skew and width difference, puts the statistic 2.0 to 5.0 dB under the measured one, over 3 dB at three corners, because a width difference at half the gate swing overstates the width difference of the switches' conductance pulses. Applied to the measured sigmas, the same model's median lies within -1.1 to +1.6 dB of the measured statistic.
      - low
      - None needed in the block: the row is judged on the measured samples. The rejection study also runs the conductance analysis on each sample's own gate waveforms, which follows the samples with a correlation of 0.98 to 0.99 and puts the statistic within -0.1 to +2.7 dB of the measured one.
      - ``make rejection`` (``doc/results/rejection.md``), on the samples and seeds of ``signoff run signoff/shm2x.toml``.

@@ -76,3 +76,28 @@ named_test rejection-correlation-lengths "lists of unequal length fail" -body {
 named_test rejection-rms "the rms difference of {0 0} and {3 4} is 3.5355" -body {
     near [rejection::rms {0 0} {3 4}] 3.53553 1e-5
 } -result 1
+
+# With duty 0.25 and a width sigma twice the skew sigma, e = dt + j dw / 2 has two normal parts of
+# 5 ps sigma, so |e| is Rayleigh of 5 ps. Then 20 log10(|e| / 5 ps) has a mean of
+# 8.6859 (ln 2 - 0.5772) / 2 = 0.5035 dB and a sigma of 8.6859 pi / (2 sqrt 6) = 5.570 dB, so the
+# rejection has a mean of 46.997 dB and mean - 3 sigma is 30.286 dB, which one set of 200000
+# samples reads within 0.1 dB
+named_test rejection-model-rayleigh "equal parts of 5 ps sigma give the Rayleigh hand value of 30.29 dB" -body {
+    near [lindex [rejection::model_statistic 5.0 10.0 0.25 1 200000 2] 0] 30.286 0.1
+} -result 1
+
+named_test rejection-model-seed "the same seed draws the same sets" -body {
+    expr {[rejection::model_statistic 2.5 5.0 0.22 20 40 7] eq [rejection::model_statistic 2.5 5.0 0.22 20 40 7]}
+} -result 1
+
+# At duty 0.2 a width difference weighs 1 / (2 tan(0.2 pi)) = 0.688 of a skew, so a skew sigma of
+# 3 ps leaves a lower statistic than a width sigma of 3 ps, whichever is given
+named_test rejection-model-orders "3 ps of skew sigma reads lower than 3 ps of width sigma" -body {
+    set skew [lindex [rejection::model_statistic 3.0 0.0 0.2 200 40 11] 0]
+    set width [lindex [rejection::model_statistic 0.0 3.0 0.2 200 40 11] 0]
+    list [expr {$skew < $width}] [near [expr {$width - $skew}] [expr {-20.0 * log10(0.6882)}] 0.5]
+} -result {1 1}
+
+named_test rejection-model-none "no sigma at all, or no set, fails" -body {
+    list [catch {rejection::model_statistic 0.0 0.0 0.2 10 40 1}] [catch {rejection::model_statistic 1.0 1.0 0.2 0 40 1}]
+} -result {1 1}

@@ -81,7 +81,7 @@ The gate drive itself is about 2 C V f = 0.09 mA, with C the coupling cap in ser
 | `lo_iso_db` | the available LO power of both sides together minus the 200 MHz power in 1 kohm |
 | `idd_ma` | the mean supply current over the record |
 
-A record that is not exactly 4096 uniform points from 200 ns fails. When either gate's mean moves by more than 2 mV between the two halves of the record, the script prints the settling alone and withholds every other figure, so the settling row fails on its value and the other rows have none. The deck runs at a reltol of 3e-5. At 1e-4 the step control alone left a 15 MHz product 65.5 dB under the 10 MHz one at tt with no mismatch, and the rejection statistic at ff_1v10 read 34.9 dB against 36.6 dB at 1e-5 (single `signoff sim` runs of 40 samples). At 3e-5 the nominal rejection is 78.5 to 104 dB at the corners and the statistic at ff_1v10 is 36.3 dB. A run takes about 10 s of CPU when eight share the machine's cores, about 1.5 times the cost at 1e-4.
+A record that is not exactly 4096 uniform points from 200 ns fails. When either gate's mean moves by more than 2 mV between the two halves of the record, the script prints the settling alone and withholds every other figure, so the settling row fails on its value and the other rows have none. The deck runs at a reltol of 3e-5. At 1e-4 the step control alone left a 15 MHz product 65.5 dB under the 10 MHz one at tt with no mismatch, and the rejection statistic at ff_1v10 read 34.9 dB against 36.6 dB at 1e-5 (single `signoff sim` runs of 40 samples). At 3e-5 the nominal rejection is 78.5 to 104 dB at the corners and the statistic at ff_1v10 is 36.3 dB. One run at tt takes 10.4 s of CPU alone on a core, 0.6 s of it reading the models and the rest the transient, about 1.5 times the cost at 1e-4. A whole `.ci/run` on 2 CPUs took 1577 s at commit 24376b5, 1442 s of it for the 247 conversion runs of `signoff run signoff/shm2x.toml`.
 
 Figures of the same `signoff run signoff/shm2x.toml` on the schematic. The leakage and rejection rows take mean - 3 sigma of 40 mismatch samples at the five corners of the specification; the loss and current rows hold at every corner, the two added crossings included.
 
@@ -103,7 +103,19 @@ All four rows are met on the schematic with no trim, and wait for the layout in 
 - from the skew alone, and from the width difference alone (the duty difference of A and B is dw over the period, so it says the same);
 - from the conductance analysis run on each sample's own recorded gate waveforms, with both switches matched.
 
-The skew and width together follow the samples with a correlation of 0.92 to 0.95, the skew alone 0.67 to 0.80 and the width alone 0.32 to 0.58, so both parts of the timing error matter, the skew more. The statistic predicted from skew and width is 30.9 to 37.4 dB, 2.0 to 5.0 dB under the measured one, more than 3 dB at ss_1v10, ff_1v10 and ff_1v32. The samples show why: where the width difference dominates, the formula reads low (at ss_1v10, a sample with 15.0 ps of width difference and 0.3 ps of skew is predicted at 42.5 dB and measures 47.6 dB), while the five samples with more than 4 ps of skew agree within 0.4 dB. The formula takes the width difference at half the gate swing as the width difference of the switches' conductance pulses. The switches turn on near the bottom of each gate edge, and part of the width difference comes from unequal edges, which moves the half-swing crossing more than the conductance. The analysis on the recorded gate waveforms, which sees the whole edge, follows the samples with a correlation of 0.98 to 0.99 and an rms error of 1.0 to 2.1 dB, and its statistic is within -0.1 to +2.7 dB of the measured one at every corner. That analysis leaves out the switches' own threshold mismatch and the devices' charge, which may account for what is left; no run has separated them.
+It also draws 1000 sets of 40 samples from normal skews and width differences with each corner's measured sigmas, which gives the statistic that the drive's sigmas predict.
+
+| Corner | Skew sigma (ps) | Width sigma (ps) | Predicted from the sigmas, median (10th to 90th percentile) (dB) | Measured (dB) |
+|---|---|---|---|---|
+| tt | 1.98 | 4.27 | 37.18 (33.80 to 39.79) | 37.45 |
+| ss_1v10 | 2.53 | 5.48 | 35.36 (32.04 to 38.03) | 34.29 |
+| ss_1v32 | 1.62 | 3.67 | 39.32 (35.97 to 42.00) | 39.37 |
+| ff_1v10 | 2.50 | 5.20 | 34.71 (31.32 to 37.28) | 36.28 |
+| ff_1v32 | 1.63 | 3.54 | 38.82 (35.44 to 41.40) | 39.76 |
+
+The measured statistic lies within -1.1 to +1.6 dB of the median that the sigmas predict, inside the 10th to 90th percentile at every corner, so the architecture's skew and width budgets carry over to the row.
+
+The skew and width together follow the samples with a correlation of 0.92 to 0.95, the skew alone 0.67 to 0.80 and the width alone 0.32 to 0.58, so both parts of the timing error matter, the skew more. Sample by sample, though, the statistic predicted from each sample's own skew and width is 30.9 to 37.4 dB, 2.0 to 5.0 dB under the measured one, more than 3 dB at ss_1v10, ff_1v10 and ff_1v32. The samples show why: where the width difference dominates, the formula reads low (at ss_1v10, a sample with 15.0 ps of width difference and 0.3 ps of skew is predicted at 42.5 dB and measures 47.6 dB), while the five samples with more than 4 ps of skew agree within 0.4 dB. The formula takes the width difference at half the gate swing as the width difference of the switches' conductance pulses. The switches turn on near the bottom of each gate edge, and part of the width difference comes from unequal edges, which moves the half-swing crossing more than the conductance. The analysis on the recorded gate waveforms, which sees the whole edge, follows the samples with a correlation of 0.98 to 0.99 and an rms error of 1.0 to 2.1 dB, and its statistic is within -0.1 to +2.7 dB of the measured one at every corner. That analysis leaves out the switches' own threshold mismatch and the devices' charge, which may account for what is left; no run has separated them.
 
 ### The loss against the conductance analysis
 

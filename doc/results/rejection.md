@@ -14,10 +14,23 @@ Each sample's rejection is predicted from its gates' skew dt and width differenc
 | ff_1v10 | 55.91 | 6.54 | 36.28 | 31.28 | 36.42 | 0.948 | 0.795 | 0.583 | 0.992 | 3.82 | 1.02 | 78.70 |
 | ff_1v32 | 59.46 | 6.57 | 39.76 | 36.34 | 38.49 | 0.919 | 0.729 | 0.345 | 0.991 | 3.96 | 1.17 | 77.35 |
 
-The last prediction runs the conductance analysis (`analysis/conductance.tcl`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance.
+## What the drive's sigmas predict
+
+The same model, fed not with each sample's own skew and width difference but with normal draws of the corner's measured sigmas at its mean duty, gives the statistic that those sigmas predict for a set of 40 samples: the median and the 10th and 90th percentiles over 1000 sets (Tcl's generator, seed 20261223).
+
+| Corner | Skew sigma (ps) | Width difference sigma (ps) | Predicted mean - 3 sigma, median (dB) | 10th to 90th percentile (dB) | Measured mean - 3 sigma (dB) |
+|---|---|---|---|---|---|
+| tt | 1.98 | 4.27 | 37.18 | 33.80 to 39.79 | 37.45 |
+| ss_1v10 | 2.53 | 5.48 | 35.36 | 32.04 to 38.03 | 34.29 |
+| ss_1v32 | 1.62 | 3.67 | 39.32 | 35.97 to 42.00 | 39.37 |
+| ff_1v10 | 2.50 | 5.20 | 34.71 | 31.32 to 37.28 | 36.28 |
+| ff_1v32 | 1.63 | 3.54 | 38.82 | 35.44 to 41.40 | 39.76 |
+
+The last prediction of the first table runs the conductance analysis (`analysis/conductance.tcl`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance.
 
 The least statistic is 34.29 dB at ss_1v10, 9.29 dB above the 25 dB limit.
 The prediction that follows the samples best (the highest correlation r) is the gate waveforms at every corner.
+The measured statistic minus the median that the drive's sigmas predict is -1.08 to +1.57 dB over the corners.
 The measured statistic minus the one predicted from skew and width is +1.97 to +5.00 dB over the corners; over 3 dB at ss_1v10 (+3.39 dB), ff_1v10 (+5.00 dB), ff_1v32 (+3.41 dB).
 The measured statistic minus the one predicted from the gate waveforms is -0.14 to +2.70 dB over the corners; no corner differs by more than 3 dB.
 
