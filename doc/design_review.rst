@@ -231,7 +231,7 @@ The buffer was read once as first drawn, with resistor-loaded nfet comparators i
 Review of the conversion testbench
 ----------------------------------
 
-The conversion testbench and its measurement were tried as they were built, on the block and on stand-ins with known tones. Each case below was found by a run and mended at its cause.
+The conversion testbench and its measurement were tried as they were built, on the block and on stand-ins with known tones. Each case below was found by a run; its row gives the fix or the reason for none.
 
 .. list-table::
    :header-rows: 1

@@ -92,7 +92,7 @@ Figures of the same `signoff run signoff/shm2x.toml` on the schematic. The leaka
 | `rej1x`, mean - 3 sigma (dB) | at least 25 | 37.45 | 34.29 | 39.37 | 36.28 | 39.76 | | | 34.29, ss_1v10 |
 | `idd` (mA) | at most 1.5 | 0.559 | 0.449 | 0.756 | 0.461 | 0.746 | 0.379 | 1.415 | 1.415, ff_hot_1v32 (0.756, ss_1v32, of the five) |
 
-All four rows are met on the schematic with no trim, and wait for the layout in `signoff/pending`. The rejection's mean over the samples is 55.7 to 59.5 dB and its sigma 6.5 to 7.1 dB; the leakage's mean is 92.3 to 95.2 dB (`doc/results/rejection.md`). The leakage has the widest margin: the two gates' LO terms cancel at IF, and the 5 pF hold cap shunts what is left.
+All four rows are met on the schematic with no trim, and wait for the layout in `signoff/pending`. The rejection's mean over the samples is 55.7 to 59.5 dB and its sigma 6.5 to 7.1 dB; the leakage's mean is 92.3 to 95.2 dB (`doc/results/rejection.md`). The leakage has the widest margin: with no mismatch it is 122 to 132 dB below the LO, because the two gates' LO terms cancel at IF, and the 5 pF hold cap shunts what mismatch leaves (design review, R7).
 
 ![Histogram of rej1x_db at ss_1v10, made by analysis/rejection_study.tcl](results/rejection.png)
 
@@ -115,11 +115,11 @@ It also draws 1000 sets of 40 samples from normal skews and width differences wi
 
 The measured statistic lies within -1.1 to +1.6 dB of the median that the sigmas predict, inside the 10th to 90th percentile at every corner, so the architecture's skew and width budgets carry over to the row.
 
-The skew and width together follow the samples with a correlation of 0.92 to 0.95, the skew alone 0.67 to 0.80 and the width alone 0.32 to 0.58, so both parts of the timing error matter, the skew more. Sample by sample, though, the statistic predicted from each sample's own skew and width is 30.9 to 37.4 dB, 2.0 to 5.0 dB under the measured one, more than 3 dB at ss_1v10, ff_1v10 and ff_1v32. The samples show why: where the width difference dominates, the formula reads low (at ss_1v10, a sample with 15.0 ps of width difference and 0.3 ps of skew is predicted at 42.5 dB and measures 47.6 dB), while the five samples with more than 4 ps of skew agree within 0.4 dB. The formula takes the width difference at half the gate swing as the width difference of the switches' conductance pulses. The switches turn on near the bottom of each gate edge, and part of the width difference comes from unequal edges, which moves the half-swing crossing more than the conductance. The analysis on the recorded gate waveforms, which sees the whole edge, follows the samples with a correlation of 0.98 to 0.99 and an rms error of 1.0 to 2.1 dB, and its statistic is within -0.1 to +2.7 dB of the measured one at every corner. That analysis leaves out the switches' own threshold mismatch and the devices' charge, which may account for what is left; no run has separated them.
+The skew and width together follow the samples with a correlation of 0.92 to 0.95, the skew alone 0.67 to 0.80 and the width alone 0.32 to 0.58, so both parts of the timing error matter, the skew more. Sample by sample, though, the statistic predicted from each sample's own skew and width is 30.9 to 37.4 dB, 2.0 to 5.0 dB under the measured one, more than 3 dB at ss_1v10, ff_1v10 and ff_1v32. The samples show why: where the width difference dominates, the formula reads low (at ss_1v10, a sample with 15.0 ps of width difference and 0.3 ps of skew is predicted at 42.5 dB and measures 47.6 dB), while the five samples with more than 4 ps of skew agree within 0.4 dB. The formula takes the width difference at half the gate swing as the width difference of the switches' conductance pulses. A switch's conductance rises mostly over the upper part of each gate edge (at tt a finger conducts 3 % of its conductance at 1.35 V when its gate is at 0.6 V and 27 % at 0.8 V, on a pulse from 0.19 to 1.35 V whose half swing is 0.77 V; the g(VGS) table that `analysis/block.tcl` runs), so the width at half the swing is not the conductance's width, and where a width difference comes with unequal edges or levels the conductance pulses differ by less, as the analysis on the waveforms shows. The analysis on the recorded gate waveforms, which sees the whole edge, follows the samples with a correlation of 0.98 to 0.99 and an rms error of 1.0 to 2.1 dB, and its statistic is within -0.1 to +2.7 dB of the measured one at every corner. That analysis leaves out the switches' own threshold mismatch and the devices' charge, which may account for what is left; no run has separated them.
 
 ### The loss against the conductance analysis
 
-`analysis/block.tcl` (part of `make analysis`) runs the testbench at tt with no mismatch, reads the drive the gates actually see (low 0.186 V, high 1.354 V, mean 0.476 V, duty 0.215, 10-90 % rise 130 ps and fall 81 ps) and predicts the loss with the conductance analysis of step 1 (`doc/results/block.md`). The trapezoid of that duty, swing, bias and edges predicts 11.15 dB against the block's 10.99 dB, 0.16 dB apart, within the 1.5 dB asked of it. The recorded gate waveforms predict 11.14 dB, so the trapezoid's shape accounts for 0.01 dB and the rest comes from what the analysis leaves out: the switches' charge, their junctions at RF and IF, and the hold cap beyond 5 pF. The study of step 1 finds a difference of the same sign between the analysis and the kit's devices under exact pulses.
+`analysis/block.tcl` (part of `make analysis`) runs the testbench at tt with no mismatch, reads the drive the gates actually see (low 0.186 V, high 1.354 V, mean 0.476 V, duty 0.215, 10-90 % rise 130 ps and fall 81 ps) and predicts the loss with the conductance analysis of step 1 (`doc/results/block.md`). The trapezoid of that duty, swing, bias and edges predicts 11.15 dB against the block's 10.99 dB, 0.16 dB apart, within the 1.5 dB asked of it. The recorded gate waveforms predict 11.14 dB, so the trapezoid's shape accounts for 0.01 dB. The rest is not from the drive; the analysis leaves out the switches' charge, their junctions at RF and IF, and the hold cap beyond 5 pF. The study of step 1 finds a difference of the same sign between the analysis and the kit's devices under exact pulses.
 
 ## Crossings, weak LO and no LO
 
