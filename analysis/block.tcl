@@ -33,13 +33,7 @@ set gate_a [drive::finite $record gate_a]
 set gate_b [drive::finite $record gate_b]
 
 # the conductance table at the corner
-set channel [open $work/models.sp w]
-puts $channel ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice [dict get $kit_corner process]"
-puts $channel ".temp [dict get $kit_corner temp]"
-close $channel
-file copy -force analysis/gvgs.sp $work/gvgs.sp
-exec sh -c "cd $work && ngspice -b gvgs.sp > gvgs.log 2>&1"
-set table [conductance::read_table $work/gvgs.txt]
+set table [gates::table $work [dict get $kit_corner process] [dict get $kit_corner temp]]
 
 # the trapezoid of each gate, and the pair's figures from it and from the record
 set drives {}

@@ -1,15 +1,30 @@
 # The drive that a record's gates show, in the terms of the conductance analysis: levels, edge
-# times, and the pair's conductance terms from the recorded waveforms. Used by analysis/block.tcl.
+# times, the switches' g(VGS) table at a corner, and the pair's conductance terms from the
+# recorded waveforms. Used by analysis/block.tcl and analysis/rejection_study.tcl.
 
-source [file join [file dirname [file normalize [info script]]] conductance.tcl]
+source [file join [file dirname [file normalize [info script]]] summary.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib drive.tcl]
 
 namespace eval gates {}
 
 # Least, greatest and mean of a gate's samples
 proc gates::levels {samples} {
-    set sorted [lsort -real $samples]
-    return [list [lindex $sorted 0] [lindex $sorted end] [drive::mean $samples]]
+    return [list {*}[summary::span $samples] [drive::mean $samples]]
+}
+
+# g(VGS) of one switch finger at a process and temperature, from analysis/gvgs.sp run in dir
+proc gates::table {dir process temp} {
+    global env
+    file mkdir $dir
+    set channel [open $dir/models.sp w]
+    puts $channel ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
+    puts $channel ".temp $temp"
+    close $channel
+    file copy -force analysis/gvgs.sp $dir/gvgs.sp
+    if {[catch {exec sh -c "cd $dir && ngspice -b gvgs.sp > gvgs.log 2>&1"} message]} {
+        error "ngspice failed on $dir/gvgs.sp: $message"
+    }
+    return [conductance::read_table $dir/gvgs.txt]
 }
 
 # Mean 10-90 % rise and 90-10 % fall times of a gate, each from a crossing of one level to the

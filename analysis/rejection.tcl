@@ -111,20 +111,6 @@ proc rejection::rms {xs ys} {
     return [expr {sqrt($sum / [llength $xs])}]
 }
 
-# The key of the dict entry with the least value; of equal values the first
-proc rejection::least {values} {
-    if {[dict size $values] == 0} {
-        error "no values"
-    }
-    set best ""
-    dict for {key value} $values {
-        if {$best eq "" || $value < [dict get $values $best]} {
-            set best $key
-        }
-    }
-    return $best
-}
-
 # A normal deviate of unit sigma from Tcl's own generator (Box-Muller); its seed is set by the caller
 proc rejection::gauss {} {
     set u [expr {rand()}]

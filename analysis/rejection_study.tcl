@@ -36,12 +36,7 @@ set data [dict create]
 foreach corner [expr {$reuse ? {} : $corners}] {
     puts "rejection: $corner, $samples samples"
     # g(VGS) of one switch finger at the corner, with no mismatch
-    lassign [dict get $kit_corners $corner] process temp
-    file mkdir $work/$corner
-    write_file $work/$corner/models.sp ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process\n.temp $temp\n"
-    file copy -force analysis/gvgs.sp $work/$corner/gvgs.sp
-    exec sh -c "cd $work/$corner && ngspice -b gvgs.sp > gvgs.log 2>&1"
-    set table [conductance::read_table $work/$corner/gvgs.txt]
+    set table [gates::table $work/$corner {*}[dict get $kit_corners $corner]]
 
     if {[catch {exec signoff sim signoff/shm2x.toml conversion --corner $corner --schematic --samples $samples > $work/$corner.log 2>@1} message]} {
         error "signoff sim failed at $corner: $message (see $work/$corner.log)"
@@ -107,7 +102,8 @@ foreach corner $corners {
     dict set summary $corner $entry
     dict set statistics $corner [dict get $entry statistic]
 }
-set worst [rejection::least $statistics]
+set worst [dict get [summary::least [lmap corner $corners {
+    dict create corner $corner statistic [dict get $statistics $corner]}] statistic] corner]
 
 # report
 set lines {}
@@ -152,9 +148,8 @@ lappend lines [format "The least statistic is %.2f dB at %s, %.2f dB above the %
 set explained {}
 foreach corner $corners {
     set e [dict get $summary $corner]
-    set best [rejection::least [dict create both [expr {-[dict get $e both r]}] \
-        skew_only [expr {-[dict get $e skew_only r]}] width_only [expr {-[dict get $e width_only r]}] \
-        waveforms [expr {-[dict get $e waveforms r]}]]]
+    set best [dict get [summary::least [lmap model {both skew_only width_only waveforms} {
+        dict create model $model r [expr {-[dict get $e $model r]}]}] r] model]
     dict incr explained $best
 }
 set names {both "skew and width together" skew_only "skew alone" width_only "width difference alone" waveforms "the gate waveforms"}

@@ -77,3 +77,16 @@ named_test gates-terms-in-phase "two gates in phase mix at fLO, the anti-phase p
     set same [conductance::loss [gates::recorded_terms $table $gate_a $gate_a 16 $kmax] 15e6 1]
     list [string is double -strict $same] [expr {$pair eq "inf" || $pair > $same + 40.0}]
 } -result {1 1}
+
+named_test gates-table "the g(VGS) table at tt rises from off to on" -body {
+    set table [gates::table build/tests/gates/table_tt tt 27]
+    set off [conductance::lookup $table 0.0]
+    set on [conductance::lookup $table 1.2]
+    list [expr {$off >= 0.0 && $off < 1e-6}] [expr {$on > 1e-3 && $on < 0.1}]
+} -result {1 1}
+
+named_test gates-table-nokit "a process the model library does not have fails" -body {
+    file delete -force build/tests/gates/table_nokit
+    list [catch {gates::table build/tests/gates/table_nokit nokit 27} message] \
+        [expr {[string match "*ngspice failed*" $message] || [string match "*no conductance table*" $message]}]
+} -result {1 1}

@@ -56,11 +56,6 @@ named_test rejection-statistic-one "one value has no statistic" -body {
     catch {rejection::statistic {40.0}}
 } -result 1
 
-named_test rejection-least-orders "the least is found first or last, and of equal values the first" -body {
-    list [rejection::least {tt 40.2 ff_1v10 36.3}] [rejection::least {ff_1v10 36.3 tt 40.2}] \
-        [rejection::least {a 36.3 b 36.3}]
-} -result {ff_1v10 ff_1v10 a}
-
 named_test rejection-correlation "lists that rise together read 1, against each other -1" -body {
     list [near [rejection::correlation {1 2 3} {10 20 30}] 1.0 1e-12] [near [rejection::correlation {1 2 3} {30 20 10}] -1.0 1e-12]
 } -result {1 1}
