@@ -65,7 +65,7 @@ named_test analysis-outside-table "a gate voltage beyond the table fails rather 
 
 # the spectrum, on records made by ngspice as the testbenches make them
 proc record {deck} {
-    set dir build/tests/spectrum
+    set dir $::scratch/spectrum
     file mkdir $dir
     file copy -force tests/cases/$deck.sp $dir/$deck.sp
     set status [catch {exec sh -c "cd $dir && ngspice -b $deck.sp" 2>@1} output]
@@ -95,9 +95,9 @@ named_test spectrum-raw "a record that was not linearised fails" -body {
 } -result 1
 
 named_test spectrum-missing "a missing waveform file fails" -body {
-    catch {spectrum::read build/tests/spectrum/absent.txt} message
+    catch {spectrum::read $::scratch/spectrum/absent.txt} message
     set message
-} -result "no waveform file build/tests/spectrum/absent.txt"
+} -result "no waveform file $::scratch/spectrum/absent.txt"
 
 named_test spectrum-garbled "a waveform line with a word in it fails" -body {
     catch {spectrum::read tests/cases/wave_garbled.txt} message
@@ -250,19 +250,19 @@ named_test summary-tran-times-zero "a time factor of 0 fails" -body {
 # a 10 mV tone at 10 MHz in 1 kohm against 1 uW available: (1e-6) / (0.01^2 / 2000) = 20, or 13.010 dB
 named_test summary-loss "a 10 mV tone at 10 MHz reads 13.01 dB of loss" -body {
     record iftone
-    set loss [summary::loss [summary::record build/tests/spectrum/iftone.txt 1]]
+    set loss [summary::loss [summary::record $::scratch/spectrum/iftone.txt 1]]
     expr {abs($loss - 13.0103) < 0.01}
 } -result 1
 
 named_test summary-loss-slow "the slowed record read with its factor gives the same loss" -body {
     record iftone_slow
-    set loss [summary::loss [summary::record build/tests/spectrum/iftone_slow.txt 1000]]
+    set loss [summary::loss [summary::record $::scratch/spectrum/iftone_slow.txt 1000]]
     expr {abs($loss - 13.0103) < 0.01}
 } -result 1
 
 named_test summary-loss-slow-unscaled "the slowed record read without its factor fails" -body {
     record iftone_slow
-    catch {summary::loss [summary::record build/tests/spectrum/iftone_slow.txt 1]} message
+    catch {summary::loss [summary::record $::scratch/spectrum/iftone_slow.txt 1]} message
     string match "the record starts at *" $message
 } -result 1
 
@@ -277,24 +277,24 @@ named_test summary-loss-silent "a record with nothing at 10 MHz fails" -body {
 } -result {1 {the record has nothing at 10 MHz}}
 
 named_test summary-loss-missing "a missing record fails" -body {
-    list [catch {summary::record build/tests/spectrum/absent.txt 1} message] $message
-} -result {1 {no waveform file build/tests/spectrum/absent.txt}}
+    list [catch {summary::record $::scratch/spectrum/absent.txt 1} message] $message
+} -result [list 1 "no waveform file $::scratch/spectrum/absent.txt"]
 
 named_test summary-swing-of "the gate swing reads back from the record" -body {
     record iftone
-    expr {abs([summary::swing_of [summary::record build/tests/spectrum/iftone.txt 1] v(ga)] - 1.1) < 1e-6}
+    expr {abs([summary::swing_of [summary::record $::scratch/spectrum/iftone.txt 1] v(ga)] - 1.1) < 1e-6}
 } -result 1
 
 named_test summary-swing-of-missing "a record without the gate column fails" -body {
     record twotone
-    catch {summary::swing_of [summary::record build/tests/spectrum/twotone.txt 1] v(ga)} message
+    catch {summary::swing_of [summary::record $::scratch/spectrum/twotone.txt 1] v(ga)} message
     set message
 } -result "the record has no column 'v(ga)' (columns: v(b))"
 
 # behavioural pair from the linear table, g = 0.01 (v + 1) a finger, three fingers, 1 mV across:
 # gate B at -1 V gives 3 * 0.015 * 1 mV = 45 uA, then gate B at 1 V adds 3 * 0.02 * 1 mV = 60 uA
 named_test summary-table-pair "the behavioural pair carries the table's current times the fingers" -body {
-    set dir build/tests/table_pair
+    set dir $::scratch/table_pair
     file mkdir $dir
     file copy -force tests/cases/table_pair.sp $dir/table_pair.sp
     set channel [open $dir/pair.sp w]

@@ -238,13 +238,18 @@ foreach {name message} {
 
 # the runner on a cell whose flat layout is missing
 named_test checks-run-missing "the check runner fails on a cell with no flat layout" -body {
-    set status [catch {exec tclsh checks/run.tcl cuapair_swpair_absent 2>@1} output]
+    set dir $::scratch/checks_run
+    file delete -force $dir
+    file mkdir $dir/cells
+    file copy checks $dir/checks
+    file copy cells/params.tcl $dir/cells/
+    set status [catch {exec sh -c "cd $dir && tclsh checks/run.tcl cuapair_swpair_absent" 2>@1} output]
     list $status [string match "*no params file params/cuapair_swpair_absent.tcl*" $output]
 } -result {1 1}
 
 # the Magic side, on a scratch copy with no sky130A tech
 named_test flatten-no-tech "flatten fails, naming PDK_ROOT, when Magic has not loaded sky130A" -body {
-    set dir build/tests/flatten_tech
+    set dir $::scratch/flatten_tech
     file delete -force $dir
     file mkdir $dir/build/mag $dir/build/checks
     file copy checks $dir/checks

@@ -5,7 +5,7 @@ source benches/lib/conversion.tcl
 
 # Runs the testbench on the stand-in with the given parameters; returns the record's path
 proc conversion_record {name params} {
-    set dir build/tests/conversion/$name
+    set dir $::scratch/conversion/$name
     file delete -force $dir
     file mkdir $dir
     set channel [open benches/conversion.sp r]
@@ -46,7 +46,7 @@ proc conversion_altered {path name script} {
 
 # exit status, standard output and standard error of the script run as the sign-off runs it
 proc conversion_run {args} {
-    set dir build/tests/conversion
+    set dir $::scratch/conversion
     file mkdir $dir
     set status [catch {exec tclsh benches/lib/conversion.tcl {*}$args > $dir/stdout.txt 2> $dir/stderr.txt} output options]
     if {$status} {
@@ -117,7 +117,7 @@ named_test conversion-settle-under "a gate that moves 1.98 mV gives its figures"
 
 # records that must fail
 named_test conversion-missing "a missing record fails" -body {
-    lassign [conversion_run build/tests/conversion/none.txt] status out err
+    lassign [conversion_run $::scratch/conversion/none.txt] status out err
     list $status [string match "*no waveform file*" $err] $out
 } -result {1 1 {}}
 

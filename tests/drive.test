@@ -3,7 +3,7 @@
 source benches/lib/drive.tcl
 
 proc drive_record {deck} {
-    set dir build/tests/drive
+    set dir $::scratch/drive
     file mkdir $dir
     file copy -force tests/cases/$deck.sp $dir/$deck.sp
     set status [catch {exec sh -c "cd $dir && ngspice -b $deck.sp" 2>@1} output]
@@ -21,7 +21,7 @@ proc near {value expected tolerance} {
 
 # exit status, standard output and standard error of the script run as the sign-off runs it
 proc drive_run {args} {
-    set dir build/tests/drive
+    set dir $::scratch/drive
     file mkdir $dir
     set status [catch {exec tclsh benches/lib/drive.tcl {*}$args > $dir/stdout.txt 2> $dir/stderr.txt} output options]
     if {$status} {
@@ -117,8 +117,8 @@ named_test drive-slow "a gate pulsing every 6 ns has too few pulses and fails" -
 
 # unreadable records
 named_test drive-missing "a missing record fails" -body {
-    drive_run build/tests/drive/absent.txt
-} -result {1 {} {drive: no waveform file build/tests/drive/absent.txt}}
+    drive_run $::scratch/drive/absent.txt
+} -result [list 1 {} "drive: no waveform file $::scratch/drive/absent.txt"]
 
 named_test drive-garbled "a record line with a malformed number fails" -body {
     drive_run tests/cases/drive_garbled.txt
@@ -133,10 +133,10 @@ named_test drive-nan "a record with nan in a gate column fails" -body {
     set fields [regexp -all -inline {\S+} [lindex $lines 1000]]
     lset fields 2 nan
     lset lines 1000 [join $fields " "]
-    set channel [open build/tests/drive/drive_nan.txt w]
+    set channel [open $::scratch/drive/drive_nan.txt w]
     puts $channel [join $lines \n]
     close $channel
-    drive_run build/tests/drive/drive_nan.txt
+    drive_run $::scratch/drive/drive_nan.txt
 } -result {1 {} {drive: gate_b is not a finite number at point 999 (nan)}}
 
 named_test drive-4097 "a record of 4097 points fails" -body {
@@ -162,7 +162,7 @@ named_test drive-command-line "the script prints the seven figures as the procs 
 named_test drive-signoff-dir "without a file the script reads drive.txt in SIGNOFF_DIR" -setup {
     set saved [array get ::env SIGNOFF_DIR]
 } -body {
-    set dir build/tests/drive/signoff
+    set dir $::scratch/drive/signoff
     file mkdir $dir
     file copy -force [drive_record drive_ideal] $dir/drive.txt
     set ::env(SIGNOFF_DIR) $dir

@@ -3,7 +3,7 @@
 source analysis/gates.tcl
 
 proc gates_record {deck} {
-    set dir build/tests/gates
+    set dir $::scratch/gates
     file mkdir $dir
     file copy -force tests/cases/$deck.sp $dir/$deck.sp
     set status [catch {exec sh -c "cd $dir && ngspice -b $deck.sp" 2>@1} output]
@@ -41,7 +41,7 @@ named_test gates-edges-short "100 ps edges read between 80 and 100 ps" -body {
 } -result {1 1}
 
 named_test gates-edges-dead "a gate with no pulse fails" -body {
-    set dir build/tests/drive
+    set dir $::scratch/drive
     file mkdir $dir
     file copy -force tests/cases/drive_dead.sp $dir/drive_dead.sp
     exec sh -c "cd $dir && ngspice -b drive_dead.sp" 2>@1
@@ -79,14 +79,14 @@ named_test gates-terms-in-phase "two gates in phase mix at fLO, the anti-phase p
 } -result {1 1}
 
 named_test gates-table "the g(VGS) table at tt rises from off to on" -body {
-    set table [gates::table build/tests/gates/table_tt tt 27]
+    set table [gates::table $::scratch/gates/table_tt tt 27]
     set off [conductance::lookup $table 0.0]
     set on [conductance::lookup $table 1.2]
     list [expr {$off >= 0.0 && $off < 1e-6}] [expr {$on > 1e-3 && $on < 0.1}]
 } -result {1 1}
 
 named_test gates-table-nokit "a process the model library does not have fails" -body {
-    file delete -force build/tests/gates/table_nokit
-    list [catch {gates::table build/tests/gates/table_nokit nokit 27} message] \
+    file delete -force $::scratch/gates/table_nokit
+    list [catch {gates::table $::scratch/gates/table_nokit nokit 27} message] \
         [expr {[string match "*ngspice failed*" $message] || [string match "*no conductance table*" $message]}]
 } -result {1 1}

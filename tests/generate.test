@@ -1,7 +1,7 @@
 # The generator in Magic, run through make on a scratch copy of the project
 
 proc scratch {name cases} {
-    set dir build/tests/$name
+    set dir $::scratch/$name
     file delete -force $dir
     file mkdir $dir/params
     file copy cells $dir/cells
@@ -50,9 +50,9 @@ proc files_under {dir args} {
     return [lsort $found]
 }
 
-# A kit folder for PDK_ROOT under build/tests, holding the given magicrc text, or nothing
+# A kit folder for PDK_ROOT in the scratch folder, holding the given magicrc text, or nothing
 proc kit_folder {name {magicrc ""}} {
-    set folder [file normalize build/tests/$name]
+    set folder [file normalize $::scratch/$name]
     file delete -force $folder
     file mkdir $folder
     if {$magicrc ne ""} {

@@ -70,7 +70,7 @@ named_test listed-no-configuration "no configuration at all fails" -body {
 
 # the command on a scratch project that holds one dict more than its configuration lists
 named_test listed-command "the command fails and names a dict that no configuration lists" -body {
-    set dir build/tests/listed
+    set dir $::scratch/listed
     file delete -force $dir
     file mkdir $dir/params $dir/signoff
     file copy checks $dir/checks

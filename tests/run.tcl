@@ -3,13 +3,25 @@
 
 package require tcltest 2.5
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
-tcltest::configure -verbose {body error}
-
 namespace eval harness {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable failed {}
 }
+cd $harness::root
+
+# A missing tool would fail every test that runs it, each with its own trace, so stop at once
+foreach tool {magic ngspice make} {
+    if {[auto_execok $tool] eq ""} {
+        puts "make test needs $tool on PATH, and it is missing"
+        exit 2
+    }
+}
+
+# Every test writes under one temporary folder, which the run removes at its end
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cuapair-tests-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+tcltest::configure -verbose {body error} -tmpdir $scratch
 
 # A tcltest test whose name is kept when it fails, so that listed misses can be told apart
 proc named_test {name description args} {
@@ -42,6 +54,8 @@ if {[llength $files] == 0} {
 foreach file $files {
     source $file
 }
+cd $harness::root
+file delete -force $scratch
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
