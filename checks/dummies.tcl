@@ -1,4 +1,5 @@
-# Dummy check: in every diffusion row that holds matched devices, both end devices are dummies
+# Dummy check: in every diffusion row that holds matched devices, both end devices are dummies,
+# and every dummy of the row has the w and l of its matched fingers: l along the row, w across it
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
 
@@ -28,6 +29,22 @@ proc dummies::rows {rects} {
 proc dummies::root {parent i} {
     while {[lindex $parent $i] != $i} { set i [lindex $parent $i] }
     return $i
+}
+
+# Size of a gate in nm, {w l}: l along the row's axis, w across it
+proc dummies::size {device axis} {
+    lassign $device model x1 y1 x2 y2
+    set along_x [expr {round(($x2 - $x1) * 1000.0)}]
+    set along_y [expr {round(($y2 - $y1) * 1000.0)}]
+    if {$axis eq "x"} {
+        return [list $along_y $along_x]
+    }
+    return [list $along_x $along_y]
+}
+
+proc dummies::wl {size} {
+    lassign $size w l
+    return [format "w %.3f l %.3f" [expr {$w / 1000.0}] [expr {$l / 1000.0}]]
 }
 
 proc dummies::check {layout} {
@@ -80,6 +97,36 @@ proc dummies::check {layout} {
             }
         }
         lappend lines "dummies: row $index along $axis, [llength $members] devices: [join $ends {; }]"
+
+        # every dummy against the matched fingers of its row
+        set matched_sizes {}
+        set dummy_count 0
+        foreach device $ordered {
+            if {![flat::dummy [lindex $device 5]]} {
+                set size [size $device $axis]
+                if {$size ni $matched_sizes} { lappend matched_sizes $size }
+            }
+        }
+        set described {}
+        foreach size $matched_sizes { lappend described [wl $size] }
+        set described "[join $described { and }] um"
+        set unlike 0
+        foreach device $ordered {
+            lassign $device model x1 y1 x2 y2 nets
+            if {![flat::dummy $nets]} continue
+            incr dummy_count
+            set size [size $device $axis]
+            if {$matched_sizes ne [list $size]} {
+                incr unlike
+                lappend lines [format "dummies: row %d: the dummy on %s at (%.3f, %.3f) is %s um, but the matched fingers are %s" \
+                    $index [lindex $nets 0] [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [wl $size] $described]
+                set verdict fail
+            }
+        }
+        if {$unlike == 0} {
+            set noun [expr {$dummy_count == 1 ? "dummy" : "dummies"}]
+            lappend lines "dummies: row $index: $dummy_count $noun of $described, like its [expr {[llength $members] - $dummy_count}] matched fingers"
+        }
     }
     if {$index == 0} {
         lappend lines "dummies: no diffusion row holds a matched device"

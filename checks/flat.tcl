@@ -2,8 +2,9 @@
 
 namespace eval flat {}
 
-# Returns a dict: cell, devices {model x1 y1 x2 y2 nets}, and rectangle lists tap_p tap_n diff li met1.
-# Every line must parse, and the file must end with "end".
+# Returns a dict: cell, devices {model x1 y1 x2 y2 nets}, and rectangle lists tap_p tap_n well_n
+# diff li met1 (well_n from the "well n" lines: the n-well). Every line must parse, and the file
+# must end with "end".
 proc flat::read {path} {
     if {![file exists $path]} {
         error "no flat layout $path"
@@ -12,7 +13,7 @@ proc flat::read {path} {
     set lines [split [::read $channel] \n]
     close $channel
 
-    set layout [dict create cell "" devices {} tap_p {} tap_n {} diff {} li {} met1 {}]
+    set layout [dict create cell "" devices {} tap_p {} tap_n {} well_n {} diff {} li {} met1 {}]
     set ended 0
     set number 0
     foreach line $lines {
@@ -41,6 +42,12 @@ proc flat::read {path} {
                     error "$path:$number: tap line needs p or n and a rectangle"
                 }
                 dict lappend layout tap_[lindex $line 1] [rectangle $path $number [lrange $line 2 5]]
+            }
+            well {
+                if {[llength $line] != 6 || [lindex $line 1] ne "n"} {
+                    error "$path:$number: well line needs n and a rectangle"
+                }
+                dict lappend layout well_n [rectangle $path $number [lrange $line 2 5]]
             }
             diff - li - met1 {
                 if {[llength $line] != 5} { error "$path:$number: $keyword line needs a rectangle" }

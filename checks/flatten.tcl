@@ -1,11 +1,14 @@
 # Writes build/checks/NAME.flat: the flattened cell's devices with their gate rectangles and
-# nets, and the tap, diffusion, li and met1 rectangles, in um.
-# Run in Magic from the project root: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC checks/flatten.tcl
+# nets, and the tap, n-well, diffusion, li and met1 rectangles, in um.
+# Run in Magic: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC checks/flatten.tcl
+# Every path is taken from the project root above this script, so it may run from any folder.
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] cells rules.tcl]
 
 namespace eval flatten {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
     # layers of a saved .mag, by what the checks need of them
     variable classes {
         fet     {nmos nmoslvt nmosmvt pmos pmoslvt pmosmvt pmoshvt mvnmos mvpmos mvnnmos nnmos
@@ -16,7 +19,8 @@ namespace eval flatten {
         li      {locali ndiffc pdiffc psubdiffcont nsubdiffcont polycont viali
                  mvndiffc mvpdiffc mvpsubdiffcont mvnsubdiffcont}
         met1    {metal1 viali via1}
-        ignored {poly metal2 metal3 metal4 metal5 via2 via3 via4 nwell pwell dnwell
+        well_n  {nwell}
+        ignored {poly metal2 metal3 metal4 metal5 via2 via3 via4 pwell dnwell
                  checkpaint labels properties end}
     }
 }
@@ -153,22 +157,32 @@ proc flatten::um {nm} {
 }
 
 proc flatten::main {name} {
-    set root [pwd]
-    set work build/checks/$name
-    set output build/checks/$name.flat
+    variable root
+    set here [pwd]
+    set work [file join $root build checks $name]
+    set output [file join $root build checks $name.flat]
     file delete $output
     rules::check_tech
     file delete -force $work
     file mkdir $work
 
-    magic::path search build/mag
-    magic::load $name
-    magic::flatten ${name}_flat
-    magic::load ${name}_flat
+    # Magic saves into the folder it runs in and looks there first for a cell: the work folder,
+    # new and empty, so the cell comes from build/mag. The extraction goes to the work folder too,
+    # not to the first folder of the search path.
     cd $work
-    magic::save ${name}_flat
-    magic::extract all
-    cd $root
+    set failed [catch {
+        magic::path search [file join $root build mag]
+        magic::load $name
+        magic::flatten ${name}_flat
+        magic::load ${name}_flat
+        magic::save ${name}_flat
+        magic::extract path $work
+        magic::extract all
+    } message options]
+    cd $here
+    if {$failed} {
+        return -options $options $message
+    }
 
     set layers [read_mag $work/${name}_flat.mag]
     if {![file exists $work/${name}_flat.ext]} {
@@ -197,7 +211,7 @@ proc flatten::main {name} {
         foreach value [gate $tiles $x $y] { lappend rect [um $value] }
         lappend lines "device $model $rect $nets"
     }
-    foreach class {tap_p tap_n diff li met1} {
+    foreach class {tap_p tap_n well_n diff li met1} {
         set types [dict get $flatten::classes $class]
         if {$class eq "diff"} { lappend types {*}[dict get $flatten::classes fet] }
         foreach type $types {

@@ -1,6 +1,9 @@
 # Ring check: a flood fill from every gate never reaches the cell boundary through a tap ring,
-# the li strap on it or its met1 band. The grid is compressed to the edges of the walls, so a
-# gap of one grid step is one grid column.
+# the li strap on it, its met1 band or, for an n ring, the n-well under it. The grid is compressed
+# to the edges of the walls, so a gap of one grid step is one grid column. Magic joins two
+# rectangles only along a shared edge, so a wall is 4-connected, and the fill, which must be able
+# to pass wherever such a wall is open, also steps diagonally between two wall cells that meet
+# only at a corner.
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
 
@@ -15,7 +18,9 @@ proc closure::overlaps {a b} {
 }
 
 # Flood from seed over the grid of the walls within box; returns "" when closed, else the escape
-# point: the last cell on the way out that has walls on two opposite sides, or the seed itself.
+# {x y how}: how is "corner" for the point where the fill last slipped between two wall cells that
+# meet only at a corner, "gap" for the middle of the edge out of the last cell on the way out that
+# has walls on two opposite sides, and "seed" for the seed itself when neither is on the way.
 proc closure::flood {walls seed box} {
     lassign $box bx1 by1 bx2 by2
     set xs [list $bx1 $bx2]
@@ -61,10 +66,13 @@ proc closure::flood {walls seed box} {
         if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
             return [escape $blocked $parent $i $j $xs $ys $sx $sy]
         }
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
             if {[dict exists $blocked $ni,$nj] || [dict exists $parent $ni,$nj]} continue
+            # a diagonal step only between two wall cells that meet at a corner; past an open
+            # side cell the straight steps reach the same cell
+            if {$di != 0 && $dj != 0 && !([dict exists $blocked $ni,$j] && [dict exists $blocked $i,$nj])} continue
             dict set parent $ni,$nj $i,$j
             lappend queue [list $ni $nj]
         }
@@ -72,8 +80,10 @@ proc closure::flood {walls seed box} {
     return ""
 }
 
-# The point where the fill leaves the ring: the middle of the edge from the last cell on the way
-# out that lies between walls, in its row or its column, to the next cell; the seed when none does.
+# The point where the fill leaves the ring, walking back from the boundary: the corner of a
+# diagonal step between two wall cells, or the middle of the edge from a cell that lies between
+# walls, in its row or its column, to the next cell out, whichever comes first; the seed when
+# neither does. Returns {x y corner|gap|seed}.
 proc closure::escape {blocked parent i j xs ys sx sy} {
     set spans [dict create]
     foreach key [dict keys $blocked] {
@@ -99,21 +109,53 @@ proc closure::escape {blocked parent i j xs ys sx sy} {
                 if {$low < $value && $value < $high} { set between 1 }
             }
         }
-        if {$between && $next ne ""} {
+        if {$next ne ""} {
             lassign [split $next ,] ni nj
-            if {$ni == $i} {
-                set x [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
-                set y [lindex $ys [expr {max($j, $nj)}]]
-            } else {
-                set x [lindex $xs [expr {max($i, $ni)}]]
-                set y [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
+            if {$ni != $i && $nj != $j} {
+                return [list [lindex $xs [expr {max($i, $ni)}]] [lindex $ys [expr {max($j, $nj)}]] corner]
             }
-            return [list $x $y]
+            if {$between} {
+                if {$ni == $i} {
+                    set x [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+                    set y [lindex $ys [expr {max($j, $nj)}]]
+                } else {
+                    set x [lindex $xs [expr {max($i, $ni)}]]
+                    set y [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
+                }
+                return [list $x $y gap]
+            }
         }
         set next $cell
         set cell [dict get $parent $cell]
     }
-    return [list $sx $sy]
+    return [list $sx $sy seed]
+}
+
+# The rectangles that overlap a tap, and with them every rectangle joined to those along an edge
+proc closure::joined {rects taps} {
+    set band {}
+    set rest {}
+    foreach rect $rects {
+        set over 0
+        foreach tap $taps {
+            if {[overlaps $rect $tap]} { set over 1; break }
+        }
+        if {$over} { lappend band $rect } else { lappend rest $rect }
+    }
+    set grown 1
+    while {$grown && [llength $rest]} {
+        set grown 0
+        set left {}
+        foreach rect $rest {
+            set joins 0
+            foreach part $band {
+                if {[flat::touch $rect $part]} { set joins 1; break }
+            }
+            if {$joins} { lappend band $rect; set grown 1 } else { lappend left $rect }
+        }
+        set rest $left
+    }
+    return $band
 }
 
 proc closure::check {layout} {
@@ -123,7 +165,7 @@ proc closure::check {layout} {
 
     # seeds: gate centres, or the middle of a cell that has no device
     set all {}
-    foreach key {tap_p tap_n diff li met1} { lappend all {*}[dict get $layout $key] }
+    foreach key {tap_p tap_n well_n diff li met1} { lappend all {*}[dict get $layout $key] }
     set seeds {}
     foreach device [dict get $layout devices] {
         lassign $device model x1 y1 x2 y2
@@ -151,7 +193,8 @@ proc closure::check {layout} {
         set taps [dict get $layout tap_$type]
         if {[llength $taps] == 0} continue
         incr rings
-        set bands [list "$type+ tap" $taps]
+        # each wall: its name, its rectangles, and what is missing when it has none
+        set bands [list "$type+ tap" $taps ""]
         foreach {metal name} [list li "li strap" met1 "met1 band"] {
             set band {}
             foreach rect [dict get $layout $metal] {
@@ -159,16 +202,28 @@ proc closure::check {layout} {
                     if {[overlaps $rect $tap]} { lappend band $rect; break }
                 }
             }
-            lappend bands "$name of the $type+ tap" $band
+            lappend bands "$name of the $type+ tap" $band "no $metal lies over the $type+ tap"
         }
-        foreach {layer walls} $bands {
+        # the n-well under an n+ tap is what isolates the devices inside, so it must close too
+        if {$type eq "n"} {
+            lappend bands "n-well of the n+ tap" [joined [dict get $layout well_n] $taps] \
+                "no n-well lies under the n+ tap"
+        }
+        foreach {layer walls missing} $bands {
             set open ""
+            if {[llength $walls] == 0} {
+                set open "open: $missing"
+            }
             foreach seed $seeds {
+                if {$open ne ""} break
                 set point [flood $walls $seed $box]
                 if {$point ne ""} {
+                    lassign $point x y how
                     set open [format "open: the fill from (%.3f, %.3f) leaves the ring at (%.4f, %.4f) um" \
-                        {*}$seed {*}$point]
-                    break
+                        {*}$seed $x $y]
+                    if {$how eq "corner"} {
+                        append open ", where two of its rectangles meet only at a corner"
+                    }
                 }
             }
             if {$open eq ""} {

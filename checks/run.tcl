@@ -1,11 +1,13 @@
 # Runs the layout checks of each named cell on build/checks/NAME.flat, writes build/checks/NAME.txt
 # and exits non-zero when any check misses: tclsh checks/run.tcl NAME ...
+# Every path is taken from the project root above this script, so it may run from any folder.
 
 set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 foreach part {flat centroid dummies ring} {
     source [file join $here $part.tcl]
 }
-source [file join $here .. cells params.tcl]
+source [file join $root cells params.tcl]
 
 # checks that apply to each kind of primitive built so far, and the namespace of each check
 set applies {
@@ -18,16 +20,17 @@ if {[llength $argv] == 0} {
     puts stderr "usage: tclsh checks/run.tcl NAME ..."
     exit 2
 }
-file mkdir build/checks
+set checks [file join $root build checks]
+file mkdir $checks
 set failed {}
 foreach name $argv {
     set lines {}
     if {[catch {
-        set kind [dict get [params::load params/$name.tcl] kind]
+        set kind [dict get [params::load [file join $root params $name.tcl]] kind]
         if {![dict exists $applies $kind]} {
             error "no layout checks are set for kind '$kind'"
         }
-        set layout [flat::read build/checks/$name.flat]
+        set layout [flat::read [file join $checks $name.flat]]
         foreach check [dict get $applies $kind] {
             lassign [[dict get $namespaces $check]::check $layout] verdict report
             lappend lines {*}$report
@@ -37,7 +40,7 @@ foreach name $argv {
         lappend lines "checks: fail, $message"
         lappend failed "$name:run"
     }
-    set channel [open build/checks/$name.txt w]
+    set channel [open [file join $checks $name.txt] w]
     puts $channel [join $lines \n]
     close $channel
     # the verdicts, and every line of a check that missed

@@ -112,6 +112,40 @@ named_test dummies-second-row "one bad row of two fails the cell" -body {
     verdict dummies dummies_second_row
 } -result fail
 
+named_test dummies-clean-size "a row whose dummies have the size of its matched fingers says so" -body {
+    string match "*row 1: 2 dummies of w 1.000 l 0.150 um, like its 4 matched fingers*" [report dummies dummies_clean]
+} -result 1
+
+named_test dummies-long-left "a left dummy 0.02 um longer than the matched fingers fails, naming it and both sizes" -body {
+    set text [report dummies dummies_long_left]
+    list [verdict dummies dummies_long_left] \
+        [string match "*the dummy on VSS at (0.325, 0.500) is w 1.000 l 0.170 um, but the matched fingers are w 1.000 l 0.150 um*" $text] \
+        [string match "*(2.825, 0.500) is w*" $text]
+} -result {fail 1 0}
+
+named_test dummies-long-right "a right dummy 0.02 um longer than the matched fingers fails, naming it and both sizes" -body {
+    set text [report dummies dummies_long_right]
+    list [verdict dummies dummies_long_right] \
+        [string match "*the dummy on VSS at (2.825, 0.500) is w 1.000 l 0.170 um, but the matched fingers are w 1.000 l 0.150 um*" $text] \
+        [string match "*(0.325, 0.500) is w*" $text]
+} -result {fail 1 0}
+
+named_test dummies-wide "a dummy 0.02 um wider than the matched fingers fails" -body {
+    set text [report dummies dummies_wide]
+    list [verdict dummies dummies_wide] \
+        [string match "*the dummy on VSS at (2.825, 0.510) is w 1.020 l 0.150 um, but the matched fingers are w 1.000 l 0.150 um*" $text]
+} -result {fail 1}
+
+named_test dummies-vertical-long "in a row along y, l is taken along y: a dummy 0.02 um longer in y fails" -body {
+    set text [report dummies dummies_vertical_long]
+    list [verdict dummies dummies_vertical_long] [string match "*along y*" $text] \
+        [string match "*the dummy on VSS at (0.500, 0.325) is w 1.000 l 0.170 um, but the matched fingers are w 1.000 l 0.150 um*" $text]
+} -result {fail 1 1}
+
+named_test dummies-vertical-size "in a row along y, the dummies' w is taken across the row" -body {
+    string match "*row 1: 2 dummies of w 1.000 l 0.150 um*" [report dummies dummies_vertical]
+} -result 1
+
 # ring
 named_test ring-clean "a closed ring passes" -body {
     verdict ring ring_clean
@@ -165,16 +199,61 @@ named_test ring-pn-open-n "an open n ring fails although the p ring inside it is
 
 named_test ring-pn-open-p "an open p ring fails although the n ring around it is closed" -body {
     set text [report ring ring_pn_open_p]
-    list [verdict ring ring_pn_open_p] [string match "*p+ tap open*" $text] [string match "*n+ tap closed*" $text]
+    list [verdict ring ring_pn_open_p] [string match "*p+ tap open*" $text] [string match "*n+ tap closed*" $text] \
+        [string match "*n-well of the n+ tap closed*" $text]
+} -result {fail 1 1 1}
+
+# Magic joins rectangles only along a shared edge, so two tap bands that meet at a corner point leave
+# the ring open there
+named_test ring-corner-pinch "a p+ tap whose bands meet only at the four corners fails, naming a corner" -body {
+    set text [report ring ring_corner_pinch]
+    list [verdict ring ring_corner_pinch] \
+        [string match "*p+ tap open: the fill from (2.575, 3.000) leaves the ring at (5.5000, 5.5000) um, where two of its rectangles meet only at a corner*" $text] \
+        [string match "*li strap of the p+ tap closed*" $text] [string match "*met1 band of the p+ tap closed*" $text]
+} -result {fail 1 1 1}
+
+named_test ring-corner-pinch-one "a p+ tap pinched at one corner fails, and the report gives that corner" -body {
+    set text [report ring ring_corner_pinch_one]
+    list [verdict ring ring_corner_pinch_one] \
+        [string match "*p+ tap open*leaves the ring at (0.5000, 5.5000) um, where two of its rectangles meet only at a corner*" $text] \
+        [string match "*li strap of the p+ tap closed*" $text] [string match "*met1 band of the p+ tap closed*" $text]
+} -result {fail 1 1 1}
+
+named_test ring-corner-whole "the same bands with their corner squares drawn as rectangles of their own pass" -body {
+    verdict ring ring_corner_whole
+} -result pass
+
+# the n-well under an n ring is its fourth wall
+named_test ring-n-clean "a closed n+ ring on a closed n-well passes, the well checked too" -body {
+    list [verdict ring ring_n_clean] [string match "*n-well of the n+ tap closed around 1 seed(s)*" [report ring ring_n_clean]]
+} -result {pass 1}
+
+named_test ring-gap-well "an n-well gap of one grid step fails with the tap, li and met1 whole, and the escape is at the gap" -body {
+    set text [report ring ring_gap_well]
+    list [verdict ring ring_gap_well] \
+        [string match "*n-well of the n+ tap open: the fill from (2.575, 3.000) leaves the ring at (3.0025, 7.0000) um*" $text] \
+        [string match "*ring: n+ tap closed*" $text] [string match "*li strap of the n+ tap closed*" $text] \
+        [string match "*met1 band of the n+ tap closed*" $text]
+} -result {fail 1 1 1 1}
+
+named_test ring-n-no-well "an n+ tap with no n-well under it fails" -body {
+    set text [report ring ring_n_no_well]
+    list [verdict ring ring_n_no_well] [string match "*n-well of the n+ tap open: no n-well lies under the n+ tap*" $text] \
+        [string match "*ring: n+ tap closed*" $text]
 } -result {fail 1 1}
 
 # Met1 gaps that a random draw of layout faults cut into the built cells, with the tap and the li
 # strap left whole: the cell's flat layout with the box removed from its met1 rectangles
 proc cut_met1 {layout box} {
+    return [cut $layout met1 $box]
+}
+
+# The layout with the box removed from the rectangles of one key (met1, well_n, ...)
+proc cut {layout key box} {
     set kept {}
     set cut 0
     lassign $box bx1 by1 bx2 by2
-    foreach rect [dict get $layout met1] {
+    foreach rect [dict get $layout $key] {
         lassign $rect x1 y1 x2 y2
         if {![closure::overlaps $rect $box]} {
             lappend kept $rect
@@ -191,9 +270,9 @@ proc cut_met1 {layout box} {
         }
     }
     if {$cut == 0} {
-        error "the box $box cuts no met1 rectangle"
+        error "the box $box cuts no $key rectangle"
     }
-    dict set layout met1 $kept
+    dict set layout $key $kept
     return $layout
 }
 
@@ -214,6 +293,23 @@ foreach {cell side box type} {
     } -result {fail 1 1 1}
 }
 
+# n-well gaps of one grid step cut across the well band of the built n rings, tap, li and met1 whole
+foreach {cell side box} {
+    cuapair_ring_n10x10  top    {6.000 10.900 6.005 12.100}
+    cuapair_ring_n10x10  left   {-0.100 5.000 1.100 5.005}
+    cuapair_ring_pn10x10 bottom {6.800 -0.100 6.805 1.100}
+    cuapair_ring_pn10x10 right  {12.500 7.000 13.700 7.005}
+} {
+    named_test ring-well-$cell-$side "an n-well gap cut in the $side of $cell fails" -body {
+        set layout [cut [flat::read build/checks/$cell.flat] well_n $box]
+        lassign [closure::check $layout] verdict lines
+        set text [join $lines \n]
+        list $verdict [string match "*n-well of the n+ tap open*" $text] \
+            [string match "*ring: n+ tap closed*" $text] [string match "*li strap of the n+ tap closed*" $text] \
+            [string match "*met1 band of the n+ tap closed*" $text]
+    } -result {fail 1 1 1 1}
+}
+
 named_test ring-met1-cut-misses "a cut that misses every met1 rectangle is an error, not a case" -body {
     catch {cut_met1 [flat::read tests/cases/ring_clean.flat] {2.0 2.0 3.0 3.0}} message
     set message
@@ -227,6 +323,7 @@ foreach {name message} {
     flat_unknown    "*unknown line 'via*"
     flat_cut        "*no end line, so the file is cut short"
     flat_open_brace "*unreadable line*"
+    flat_well_p     "*well line needs n and a rectangle"
 } {
     foreach check {centroid dummies ring} {
         named_test $check-[string map {_ -} $name] "$check fails on $name" -body {
@@ -244,8 +341,58 @@ named_test checks-run-missing "the check runner fails on a cell with no flat lay
     file copy checks $dir/checks
     file copy cells/params.tcl $dir/cells/
     set status [catch {exec sh -c "cd $dir && tclsh checks/run.tcl cuapair_swpair_absent" 2>@1} output]
-    list $status [string match "*no params file params/cuapair_swpair_absent.tcl*" $output]
+    list $status [string match "*no params file */checks_run/params/cuapair_swpair_absent.tcl*" $output]
 } -result {1 1}
+
+# Every file and folder in a folder, hidden ones too
+proc entries {dir} {
+    set found {}
+    foreach path [glob -nocomplain -tails -directory $dir * .*] {
+        if {$path ni {. ..}} { lappend found $path }
+    }
+    return [lsort $found]
+}
+
+# the runner from another folder: it reads and writes under the project root above the script
+named_test checks-run-elsewhere "the check runner takes every path from the project root, not the folder it runs in" -body {
+    set dir $::scratch/checks_elsewhere
+    file delete -force $dir
+    file mkdir $dir/project/cells $dir/project/params $dir/project/build/checks $dir/elsewhere
+    file copy checks $dir/project/checks
+    file copy cells/params.tcl $dir/project/cells/
+    file copy params/cuapair_swpair_w8.tcl $dir/project/params/
+    file copy build/checks/cuapair_swpair_w8.flat $dir/project/build/checks/
+    set status [catch {exec sh -c "cd $dir/elsewhere && tclsh $dir/project/checks/run.tcl cuapair_swpair_w8" 2>@1} output]
+    list $status [string match "*cuapair_swpair_w8 dummies: pass*" $output] \
+        [file exists $dir/project/build/checks/cuapair_swpair_w8.txt] \
+        [entries $dir/elsewhere]
+} -result {0 1 1 {}}
+
+named_test flatten-elsewhere "flatten takes every path from the project root, not the folder Magic runs in" -body {
+    set dir $::scratch/flatten_elsewhere
+    file delete -force $dir
+    file mkdir $dir/project/cells $dir/project/build/mag $dir/elsewhere
+    file copy checks $dir/project/checks
+    file copy cells/rules.tcl $dir/project/cells/
+    file copy build/mag/cuapair_ring_n10x10.mag $dir/project/build/mag/
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set status [catch {
+        exec env CUAPAIR_CELL=cuapair_ring_n10x10 PDK_ROOT=$kit sh -c \
+            "cd $dir/elsewhere && magic -dnull -noconsole -rcfile $kit/sky130A/libs.tech/magic/sky130A.magicrc $dir/project/checks/flatten.tcl" 2>@1
+    } output]
+    set flat $dir/project/build/checks/cuapair_ring_n10x10.flat
+    set same 0
+    if {[file exists $flat]} {
+        set channel [open $flat r]
+        set written [read $channel]
+        close $channel
+        set channel [open build/checks/cuapair_ring_n10x10.flat r]
+        set built [read $channel]
+        close $channel
+        set same [expr {$written eq $built}]
+    }
+    list $status $same [entries $dir/elsewhere]
+} -result {0 1 {}}
 
 # the Magic side, on a scratch copy with no sky130A tech
 named_test flatten-no-tech "flatten fails, naming PDK_ROOT, when Magic has not loaded sky130A" -body {
