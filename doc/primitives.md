@@ -108,17 +108,21 @@ A `p` ring is a closed p+ tap band on `VSS`. An `n` ring is an n-well band holdi
 
 ## Layout checks
 
-DRC and LVS do not see placement, and extraction here holds only R and C, so a pair whose centroids sit apart, a row without its end dummy or an open guard ring would all sign off. `make check` (part of `make test` and `make`) therefore reads every cell back from its layout. `checks/flatten.tcl` loads the cell in Magic, flattens and extracts it, and writes `build/checks/NAME.flat`: one line per device with its gate rectangle and its nets, and the rectangles of the tap, diffusion, li and met1 layers. The checks in tclsh read that file, print what they measured into `build/checks/NAME.txt` and fail the make when they miss. A missing, empty, cut-short or garbled file fails every check with the line it could not read.
+DRC and LVS do not see placement, and extraction here holds only R and C, so a pair whose centroids sit apart, a row without its end dummy or an open guard ring would all sign off. `make check` (part of `make test` and `make`) therefore reads every cell back from its layout. `checks/flatten.tcl` and `checks/run.tcl` take every path from the project root above them, so they may be run from any folder. `checks/flatten.tcl` loads the cell in Magic, flattens and extracts it, and writes `build/checks/NAME.flat`: one line per device with its gate rectangle and its nets, and the rectangles of the tap, n-well (`well n x1 y1 x2 y2`), diffusion, li and met1 layers. The checks in tclsh read that file, print what they measured into `build/checks/NAME.txt` and fail the make when they miss. A missing, empty, cut-short or garbled file fails every check with the line it could not read.
 
 | Check | Passes when | Applies to |
 |---|---|---|
 | centroid | the area-weighted gate centroids of all matched groups agree within 0.005 um (one grid step) in x and in y, and there are at least two groups | `swpair` (and the mirror, pair and MIM array to come) |
-| dummies | in every connected piece of diffusion that holds a matched device, the first and the last device along the row are dummies | `swpair` |
-| ring | a flood fill from every gate, over a grid compressed to the edges of the walls, never reaches the cell boundary through the tap, through the li strap on it or through its met1 band, for each tap type present | every cell |
+| dummies | in every connected piece of diffusion that holds a matched device, the first and the last device along the row are dummies, and every dummy of the row has the w and l of its matched fingers | `swpair` |
+| ring | a flood fill from every gate, over a grid compressed to the edges of the walls, never reaches the cell boundary through the tap, through the li strap on it, through its met1 band or, for an n ring, through the n-well under it, for each tap type present | every cell |
 
 A matched group is a set of transistors with the same gate net and the same pair of drain and source nets, or capacitors with the same plate nets. Grouping by the drain nets too matters for a mirror, where the reference and output fingers share one gate net. A transistor whose gate is on `VSS` or `VDD`, or a capacitor with both plates on a supply, is a dummy and belongs to no group.
 
-The ring check floods three walls in turn for each tap type: the tap itself, the li rectangles that overlap it and the met1 rectangles that overlap it. A gap of one grid step in any of the three lets the fill out, and the check reports the point where it leaves. A ring with no li or no met1 over its tap fails for the same reason. A cell with no device, such as a ring cell, is flooded from the middle of its bounding box.
+The ring check floods three walls in turn for each tap type: the tap itself, the li rectangles that overlap it and the met1 rectangles that overlap it. An n ring has a fourth, the n-well under its n+ tap (the well rectangles that overlap the tap and those joined to them), since the well is what isolates the devices inside. A gap of one grid step in any wall lets the fill out, and the check reports the point where it leaves. A ring with no li or met1 over its tap, or an n+ tap with no n-well under it, fails too. Magic joins two rectangles of a layer only along a shared edge, not at a shared corner, so the fill also steps diagonally between two wall cells that meet only at a corner: a ring whose bands touch only at a corner point is open, and the check names that corner. A cell with no device, such as a ring cell, is flooded from the middle of its bounding box.
+
+The dummies check takes each dummy's size from its gate rectangle, l along the row and w across it (so a row along y works too), and compares it with the matched fingers of the same row. Any difference fails, with the dummy's position and both sizes; a row that passes says so:
+
+    dummies: row 1: 2 dummies of w 2.000 l 0.150 um, like its 4 matched fingers
 
 As an example, here is the centroid check on `cuapair_swpair_w8` (`ABBA/BAAB`, from `build/checks/cuapair_swpair_w8.txt`). The gates are 0.15 x 2.0 um, so every finger has the same weight. Switch A has its bottom-row fingers centred at x 5.23 and 5.71 um (y 3.7) and its top-row fingers at 4.75 and 6.19 um (y 6.2). Its centroid is therefore ((5.23 + 5.71 + 4.75 + 6.19) / 4, (3.7 + 3.7 + 6.2 + 6.2) / 4) = (5.47, 4.95) um. Switch B holds the other four positions and lands on the same point:
 
@@ -127,7 +131,11 @@ As an example, here is the centroid check on `cuapair_swpair_w8` (`ABBA/BAAB`, f
     centroid: {GB D S} to {GA D S}: dx 0.0000 dy 0.0000 um
     centroid: pass, largest offset 0.0000 um against 0.005 um
 
-With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` becomes `BABABABABABABABA`. The check then reports a largest offset of 0.2400 um, half the 0.48 um finger pitch, and fails. With the `ring_gap` patch, the top segment of every ring is missing, and the ring check reports where the fill leaves the cell, for example `p+ tap open: the fill from (12.430, 6.450) leaves the ring at (8.3500, 20.9000) um` for `cuapair_swpair_w120`.
+With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` becomes `BABABABABABABABA`. The check then reports a largest offset of 0.2400 um, half the 0.48 um finger pitch, and fails. With the `ring_gap` patch, the top segment of every ring is missing, and the ring check reports where the fill leaves the cell, for example `p+ tap open: the fill from (12.430, 6.450) leaves the ring at (8.3500, 20.9000) um` for `cuapair_swpair_w120`. Three more patches plant the kinds of fault that once slipped past the checks:
+
+- `ring_corner`: the left and right tap bands stop at the inside corners, so the tap bands meet only at corner points; li and met1 are whole. On `cuapair_swpair_w8`: `ring: p+ tap open: the fill from (6.670, 3.700) leaves the ring at (10.4400, 9.4000) um, where two of its rectangles meet only at a corner`.
+- `well_gap`: a gap of one grid step across the top band of every n ring's well, under a whole tap, li and met1. On `cuapair_ring_n10x10`: `ring: n-well of the n+ tap open: the fill from (6.000, 6.000) leaves the ring at (6.0025, 12.0000) um`.
+- `dummy_long`: the left dummy of the upper row drawn 0.17 um long beside fingers of 0.15 um. On `cuapair_swpair_w8`: `dummies: row 1: the dummy on VSS at (4.270, 6.200) is w 2.000 l 0.170 um, but the matched fingers are w 2.000 l 0.150 um`.
 
 ## Sign-off
 
