@@ -3,6 +3,8 @@
 namespace eval params {
     variable built {swpair ring}
     variable planned {diffpair mirror mimarray}   ;# refused as not built yet
+    variable numbers {w h l fingers dummies}
+    variable counts {fingers dummies}
 }
 
 proc params::load {path} {
@@ -45,6 +47,20 @@ proc params::number {params key} {
     return $value
 }
 
+# A plain decimal (digits with an optional fraction) in its one written form, without leading
+# zeros, trailing fraction zeros or a bare point. Tcl's expr reads 010 as octal and takes 0x10
+# or 2e0 as numbers too, so any other form stops with the key's name.
+proc params::decimal {key value} {
+    if {![regexp {^([0-9]+)(?:\.([0-9]+))?$} $value -> whole fraction]} {
+        error "$key '$value' is not a plain decimal number (digits with an optional fraction, such as 7.5)"
+    }
+    set whole [string trimleft $whole 0]
+    set fraction [string trimright $fraction 0]
+    if {$whole eq ""} { set whole 0 }
+    if {$fraction eq ""} { return $whole }
+    return $whole.$fraction
+}
+
 proc params::kit_device {device} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set, so device '$device' cannot be looked up in the kit"
@@ -58,6 +74,8 @@ proc params::kit_device {device} {
 proc params::check {params stem} {
     variable built
     variable planned
+    variable numbers
+    variable counts
 
     if {![dict exists $params kind]} {
         error "key 'kind' is missing (one of: $built)"
@@ -80,6 +98,16 @@ proc params::check {params stem} {
         if {$value eq ""} {
             error "key '$key' is missing for kind $kind"
         }
+    }
+
+    # numbers in their written form from here on
+    dict for {key value} $full {
+        if {$key ni $numbers} continue
+        set value [decimal $key $value]
+        if {$key in $counts && ![string is digit $value]} {
+            error "$key '[dict get $full $key]' is not a whole number"
+        }
+        dict set full $key $value
     }
 
     set name [dict get $full name]

@@ -1,6 +1,6 @@
 # Dict checks of the generator, run in plain tclsh
 
-foreach part {rules shapes params route ring swpair} {
+foreach part {rules shapes params route ring swpair views} {
     source cells/$part.tcl
 }
 
@@ -110,6 +110,54 @@ named_test params-ring-small "a ring just below its least inside is refused" -bo
 named_test params-ring-type "an unknown ring type is refused" -body {
     check_case cuapair_ring_kind
 } -result "error: ring 'x' is not one of: p n pn"
+
+# numbers: plain decimals only, each written in one form
+named_test params-decimal-form "a plain decimal is written without leading zeros, trailing fraction zeros or a bare point" -body {
+    set written {}
+    foreach value {2.0 7.5 0.15 010 0 0.0 00.50 12.3450 120} {
+        lappend written [params::decimal w $value]
+    }
+    set written
+} -result {2 7.5 0.15 10 0 0 0.5 12.345 120}
+
+named_test params-decimal-dict "leading and trailing zeros reach the checked dict as decimals, so 010 fingers are ten" -body {
+    set full [params::check [params::load tests/cases/cuapair_swpair_leading.tcl] cuapair_swpair_leading]
+    list [dict get $full w] [dict get $full l] [dict get $full fingers] [dict get $full dummies]
+} -result {2.5 0.15 10 1}
+
+named_test params-decimal-spice "the SPICE view of 010 fingers of 02.50/0.150 um holds ten switches a side at w=2.5 l=0.15" -body {
+    set spice [views::spice [params::check [params::load tests/cases/cuapair_swpair_leading.tcl] cuapair_swpair_leading]]
+    list [regexp -all -line {^XA\d+ D GA S VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15$} $spice] \
+        [regexp -all -line {^XB\d+ D GB S VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15$} $spice] \
+        [regexp -all -line {^XDUM\d+ S VSS S VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15$} $spice] \
+        [regexp -all {w=|l=} $spice]
+} -result {10 10 4 48}
+
+named_test params-decimal-ring "a ring of 10.0 by 010 um is read as 10 by 10" -body {
+    set full [params::check [params::load tests/cases/cuapair_ring_leading.tcl] cuapair_ring_leading]
+    list [dict get $full w] [dict get $full h]
+} -result {10 10}
+
+foreach {case key value} {
+    hex            fingers 0x10
+    plus           w       +2
+    exponent       w       2e0
+    point          w       2.
+    bare_fraction  l       .15
+    comma          w       2,5
+} {
+    named_test params-decimal-$case "$key '$value' is not a plain decimal and is refused by its key" -body {
+        check_case cuapair_swpair_$case
+    } -result "error: $key '$value' is not a plain decimal number (digits with an optional fraction, such as 7.5)"
+}
+
+named_test params-decimal-ring-hex "a ring's h of 0x0a is refused by its key" -body {
+    check_case cuapair_ring_hex
+} -result "error: h '0x0a' is not a plain decimal number (digits with an optional fraction, such as 7.5)"
+
+named_test params-half-dummy "dummies of 1.5 is refused as not a whole number" -body {
+    check_case cuapair_swpair_half_dummy
+} -result "error: dummies '1.5' is not a whole number"
 
 # unreadable input
 named_test params-missing "a missing params file is refused" -body {
