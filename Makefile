@@ -1,5 +1,18 @@
 # cuapair-cells: views, layout checks and sign-off
 
+# Every path is taken from the project's root, so make started in another folder
+# (make -f ROOT/Makefile) runs itself again there
+ROOT := $(patsubst %/,%,$(dir $(realpath $(lastword $(MAKEFILE_LIST)))))
+ifneq ($(realpath $(CURDIR)),$(ROOT))
+
+.PHONY: from-root $(MAKECMDGOALS)
+from-root:
+	@$(MAKE) --no-print-directory -C $(ROOT) $(MAKECMDGOALS)
+$(filter-out from-root,$(MAKECMDGOALS)): from-root
+	@:
+
+else
+
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -7,32 +20,54 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(sort $(basename $(notdir $(wildcard params/*.tcl))))
 GENERATOR := $(wildcard cells/*.tcl)
+VIEWS = build/mag/$(1).mag build/views/spice/$(1).spice build/views/lef/$(1).lef
 MAGS := $(CELLS:%=build/mag/%.mag)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells views check listed configs test signoff pictures analysis rejection clean
+# The listed check reads every configuration, whatever CONFIGS is set to
+override EVERY_CONFIG := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(EVERY_CONFIG)
+SIGNOFFS := $(EVERY_CONFIG:signoff/%.toml=signoff-%)
+
+.PHONY: all cells views check listed configs test signoff $(SIGNOFFS) pictures analysis rejection clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
+# views of a dict that is no longer in params/ are removed, as a build from scratch would have none
+STALE := $(filter-out $(foreach cell,$(CELLS),$(call VIEWS,$(cell))), \
+	$(wildcard build/mag/*.mag build/views/spice/*.spice build/views/lef/*.lef))
+
 cells: $(MAGS)
+	@$(if $(STALE),rm -f $(STALE))
 
 # Cells depend on the kit's magicrc, so a new kit redraws them. Without a kit every cell is
 # remade, and the generator removes its old views and stops with a message that names PDK_ROOT.
 KIT := $(or $(wildcard $(MAGICRC)),no-kit)
 .PHONY: no-kit
 
-# one Magic run writes all three views of a cell
+# One Magic run writes all three views of a cell. The old views are removed first, so a view
+# that is there after Magic returns was written by this run. Magic reads commands from standard
+# input when a script stops on an error, so /dev/null keeps it from waiting at a prompt.
 build/mag/%.mag build/views/spice/%.spice build/views/lef/%.lef: params/%.tcl $(GENERATOR) $(KIT)
 	@mkdir -p build/log
 	@echo "generate $*"
-	@CUAPAIR_CELL=$* $(MAGIC) cells/generate.tcl > build/log/$*.generate.log 2>&1 \
+	@rm -f $(call VIEWS,$*)
+	@CUAPAIR_CELL=$* $(MAGIC) cells/generate.tcl < /dev/null > build/log/$*.generate.log 2>&1 \
 		|| { grep '^generate:' build/log/$*.generate.log >&2 || tail -5 build/log/$*.generate.log >&2; exit 1; }
+	@for view in $(call VIEWS,$*); do \
+		[ -f $$view ] || { echo "generate: $*: Magic returned without writing $$view" >&2; \
+			tail -5 build/log/$*.generate.log >&2; rm -f $(call VIEWS,$*); exit 1; }; \
+	done
+
+# views/ holds exactly the views of the dicts in params/
+UNKNOWN_VIEWS := $(filter-out $(CELLS:%=views/spice/%.spice) $(CELLS:%=views/lef/%.lef), \
+	$(wildcard views/spice/* views/lef/*))
 
 views: cells
 	@mkdir -p views/spice views/lef
-	cp build/views/spice/*.spice views/spice/
-	cp build/views/lef/*.lef views/lef/
+	$(if $(UNKNOWN_VIEWS),rm -f $(UNKNOWN_VIEWS))
+	cp $(CELLS:%=build/views/spice/%.spice) views/spice/
+	cp $(CELLS:%=build/views/lef/%.lef) views/lef/
 
 # layout checks read back from the flattened layout
 FLATS := $(CELLS:%=build/checks/%.flat)
@@ -47,7 +82,7 @@ check: $(FLATS)
 
 # every dict is a cell of a configuration, and every listed cell has a dict
 listed:
-	@tclsh checks/listed.tcl $(CONFIGS)
+	@tclsh checks/listed.tcl $(EVERY_CONFIG)
 
 # the configurations that make and CI sign off
 configs:
@@ -58,6 +93,10 @@ test: check listed
 
 signoff: check listed
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# one configuration, signoff-NAME for signoff/NAME.toml
+$(SIGNOFFS): signoff-%: check listed
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build
@@ -78,3 +117,5 @@ analysis: cells
 # 1x rejection over the sign-off's mismatch samples at the five corners (not in CI), written to doc/results
 rejection: cells
 	tclsh analysis/rejection_study.tcl
+
+endif

@@ -1,21 +1,48 @@
-# Draws one primitive from params/NAME.tcl into build/mag, build/views/spice and build/views/lef.
-# Run in Magic from the project root: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC cells/generate.tcl
+# Draws one primitive from params/NAME.tcl into build/mag, build/views/spice and build/views/lef of the project.
+# Run in Magic from any folder: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC ROOT/cells/generate.tcl
 
 namespace eval generate {
     variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
 }
 
-foreach part {rules shapes params route device ring swpair views} {
-    source [file join $generate::here $part.tcl]
+proc generate::parts {} {
+    variable here
+    foreach part {rules shapes params route device ring swpair views} {
+        uplevel #0 [list source [file join $here $part.tcl]]
+    }
+}
+
+# A path under the project's root
+proc generate::path {relative} {
+    variable root
+    return [file join $root $relative]
 }
 
 proc generate::outputs {name} {
     return [list build/mag/$name.mag build/views/spice/$name.spice build/views/lef/$name.lef]
 }
 
+# Each view is written under a hidden name beside its own, which no *.mag or *.spice glob picks up
+proc generate::temporary {relative} {
+    return [file join [file dirname $relative] .[file tail $relative]]
+}
+
+# Removes every view of the cell, finished or not, and returns those that are still there
+proc generate::clear {name} {
+    set left {}
+    foreach relative [outputs $name] {
+        foreach candidate [list $relative [temporary $relative]] {
+            catch {file delete [path $candidate]}
+            if {[file exists [path $candidate]]} { lappend left $candidate }
+        }
+    }
+    return $left
+}
+
 # Geometry and view texts of one cell, in plain Tcl
 proc generate::build {name} {
-    set params [params::check [params::load params/$name.tcl] $name]
+    set params [params::check [params::load [path params/$name.tcl]] $name]
     shapes::reset
     ::[dict get $params kind]::draw $params
     lassign [shapes::bbox] x1 y1
@@ -29,8 +56,9 @@ proc generate::place_box {x1 y1 x2 y2} {
     magic::box {*}$corners
 }
 
-# Magic paints layers before contacts, so each contact lands on its layers
-proc generate::draw {name} {
+# Magic paints layers before contacts, so each contact lands on its layers.
+# Magic's save reports a file it cannot write only on its console, so the file is looked for.
+proc generate::draw {name relative} {
     set order {nwell ndiff psd nsd poly nfetlvt nfet li m1 m2 ndc psc nsc pc mcon via1}
     foreach rect $shapes::rects {
         if {[lindex $rect 0] ni $order} {
@@ -53,35 +81,59 @@ proc generate::draw {name} {
         magic::label $net c $layer
         magic::port make [incr index]
     }
-    magic::save build/mag/$name
+    magic::save [path $relative]
+    if {![file exists [path $relative]]} {
+        error "Magic could not write $relative"
+    }
 }
 
-proc generate::write {path text} {
-    set channel [open $path w]
+proc generate::write {relative text} {
+    set channel [open [path $relative] w]
     puts -nonewline $channel $text
     close $channel
 }
 
+# The three views are moved into place only once all of them are written
 proc generate::main {name} {
-    foreach path [outputs $name] { file delete $path }
+    if {[llength [clear $name]]} {
+        error "a view of an earlier run cannot be removed, so the cell is not drawn"
+    }
     rules::check_tech
     set views [build $name]
-    foreach folder {build/mag build/views/spice build/views/lef} { file mkdir $folder }
-    draw $name
-    write build/views/spice/$name.spice [dict get $views spice]
-    write build/views/lef/$name.lef [dict get $views lef]
+    foreach folder {build/mag build/views/spice build/views/lef} { file mkdir [path $folder] }
+    lassign [outputs $name] mag spice lef
+    draw $name [temporary $mag]
+    write [temporary $spice] [dict get $views spice]
+    write [temporary $lef] [dict get $views lef]
+    foreach relative [outputs $name] {
+        file rename [path [temporary $relative]] [path $relative]
+    }
 }
 
-if {[info commands magic::tech] ne "" || [info commands tech] ne ""} {
-    if {![info exists ::env(CUAPAIR_CELL)]} {
-        puts stderr "generate: set CUAPAIR_CELL to the cell's name"
-        exit 2
-    }
-    if {[catch {generate::main $::env(CUAPAIR_CELL)} message]} {
-        foreach path [generate::outputs $::env(CUAPAIR_CELL)] { file delete $path }
-        puts stderr "generate: $::env(CUAPAIR_CELL): $message"
-        if {[info exists ::env(CUAPAIR_DEBUG)]} { puts stderr $::errorInfo }
-        exit 1
-    }
-    quit -noprompt
+if {[info commands magic::tech] eq "" && [info commands tech] eq ""} {
+    generate::parts
+    return
 }
+
+if {![info exists ::env(CUAPAIR_CELL)]} {
+    puts stderr "generate: set CUAPAIR_CELL to the cell's name"
+    exit 2
+}
+
+# Any error, in a part as it is sourced too, removes every view of the cell and ends Magic
+# with status 1. An error that reached Magic would end the script with status 0.
+if {[catch {
+    generate::parts
+    generate::main $::env(CUAPAIR_CELL)
+} message options]} {
+    catch {
+        puts stderr "generate: $::env(CUAPAIR_CELL): $message"
+        set left [generate::clear $::env(CUAPAIR_CELL)]
+        if {[llength $left]} {
+            puts stderr "generate: $::env(CUAPAIR_CELL): [join $left {, }] cannot be removed"
+        }
+        if {[info exists ::env(CUAPAIR_DEBUG)]} { puts stderr [dict get $options -errorinfo] }
+    }
+    exit 1
+}
+quit -noprompt

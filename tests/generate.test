@@ -12,16 +12,28 @@ proc scratch {name cases} {
     return $dir
 }
 
-proc run_make {dir args} {
-    set status [catch {exec make -C $dir {*}$args 2>@1} output options]
+# Status and output of a command, which reads nothing, so that a prompt cannot hold up a run
+proc run {args} {
+    set status [catch {exec {*}$args < /dev/null 2>@1} output options]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "make did not run: $output"
+            error "[lindex $args 0] did not run: $output"
         }
         set status [lindex $code 2]
     }
     return [list $status $output]
+}
+
+proc run_make {dir args} {
+    return [run make -C $dir {*}$args]
+}
+
+# The generator of the scratch copy dir, started in folder, as user if one is given
+proc run_generator {folder dir name {user {}}} {
+    set magicrc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    return [run {*}$user env CUAPAIR_CELL=$name sh -c \
+        "cd $folder && magic -dnull -noconsole -rcfile $magicrc $dir/cells/generate.tcl"]
 }
 
 proc views_of {dir name} {
@@ -32,14 +44,15 @@ proc views_of {dir name} {
     return $found
 }
 
-# every file under the named folders of a scratch copy
+# every file under the named folders of a scratch copy, hidden ones too
 proc files_under {dir args} {
     set found {}
     set pending {}
     foreach folder $args { lappend pending $dir/$folder }
     while {[llength $pending]} {
         set pending [lassign $pending current]
-        foreach path [glob -nocomplain -directory $current *] {
+        foreach path [glob -nocomplain -directory $current * .*] {
+            if {[file tail $path] in {. ..}} continue
             if {[file isdirectory $path]} {
                 lappend pending $path
             } else {
@@ -95,11 +108,8 @@ named_test generate-missing-params "make fails for a cell with no params file" -
 
 named_test generate-missing-params-direct "the generator itself fails for a cell with no params file" -body {
     set dir [scratch missing_direct {}]
-    set magicrc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-    set status [catch {
-        exec env CUAPAIR_CELL=cuapair_swpair_absent sh -c "cd $dir && magic -dnull -noconsole -rcfile $magicrc cells/generate.tcl" 2>@1
-    } output]
-    list $status [string match "*no params file params/cuapair_swpair_absent.tcl*" $output]
+    lassign [run_generator $dir $dir cuapair_swpair_absent] status output
+    list $status [string match "*no params file *params/cuapair_swpair_absent.tcl*" $output]
 } -result {1 1}
 
 named_test generate-clears-stale "a refused dict removes views left by an earlier build" -body {
@@ -159,3 +169,186 @@ named_test generate-pdk-stale "a build with an empty PDK_ROOT removes the views 
     list $good $before [expr {$status != 0}] [string match "*PDK_ROOT*" $output] $left \
         $again [llength [files_under $dir build/mag build/views]] $tech
 } -result {0 6 1 1 {} 0 6 {tech sky130A}}
+
+# Views from an earlier build, an hour old, so that make draws the cell again
+proc old_views {dir name} {
+    foreach folder {build/mag build/views/spice build/views/lef} { file mkdir $dir/$folder }
+    foreach path [list build/mag/$name.mag build/views/spice/$name.spice build/views/lef/$name.lef] {
+        close [open $dir/$path w]
+        file mtime $dir/$path [expr {[clock seconds] - 3600}]
+    }
+}
+
+# an error anywhere in the generator stops make and leaves no view
+named_test generate-part-error "an error raised as a part of the generator is sourced stops make with its message and removes the old views" -body {
+    set dir [scratch part_error {cuapair_ring_least}]
+    old_views $dir cuapair_ring_least
+    set channel [open $dir/cells/shapes.tcl a]
+    puts $channel {error "shapes.tcl is broken on purpose"}
+    close $channel
+    lassign [run_make $dir cells] status output
+    list [expr {$status != 0}] [string match "*generate: cuapair_ring_least: shapes.tcl is broken on purpose*" $output] \
+        [files_under $dir build/mag build/views]
+} -result {1 1 {}}
+
+named_test generate-silent-magic "make fails when Magic returns 0 without writing the views, and leaves none" -body {
+    set dir [scratch silent_magic {cuapair_ring_least}]
+    old_views $dir cuapair_ring_least
+    set channel [open $dir/cells/generate.tcl w]
+    puts $channel "quit -noprompt"
+    close $channel
+    lassign [run_make $dir cells] status output
+    list [expr {$status != 0}] \
+        [string match "*generate: cuapair_ring_least: Magic returned without writing build/mag/cuapair_ring_least.mag*" $output] \
+        [files_under $dir build/mag build/views]
+} -result {1 1 {}}
+
+# Root ignores a folder's write bits, so when the tests run as root the read-only cases run
+# make and Magic as the unprivileged user 65534 on a scratch copy handed over to it
+proc unprivileged {} {
+    if {[exec id -u] == 0} {
+        return {setpriv --reuid=65534 --regid=65534 --clear-groups}
+    }
+    return {}
+}
+
+proc hand_over {dir} {
+    if {[exec id -u] == 0} {
+        exec chown -R 65534:65534 $dir
+    }
+}
+
+# A scratch copy whose folder of one view refuses writes; an error unless it really does,
+# so that a test cannot pass on a folder that takes the views after all
+proc read_only {dir folder} {
+    file mkdir $dir/build/log $dir/build/mag $dir/build/views/spice $dir/build/views/lef
+    hand_over $dir
+    file attributes $dir/$folder -permissions a-w
+    foreach {probe refused} [list $folder 1 build/log 0] {
+        set written [expr {![catch {exec {*}[unprivileged] touch $dir/$probe/.probe 2>@1}]}]
+        file delete $dir/$probe/.probe
+        if {$written == $refused} {
+            error "the unprivileged user [expr {$refused ? "can" : "cannot"}] write into $probe"
+        }
+    }
+}
+
+proc writable {dir folder} {
+    file attributes $dir/$folder -permissions u+w
+}
+
+foreach folder {build/mag build/views/spice build/views/lef} {
+    set tail [file tail $folder]
+    named_test generate-read-only-$tail "with $folder read-only, make fails with the generator's message and leaves no view" -body {
+        set dir [scratch read_only_$tail {cuapair_ring_least}]
+        read_only $dir $folder
+        lassign [run {*}[unprivileged] make -C $dir cells] status output
+        list [expr {$status != 0}] [string match "*generate: cuapair_ring_least: *" $output] \
+            [files_under $dir build/mag build/views]
+    } -cleanup {
+        writable $dir $folder
+    } -result {1 1 {}}
+}
+
+# An old view in a folder that refuses writes cannot be removed, so make and the generator
+# name it and remove the cell's other views
+foreach {folder left} {
+    build/mag       build/mag/cuapair_ring_least.mag
+    build/views/lef build/views/lef/cuapair_ring_least.lef
+} {
+    set tail [file tail $folder]
+    named_test generate-read-only-$tail-old "with old views and $folder read-only, make fails naming the old view there, and removes the others" -body {
+        set dir [scratch read_only_old_$tail {cuapair_ring_least}]
+        old_views $dir cuapair_ring_least
+        read_only $dir $folder
+        lassign [run {*}[unprivileged] make -C $dir -B cells] status output
+        list [expr {$status != 0}] [string match "*$left*" $output] [views_of $dir cuapair_ring_least]
+    } -cleanup {
+        writable $dir $folder
+    } -result [list 1 1 $left]
+
+    named_test generate-read-only-$tail-old-direct "with old views and $folder read-only, the generator fails naming the old view there, and removes the others" -body {
+        set dir [scratch read_only_old_direct_$tail {cuapair_ring_least}]
+        old_views $dir cuapair_ring_least
+        read_only $dir $folder
+        lassign [run_generator $dir $dir cuapair_ring_least [unprivileged]] status output
+        list $status [string match "*generate: cuapair_ring_least: $left cannot be removed*" $output] \
+            [views_of $dir cuapair_ring_least]
+    } -cleanup {
+        writable $dir $folder
+    } -result [list 1 1 $left]
+}
+
+# make views: views/ holds exactly the views of the dicts, and build/ none of a removed dict
+named_test generate-views-exact "make views removes the views of a dict that is gone, and of no dict at all" -body {
+    set dir [scratch views_exact {cuapair_ring_least cuapair_ring_leading}]
+    file mkdir $dir/views/spice $dir/views/lef
+    close [open $dir/views/spice/cuapair_ring_never.spice w]
+    close [open $dir/views/lef/cuapair_ring_never.lef w]
+    set first [lindex [run_make $dir views] 0]
+    set before [files_under $dir views]
+    file delete $dir/params/cuapair_ring_leading.tcl
+    set second [lindex [run_make $dir views] 0]
+    list $first $before $second [files_under $dir views] [files_under $dir build/mag build/views]
+} -result [list 0 \
+    {views/lef/cuapair_ring_leading.lef views/lef/cuapair_ring_least.lef views/spice/cuapair_ring_leading.spice views/spice/cuapair_ring_least.spice} \
+    0 {views/lef/cuapair_ring_least.lef views/spice/cuapair_ring_least.spice} \
+    {build/mag/cuapair_ring_least.mag build/views/lef/cuapair_ring_least.lef build/views/spice/cuapair_ring_least.spice}]
+
+# Make and the generator started in an empty folder write only under the project's root
+proc empty_folder {name} {
+    set folder [file normalize $::scratch/$name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+foreach {how option} {file -f directory -C} {
+    named_test generate-elsewhere-make-$how "make $option ROOT started in an empty folder builds under the root and writes nothing there" -body {
+        set dir [file normalize [scratch elsewhere_$how {cuapair_ring_least}]]
+        set here [empty_folder elsewhere_$how.cwd]
+        set target [expr {$option eq "-f" ? "$dir/Makefile" : $dir}]
+        lassign [run sh -c "cd $here && make $option $target cells"] status output
+        list $status [files_under $dir build/mag build/views] [files_under $here .]
+    } -result {0 {build/mag/cuapair_ring_least.mag build/views/lef/cuapair_ring_least.lef build/views/spice/cuapair_ring_least.spice} {}}
+}
+
+named_test generate-elsewhere-direct "the generator started in an empty folder reads and writes under the root and writes nothing there" -body {
+    set dir [file normalize [scratch elsewhere_direct {cuapair_ring_least}]]
+    set here [empty_folder elsewhere_direct.cwd]
+    lassign [run_generator $here $dir cuapair_ring_least] status output
+    list $status [files_under $dir build/mag build/views] [files_under $here .]
+} -result {0 {build/mag/cuapair_ring_least.mag build/views/lef/cuapair_ring_least.lef build/views/spice/cuapair_ring_least.spice} {}}
+
+# signing off one configuration
+proc every_config {} {
+    return [lsort [lsearch -all -inline -not [glob signoff/*.toml] *.limits.toml]]
+}
+
+proc signoff_project {name} {
+    set dir [scratch $name {}]
+    foreach folder {checks signoff blocks} { file copy $folder $dir/$folder }
+    foreach path [glob params/*.tcl] { file copy $path $dir/params/ }
+    return $dir
+}
+
+foreach config {primitives shm2x} {
+    set other [expr {$config eq "shm2x" ? "primitives" : "shm2x"}]
+    named_test generate-signoff-$config "make signoff-$config runs the layout checks and the listed check over every configuration, then signs off signoff/$config.toml alone" -body {
+        set dir [signoff_project signoff_$config]
+        lassign [run_make $dir -n signoff-$config] status output
+        set lines [split $output \n]
+        set listed [lsearch -regexp $lines "^tclsh checks/listed.tcl( signoff/\\S+)+$"]
+        set read [lsort [lrange [lindex $lines $listed] 2 end]]
+        set checks [lsearch -glob $lines "tclsh checks/run.tcl *"]
+        set run [lsearch -exact $lines "signoff run signoff/$config.toml"]
+        list $status [expr {$read eq [every_config]}] [expr {$checks >= 0 && $run > $listed && $run > $checks}] \
+            [lsearch -glob $lines "signoff run *$other*"]
+    } -result {0 1 1 -1}
+}
+
+named_test generate-signoff-configs "make CONFIGS=signoff/primitives.toml listed still reads every configuration and passes" -body {
+    set dir [signoff_project signoff_configs]
+    lassign [run_make $dir CONFIGS=signoff/primitives.toml listed] status output
+    list $status [string match "*listed: pass, * in [llength [every_config]] configuration(s)*" $output]
+} -result {0 1}
