@@ -1,8 +1,10 @@
 # Every dict in params/ and every block in blocks/ is a cell of some sign-off configuration, and every
 # listed cell has one of them.
-# Run from the project root: tclsh checks/listed.tcl signoff/NAME.toml ...
+# Run from any folder: tclsh ROOT/checks/listed.tcl signoff/NAME.toml ..., each path taken from the root
 
-namespace eval listed {}
+namespace eval listed {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 proc listed::strings {path number text} {
     set names {}
@@ -101,6 +103,7 @@ proc listed::check {dicts configs {blocks {}}} {
 }
 
 proc listed::main {configs} {
+    cd $listed::root
     set dicts {}
     foreach path [glob -nocomplain params/*.tcl] {
         lappend dicts [file rootname [file tail $path]]

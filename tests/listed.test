@@ -68,15 +68,30 @@ named_test listed-no-configuration "no configuration at all fails" -body {
     listed_case {cuapair_a}
 } -result {error: no sign-off configuration is given}
 
-# the command on a scratch project that holds one dict more than its configuration lists
-named_test listed-command "the command fails and names a dict that no configuration lists" -body {
-    set dir $::scratch/listed
+# the command on a scratch copy of the project's dicts, blocks and configurations
+proc listed_project {name} {
+    set dir [file normalize $::scratch/$name]
     file delete -force $dir
     file mkdir $dir/params $dir/signoff
-    file copy checks $dir/checks
-    foreach path [glob params/*.tcl] { file copy $path $dir/params/ }
-    file copy signoff/primitives.toml $dir/signoff/
+    foreach folder {checks blocks} { file copy $folder $dir/$folder }
+    foreach path [glob params/*.tcl signoff/*.toml] { file copy $path $dir/$path }
+    return $dir
+}
+
+named_test listed-command "the command fails and names a dict that no configuration lists" -body {
+    set dir [listed_project listed]
     close [open $dir/params/cuapair_ring_p12x12.tcl w]
     set status [catch {exec sh -c "cd $dir && tclsh checks/listed.tcl signoff/primitives.toml" 2>@1} output]
     list $status [string match "*cuapair_ring_p12x12: params/cuapair_ring_p12x12.tcl is in no configuration*" $output]
 } -result {1 1}
+
+named_test listed-elsewhere "the command started in an empty folder reads the root's dicts, blocks and configurations, and writes nothing there" -body {
+    set dir [listed_project listed_elsewhere]
+    set here $::scratch/listed_elsewhere.cwd
+    file delete -force $here
+    file mkdir $here
+    set configs [lsearch -all -inline -not [glob -directory $dir -tails signoff/*.toml] *.limits.toml]
+    set status [catch {exec sh -c "cd $here && tclsh $dir/checks/listed.tcl $configs" 2>@1} output]
+    list $status [string match "listed: pass, [llength [glob params/*.tcl]] primitive cells and *" $output] \
+        [lsort [glob -nocomplain -directory $here -tails * .*]]
+} -result {0 1 {. ..}}
