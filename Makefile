@@ -74,7 +74,7 @@ FLATS := $(CELLS:%=build/checks/%.flat)
 
 build/checks/%.flat: build/mag/%.mag checks/flatten.tcl $(KIT)
 	@mkdir -p build/log build/checks
-	@CUAPAIR_CELL=$* $(MAGIC) checks/flatten.tcl > build/log/$*.flatten.log 2>&1 \
+	@CUAPAIR_CELL=$* $(MAGIC) checks/flatten.tcl < /dev/null > build/log/$*.flatten.log 2>&1 \
 		|| { grep '^flatten:' build/log/$*.flatten.log >&2 || tail -5 build/log/$*.flatten.log >&2; exit 1; }
 
 check: $(FLATS)
