@@ -10,7 +10,7 @@ The mixer, `cuapair_shm2x`, exists so far as a SPICE schematic kept as source, `
 
 The project installs no EDA tool of its own. Magic, Netgen, ngspice, KLayout and the `signoff` command are expected on `PATH`, as they are on the project's build machine (Magic 8.3.629, Netgen 1.5.321, ngspice 45, KLayout 0.30.8). The sky130A kit is an open_pdks build of the SkyWater SKY130 kit (its `.config/nodeinfo.json` names the open_pdks commit). It is read from `$PDK_ROOT/sky130A`, and `PDK_ROOT` defaults to `/opt/pdk`. The Makefile takes Magic's tech from `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` and the models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. Every cell depends on that magicrc, so a new kit redraws them all. When the kit is missing, the generator removes the cell's old views and stops with a message that names `PDK_ROOT`, and `checks/flatten.tcl` stops the same way. From Debian, `make test` and sign-off need `tcl` (with its own tcltest), `make` and `patch`, and `make analysis` and `make rejection` need `gnuplot`. `.ci/run` installs all four. `make test` stops at once with one line when `magic`, `ngspice` or `make` is missing.
 
-A single cell is built with `make build/mag/NAME.mag`, which writes its layout and its SPICE and LEF views from `params/NAME.tcl`. `make build/checks/NAME.flat` then reads it back, and `tclsh checks/run.tcl NAME` runs its layout checks. A new dict in `params/` must also be listed in a configuration in `signoff/`, or `make test` fails and names it; `doc/primitives.md` gives every step of adding a primitive, with an example. Numbers in a dict are plain decimals (`7.5`, `0.15`, `16`), and any other form (`0x10`, `+2`, `2e0`) stops the generator with the key's name. A cell whose build fails in any way is left with none of its views, so a failed `make` never leaves an old view behind. After a failed build, `make clean` removes everything under `build/`, so the next `make` starts from the dicts. The Makefile and every script take their paths from the project's root, so they can be started from any folder, and the unit tests write only into a temporary folder of their own, which the run removes.
+A single cell is built with `make build/mag/NAME.mag`, which writes its layout and its SPICE and LEF views from `params/NAME.tcl`. `make build/checks/NAME.flat` then reads it back, and `tclsh checks/run.tcl NAME` runs its layout checks. A new dict in `params/` must also be listed in a configuration in `signoff/`, or `make test` fails and names it; `doc/primitives.md` gives every step of adding a primitive, with an example. Numbers in a dict are plain decimals (`7.5`, `0.15`, `16`), and any other form (`0x10`, `+2`, `2e0`) stops the generator with the key's name. A cell whose build fails in any way fails `make`, and its views are removed, so no view of an earlier build can pass for a new one. An old view that sits in a folder that refuses writes can't be removed, and the message names it. After a failed build, `make clean` removes everything under `build/`, so the next `make` starts from the dicts. The Makefile and every script take their paths from the project's root, so they can be started from any folder, and the unit tests write only into a temporary folder of their own, which the run removes.
 
 ## Commands
 
