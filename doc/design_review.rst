@@ -267,3 +267,73 @@ The conversion testbench and its measurement were tried as they were built, on t
      - low
      - None needed in the block: the row is judged on the measured samples. The rejection study also runs the conductance analysis on each sample's own gate waveforms, which follows the samples with a correlation of 0.98 to 0.99 and puts the statistic within -0.1 to +2.7 dB of the measured one.
      - ``make rejection`` (``doc/results/rejection.md``), on the samples and seeds of ``signoff run signoff/shm2x.toml``.
+
+Review of the layout checks and the build
+-----------------------------------------
+
+A second random draw of layout faults on the built cells, with a new seed, caught all 48 of its random faults and passed its 12 near-misses, but three kinds of fault outside the draw passed the layout checks (K1 to K3). A trial of the project as a new user would run it found the build cases (G1 to G12). Each was mended at its cause, with a test that failed before the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - K1
+     - A p ring whose tap squares at the four outer corners are erased, so that its bands touch only at the corners, passed the ring check. The fill moved in four directions and could not slip between two squares that meet at a corner, while Magic does not join shapes that touch only at a corner, so the ring is open.
+     - high
+     - The fill also steps diagonally between two wall cells that meet only at a corner, and the report names that corner (``p+ tap open: ... leaves the ring at (5.5000, 5.5000) um, where two of its rectangles meet only at a corner``).
+     - ``ring-corner-pinch``, ``ring-corner-pinch-one`` and the clean ``ring-corner-whole`` in ``make test``; the planted fault ``ring_corner`` (the tap bands of every ring stop short of the corners) is caught by ``make check`` in ``signoff run signoff/primitives.toml``.
+   * - K2
+     - A gap cut across the n-well band of an n ring, with the n+ tap, its li and its met1 whole, passed the ring check, because ``checks/flatten.tcl`` wrote no n-well. The well is what isolates the devices inside.
+     - high
+     - ``checks/flatten.tcl`` writes the n-well rectangles, and the ring check floods the well under each n+ tap as a fourth wall. An n+ tap with no well under it fails.
+     - ``ring-gap-well`` (a gap of one grid step), ``ring-n-no-well``, the clean ``ring-n-clean`` and the ``ring-well-*`` cuts in the built n rings, in ``make test``; the planted fault ``well_gap`` is caught by ``make check`` in ``signoff run signoff/primitives.toml``.
+   * - K3
+     - One dummy finger drawn 0.17 um long beside matched fingers of 0.15 um (DRC-clean) passed the dummies check, which looked only at the dummies' gate nets.
+     - medium
+     - The dummies check compares each dummy's w and l, read from its gate rectangle along and across the row, with the matched fingers of its row and fails on any difference. LVS fails the same layout too: on a copy with the patch, ``signoff run signoff/primitives.toml --only lvs`` failed both switch pairs with ``nfet_01v8_lvt: 4 in the layout, 3 in the schematic (parallel ones as one)``, because the long dummy is not merged with the other dummies. The three rings passed.
+     - ``dummies-long-left``, ``dummies-long-right``, ``dummies-wide`` and ``dummies-vertical-long`` in ``make test``; the planted faults ``dummy_long`` (caught by ``make check``) and ``dummy_long_lvs`` (caught by ``lvs``) in ``signoff run signoff/primitives.toml``.
+   * - G1
+     - An uncaught Tcl error in the generator, such as one raised while a part of ``cells/`` is sourced, left Magic to exit 0, so ``make cells`` succeeded with the cell's old views.
+     - high
+     - The whole generator, the sourcing of its parts included, runs under one catch that exits 1. The make rule removes the cell's views before Magic runs, gives Magic its standard input from ``/dev/null`` and fails when any view is missing afterwards.
+     - ``generate-part-error`` and ``generate-silent-magic`` in ``make test``.
+   * - G2
+     - With ``build/mag`` or ``build/views/lef`` read-only, the generator exited 0 and kept stale views, or deleted the ``.mag`` and ``.spice`` and still exited 0. Magic's ``save`` raises no error on a file it cannot write.
+     - high
+     - Each view is written under a temporary name, checked, and moved into place only when all three exist. Any failure removes the cell's views and names any file that cannot be removed.
+     - ``generate-read-only-*`` in ``make test``, run as an unprivileged user, each after checking that the folder really refuses a write.
+   * - G3
+     - A dict removed from ``params/`` left its views in ``views/`` after ``make views``, so the rebuilt comparison passed in a working tree and failed in CI.
+     - medium
+     - ``make views`` makes ``views/`` exactly the views of the dicts, and ``make cells`` removes the build views of a removed dict.
+     - ``generate-views-exact`` in ``make test``.
+   * - G4
+     - Numbers typed as ``0x10``, ``+2``, ``2e0`` or ``010`` were written into the SPICE view as typed, and Tcl read ``010`` as octal.
+     - medium
+     - Every number of a dict is a plain decimal, read as such and written in one form (``2.0`` as ``2``, ``010`` as ``10``); any other form stops with the key's name. The SPICE view of ``cuapair_swpair_w8`` now says ``w=2``.
+     - ``params-decimal-*`` and ``params-half-dummy`` in ``make test``.
+   * - G5
+     - ``make test`` left ``build/checks/cuapair_swpair_absent.txt`` behind, and other tests wrote under ``build/tests``.
+     - low
+     - Every test writes only under one temporary folder of the run, which the run removes at its end.
+     - ``make test``, with ``checks-run-missing`` on a scratch copy.
+   * - G6
+     - ``make -f ROOT/Makefile`` from another folder, or a script started outside the root, wrote into that folder's ``build/``.
+     - medium
+     - The Makefile runs itself again from its own folder, and every script takes its paths from the project's root.
+     - ``generate-elsewhere-*``, ``listed-elsewhere``, ``checks-run-elsewhere`` and ``flatten-elsewhere`` in ``make test``, each asserting that the folder it ran from stays empty.
+   * - G7
+     - ``make CONFIGS=signoff/primitives.toml signoff`` failed the listed check, so one configuration could not be signed off alone.
+     - low
+     - ``make signoff-NAME`` signs off ``signoff/NAME.toml`` after the layout checks and the listed check, which always reads every configuration.
+     - ``generate-signoff-primitives``, ``generate-signoff-shm2x`` and ``generate-signoff-configs`` in ``make test``.
+   * - G8
+     - With ``ngspice`` missing, ``make test`` printed 48 stack traces.
+     - low
+     - The test runner checks for ``magic``, ``ngspice`` and ``make`` first and stops with one line naming the missing tool.
+     - ``harness-missing-tool`` in ``make test``.
