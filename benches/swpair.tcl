@@ -1,0 +1,138 @@
+# Switch-pair testbench, a command that signoff runs at each corner and sample: on-resistance of
+# each switch and the A/B match of every pair in $SIGNOFF_NETLIST, in one ngspice run
+
+namespace eval swpair {
+    variable prefix cuapair_swpair_
+    variable ports {D S GA GB VSS}
+}
+
+# open's own message names a missing file
+proc swpair::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Every subcircuit of the netlist, in its order, as {cell tag ports}; the tag names the figures
+proc swpair::cells {path} {
+    variable prefix
+    variable ports
+    set cells {}
+    foreach line [split [read_text $path] \n] {
+        if {![regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> cell rest]} continue
+        set found [string toupper [regexp -all -inline {\S+} $rest]]
+        if {$found ne $ports && $found ne [concat $ports VDD]} {
+            error "$cell has ports '$found', not '$ports' with or without VDD"
+        }
+        set tag [string range $cell [string length $prefix] end]
+        if {![string match $prefix* $cell] || ![regexp {^[A-Za-z0-9]+$} $tag]} {
+            error "$cell is not named ${prefix}TAG with a TAG of letters and digits, so its figures have no name"
+        }
+        lappend cells [list $cell $tag $found]
+    }
+    if {[llength $cells] == 0} {
+        error "$path holds no subcircuit"
+    }
+    return $cells
+}
+
+proc swpair::figures {cells} {
+    set names {}
+    foreach entry $cells {
+        set tag [lindex $entry 1]
+        lappend names ron_a_${tag}_ohm ron_b_${tag}_ohm ron_match_${tag}_pct
+    }
+    return $names
+}
+
+# Switch A on for the first operating point and switch B for the second, 10 mV across each.
+# Each R(A) is kept as a string because the second op starts a new plot.
+proc swpair::deck {header netlist cells} {
+    set lines [list "* cuapair switch pairs: on-resistance of each switch and the A/B match" \
+                   ".include $header" ".include $netlist" "" "Vsup sup 0 {vdd}"]
+    foreach entry $cells {
+        lassign $entry cell tag found
+        set nodes [list d_$tag 0 ga_$tag gb_$tag 0]
+        if {"VDD" in $found} { lappend nodes sup }
+        lappend lines "" "X$tag $nodes $cell" "Vd_$tag d_$tag 0 10m" \
+            "Vga_$tag ga_$tag 0 {vdd}" "Vgb_$tag gb_$tag 0 0"
+    }
+
+    lappend lines "" .control "set num_threads = 1" op "let supply = v(sup)"
+    foreach entry $cells {
+        set tag [lindex $entry 1]
+        lappend lines "let ra_$tag = 0.01 / abs(i(vd_$tag))" "set ra_$tag = \$&ra_$tag"
+    }
+    foreach entry $cells {
+        set tag [lindex $entry 1]
+        lappend lines "alter vga_$tag dc = 0" "alter vgb_$tag dc = \$&supply"
+    }
+    lappend lines op
+    foreach entry $cells {
+        set tag [lindex $entry 1]
+        lappend lines "let rb_$tag = 0.01 / abs(i(vd_$tag))" \
+            "let match_$tag = 200 * abs(\$ra_$tag - rb_$tag) / (\$ra_$tag + rb_$tag)" \
+            "echo \"ron_a_${tag}_ohm = \$ra_$tag\"" \
+            "echo \"ron_b_${tag}_ohm = \$&rb_$tag\"" \
+            "echo \"ron_match_${tag}_pct = \$&match_$tag\""
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# The figure lines of an ngspice log, each name once and a number; any error voids the run
+proc swpair::read_log {text names} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && $name in $names} {
+            if {[dict exists $values $name]} {
+                error "$name is printed twice"
+            }
+            if {![string is double -strict $value]} {
+                error "$name = $value is not a number"
+            }
+            dict set values $name $value
+        }
+    }
+    set lines {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "ngspice printed no $name"
+        }
+        lappend lines "$name = [dict get $values $name]"
+    }
+    return $lines
+}
+
+proc swpair::main {} {
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($variable)]} {
+            error "$variable is not set; signoff sets it for a command bench"
+        }
+    }
+    read_text $::env(SIGNOFF_HEADER)
+    set cells [cells $::env(SIGNOFF_NETLIST)]
+
+    set deck [file join $::env(SIGNOFF_DIR) swpair.sp]
+    set log [file join $::env(SIGNOFF_DIR) swpair.log]
+    set channel [open $deck w]
+    puts -nonewline $channel [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $cells]
+    close $channel
+    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
+        error "ngspice failed on $deck, see $log"
+    }
+    foreach line [read_log [read_text $log] [figures $cells]] {
+        puts $line
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch swpair::main message]} {
+        puts stderr "swpair: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,2 @@
+* stand-in for signoff's header: the supply parameter alone
+.param vdd=1.2
