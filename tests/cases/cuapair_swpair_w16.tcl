@@ -1,0 +1,10 @@
+# mid-size switch pair, 4 fingers of 4/0.15 um a switch
+kind     swpair
+name     cuapair_swpair_w16
+device   nfet_01v8_lvt
+w        4.0
+l        0.15
+fingers  4
+pattern  ABBA/BAAB
+dummies  1
+ring     p

@@ -1,6 +1,6 @@
 # Primitives
 
-Each primitive is drawn from a Tcl dict in `params/NAME.tcl`, one cell per file. `cells/generate.tcl` runs in Magic, checks the dict, paints every rectangle with Magic's paint commands and writes three views:
+Each primitive is drawn from a Tcl dict in `params/NAME.tcl`, one cell per file. `cells/generate.tcl` runs in Magic, checks the dict, paints every rectangle with Magic's paint commands and writes three views. A key that the dict leaves out takes the default in its kind's key table below, and a key marked required must be given.
 
 | View | Path | Written from |
 |---|---|---|
@@ -26,13 +26,13 @@ The S/D strips are contacted along their whole width and strapped in met1. Over 
 
 | Key | Meaning | Default | Limits |
 |---|---|---|---|
-| `kind` | `swpair` | | |
-| `name` | cell name, equal to the file's name, with the `cuapair_` prefix | | |
+| `kind` | `swpair` | required | |
+| `name` | cell name, equal to the file's name, with the `cuapair_` prefix | required | `cuapair_swpair_` and a tag of letters and digits, which names the testbench's figures |
 | `device` | kit device | `nfet_01v8_lvt` | `nfet_01v8_lvt` or `nfet_01v8` |
-| `w` | finger width in um | | at least 0.42 (model bin) and 1.12 (room for a D and an S bus over the row, each wide enough for via1), on the 0.005 um grid |
+| `w` | finger width in um | required | at least 0.42 (model bin) and 1.12 (room for a D and an S bus over the row, each wide enough for via1), on the 0.005 um grid |
 | `l` | finger length in um | 0.15 | at least 0.15, on the 0.005 um grid |
-| `fingers` | fingers of each switch | | each of A and B appears exactly this often in `pattern` |
-| `pattern` | gate order, one letter a finger, rows split by `/` | | letters A and B, rows of equal length, one row or an even number of rows |
+| `fingers` | fingers of each switch | required | each of A and B appears exactly this often in `pattern` |
+| `pattern` | gate order, one letter a finger, rows split by `/` | required | letters A and B, rows of equal length, one row or an even number of rows |
 | `dummies` | dummy fingers at each row end | 1 | at least 1 |
 | `ring` | guard ring | `p` | `p` or `pn`, because the nfet bodies need the p+ tap |
 
@@ -56,7 +56,7 @@ The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff ru
 
 *`cuapair_swpair_w120`, rendered by `make pictures`.*
 
-The `swpair` testbench (`benches/swpair.sp`) turns each switch on with its gate at VDD and 10 mV across it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is the one that `signoff run signoff/primitives.toml` wrote on those netlists, at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
+The `swpair` testbench (`benches/swpair.tcl`) is a command that signoff runs at each corner and sample. It takes the switch pairs from the extracted netlist that signoff gives it, in the order of the bench's `cell` list, and writes one ngspice deck that turns each switch on in turn with its gate at VDD and 10 mV across it. For a pair `cuapair_swpair_TAG` it prints `ron_a_TAG_ohm`, `ron_b_TAG_ohm` and `ron_match_TAG_pct`, the difference of the two as a percentage of their mean. A pair must have the ports `D S GA GB VSS`, with `VDD` after them for `ring pn`, which the bench ties to the supply. All pairs share one run because a sample's mismatch draws follow the devices drawn before them, so a pair listed anywhere but at the end would move the figures of the pairs after it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is the one that `signoff run signoff/primitives.toml` wrote on those netlists, at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
 
 | Row | Limit | Worst | Unit | Where |
 |---|---|---|---|---|
@@ -78,12 +78,12 @@ The match rows are run at every corner because mismatch grows as the overdrive f
 
 A `p` ring is a closed p+ tap band on `VSS`. An `n` ring is an n-well band holding a closed n+ tap band on `VDD`. A `pn` ring puts a p ring inside an n ring. Each band carries li and met1 over its whole length and is contacted all round except at the corners. The same code draws the ring of a switch pair, where the ring's inside edge keeps 0.4 um from everything inside it.
 
-| Key | Meaning | Limits |
-|---|---|---|
-| `kind` | `ring` | |
-| `name` | cell name, equal to the file's name | |
-| `w`, `h` | width and height of the opening in um | at least 0.37, on the 0.005 um grid |
-| `ring` | `p`, `n` or `pn` | |
+| Key | Meaning | Default | Limits |
+|---|---|---|---|
+| `kind` | `ring` | required | |
+| `name` | cell name, equal to the file's name, with the `cuapair_` prefix | required | |
+| `w`, `h` | width and height of the opening in um | required | at least 0.37, on the 0.005 um grid |
+| `ring` | `p`, `n` or `pn` | `p` | |
 
 | Band | Width (um) |
 |---|---|
@@ -134,3 +134,88 @@ With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` beco
 `signoff/primitives.toml` lists every cell, and `make listed` (part of `make test` and `make`) fails on a dict in `params/` that no configuration lists, so a new cell can't reach sign-off without its DRC and LVS. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` bench at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
 
 The planted faults `ring_gap` and `pair_off_centroid` are caught by the layout checks above, which signoff runs as `make check` on a patched copy.
+
+## Adding a primitive
+
+A new cell of a kind that is built already needs no change of the generator, the Makefile or the checks. The Makefile builds every dict in `params/`, and `checks/run.tcl` picks the layout checks by the dict's `kind`. The cell's name is given in these places, in this order:
+
+1. `params/NAME.tcl`, the dict, whose `name` equals the file's name.
+2. `signoff/primitives.toml`. A switch pair goes at the end of the `cell` list of the `swpair` bench, and gets a `[[cell]]` table and its datasheet rows before `# Planted faults`. The `[[cell]]` table names the bench that stands in for the logic check, with its reason, and asks for RC extraction. A ring goes into the `cells` list of `[library]`, and needs no bench.
+3. `views/spice/NAME.spice` and `views/lef/NAME.lef`, which `make views` copies from the build. They are committed with the dict, and the sign-off compares them with the views it has just built.
+
+As an example, here is a third switch pair, `cuapair_swpair_w16`, with 4 fingers of 4/0.15 um a switch. Its dict is `params/cuapair_swpair_w16.tcl`:
+
+    # mid-size switch pair, 4 fingers of 4/0.15 um a switch
+    kind     swpair
+    name     cuapair_swpair_w16
+    device   nfet_01v8_lvt
+    w        4.0
+    l        0.15
+    fingers  4
+    pattern  ABBA/BAAB
+    dummies  1
+    ring     p
+
+Its name goes on a line of its own at the end of the `cell` list of the `swpair` bench:
+
+        "cuapair_swpair_w16",
+
+Its `[[cell]]` table and rows follow those of `cuapair_swpair_w120`, just before `# Planted faults`. The limits are scaled from those of `cuapair_swpair_w8`, which has half its width: the on-resistance with 1/W (320 ohm / 2 = 160 ohm) and the mismatch with 1/sqrt(WL) (5 % / sqrt(2) = 3.5 %).
+
+    # cuapair_swpair_w16
+
+    [[cell]]
+    name = "cuapair_swpair_w16"
+    bench = "swpair"
+    reason = "an analog switch pair has no logic function; its on-resistance bench stands in"
+    parasitics = "rc"
+
+    [[spec]]
+    name = "ron_a_w16"
+    about = "On-resistance of switch A of cuapair_swpair_w16"
+    figure = "swpair.ron_a_w16_ohm"
+    max = 160
+    unit = "ohm"
+
+    [[spec]]
+    name = "ron_b_w16"
+    about = "On-resistance of switch B of cuapair_swpair_w16"
+    figure = "swpair.ron_b_w16_ohm"
+    max = 160
+    unit = "ohm"
+
+    [[spec]]
+    name = "ron_match_w16"
+    about = "On-resistance difference of A and B of cuapair_swpair_w16, mean + 3 sigma of 20 mismatch samples"
+    figure = "swpair.ron_match_w16_pct"
+    max = 3.5
+    unit = "%"
+    samples = 20
+    statistic = "3sigma"
+    corners = ["tt", "ss_1v10", "ff_1v32"]
+
+Then, from the project root:
+
+    make check listed
+    make views
+    git add params/cuapair_swpair_w16.tcl signoff/primitives.toml views
+    git commit -m "Switch pair cuapair_swpair_w16"
+    signoff run signoff/primitives.toml
+
+`make check listed` builds the new cell's views, runs its layout checks and confirms that every dict is in a configuration. With this example added, `signoff run signoff/primitives.toml` in the project ended in
+
+    SIGNOFF PASS primitives: 10 passed; not applicable: abutment, routed, liberty, arcs, goals
+
+with 130.1 ohm for either switch and a match of 1.46 % (mean + 3 sigma), both at ss_1v10, while the figures of the other two pairs stayed as in the table of the switch pair section. A cell that stays in the library then gets its row in the cell table of its kind's section, with the size from its LEF and the `area_um2` figure of that run, and its rows in the figures tables. `make test` repeats the example in a temporary copy of the project (the test `newcell-signoff`), as a check that these steps still lead to a pass. That copy has no locked files beside it, so there its lock check is not applicable.
+
+A new kind is named today in five places of the generator and the checks, and then gets a section here with its key, port and cell tables, and cases in `tests/cases/` for `tests/params.test` and `tests/generate.test`.
+
+| File | What the kind adds |
+|---|---|
+| `cells/KIND.tcl` | the procs `KIND::defaults` (every key, "" for a required one), `KIND::check` and `KIND::draw` |
+| `cells/generate.tcl` | the file in the part list, before `views` |
+| `cells/params.tcl` | the kind in `built`, and out of `planned` |
+| `cells/views.tcl` | its ports in `views::ports` and its device lines in `views::spice` |
+| `checks/run.tcl` | its layout checks in the `applies` table |
+
+A kind with datasheet rows also gets a bench of its own in the configuration. Like `benches/swpair.tcl`, it can read its cells from the netlist that signoff gives it, so that a new cell of the kind only adds its name to the bench's `cell` list.
