@@ -70,11 +70,15 @@ doc/pictures/%.png: build/mag/%.mag doc/render.py doc/gds.tcl
 	@CUAPAIR_CELL=$* $(MAGIC) doc/gds.tcl > build/log/$*.gds.log 2>&1
 	klayout -zz -r doc/render.py -rd gds=build/gds/$*.gds -rd png=$@
 
-# conductance study and the block against it (not in CI), written to doc/results
+# conductance study and the block against it (not in CI), written to doc/results. The tools of
+# both are looked for first, so that the second's missing tool does not leave the first rewritten.
 analysis: cells
+	@for tool in signoff ngspice gnuplot; do command -v $$tool > /dev/null \
+		|| { echo "make analysis needs $$tool on PATH, and it is missing" >&2; exit 2; }; done
 	tclsh analysis/block.tcl
 	tclsh analysis/study.tcl
 
-# 1x rejection over the sign-off's mismatch samples at the five corners (not in CI), written to doc/results
+# 1x rejection over the sign-off's mismatch samples at the five corners (not in CI), written to
+# doc/results. REUSE=1 writes the report and its histogram again from the last whole run's samples.
 rejection: cells
-	tclsh analysis/rejection_study.tcl
+	tclsh analysis/rejection_study.tcl $(if $(REUSE),--reuse)

@@ -7,6 +7,7 @@
 source analysis/conductance.tcl
 source benches/lib/conversion.tcl
 source analysis/gates.tcl
+source analysis/results.tcl
 
 set corner tt
 set kit_corner {process tt temp 27}
@@ -15,14 +16,10 @@ set agreement_db 1.5
 set run_dir build/signoff/shm2x.sim.conversion/spec/conversion/$corner
 set work build/analysis/block
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+results::require block {signoff ngspice}
+set report [results::stage $work/report]
 
 # the block's record at tt
-file mkdir $work
 if {[catch {exec signoff sim signoff/shm2x.toml conversion --corner $corner --schematic --samples 0 > $work/sim.log 2>@1} message]} {
     error "signoff sim failed: $message (see $work/sim.log)"
 }
@@ -95,7 +92,8 @@ lappend lines [format "The trapezoid prediction is %.2f dB from the block, %s th
     [expr {abs($difference)}] $verdict $agreement_db]
 lappend lines [format "Replacing the trapezoid by the recorded waveforms moves the prediction by %+.2f dB, which is the part of the difference that the trapezoid's shape explains. The rest, %+.2f dB, does not come from the drive's shape. The analysis takes each switch as a conductance that follows its gate with no charge, so the gate-drain and gate-source capacitances, the junction capacitances at RF and IF, and the on-resistance's dependence on the drain and source voltages are not in it, and it holds 5 pF at IF where the block has its MIM hold cap and the switches' junctions. The conductance study (Conductance analysis against ngspice, its table of predicted against simulated loss) finds a difference of the same sign between the analysis and the kit's devices driven by exact pulses." \
     [expr {$from_record - $predicted}] [expr {$from_record - $block}]]
-write_file doc/results/block.md "[join $lines \n]\n"
+results::write_file $report/block.md "[join $lines \n]\n"
+results::publish $report block.md doc/results
 puts [format "block: loss %.2f dB, trapezoid %.2f dB, recorded drive %.2f dB; wrote doc/results/block.md" $block $predicted $from_record]
 if {$verdict ne "within"} {
     puts stderr [format "block: the analysis is %.2f dB from the block, more than %.1f dB" [expr {abs($difference)}] $agreement_db]

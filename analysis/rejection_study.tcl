@@ -5,6 +5,7 @@
 
 source analysis/rejection.tcl
 source analysis/gates.tcl
+source analysis/results.tcl
 
 set corners {tt ss_1v10 ss_1v32 ff_1v10 ff_1v32}
 # process and temperature of each corner, for the switches' g(VGS) table
@@ -19,19 +20,19 @@ set period_ps 5000.0
 set model_sets 1000
 set model_seed 20261223
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# --reuse reads the samples that the last whole run kept, to rewrite the report alone
+# --reuse reads the samples that the last whole run kept, to write the report and histogram again
 set reuse [expr {$argv eq "--reuse"}]
 if {!$reuse && [llength $argv] > 0} {
-    error "usage: tclsh analysis/rejection_study.tcl ?--reuse?"
+    puts stderr "usage: tclsh analysis/rejection_study.tcl ?--reuse?"
+    exit 1
+}
+results::require rejection [expr {$reuse ? {gnuplot} : {signoff ngspice gnuplot}}]
+if {$reuse && ![file isfile $work/samples.txt]} {
+    puts stderr "rejection: no $work/samples.txt from an earlier whole run to reuse"
+    exit 1
 }
 
-file mkdir $work
+set report [results::stage $work/report]
 set data [dict create]
 foreach corner [expr {$reuse ? {} : $corners}] {
     puts "rejection: $corner, $samples samples"
@@ -68,7 +69,7 @@ if {$reuse} {
     set data [read $channel]
     close $channel
 } else {
-    write_file $work/samples.txt $data
+    results::write_file $work/samples.txt $data
 }
 
 proc column {rows key} {
@@ -193,26 +194,31 @@ foreach row [dict get $data $worst] {
         [expr {1e3 * ([dict get $row duty_a] - [dict get $row duty_b])}] \
         [dict get $row rej1x_db] [dict get $row both] [dict get $row skew_only] [dict get $row width_only] [dict get $row waveforms]]
 }
-write_file doc/results/rejection.md "[join $lines \n]\n"
+results::write_file $report/rejection.md "[join $lines \n]\n"
 
 # histogram of the worst corner, 2 dB bins
-write_file $work/worst.txt "[join [column [dict get $data $worst] rej1x_db] \n]\n"
+set statistic [dict get $w statistic]
+results::write_file $work/worst.txt "[join [column [dict get $data $worst] rej1x_db] \n]\n"
 set plot [join [list \
-    "set terminal pngcairo size 640,400 font ',10'" \
-    "set output 'doc/results/rejection.png'" \
+    "set terminal pngcairo size 900,540 font 'DejaVu Sans,14'" \
+    "set output '$report/rejection.png'" \
     "set title 'rej1x\\_db at [string map {_ \\_} $worst], $samples mismatch samples (analysis/rejection\\_study.tcl)'" \
     "set xlabel '1x rejection (dB)'" \
-    "set ylabel 'samples'" \
+    "set ylabel 'samples in each 2 dB bin'" \
     "set style fill solid 0.5" \
     "set boxwidth 1.8" \
     "set grid ytics" \
-    "set arrow from $limit_db, graph 0 to $limit_db, graph 1 nohead lc 'red' dt 2" \
-    "set arrow from [dict get $w statistic], graph 0 to [dict get $w statistic], graph 1 nohead lc 'black' dt 3" \
-    "set label 'limit' at $limit_db, graph 0.95 right offset -0.5,0 tc 'red'" \
-    "set label 'mean - 3 sigma' at [dict get $w statistic], graph 0.88 left offset 0.5,0" \
-    "set xrange \[[expr {min($limit_db, [dict get $w statistic]) - 5}]:*\]" \
+    "set key top right opaque box" \
+    "set offsets 0, 0, graph 0.45, 0" \
+    "set yrange \[0:*\]" \
+    "set arrow from $limit_db, graph 0 to $limit_db, graph 1 nohead lc 'red' dt 2 lw 2" \
+    "set arrow from $statistic, graph 0 to $statistic, graph 1 nohead lc 'black' dt 3 lw 2" \
+    "set xrange \[[expr {min($limit_db, $statistic) - 5}]:*\]" \
     "bin(x) = 2.0 * floor(x / 2.0) + 1.0" \
-    "plot '$work/worst.txt' using (bin(\$1)):(1) smooth frequency with boxes notitle lc 'blue'"] \n]
-write_file $work/plot.gp "$plot\n"
-exec gnuplot $work/plot.gp
-puts [format "rejection: least statistic %.2f dB at %s; wrote doc/results/rejection.md and doc/results/rejection.png" [dict get $w statistic] $worst]
+    "plot '$work/worst.txt' using (bin(\$1)):(1) smooth frequency with boxes title 'samples' lc 'blue', \\" \
+    "  keyentry with lines lc 'red' dt 2 lw 2 title '[format {limit, %.0f dB} $limit_db]', \\" \
+    "  keyentry with lines lc 'black' dt 3 lw 2 title '[format {mean - 3 sigma, %.2f dB} $statistic]'"] \n]
+results::write_file $work/plot.gp "$plot\n"
+results::plot $work/plot.gp
+results::publish $report {rejection.md rejection.png} doc/results
+puts [format "rejection: least statistic %.2f dB at %s; wrote doc/results/rejection.md and doc/results/rejection.png" $statistic $worst]

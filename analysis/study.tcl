@@ -4,6 +4,10 @@
 
 source analysis/conductance.tcl
 source analysis/summary.tcl
+source analysis/results.tcl
+
+results::require study {ngspice gnuplot}
+set report [results::stage build/analysis/report]
 
 set corners {
     tt      {process tt temp 27 vdd 1.2}
@@ -36,12 +40,6 @@ set buffer_duties {0.15 0.2 0.25}
 set check_width 480
 set check_duties {0.25 0.5}
 set check_sidebands {24 48 96}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 proc fingers_of {width} {
     return [expr {int(round($width / $::finger_um))}]
@@ -150,7 +148,7 @@ foreach {name corner} $corners {
     set dir build/analysis/$name
     file delete -force $dir
     file mkdir $dir
-    write_file $dir/models.sp [models $corner]
+    results::write_file $dir/models.sp [models $corner]
     file copy analysis/gvgs.sp $dir/gvgs.sp
     jobs::add $dir gvgs.sp
 }
@@ -169,13 +167,13 @@ foreach {name corner} $corners {
             file copy analysis/core.sp $run/core.sp
             set fingers [fingers_of $width]
             if {$kind eq "table"} {
-                write_file $run/models.sp "* behavioural switches, no device models\n"
-                write_file $run/pair.sp [summary::table_pair [dict get $tables $name] $fingers]
+                results::write_file $run/models.sp "* behavioural switches, no device models\n"
+                results::write_file $run/pair.sp [summary::table_pair [dict get $tables $name] $fingers]
             } else {
-                write_file $run/models.sp [models $corner]
-                write_file $run/pair.sp [device_pair $fingers]
+                results::write_file $run/models.sp [models $corner]
+                results::write_file $run/pair.sp [device_pair $fingers]
             }
-            write_file $run/sweep.sp [sweep [dict get $corner vdd] $bias [expr {$kind eq "slow" ? $slow : 1}] $ratios $duties]
+            results::write_file $run/sweep.sp [sweep [dict get $corner vdd] $bias [expr {$kind eq "slow" ? $slow : 1}] $ratios $duties]
             jobs::add $run core.sp
         }
     }
@@ -201,9 +199,9 @@ set best [summary::least $search cl]
 set run build/analysis/$search_corner/best
 file mkdir $run
 file copy analysis/core.sp $run/core.sp
-write_file $run/models.sp [models [dict get $corners $search_corner]]
-write_file $run/pair.sp [device_pair [fingers_of [dict get $best width]]]
-write_file $run/sweep.sp [sweep $search_vdd [dict get $best bias] 1 $search_ratio [dict get $best duty]]
+results::write_file $run/models.sp [models [dict get $corners $search_corner]]
+results::write_file $run/pair.sp [device_pair [fingers_of [dict get $best width]]]
+results::write_file $run/sweep.sp [sweep $search_vdd [dict get $best bias] 1 $search_ratio [dict get $best duty]]
 jobs::add $run core.sp
 puts "study: search done, lowest predicted loss [format %.2f [dict get $best cl]] dB"
 
@@ -463,26 +461,56 @@ lappend lines [format "Within the duties of %s to %s that the LO buffer is to ma
     [dict get $window_best bias] [expr {[dict get $window_best cl] - [dict get $best cl]}]]
 lappend lines ""
 lappend lines "The search and the decks hold only the ideal drive and the pair with its 5 pF hold cap. The LO buffer, the coupling caps and the bias resistors are not in them, and neither is mismatch."
-write_file doc/results/analysis.md "[join $lines \n]\n"
+results::write_file $report/analysis.md "[join $lines \n]\n"
 
-# plot
+# plot: the pulses below 50 % duty and the sines on a scale of their own, every point beside them
 set data {}
 foreach point $points {
-    lappend data "[dict get $point predicted] [dict get $point device] [dict get $point table] [expr {[dict get $point corner] eq "tt" ? 0 : 1}]"
+    lappend data [format "%s %s %s %d %d" [dict get $point predicted] [dict get $point device] [dict get $point table] \
+        [expr {[dict get $point corner] eq "tt" ? 0 : 1}] [expr {[dict get $point group] eq "half"}]]
 }
-write_file build/analysis/points.txt "[join $data \n]\n"
+results::write_file build/analysis/points.txt "[join $data \n]\n"
+
+proc loss_range {points step} {
+    set values {}
+    foreach point $points {
+        lappend values {*}[dict values [dict filter $point key predicted device table]]
+    }
+    lassign [summary::span $values] low high
+    return [list [expr {$step * floor($low / $step - 0.5)}] [expr {$step * ceil($high / $step + 0.5)}]]
+}
+
+# gnuplot lines of one panel: the band and the equal line, then the points that pass the filter
+proc loss_panel {title range filter} {
+    lassign $range low high
+    set data "'build/analysis/points.txt' using 1"
+    return [list \
+        "set title '$title'" \
+        "set xrange \[$low:$high\]" \
+        "set yrange \[$low:$high\]" \
+        "plot '+' using 1:(\$1 - $::agreement_db):(\$1 + $::agreement_db) with filledcurves fc 'gray' fs transparent solid 0.3 noborder title 'within $::agreement_db dB of equal', \\" \
+        "  x title 'equal' lc 'gray40' lw 1.5, \\" \
+        "  $data:(\$4 == 0 && $filter ? \$2 : 1/0) title 'device deck, tt' pt 7 ps 1.3 lc 'blue', \\" \
+        "  $data:(\$4 == 1 && $filter ? \$2 : 1/0) title 'device deck, ss\\_1v10' pt 5 ps 1.3 lc 'red', \\" \
+        "  $data:($filter ? \$3 : 1/0) title 'table deck, both corners' pt 6 ps 1.5 lc 'black'"]
+}
+
+set operating [lmap point $points {expr {[dict get $point group] eq "half" ? [continue] : $point}}]
 set plot [join [list \
-    "set terminal pngcairo size 640,480 font ',10'" \
-    "set output 'doc/results/analysis.png'" \
-    "set title 'Conversion loss, analysis against ngspice (make analysis)'" \
+    "set terminal pngcairo size 1200,620 font 'DejaVu Sans,14'" \
+    "set output '$report/analysis.png'" \
+    "set multiplot layout 1,2 title 'Conversion loss, analysis against ngspice (make analysis)'" \
+    "set size ratio -1" \
     "set xlabel 'predicted (dB)'" \
     "set ylabel 'simulated (dB)'" \
-    "set key top left" \
+    "set key bottom right opaque box Left reverse" \
     "set grid" \
-    "plot x title 'equal' lc 'gray', x - $agreement_db notitle dt 2 lc 'gray', x + $agreement_db notitle dt 2 lc 'gray', \\" \
-    "  'build/analysis/points.txt' using 1:(\$4 == 0 ? \$2 : 1/0) title 'device deck, tt' pt 7 lc 'blue', \\" \
-    "  '' using 1:(\$4 == 1 ? \$2 : 1/0) title 'device deck, ss\\_1v10' pt 5 lc 'red', \\" \
-    "  '' using 1:3 title 'table deck, both corners' pt 6 lc 'black'"] \n]
-write_file build/analysis/plot.gp "$plot\n"
-exec gnuplot build/analysis/plot.gp
+    "set samples 400" \
+    {*}[loss_panel "pulses below 50 % duty, and sines" [loss_range $operating 1.0] "\$5 == 0"] \
+    "unset key" \
+    {*}[loss_panel "every point, 50 % duty included" [loss_range $points 10.0] 1] \
+    "unset multiplot"] \n]
+results::write_file build/analysis/plot.gp "$plot\n"
+results::plot build/analysis/plot.gp
+results::publish $report {analysis.md analysis.png} doc/results
 puts "study: wrote doc/results/analysis.md and doc/results/analysis.png"
