@@ -66,9 +66,13 @@ clean:
 PICTURES := $(CELLS:%=doc/pictures/%.png)
 pictures: $(PICTURES)
 
+# each picture is drawn under build/ and moved in whole, so a failed render keeps the old one
 doc/pictures/%.png: build/mag/%.mag doc/render.py doc/gds.tcl
-	@CUAPAIR_CELL=$* $(MAGIC) doc/gds.tcl > build/log/$*.gds.log 2>&1
-	klayout -zz -r doc/render.py -rd gds=build/gds/$*.gds -rd png=$@
+	@mkdir -p build/log build/pictures
+	@CUAPAIR_CELL=$* $(MAGIC) doc/gds.tcl > build/log/$*.gds.log 2>&1 \
+		|| { tail -5 build/log/$*.gds.log >&2; exit 1; }
+	klayout -zz -r doc/render.py -rd gds=build/gds/$*.gds -rd png=build/pictures/$*.png
+	mv build/pictures/$*.png $@
 
 # conductance study and the block against it (not in CI), written to doc/results. The tools of
 # both are looked for first, so that the second's missing tool does not leave the first rewritten.
