@@ -50,7 +50,7 @@ while not node.at_end():
         legend.append((props.layer_index(), name.replace(".drawing", "").replace(".", " ")))
     node.next()
 
-# ports: the cell's labels, each beside the edge nearer to it, with a leader to its point
+# port labels beside the nearer edge of the cell, each with a leader to its point
 ports = {"left": [], "right": []}
 for layer in layout.layer_indexes():
     shapes = top.begin_shapes_rec(layer)
@@ -83,7 +83,7 @@ for x in (cell.left, cell.left + length):
     ink.insert(pya.DBox(x - height / 16, y - height / 3, x + height / 16, y + height / 3))
 write("%g um" % length, cell.left + length + gap, y)
 
-# legend: a swatch of each drawn layer in its own colours, with its name
+# legend, a swatch of each drawn layer in its own colours beside its name
 x = outer + 3 * height
 for row, (layer, name) in enumerate(legend):
     y = cell.top - height / 2 - 1.5 * height * row

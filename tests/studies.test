@@ -109,7 +109,7 @@ proc study_copy {name} {
     return $copy
 }
 
-# Stand-ins for the tools found on PATH; a study that reached one would fail, since each exits 1
+# Stand-ins for the other tools on PATH, each of which exits 1, so a study that reached one would fail
 proc stand_ins {folder tools} {
     file mkdir $folder
     foreach tool $tools {
