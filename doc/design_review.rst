@@ -271,7 +271,7 @@ The conversion testbench and its measurement were tried as they were built, on t
 Review of the layout checks and the build
 -----------------------------------------
 
-A second random draw of layout faults on the built cells, with a new seed, caught all 48 of its random faults and passed its 12 near-misses, but three kinds of fault outside the draw passed the layout checks (K1 to K3). A trial of the project as a new user would run it found the build cases (G1 to G12). Each was mended at its cause, with a test that failed before the mend.
+A second random draw of layout faults on the built cells, with a new seed, caught all 48 of its random faults and passed its 12 near-misses, but three kinds of fault outside the draw passed the layout checks (K1 to K3). A trial of the project as a new user would run it found the build and documentation cases (G1 to G11). Each was mended at its cause, with a test that failed before the mend.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,18 @@ A second random draw of layout faults on the built cells, with a new seed, caugh
      - low
      - The test runner checks for ``magic``, ``ngspice`` and ``make`` first and stops with one line naming the missing tool.
      - ``harness-missing-tool`` in ``make test``.
+   * - G9
+     - ``gnuplot`` was not installed by ``.ci/run``, and the studies wrote their ``.md`` before running gnuplot, so a failed plot left a new report beside an old picture.
+     - medium
+     - ``.ci/run`` installs ``gnuplot-nox``. Every study looks for its tools first and stops with one line naming a missing one, works under ``build/`` and moves its report and picture into ``doc/results/`` together only when every step has succeeded.
+     - ``results-publish-*``, ``studies-*-missing``, ``studies-rejection-plot-fails`` and ``studies-rejection-reuse`` in ``make test``; ``make analysis`` and ``make rejection`` rewrote their reports unchanged.
+   * - G10
+     - The layout pictures had 8 px labels, a clipped ``GB`` label and no scale, and ``doc/results/analysis.png`` squeezed the operating region and had no legend entry for its 1.5 dB band.
+     - low
+     - Port labels 16 px tall outside the cell with leaders, a scale bar in um and a legend of the drawn layers; the analysis plot gives the operating region a panel of its own, and both plots give every band and marker a legend entry.
+     - ``make pictures``, ``make analysis`` and ``make rejection``, each picture looked at after the run.
+   * - G11
+     - Adding a switch pair needed steps that nothing documented, and ``benches/swpair.sp`` named the two present cells, so every new pair meant editing the bench.
+     - medium
+     - The bench is a command, ``benches/swpair.tcl``, that reads every pair of its ``cell`` list from the netlist signoff gives it, in one ngspice run. A sample's mismatch draws follow the devices before them, so a new pair goes at the end of the list and leaves the other pairs' figures as they were. ``doc/primitives.md`` gives every place a new cell or kind is named, in order, with a third pair as the example, and the default of every key.
+     - ``newcell-signoff`` in ``make test`` follows that example in a copy of the project and reaches SIGNOFF PASS; ``newcell-quoted`` holds the document to the files the test uses; ``swpair-*`` test the bench on ideal stand-in switches (100 and 102 ohm read 1.9802 %, the hand figure). ``signoff run signoff/primitives.toml`` gave the same figures as the old bench.
