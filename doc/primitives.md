@@ -141,7 +141,7 @@ With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` beco
 
 `signoff/primitives.toml` lists every cell, and `make listed` (part of `make test` and `make`) fails on a dict in `params/` that no configuration lists, so a new cell can't reach sign-off without its DRC and LVS. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` bench at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
 
-The planted faults `ring_gap` and `pair_off_centroid` are caught by the layout checks above, which signoff runs as `make check` on a patched copy.
+The planted faults `ring_gap`, `pair_off_centroid`, `ring_corner`, `well_gap` and `dummy_long` are caught by the layout checks above, which signoff runs as `make check` on a patched copy. `dummy_long_lvs` plants the `dummy_long` patch once more and must be caught by LVS, because the long dummy is not merged with the other dummies and the device counts differ.
 
 ## Adding a primitive
 
