@@ -72,10 +72,14 @@ views: cells
 # layout checks read back from the flattened layout
 FLATS := $(CELLS:%=build/checks/%.flat)
 
-build/checks/%.flat: build/mag/%.mag checks/flatten.tcl $(KIT)
+# As for the views, the old flat layout is removed first and Magic's exit status is not trusted
+build/checks/%.flat: build/mag/%.mag checks/flatten.tcl checks/flat.tcl cells/rules.tcl $(KIT)
 	@mkdir -p build/log build/checks
+	@rm -f $@
 	@CUAPAIR_CELL=$* $(MAGIC) checks/flatten.tcl < /dev/null > build/log/$*.flatten.log 2>&1 \
 		|| { grep '^flatten:' build/log/$*.flatten.log >&2 || tail -5 build/log/$*.flatten.log >&2; exit 1; }
+	@[ -f $@ ] || { echo "flatten: $*: Magic returned without writing $@" >&2; \
+		tail -5 build/log/$*.flatten.log >&2; exit 1; }
 
 check: $(FLATS)
 	@tclsh checks/run.tcl $(CELLS)

@@ -352,3 +352,19 @@ named_test generate-signoff-configs "make CONFIGS=signoff/primitives.toml listed
     lassign [run_make $dir CONFIGS=signoff/primitives.toml listed] status output
     list $status [string match "*listed: pass, * in [llength [every_config]] configuration(s)*" $output]
 } -result {0 1}
+
+# An error in flatten.tcl outside its main catch, on a copy whose flat layout is from an earlier
+# run: make check must fail rather than judge the old flat layout
+named_test flatten-error-stale "an error as flatten.tcl is read, before its catch, fails make check and leaves no old flat layout" -body {
+    set dir [scratch flatten_stale {cuapair_ring_least}]
+    file copy checks $dir/checks
+    lassign [run_make $dir check] first
+    set channel [open $dir/checks/flatten.tcl r]
+    set text [read $channel]
+    close $channel
+    set channel [open $dir/checks/flatten.tcl w]
+    puts -nonewline $channel [string map {"\nnamespace eval flatten " "\nerror {planted error before the procs}\nnamespace eval flatten "} $text]
+    close $channel
+    lassign [run_make $dir check] status output
+    list $first [expr {$status != 0}] [file exists $dir/build/checks/cuapair_ring_least.flat]
+} -result {0 1 0}
