@@ -1,0 +1,2 @@
+include = "tests/cases/config_limits.toml"
+kind = "cells"

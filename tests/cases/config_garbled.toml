@@ -1,0 +1,3 @@
+[[spec]]
+name = "settle"
+max 2

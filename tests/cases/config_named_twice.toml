@@ -1,0 +1,7 @@
+[[spec]]
+name = "settle"
+max = 2
+
+[[spec]]
+name = "settle"
+max = 3

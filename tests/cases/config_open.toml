@@ -1,0 +1,3 @@
+[library]
+cells = [
+    "cuapair_a",

@@ -1,0 +1,4 @@
+[[spec]]
+name = "settle"
+max = 2
+max = 3
