@@ -1,76 +1,38 @@
-# Every dict in params/ and every block in blocks/ is a cell of some sign-off configuration, and every
-# listed cell has one of them.
-# Run from any folder: tclsh ROOT/checks/listed.tcl signoff/NAME.toml ..., each path taken from the root
+# Every dict and block signed off somewhere: tclsh ROOT/checks/listed.tcl signoff/NAME.toml ...
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib config.tcl]
 
 namespace eval listed {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-proc listed::strings {path number text} {
-    set names {}
-    foreach item [split $text ,] {
-        set item [string trim $item]
-        if {$item eq ""} continue
-        if {![regexp {^"([^"]+)"$} $item -> name]} {
-            error "$path:$number: '$item' in the cells list is not a quoted name"
-        }
-        lappend names $name
-    }
-    return $names
-}
-
-# Cell names of a configuration: the cells list of [library] and the name of each [[cell]]
+# Cell names of a configuration
 proc listed::cells {path} {
     if {![file exists $path]} {
         error "no configuration $path"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set table ""
-    set open ""
+    set config [config::load $path]
     set names {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$open ne ""} {
-            if {[regexp {^(.*)\]$} $line -> rest]} {
-                lappend names {*}[strings $path $number $rest]
-                set open ""
-            } else {
-                lappend names {*}[strings $path $number $line]
-            }
-            continue
-        }
-        if {$line eq "" || [string match "#*" $line]} continue
-        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} continue
-
-        if {$table eq "library" && [regexp {^cells\s*=\s*(.*)$} $line -> value]} {
-            if {[regexp {^\[(.*)\]$} $value -> items]} {
-                lappend names {*}[strings $path $number $items]
-            } elseif {[regexp {^\[(.*)$} $value -> items]} {
-                lappend names {*}[strings $path $number $items]
-                set open $number
-            } else {
-                error "$path:$number: the cells of \[library\] are not a list"
-            }
-        } elseif {$table eq "cell" && [regexp {^name\s*=\s*(.*)$} $line -> value]} {
-            if {![regexp {^"([^"]+)"$} $value -> name]} {
-                error "$path:$number: the name of a \[\[cell\]\] is not a quoted name"
+    if {[dict exists $config library cells]} {
+        lappend names {*}[dict get $config library cells]
+    }
+    if {[dict exists $config cell]} {
+        foreach entry [config::entries $config cell] {
+            if {[catch {config::get $entry name} name]} {
+                error "$path: a \[\[cell\]\] has no name"
             }
             lappend names $name
         }
     }
-    if {$open ne ""} {
-        error "$path:$open: the cells list is never closed"
+    foreach name $names {
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            error "$path: '$name' is not a cell name"
+        }
     }
     return [lsort -unique $names]
 }
 
-# Problems, one line each: a dict or a block in no configuration, a listed cell with neither.
-# A block NAME is blocks/NAME/NAME.spice, signed off as the cell cuapair_NAME.
+# A block NAME is blocks/NAME/NAME.spice, signed off as the cell cuapair_NAME
 proc listed::check {dicts configs {blocks {}}} {
     if {[llength $configs] == 0} {
         error "no sign-off configuration is given"

@@ -1,4 +1,4 @@
-# The check that every dict in params/ is signed off by a configuration
+# The listed check
 
 source checks/listed.tcl
 
@@ -48,13 +48,21 @@ named_test listed-both "a missing dict and an unlisted one are both named, in ei
         [listed_case {cuapair_a cuapair_b cuapair_c cuapair_e} {listed_clean listed_multiline}]
 } -match glob -result {{{cuapair_e: *}} {{cuapair_e: *}}}
 
-named_test listed-garbled "an unquoted name in the cells list fails" -body {
+named_test listed-garbled "an unquoted name in the cells list fails with the configuration reader's message" -body {
     listed_case {cuapair_a} listed_garbled
-} -result {error: tests/cases/listed_garbled.toml:3: 'cuapair_b' in the cells list is not a quoted name}
+} -result {error: tests/cases/listed_garbled.toml:3: no value at 'cuapair_b]'}
 
-named_test listed-unclosed "a cells list that is never closed fails" -body {
+named_test listed-unclosed "a cells list that is never closed fails with the configuration reader's message" -body {
     listed_case {cuapair_a} listed_unclosed
-} -result {error: tests/cases/listed_unclosed.toml:3: the cells list is never closed}
+} -result {error: tests/cases/listed_unclosed.toml:3: a value is never closed}
+
+named_test listed-nameless "a cell table without a name fails" -body {
+    listed_case {cuapair_a} listed_nameless
+} -result {error: tests/cases/listed_nameless.toml: a [[cell]] has no name}
+
+named_test listed-not-a-name "a cells list item that is no cell name fails" -body {
+    listed_case {cuapair_a} listed_spaced
+} -result {error: tests/cases/listed_spaced.toml: 'cuapair a' is not a cell name}
 
 named_test listed-none "a configuration that lists no cell fails" -body {
     listed_case {cuapair_a} listed_none
@@ -68,12 +76,12 @@ named_test listed-no-configuration "no configuration at all fails" -body {
     listed_case {cuapair_a}
 } -result {error: no sign-off configuration is given}
 
-# the command on a scratch copy of the project's dicts, blocks and configurations
+# the command on a scratch copy
 proc listed_project {name} {
     set dir [file normalize $::scratch/$name]
     file delete -force $dir
     file mkdir $dir/params $dir/signoff
-    foreach folder {checks blocks} { file copy $folder $dir/$folder }
+    foreach folder {checks blocks lib} { file copy $folder $dir/$folder }
     foreach path [glob params/*.tcl signoff/*.toml] { file copy $path $dir/$path }
     return $dir
 }

@@ -1,0 +1,3 @@
+# a cell name with a space in it
+[library]
+cells = ["cuapair a"]
