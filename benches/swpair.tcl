@@ -1,25 +1,18 @@
-# Switch-pair testbench, a command that signoff runs at each corner and sample: on-resistance of
-# each switch and the A/B match of every pair in $SIGNOFF_NETLIST, in one ngspice run
+# Switch-pair testbench, run by signoff as a command at each corner and sample
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib files.tcl]
 
 namespace eval swpair {
     variable prefix cuapair_swpair_
     variable ports {D S GA GB VSS}
 }
 
-# open's own message names a missing file
-proc swpair::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Every subcircuit of the netlist, in its order, as {cell tag ports}; the tag names the figures
+# Subcircuits in netlist order
 proc swpair::cells {path} {
     variable prefix
     variable ports
     set cells {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [files::read $path] \n] {
         if {![regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> cell rest]} continue
         set found [string toupper [regexp -all -inline {\S+} $rest]]
         if {$found ne $ports && $found ne [concat $ports VDD]} {
@@ -46,8 +39,7 @@ proc swpair::figures {cells} {
     return $names
 }
 
-# Switch A on for the first operating point and switch B for the second, 10 mV across each.
-# Each R(A) is kept as a string because the second op starts a new plot.
+# Each R(A) is kept as a string, because the second op starts a new plot
 proc swpair::deck {header netlist cells} {
     set lines [list "* cuapair switch pairs: on-resistance of each switch and the A/B match" \
                    ".include $header" ".include $netlist" "" "Vsup sup 0 {vdd}"]
@@ -81,7 +73,7 @@ proc swpair::deck {header netlist cells} {
     return [join $lines \n]\n
 }
 
-# The figure lines of an ngspice log, each name once and a number; any error voids the run
+# Figures of the ngspice log
 proc swpair::read_log {text names} {
     set values {}
     foreach line [split $text \n] {
@@ -114,18 +106,17 @@ proc swpair::main {} {
             error "$variable is not set; signoff sets it for a command bench"
         }
     }
-    read_text $::env(SIGNOFF_HEADER)
+    # the header is read here only so that a missing one stops the bench by name
+    files::read $::env(SIGNOFF_HEADER)
     set cells [cells $::env(SIGNOFF_NETLIST)]
 
     set deck [file join $::env(SIGNOFF_DIR) swpair.sp]
     set log [file join $::env(SIGNOFF_DIR) swpair.log]
-    set channel [open $deck w]
-    puts -nonewline $channel [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $cells]
-    close $channel
+    files::write $deck [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $cells]
     if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
         error "ngspice failed on $deck, see $log"
     }
-    foreach line [read_log [read_text $log] [figures $cells]] {
+    foreach line [read_log [files::read $log] [figures $cells]] {
         puts $line
     }
 }

@@ -9,8 +9,6 @@ named_test harness-missing-tool "a missing ngspice stops the run with one line t
     }
     set status [catch {exec env PATH=$bin tclsh tests/run.tcl > $bin/out.txt 2>@1} message options]
     set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
-    set channel [open $bin/out.txt]
-    set output [string trim [read $channel]]
-    close $channel
+    set output [string trim [files::read $bin/out.txt]]
     list $code [llength [split $output \n]] [string match "*needs ngspice*" $output]
 } -result {2 1 1}

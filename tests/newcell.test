@@ -1,6 +1,6 @@
-# A third switch pair, added to a copy of the project as Adding a primitive in Primitives tells a
-# reader, and signed off there. The section quotes the dict, the configuration block, the list
-# entry and the commands that this file applies.
+# A third switch pair, added and signed off as Adding a primitive in Primitives shows
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib files.tcl]
 
 namespace eval newcell {
     variable cell cuapair_swpair_w16
@@ -14,22 +14,9 @@ namespace eval newcell {
     }
 }
 
-proc newcell::text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc newcell::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# The section from its heading to the next one
+# The section's text
 proc newcell::section {} {
-    set text [text doc/primitives.md]
+    set text [files::read doc/primitives.md]
     set start [string first "\n## Adding a primitive\n" $text]
     if {$start < 0} {
         error "doc/primitives.md has no section Adding a primitive"
@@ -39,7 +26,7 @@ proc newcell::section {} {
     return [string range $text $start $end]
 }
 
-# Lines as a Markdown code block, four spaces in
+# Markdown code block
 proc newcell::block {text} {
     set lines {}
     foreach line [split [string trimright $text \n] \n] {
@@ -48,7 +35,7 @@ proc newcell::block {text} {
     return [join $lines \n]
 }
 
-# The project's files, with no build and no git, in a folder of its own with nothing beside it
+# Copy without build and git
 proc newcell::copy {dir} {
     file delete -force [file dirname $dir]
     file mkdir $dir
@@ -58,15 +45,14 @@ proc newcell::copy {dir} {
     }
 }
 
-# The edits of the section: the dict, the entry at the end of the bench's cell list, and the
-# block ahead of the line "# Planted faults"
+# Edits of the section
 proc newcell::edit {dir} {
     variable cell
     variable entry
     file copy tests/cases/$cell.tcl $dir/params/$cell.tcl
 
     set path $dir/signoff/primitives.toml
-    set lines [split [text $path] \n]
+    set lines [split [files::read $path] \n]
     set bench [lsearch -exact $lines {name = "swpair"}]
     set list [lsearch -exact -start $bench $lines {cell = [}]
     set close [lsearch -exact -start $list $lines {]}]
@@ -78,12 +64,12 @@ proc newcell::edit {dir} {
     if {$faults < 0} {
         error "$path has no line '# Planted faults'"
     }
-    set block [split [string trimright [text tests/cases/$cell.toml] \n] \n]
-    write $path [join [linsert $lines $faults {*}$block ""] \n]
+    set block [split [string trimright [files::read tests/cases/$cell.toml] \n] \n]
+    files::write $path [join [linsert $lines $faults {*}$block ""] \n]
 }
 
-# Exit status and output of one command in the copy. Git is given the copy alone and a name to
-# commit under, because make test can run inside a git hook, whose GIT_DIR is the project's own.
+# Git is given the copy alone and a name to commit under, because make test can run inside a
+# git hook, whose GIT_DIR is the project's own.
 proc newcell::run {dir command} {
     set status [catch {exec env -u GIT_DIR -u GIT_WORK_TREE -u GIT_INDEX_FILE \
                            GIT_AUTHOR_NAME=newcell GIT_AUTHOR_EMAIL=newcell@localhost \
@@ -99,8 +85,8 @@ proc newcell::run {dir command} {
 named_test newcell-quoted "Adding a primitive quotes the dict, the block, the entry and the commands of this test" -body {
     set section [newcell::section]
     set found {}
-    foreach quote [list [newcell::text tests/cases/$newcell::cell.tcl] \
-                       [newcell::text tests/cases/$newcell::cell.toml] \
+    foreach quote [list [files::read tests/cases/$newcell::cell.tcl] \
+                       [files::read tests/cases/$newcell::cell.toml] \
                        $newcell::entry [join $newcell::steps \n]] {
         lappend found [expr {[string first [newcell::block $quote] $section] >= 0}]
     }
@@ -126,7 +112,7 @@ named_test newcell-signoff "a copy with the section's edits signs off, with the 
     }
     set verdict [lindex [split [string trimright $output \n] \n] end]
     set met 0
-    foreach line [split [newcell::text $dir/build/signoff/primitives/spec/table.md] \n] {
+    foreach line [split [files::read $dir/build/signoff/primitives/spec/table.md] \n] {
         if {[string match "*of cuapair_swpair_w16*| met |" $line]} { incr met }
     }
     list [string match {SIGNOFF PASS primitives: * passed; not applicable: *} $verdict] \

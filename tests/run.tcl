@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Unit tests of the project's own code; the last line is "N passed, N failed"
+# Unit tests of the project's own code
 
 package require tcltest 2.5
 
@@ -7,9 +7,10 @@ namespace eval harness {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable failed {}
 }
+source [file join $harness::root lib files.tcl]
 cd $harness::root
 
-# A missing tool would fail every test that runs it, each with its own trace, so stop at once
+# A missing tool would fail every test that runs it, each with its own trace, so we stop at once
 foreach tool {magic ngspice make} {
     if {[auto_execok $tool] eq ""} {
         puts "make test needs $tool on PATH, and it is missing"
@@ -17,13 +18,13 @@ foreach tool {magic ngspice make} {
     }
 }
 
-# Every test writes under one temporary folder, which the run removes at its end
+# Scratch folder, removed at the end
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cuapair-tests-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 tcltest::configure -verbose {body error} -tmpdir $scratch
 
-# A tcltest test whose name is kept when it fails, so that listed misses can be told apart
+# Tests that remember their failures
 proc named_test {name description args} {
     set before $tcltest::numTests(Failed)
     uplevel 1 [list tcltest::test $name $description {*}$args]
@@ -32,16 +33,14 @@ proc named_test {name description args} {
     }
 }
 
-# Rows "tests:NAME reason" of signoff/pending: cases known to fail
+# Listed misses of signoff/pending
 proc harness::listed {} {
     set listed {}
-    set channel [open signoff/pending r]
-    foreach line [split [read $channel] \n] {
+    foreach line [split [files::read signoff/pending] \n] {
         if {[regexp {^tests:(\S+)\s} "$line " -> name]} {
             lappend listed $name
         }
     }
-    close $channel
     return $listed
 }
 

@@ -1,8 +1,8 @@
-# The switch-pair testbench, run as signoff runs it, on stand-in pairs of ideal switches
+# The switch-pair testbench on stand-in pairs of ideal switches
 
 source benches/swpair.tcl
 
-# exit status and output of the bench on a netlist of tests/cases
+# Bench status and output
 proc swpair_run {netlist {header swpair_header}} {
     set dir $::scratch/swpair/$netlist
     file mkdir $dir
@@ -40,7 +40,7 @@ foreach {case message} {
     swpair_ports   "swpair: cuapair_swpair_onegate has ports 'D S G VSS', not 'D S GA GB VSS' with or without VDD"
     swpair_unnamed "swpair: pair_w8 is not named cuapair_swpair_TAG *"
     swpair_garbled "swpair: */tests/cases/swpair_garbled.spice holds no subcircuit"
-    swpair_missing "swpair: couldn't open \"*/tests/cases/swpair_missing.spice\": no such file or directory"
+    swpair_missing "swpair: no file */tests/cases/swpair_missing.spice"
     swpair_nomodel "swpair: ngspice failed on */swpair.sp, see */swpair.log"
 } {
     named_test swpair-refuses-[string range $case 7 end] "the bench exits 1 on $case.spice" -body {
@@ -51,7 +51,7 @@ foreach {case message} {
 
 named_test swpair-refuses-noheader "the bench exits 1 when the header is missing" -body {
     swpair_run swpair_standin swpair_noheader
-} -match glob -result {1 {swpair: couldn't open "*/tests/cases/swpair_noheader.spice": no such file or directory}}
+} -match glob -result {1 {swpair: no file */tests/cases/swpair_noheader.spice}}
 
 named_test swpair-refuses-nodir "the bench exits 1 when signoff gives it no folder" -body {
     set status [catch {exec env -u SIGNOFF_DIR SIGNOFF_HEADER=[file normalize tests/cases/swpair_header.spice] \
