@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(sort $(basename $(notdir $(wildcard params/*.tcl))))
-GENERATOR := $(wildcard cells/*.tcl)
+GENERATOR := $(wildcard cells/*.tcl) lib/files.tcl
 VIEWS = build/mag/$(1).mag build/views/spice/$(1).spice build/views/lef/$(1).lef
 MAGS := $(CELLS:%=build/mag/%.mag)
 

@@ -1,8 +1,8 @@
-# Finger rows: one diffusion strip a row, gates contacted on one side, S/D strips strapped in met1
+# Finger rows
 
 namespace eval device {}
 
-# Offsets of a row in nm that follow from the finger size and the kit rules
+# Row offsets in nm
 proc device::metrics {w l} {
     set contact [shapes::nm $rules::licon_1]
     set pad [expr {max($l, $contact + 2 * [shapes::nm $rules::licon_8])}]
@@ -10,8 +10,8 @@ proc device::metrics {w l} {
     set gap [shapes::grid_up [expr {max([shapes::nm $rules::licon_11], $needed)}]]
     set pitch [expr {$contact + $l + 2 * $gap}]
 
-    # Contact rows above the diffusion: strip li ends li.5 past its contacts, and the gate
-    # contact's li pad must clear it by li.3.
+    # The gate contact's li pad must clear the strip li by li.3, and the strip li ends li.5
+    # past its contacts, so the gate contacts can sit higher than licon.14 alone puts them.
     set strip_top [expr {[shapes::nm $rules::li_5] - [shapes::nm $rules::licon_5c]}]
     set pad_li [expr {$contact / 2}]
     set poly_contact [shapes::grid_up [expr {$strip_top + [shapes::nm $rules::li_3] + $pad_li}]]
@@ -22,8 +22,7 @@ proc device::metrics {w l} {
                 diff_end [expr {$contact / 2 + [shapes::nm $rules::licon_5c]}]]
 }
 
-# Draw one row. gates: net of each gate, left to right (dummies on VSS);
-# strips: net of each S/D strip, one more than gates. Returns the row's placement.
+# One row and its placement
 proc device::row {metrics index gates strips base mirrored layer} {
     set w [dict get $metrics w]
     set count [llength $gates]
@@ -44,7 +43,7 @@ proc device::row {metrics index gates strips base mirrored layer} {
     return $place
 }
 
-# S/D strips, contacted over the whole finger width; each met1 strap is as wide as the via1 on it
+# Contacted S/D strips
 proc device::row_strips {place metrics} {
     set w [dict get $place w]
     set pitch [dict get $metrics pitch]
@@ -63,7 +62,7 @@ proc device::row_strips {place metrics} {
     }
 }
 
-# Gates, each with its contact above the diffusion. Returns the x span of each gate contact.
+# Gates and their contacts
 proc device::row_gates {place metrics layer} {
     set w [dict get $place w]
     set l [dict get $metrics l]
@@ -97,7 +96,7 @@ proc device::row_gates {place metrics layer} {
     return $contacts
 }
 
-# Global y of a row-local y
+# Row-local to global
 proc device::row_y {place y} {
     if {[dict get $place mirrored]} {
         return [expr {[dict get $place base] + [dict get $place w] - $y}]
@@ -105,7 +104,6 @@ proc device::row_y {place y} {
     return [expr {[dict get $place base] + $y}]
 }
 
-# Global span of a row-local span, lower edge first
 proc device::row_span {place y1 y2} {
     return [lsort -integer [list [row_y $place $y1] [row_y $place $y2]]]
 }

@@ -1,19 +1,64 @@
-# Draws one primitive from params/NAME.tcl into build/mag, build/views/spice and build/views/lef of the project.
-# Run in Magic from any folder: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC ROOT/cells/generate.tcl
+# One cell in Magic: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile MAGICRC cells/generate.tcl
 
 namespace eval generate {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
+    variable parts {rules shapes params route device views}
+    variable family {defaults check draw ports devices checks}
+    variable loaded {}
 }
 
 proc generate::parts {} {
     variable here
-    foreach part {rules shapes params route device ring swpair views} {
+    variable root
+    variable parts
+    uplevel #0 [list source [file join $root lib files.tcl]]
+    foreach part $parts {
         uplevel #0 [list source [file join $here $part.tcl]]
     }
 }
 
-# A path under the project's root
+# Kinds on disk
+proc generate::kinds {} {
+    variable here
+    variable parts
+    set kinds {}
+    foreach path [lsort [glob -nocomplain -directory $here *.tcl]] {
+        set name [file rootname [file tail $path]]
+        if {$name ni $parts && $name ne "generate"} { lappend kinds $name }
+    }
+    return $kinds
+}
+
+# Loading a kind once
+proc generate::kind {name} {
+    variable here
+    variable parts
+    variable family
+    variable loaded
+    if {$name in $loaded} { return $name }
+
+    set kinds [kinds]
+    if {$name in $parts || $name eq "generate"} {
+        error "kind '$name' names a part of the generator, not a kind (kinds: $kinds)"
+    }
+    if {$name ni $kinds} {
+        error "kind '$name' is not built, as cells/$name.tcl does not exist (kinds: $kinds)"
+    }
+    if {[catch {uplevel #0 [list source [file join $here $name.tcl]]} message]} {
+        error "cells/$name.tcl: $message"
+    }
+    set missing {}
+    foreach procedure $family {
+        if {[info procs ::${name}::$procedure] eq ""} { lappend missing ${name}::$procedure }
+    }
+    if {[llength $missing]} {
+        error "cells/$name.tcl lacks [join $missing {, }] (a kind defines $family)"
+    }
+    lappend loaded $name
+    return $name
+}
+
 proc generate::path {relative} {
     variable root
     return [file join $root $relative]
@@ -23,12 +68,12 @@ proc generate::outputs {name} {
     return [list build/mag/$name.mag build/views/spice/$name.spice build/views/lef/$name.lef]
 }
 
-# Each view is written under a hidden name beside its own, which no *.mag or *.spice glob picks up
+# Views are written under a hidden name first, which no *.mag or *.spice glob picks up
 proc generate::temporary {relative} {
     return [file join [file dirname $relative] .[file tail $relative]]
 }
 
-# Removes every view of the cell, finished or not, and returns those that are still there
+# Views removed, those left returned
 proc generate::clear {name} {
     set left {}
     foreach relative [outputs $name] {
@@ -40,7 +85,7 @@ proc generate::clear {name} {
     return $left
 }
 
-# Geometry and view texts of one cell, in plain Tcl
+# Geometry and view texts
 proc generate::build {name} {
     set params [params::check [params::load [path params/$name.tcl]] $name]
     shapes::reset
@@ -56,8 +101,8 @@ proc generate::place_box {x1 y1 x2 y2} {
     magic::box {*}$corners
 }
 
-# Magic paints layers before contacts, so each contact lands on its layers.
-# Magic's save reports a file it cannot write only on its console, so the file is looked for.
+# Layers are painted before contacts, so that each contact lands on its layers. Magic's save
+# reports a file it cannot write only on its console, so the file is looked for afterwards.
 proc generate::draw {name relative} {
     set order {nwell ndiff psd nsd poly nfetlvt nfet li m1 m2 ndc psc nsc pc mcon via1}
     foreach rect $shapes::rects {
@@ -66,6 +111,7 @@ proc generate::draw {name relative} {
         }
     }
     magic::load $name
+
     foreach layer $order {
         foreach rect $shapes::rects {
             lassign $rect kind x1 y1 x2 y2
@@ -74,6 +120,7 @@ proc generate::draw {name relative} {
             magic::paint $layer
         }
     }
+
     set index 0
     foreach label $shapes::labels {
         lassign $label net layer x1 y1 x2 y2
@@ -81,35 +128,32 @@ proc generate::draw {name relative} {
         magic::label $net c $layer
         magic::port make [incr index]
     }
+
     magic::save [path $relative]
     if {![file exists [path $relative]]} {
         error "Magic could not write $relative"
     }
 }
 
-proc generate::write {relative text} {
-    set channel [open [path $relative] w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# The three views are moved into place only once all of them are written
+# All three views moved in together
 proc generate::main {name} {
     if {[llength [clear $name]]} {
         error "a view of an earlier run cannot be removed, so the cell is not drawn"
     }
     rules::check_tech
     set views [build $name]
+
     foreach folder {build/mag build/views/spice build/views/lef} { file mkdir [path $folder] }
     lassign [outputs $name] mag spice lef
     draw $name [temporary $mag]
-    write [temporary $spice] [dict get $views spice]
-    write [temporary $lef] [dict get $views lef]
+    files::write [path [temporary $spice]] [dict get $views spice]
+    files::write [path [temporary $lef]] [dict get $views lef]
     foreach relative [outputs $name] {
         file rename [path [temporary $relative]] [path $relative]
     }
 }
 
+# Parts alone outside Magic
 if {[info commands magic::tech] eq "" && [info commands tech] eq ""} {
     generate::parts
     return

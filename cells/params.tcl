@@ -1,8 +1,6 @@
-# Reading and checking a primitive's dict
+# Reading and checking dicts
 
 namespace eval params {
-    variable built {swpair ring}
-    variable planned {diffpair mirror mimarray}   ;# refused as not built yet
     variable numbers {w h l fingers dummies}
     variable counts {fingers dummies}
 }
@@ -11,11 +9,8 @@ proc params::load {path} {
     if {![file exists $path]} {
         error "no params file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set body {}
-    foreach line [split $text \n] {
+    foreach line [split [files::read $path] \n] {
         if {[string match "#*" [string trim $line]]} continue
         append body $line \n
     }
@@ -47,9 +42,8 @@ proc params::number {params key} {
     return $value
 }
 
-# A plain decimal (digits with an optional fraction) in its one written form, without leading
-# zeros, trailing fraction zeros or a bare point. Tcl's expr reads 010 as octal and takes 0x10
-# or 2e0 as numbers too, so any other form stops with the key's name.
+# Tcl's expr reads 010 as octal and takes 0x10 or 2e0 as numbers, so only digits with an
+# optional fraction are taken, and each is returned without leading or trailing zeros.
 proc params::decimal {key value} {
     if {![regexp {^([0-9]+)(?:\.([0-9]+))?$} $value -> whole fraction]} {
         error "$key '$value' is not a plain decimal number (digits with an optional fraction, such as 7.5)"
@@ -69,24 +63,15 @@ proc params::kit_device {device} {
     return [expr {[llength $models] > 0}]
 }
 
-# Check a dict against its kind and fill in the defaults of KIND::defaults ("" for a key
-# that must be given). stem is the params file's name.
+# Keys, defaults and limits of the kind
 proc params::check {params stem} {
-    variable built
-    variable planned
     variable numbers
     variable counts
 
     if {![dict exists $params kind]} {
-        error "key 'kind' is missing (one of: $built)"
+        error "key 'kind' is missing (one of: [generate::kinds])"
     }
-    set kind [dict get $params kind]
-    if {$kind in $planned} {
-        error "kind '$kind' is not built yet (built: $built)"
-    }
-    if {$kind ni $built} {
-        error "kind '$kind' is not one of: $built"
-    }
+    set kind [generate::kind [dict get $params kind]]
     set defaults [::${kind}::defaults]
     foreach key [dict keys $params] {
         if {![dict exists $defaults $key]} {
@@ -100,7 +85,7 @@ proc params::check {params stem} {
         }
     }
 
-    # numbers in their written form from here on
+    # numbers in written form
     dict for {key value} $full {
         if {$key ni $numbers} continue
         set value [decimal $key $value]

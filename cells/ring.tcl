@@ -1,4 +1,4 @@
-# Guard rings: closed tap bands with li and met1 on top, contacted all round
+# Guard rings, also drawn around the other kinds
 
 namespace eval ring {
     variable band 500          ;# tap, li and met1 width of a ring
@@ -11,7 +11,7 @@ proc ring::defaults {} {
     return {kind ring name "" w "" h "" ring p}
 }
 
-# Least inside of a ring in nm: one contact between the cleared corners
+# Least inside in nm, one contact long
 proc ring::least_inside {} {
     variable corner_clear
     return [expr {2 * $corner_clear + [shapes::nm $rules::licon_1]}]
@@ -32,14 +32,33 @@ proc ring::check {params} {
     }
 }
 
-# The ring primitive: a ring around an opening of w by h
+proc ring::checks {} {
+    return {ring}
+}
+
+proc ring::ports {params} {
+    return [supplies [dict get $params ring]]
+}
+
+proc ring::devices {params} {
+    return {}
+}
+
+# Supply ports of a type
+proc ring::supplies {type} {
+    set ports {}
+    if {$type in {p pn}} { lappend ports VSS }
+    if {$type in {n pn}} { lappend ports VDD }
+    return $ports
+}
+
 proc ring::draw {params} {
     set inside [list 0 0 [shapes::nm [dict get $params w]] [shapes::nm [dict get $params h]]]
     around [dict get $params ring] $inside
     labels [dict get $params ring] $inside
 }
 
-# The band of one side of a ring around a box; left and right bands cover the corners
+# Band of one side, corners in the left and right bands
 proc ring::side {box width side} {
     lassign $box x1 y1 x2 y2
     switch $side {
@@ -50,7 +69,7 @@ proc ring::side {box width side} {
     }
 }
 
-# The contact strip along the middle of one side; corners are left without cuts
+# Contact strip of one side
 proc ring::strip {box width side} {
     variable corner_clear
     lassign $box x1 y1 x2 y2
@@ -68,7 +87,7 @@ proc ring::strip {box width side} {
     return [list [expr {$x1 + $corner_clear}] [expr {$y - $half}] [expr {$x2 - $corner_clear}] [expr {$y + $half}]]
 }
 
-# One tap ring whose inside edge is box, with li and met1 over it, contacted all round
+# Tap ring with li and met1
 proc ring::tap {box tap contact net} {
     variable band
     foreach side {left right bottom top} {
@@ -86,7 +105,7 @@ proc ring::grow {box by} {
     return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
 }
 
-# Draw the ring of a type (p, n, pn) around an inside box. Returns the outer box.
+# Ring around a box, returning its outer box
 proc ring::around {type box} {
     variable band
     variable well_band
@@ -116,7 +135,7 @@ proc ring::around {type box} {
     return $outer
 }
 
-# VSS on the p ring's met1, VDD on the n ring's
+# Supply labels
 proc ring::labels {type inner} {
     variable band
     variable well_band

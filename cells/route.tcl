@@ -1,19 +1,18 @@
-# Routing helpers: via1 stacks, horizontal met2 buses, vertical met1 spines
+# via1 stacks, met2 buses and met1 spines
 
 namespace eval route {
-    # Magic's via1 contact with its met1 and met2 enclosure, in nm
-    variable via [expr {[shapes::nm $rules::via_1a] + 2 * [shapes::nm $rules::via_4a]}]
+    variable via [expr {[shapes::nm $rules::via_1a] + 2 * [shapes::nm $rules::via_4a]}]   ;# with its enclosure
     variable label 400   ;# pin label length along its bus or band
 }
 
-# A via1 area centred on x, spanning y1..y2 of a bus
+# via1 across a bus
 proc route::via1 {x y1 y2 net} {
     variable via
     set half [expr {$via / 2}]
     shapes::rect via1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $net
 }
 
-# A via1 area over a wide crossing; Magic fills it with an array of cuts
+# Magic fills a wide via1 area with an array of cuts
 proc route::via1_area {x1 y1 x2 y2 net} {
     shapes::rect via1 $x1 $y1 $x2 $y2 $net
 }

@@ -1,4 +1,4 @@
-# SKY130 layout numbers, in um, named by their rule in the SkyWater SKY130 design rules
+# SKY130 rules in um, named after the design rules
 
 namespace eval rules {
     variable tech sky130A   ;# Magic tech, and the kit's folder under PDK_ROOT
@@ -28,7 +28,7 @@ namespace eval rules {
     variable via_4a      0.055  ;# met1 enclosure of via
 }
 
-# Devices the generator draws, with the model bins of the kit
+# Drawn devices and their model bins
 namespace eval rules {
     variable devices {
         nfet_01v8_lvt {type n layer nfetlvt wmin 0.42 lmin 0.15}

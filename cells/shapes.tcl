@@ -1,4 +1,4 @@
-# Shape store: every rectangle of a cell, in integer nm, with its layer and net
+# Shape store in integer nm
 
 namespace eval shapes {
     variable rects {}
@@ -10,7 +10,7 @@ proc shapes::reset {} {
     variable labels {}
 }
 
-# The manufacturing grid in nm
+# Grid in nm
 proc shapes::grid {} {
     return [expr {round($rules::grid * 1000.0)}]
 }
@@ -27,7 +27,7 @@ proc shapes::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
-# nm rounded up or down to the grid
+# Rounding to the grid
 proc shapes::grid_up {nm} {
     set grid [grid]
     return [expr {int(ceil($nm / double($grid))) * $grid}]

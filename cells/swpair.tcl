@@ -1,4 +1,7 @@
-# Common-centroid switch pair: rows of shared diffusion, gates to GA/GB buses, D/S buses in met2
+# Common-centroid switch pair
+
+# guard ring procs
+generate::kind ring
 
 namespace eval swpair {
     variable bus_pitch 2500         ;# finger width for each D/S bus pair over a row
@@ -21,7 +24,7 @@ proc swpair::defaults {} {
                 l [dict get $rules::devices $device lmin] fingers "" pattern "" dummies 1 ring p]
 }
 
-# Least finger width, in um, that holds a D and an S bus over the row, each wide enough for via1
+# Least width in um for two buses with via1
 proc swpair::least_width {} {
     variable bus_inset
     return [shapes::um [expr {2 * ($route::via + 2 * $bus_inset)}]]
@@ -90,6 +93,39 @@ proc swpair::check {params} {
     }
 }
 
+proc swpair::checks {} {
+    return {centroid dummies ring}
+}
+
+proc swpair::ports {params} {
+    return [concat {D S GA GB} [ring::supplies [dict get $params ring]]]
+}
+
+# A dummy is shorted onto the strip beside it. The first strip of a row is S, and the last is S
+# for an even row length and D for an odd one.
+proc swpair::devices {params} {
+    set model sky130_fd_pr__[dict get $params device]
+    set size "w=[dict get $params w] l=[dict get $params l]"
+    set fingers [dict get $params fingers]
+    set lines {}
+    foreach letter {A B} {
+        for {set i 1} {$i <= $fingers} {incr i} {
+            lappend lines "X$letter$i D G$letter S VSS $model $size"
+        }
+    }
+
+    set rows [split [dict get $params pattern] /]
+    set far [expr {[string length [lindex $rows 0]] % 2 ? "D" : "S"}]
+    set index 0
+    foreach row $rows {
+        for {set i 0} {$i < [dict get $params dummies]} {incr i} {
+            lappend lines "XDUM[incr index] S VSS S VSS $model $size"
+            lappend lines "XDUM[incr index] $far VSS $far VSS $model $size"
+        }
+    }
+    return $lines
+}
+
 proc swpair::draw {params} {
     variable clearance
     set metrics [device::metrics [shapes::nm [dict get $params w]] [shapes::nm [dict get $params l]]]
@@ -113,8 +149,7 @@ proc swpair::draw {params} {
     ring::labels [dict get $params ring] $inner
 }
 
-# Net of each gate and strip of one row; the dummies' strips take the net of their
-# neighbour, so every dummy is a shorted device with its gate on VSS
+# Gate and strip nets of a row
 proc swpair::row_nets {letters dummies} {
     set gates [lrepeat $dummies VSS]
     foreach letter [split $letters ""] {
@@ -132,8 +167,8 @@ proc swpair::row_nets {letters dummies} {
     return [list $gates $strips]
 }
 
-# Rows bottom-up, top row first in the result. Odd rows are mirrored, so that two rows sit back
-# to back with their gate regions (contacts and both gate buses) outside.
+# Rows are placed bottom-up and returned top row first. Odd rows are mirrored, so that two rows
+# sit back to back with their gate regions (contacts and both gate buses) outside.
 proc swpair::rows {params metrics} {
     variable gate_bus
     variable gate_bus_rise
@@ -162,8 +197,7 @@ proc swpair::rows {params metrics} {
     return $places
 }
 
-# x span of each met1 spine beside the rows: D and GA on the left, GB and S on the right.
-# The D and S spines carry the switch current and are wide.
+# Spine spans, D and GA left
 proc swpair::spines {metrics count} {
     variable gate_spine
     variable current_spine
@@ -180,8 +214,7 @@ proc swpair::spines {metrics count} {
         S  [list $right_outer [expr {$right_outer + $current_spine}]]]
 }
 
-# D and S buses over the diffusion, alternating from the bottom edge, each joined to its spine
-# and its strips. Returns the buses as {net y1 y2}.
+# D and S buses over a row
 proc swpair::source_drain_buses {place metrics spines} {
     variable bus_pitch
     variable bus_inset
@@ -215,7 +248,7 @@ proc swpair::source_drain_buses {place metrics spines} {
     return $buses
 }
 
-# GA and GB buses above the row, each joined to its spine and its gate stubs. Returns the buses.
+# GA and GB buses
 proc swpair::gate_buses {place metrics spines} {
     variable gate_bus
     variable gate_bus_rise
@@ -244,7 +277,7 @@ proc swpair::gate_buses {place metrics spines} {
     return $buses
 }
 
-# met1 stubs from each active gate contact up to its bus, as wide as the via1 on them
+# Gate stubs in met1
 proc swpair::gate_stubs {place metrics} {
     variable gate_bus
     variable gate_bus_rise
@@ -264,7 +297,7 @@ proc swpair::gate_stubs {place metrics} {
     }
 }
 
-# Each spine runs from the lowest to the highest bus of its net
+# Spines across their buses
 proc swpair::draw_spines {places spines} {
     foreach net {GA D GB S} {
         set ys {}
@@ -280,7 +313,7 @@ proc swpair::draw_spines {places spines} {
     }
 }
 
-# Dummy gates: li from their contacts out to the middle of the ring band
+# Dummy gates to the ring
 proc swpair::tie_dummies {places metrics inner dummies} {
     lassign $inner inner_left - inner_right
     set band_middle [expr {$ring::band / 2}]
@@ -296,8 +329,7 @@ proc swpair::tie_dummies {places metrics inner dummies} {
     }
 }
 
-# Pins: the top row's last bus of each net runs out to the cell edge, GA and D on the left,
-# GB and S on the right
+# Pins at the cell edges
 proc swpair::pins {top spines outer} {
     lassign $outer outer_left - outer_right
     foreach bus [dict get $top buses] {

@@ -1,4 +1,4 @@
-# SPICE and LEF views. SPICE comes from the dict alone, so LVS compares two independent descriptions.
+# SPICE and LEF views
 
 namespace eval views {}
 
@@ -7,46 +7,20 @@ proc views::banner {comment name} {
 }
 
 proc views::ports {params} {
-    switch [dict get $params kind] {
-        swpair  { set ports {D S GA GB} }
-        ring    { set ports {} }
-    }
-    set ring [dict get $params ring]
-    if {$ring in {p pn}} { lappend ports VSS }
-    if {$ring in {n pn}} { lappend ports VDD }
-    return $ports
+    return [::[dict get $params kind]::ports $params]
 }
 
+# Written from the dict alone and never from the shapes, so that LVS compares two independent
+# descriptions of the cell
 proc views::spice {params} {
     set name [dict get $params name]
     set lines [list [banner * $name] ".subckt $name [ports $params]"]
-    if {[dict get $params kind] eq "swpair"} {
-        set model sky130_fd_pr__[dict get $params device]
-        set size "w=[dict get $params w] l=[dict get $params l]"
-        set fingers [dict get $params fingers]
-        foreach letter {A B} {
-            for {set i 1} {$i <= $fingers} {incr i} {
-                lappend lines "X$letter$i D G$letter S VSS $model $size"
-            }
-        }
-
-        # Dummies sit at both row ends with their gate on VSS, shorted onto the strip next to them.
-        # The first active strip of a row is S, so the far end is S for an even row length.
-        set rows [split [dict get $params pattern] /]
-        set far [expr {[string length [lindex $rows 0]] % 2 ? "D" : "S"}]
-        set index 0
-        foreach row $rows {
-            for {set i 0} {$i < [dict get $params dummies]} {incr i} {
-                lappend lines "XDUM[incr index] S VSS S VSS $model $size"
-                lappend lines "XDUM[incr index] $far VSS $far VSS $model $size"
-            }
-        }
-    }
+    lappend lines {*}[::[dict get $params kind]::devices $params]
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
 
-# LEF from the drawn shapes: a port's met1 and met2 in its pin, all else under OBS
+# LEF pins and obstructions
 proc views::lef {params} {
     set name [dict get $params name]
     set ports [ports $params]

@@ -1,13 +1,14 @@
-# Centroid check: every matched group of devices has the same area-weighted gate centroid
+# Centroid check
 
 namespace eval centroid {
     variable tolerance 0.005
 }
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
+dict set flat::checks centroid centroid
 
-# Matched groups: transistors by gate net and their unordered drain and source nets,
-# capacitors by their plate nets. Devices with every net on a supply are dummies.
+# Transistors are grouped by their drain nets as well as the gate net, because the reference
+# and output fingers of a mirror share one gate net.
 proc centroid::groups {devices} {
     set groups [dict create]
     foreach device $devices {
@@ -37,7 +38,7 @@ proc centroid::of {rects} {
     return [list [expr {$sum_x / $area}] [expr {$sum_y / $area}]]
 }
 
-# Returns {pass|fail report-lines}
+# Verdict and report lines
 proc centroid::check {layout} {
     variable tolerance
     set groups [groups [dict get $layout devices]]

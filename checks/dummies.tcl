@@ -1,11 +1,11 @@
-# Dummy check: in every diffusion row that holds matched devices, both end devices are dummies,
-# and every dummy of the row has the w and l of its matched fingers: l along the row, w across it
+# Dummy check
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
+dict set flat::checks dummies dummies
 
 namespace eval dummies {}
 
-# Connected pieces of diffusion, each a list of rectangles
+# Connected diffusion pieces
 proc dummies::rows {rects} {
     set count [llength $rects]
     set parent {}
@@ -31,7 +31,7 @@ proc dummies::root {parent i} {
     return $i
 }
 
-# Size of a gate in nm, {w l}: l along the row's axis, w across it
+# Gate size {w l} in nm, l along the row
 proc dummies::size {device axis} {
     lassign $device model x1 y1 x2 y2
     set along_x [expr {round(($x2 - $x1) * 1000.0)}]
@@ -71,7 +71,7 @@ proc dummies::check {layout} {
         incr index
         incr placed [llength $members]
 
-        # order along the row's longer spread of gate centres
+        # order along the row
         set xs {}
         set ys {}
         foreach device $members {
@@ -98,7 +98,7 @@ proc dummies::check {layout} {
         }
         lappend lines "dummies: row $index along $axis, [llength $members] devices: [join $ends {; }]"
 
-        # every dummy against the matched fingers of its row
+        # dummies against the matched fingers
         set matched_sizes {}
         set dummy_count 0
         foreach device $ordered {

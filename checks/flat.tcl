@@ -1,10 +1,11 @@
-# Reader of the flat layout files that checks/flatten.tcl writes
+# Flat layout reader
 
-namespace eval flat {}
+# Each check file enters its name and namespace in checks
+namespace eval flat {
+    variable checks
+}
 
-# Returns a dict: cell, devices {model x1 y1 x2 y2 nets}, and rectangle lists tap_p tap_n well_n
-# diff li met1 (well_n from the "well n" lines: the n-well). Every line must parse, and the file
-# must end with "end".
+# A file without its end line was cut short, so it is refused
 proc flat::read {path} {
     if {![file exists $path]} {
         error "no flat layout $path"
@@ -83,7 +84,7 @@ proc flat::rectangle {path number values} {
     return $values
 }
 
-# Two rectangles that share an edge or overlap; a shared corner alone does not join them
+# Magic joins two rectangles along a shared edge, never at a shared corner alone
 proc flat::touch {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
@@ -95,7 +96,7 @@ proc flat::supply {net} {
     return [expr {$net in {VSS VDD}}]
 }
 
-# A transistor is a dummy when its gate is on a supply, a capacitor when every plate is
+# Dummy devices
 proc flat::dummy {nets} {
     if {[llength $nets] == 3} {
         return [supply [lindex $nets 0]]
@@ -106,7 +107,7 @@ proc flat::dummy {nets} {
     return 1
 }
 
-# Command-line entry of a check: tclsh checks/CHECK.tcl build/checks/NAME.flat
+# One check from the command line
 proc flat::main {check namespace arguments} {
     if {[llength $arguments] != 1} {
         puts stderr "usage: tclsh checks/$check.tcl build/checks/NAME.flat"

@@ -1,7 +1,4 @@
-# Writes build/checks/NAME.flat: the flattened cell's devices with their gate rectangles and
-# nets, and the tap, n-well, diffusion, li and met1 rectangles, in um.
-# Run in Magic: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile $MAGICRC checks/flatten.tcl
-# Every path is taken from the project root above this script, so it may run from any folder.
+# Flat layout of one cell in Magic: CUAPAIR_CELL=NAME magic -dnull -noconsole -rcfile MAGICRC checks/flatten.tcl
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] cells rules.tcl]
@@ -9,7 +6,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 namespace eval flatten {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # layers of a saved .mag, by what the checks need of them
+    # .mag layers by class
     variable classes {
         fet     {nmos nmoslvt nmosmvt pmos pmoslvt pmosmvt pmoshvt mvnmos mvpmos mvnnmos nnmos
                  scnmos scpmos scpmoshvt npd npass ppu}
@@ -25,7 +22,7 @@ namespace eval flatten {
     }
 }
 
-# rectangles of each layer of a .mag, in nm
+# .mag rectangles in nm
 proc flatten::read_mag {path} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -55,7 +52,7 @@ proc flatten::read_mag {path} {
     return $layers
 }
 
-# canonical node names after the .ext file's merge lines
+# Node names after merging
 proc flatten::find {aliases name} {
     while {[dict exists $aliases $name]} {
         set name [dict get $aliases $name]
@@ -63,7 +60,7 @@ proc flatten::find {aliases name} {
     return $name
 }
 
-# devices of a .ext file: model, lower-left corner of the gate in nm, nets
+# Devices of a .ext file
 proc flatten::read_ext {path unit} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -91,7 +88,7 @@ proc flatten::read_ext {path unit} {
             set index 7
             while {[string match "*=*" [lindex $fields $index]]} { incr index }
 
-            # substrate, then name, length and attributes of each terminal
+            # substrate, then the terminals
             set nets {}
             for {set i [expr {$index + 1}]} {$i < [llength $fields]} {incr i 3} {
                 lappend nets [lindex $fields $i]
@@ -109,7 +106,7 @@ proc flatten::read_ext {path unit} {
     return $resolved
 }
 
-# the gate of a device: fet tiles connected to the tile at its corner, which must form a rectangle
+# Gate rectangle of a device
 proc flatten::gate {tiles x y} {
     set start ""
     foreach tile $tiles {

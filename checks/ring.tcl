@@ -1,11 +1,9 @@
-# Ring check: a flood fill from every gate never reaches the cell boundary through a tap ring,
-# the li strap on it, its met1 band or, for an n ring, the n-well under it. The grid is compressed
-# to the edges of the walls, so a gap of one grid step is one grid column. Magic joins two
-# rectangles only along a shared edge, so a wall is 4-connected, and the fill, which must be able
-# to pass wherever such a wall is open, also steps diagonally between two wall cells that meet
-# only at a corner.
+# Ring check
 
 source [file join [file dirname [file normalize [info script]]] flat.tcl]
+
+# The namespace ring belongs to the ring kind of cells/, which checks/run.tcl loads as well
+dict set flat::checks ring closure
 
 namespace eval closure {
     variable margin 0.5
@@ -17,10 +15,9 @@ proc closure::overlaps {a b} {
     return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
 }
 
-# Flood from seed over the grid of the walls within box; returns "" when closed, else the escape
-# {x y how}: how is "corner" for the point where the fill last slipped between two wall cells that
-# meet only at a corner, "gap" for the middle of the edge out of the last cell on the way out that
-# has walls on two opposite sides, and "seed" for the seed itself when neither is on the way.
+# The grid is compressed to the edges of the walls, so a gap of one grid step is one column.
+# Magic joins rectangles only along an edge, so the fill also steps diagonally between two wall
+# cells that meet only at a corner.
 proc closure::flood {walls seed box} {
     lassign $box bx1 by1 bx2 by2
     set xs [list $bx1 $bx2]
@@ -80,10 +77,7 @@ proc closure::flood {walls seed box} {
     return ""
 }
 
-# The point where the fill leaves the ring, walking back from the boundary: the corner of a
-# diagonal step between two wall cells, or the middle of the edge from a cell that lies between
-# walls, in its row or its column, to the next cell out, whichever comes first; the seed when
-# neither does. Returns {x y corner|gap|seed}.
+# Where the fill leaves the ring
 proc closure::escape {blocked parent i j xs ys sx sy} {
     set spans [dict create]
     foreach key [dict keys $blocked] {
@@ -131,7 +125,7 @@ proc closure::escape {blocked parent i j xs ys sx sy} {
     return [list $sx $sy seed]
 }
 
-# The rectangles that overlap a tap, and with them every rectangle joined to those along an edge
+# Rectangles joined to a tap
 proc closure::joined {rects taps} {
     set band {}
     set rest {}
@@ -193,7 +187,7 @@ proc closure::check {layout} {
         set taps [dict get $layout tap_$type]
         if {[llength $taps] == 0} continue
         incr rings
-        # each wall: its name, its rectangles, and what is missing when it has none
+        # walls of the tap type
         set bands [list "$type+ tap" $taps ""]
         foreach {metal name} [list li "li strap" met1 "met1 band"] {
             set band {}

@@ -1,20 +1,15 @@
-# Runs the layout checks of each named cell on build/checks/NAME.flat, writes build/checks/NAME.txt
-# and exits non-zero when any check misses: tclsh checks/run.tcl NAME ...
-# Every path is taken from the project root above this script, so it may run from any folder.
+# Layout checks of the named cells: tclsh checks/run.tcl NAME ...
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach part {flat centroid dummies ring} {
-    source [file join $here $part.tcl]
-}
-source [file join $root cells params.tcl]
+source [file join $root cells generate.tcl]
 
-# checks that apply to each kind of primitive built so far, and the namespace of each check
-set applies {
-    swpair {centroid dummies ring}
-    ring   {ring}
+# every check on disk
+foreach path [lsort [glob -directory $here *.tcl]] {
+    if {[file rootname [file tail $path]] ni {flat flatten listed run}} {
+        source $path
+    }
 }
-set namespaces {centroid centroid dummies dummies ring closure}
 
 if {[llength $argv] == 0} {
     puts stderr "usage: tclsh checks/run.tcl NAME ..."
@@ -26,13 +21,23 @@ set failed {}
 foreach name $argv {
     set lines {}
     if {[catch {
-        set kind [dict get [params::load [file join $root params $name.tcl]] kind]
-        if {![dict exists $applies $kind]} {
-            error "no layout checks are set for kind '$kind'"
+        set params [params::load [file join $root params $name.tcl]]
+        if {![dict exists $params kind]} {
+            error "params/$name.tcl has no key 'kind'"
+        }
+        set kind [generate::kind [dict get $params kind]]
+        set applied [::${kind}::checks]
+        if {[llength $applied] == 0} {
+            error "kind '$kind' lists no layout check"
+        }
+        foreach check $applied {
+            if {![dict exists $flat::checks $check]} {
+                error "kind '$kind' asks for a layout check '$check', which checks/ does not hold (checks: [dict keys $flat::checks])"
+            }
         }
         set layout [flat::read [file join $checks $name.flat]]
-        foreach check [dict get $applies $kind] {
-            lassign [[dict get $namespaces $check]::check $layout] verdict report
+        foreach check $applied {
+            lassign [[dict get $flat::checks $check]::check $layout] verdict report
             lappend lines {*}$report
             if {$verdict ne "pass"} { lappend failed "$name:$check" }
         }
@@ -40,10 +45,9 @@ foreach name $argv {
         lappend lines "checks: fail, $message"
         lappend failed "$name:run"
     }
-    set channel [open [file join $checks $name.txt] w]
-    puts $channel [join $lines \n]
-    close $channel
-    # the verdicts, and every line of a check that missed
+    files::write [file join $checks $name.txt] "[join $lines \n]\n"
+
+    # verdicts, and every line of a check that missed
     set missed {}
     foreach entry $failed {
         if {[string match "$name:*" $entry]} { lappend missed [lindex [split $entry :] 1] }

@@ -1,4 +1,4 @@
-# Writes build/gds/NAME.gds from build/mag/NAME.mag, for pictures: CUAPAIR_CELL=NAME magic ... doc/gds.tcl
+# GDS of one cell for the pictures: CUAPAIR_CELL=NAME magic ... doc/gds.tcl
 magic::path search build/mag
 magic::load $::env(CUAPAIR_CELL)
 file mkdir build/gds

@@ -1,9 +1,9 @@
-# Renders one GDS cell to PNG with the kit's layer colours: klayout -zz -r doc/render.py -rd gds=IN -rd png=OUT
+# PNG of one GDS cell: klayout -zz -r doc/render.py -rd gds=IN -rd png=OUT
 import math
 import os
 import pya
 
-# the cell's longer side spans CELL_PX pixels, and every letter is LETTER_PX pixels tall
+# picture scale
 CELL_PX = 640
 LETTER_PX = 16
 # labels, leaders and the scale bar go on a layer that the kit does not use, drawn solid black
@@ -30,7 +30,6 @@ letter = font.text("M", layout.dbu, 1.0).bbox().height() * layout.dbu
 
 
 def write(string, x, y, align="left"):
-    # left or right end at x, middle at y
     region = font.text(string, layout.dbu, height / letter)
     box = region.bbox()
     left = x if align == "left" else x - box.width() * layout.dbu
@@ -39,7 +38,7 @@ def write(string, x, y, align="left"):
     return region.bbox().to_dtype(layout.dbu)
 
 
-# drawn layers in the order of the kit's layer list, labels left out
+# drawn layers
 legend = []
 node = view.begin_layers()
 while not node.at_end():
@@ -50,7 +49,7 @@ while not node.at_end():
         legend.append((props.layer_index(), name.replace(".drawing", "").replace(".", " ")))
     node.next()
 
-# port labels beside the nearer edge of the cell, each with a leader to its point
+# port labels with leaders
 ports = {"left": [], "right": []}
 for layer in layout.layer_indexes():
     shapes = top.begin_shapes_rec(layer)
@@ -74,7 +73,7 @@ for side, entries in ports.items():
         ink.insert(pya.DBox(point.x - height / 6, point.y - height / 6, point.x + height / 6, point.y + height / 6))
         outer = max(outer, box.right)
 
-# scale bar below the cell, the longest of 1, 2 and 5 times a power of ten within 30 % of its width
+# scale bar, a 1-2-5 step within 30 % of the width
 decade = 10 ** math.floor(math.log10(0.3 * cell.width()))
 length = max(step * decade for step in (1, 2, 5) if step * decade <= 0.3 * cell.width())
 y = cell.bottom - 2 * height
@@ -83,7 +82,7 @@ for x in (cell.left, cell.left + length):
     ink.insert(pya.DBox(x - height / 16, y - height / 3, x + height / 16, y + height / 3))
 write("%g um" % length, cell.left + length + gap, y)
 
-# legend, a swatch of each drawn layer in its own colours beside its name
+# legend
 x = outer + 3 * height
 for row, (layer, name) in enumerate(legend):
     y = cell.top - height / 2 - 1.5 * height * row

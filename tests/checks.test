@@ -1,13 +1,12 @@
-# Layout checks on small flat layouts written for the tests
+# Layout checks on small flat layouts
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib files.tcl]
 foreach part {flat centroid dummies ring} {
     source checks/$part.tcl
 }
 
-set namespaces {centroid centroid dummies dummies ring closure}
-
 proc run_check {check name} {
-    if {[catch {[dict get $::namespaces $check]::check [flat::read tests/cases/$name.flat]} result]} {
+    if {[catch {[dict get $flat::checks $check]::check [flat::read tests/cases/$name.flat]} result]} {
         return [list error $result]
     }
     return $result
@@ -203,8 +202,7 @@ named_test ring-pn-open-p "an open p ring fails although the n ring around it is
         [string match "*n-well of the n+ tap closed*" $text]
 } -result {fail 1 1 1}
 
-# Magic joins rectangles only along a shared edge, so two tap bands that meet at a corner point leave
-# the ring open there
+# bands that meet at a corner
 named_test ring-corner-pinch "a p+ tap whose bands meet only at the four corners fails, naming a corner" -body {
     set text [report ring ring_corner_pinch]
     list [verdict ring ring_corner_pinch] \
@@ -223,7 +221,7 @@ named_test ring-corner-whole "the same bands with their corner squares drawn as 
     verdict ring ring_corner_whole
 } -result pass
 
-# the n-well under an n ring is its fourth wall
+# n-well wall
 named_test ring-n-clean "a closed n+ ring on a closed n-well passes, the well checked too" -body {
     list [verdict ring ring_n_clean] [string match "*n-well of the n+ tap closed around 1 seed(s)*" [report ring ring_n_clean]]
 } -result {pass 1}
@@ -242,13 +240,12 @@ named_test ring-n-no-well "an n+ tap with no n-well under it fails" -body {
         [string match "*ring: n+ tap closed*" $text]
 } -result {fail 1 1}
 
-# Met1 gaps that a random draw of layout faults cut into the built cells, with the tap and the li
-# strap left whole: the cell's flat layout with the box removed from its met1 rectangles
+# met1 gaps in the built cells
 proc cut_met1 {layout box} {
     return [cut $layout met1 $box]
 }
 
-# The layout with the box removed from the rectangles of one key (met1, well_n, ...)
+# Box removed from one key's rectangles
 proc cut {layout key box} {
     set kept {}
     set cut 0
@@ -293,7 +290,7 @@ foreach {cell side box type} {
     } -result {fail 1 1 1}
 }
 
-# n-well gaps of one grid step cut across the well band of the built n rings, tap, li and met1 whole
+# n-well gaps in the built rings
 foreach {cell side box} {
     cuapair_ring_n10x10  top    {6.000 10.900 6.005 12.100}
     cuapair_ring_n10x10  left   {-0.100 5.000 1.100 5.005}
@@ -315,7 +312,7 @@ named_test ring-met1-cut-misses "a cut that misses every met1 rectangle is an er
     set message
 } -result "the box 2.0 2.0 3.0 3.0 cuts no met1 rectangle"
 
-# unreadable input fails every check
+# unreadable input
 foreach {name message} {
     flat_absent     "no flat layout*"
     flat_empty      "*no end line*"
@@ -333,18 +330,17 @@ foreach {name message} {
     }
 }
 
-# the runner on a cell whose flat layout is missing
+# runner without a flat layout
 named_test checks-run-missing "the check runner fails on a cell with no flat layout" -body {
     set dir $::scratch/checks_run
     file delete -force $dir
-    file mkdir $dir/cells
-    file copy checks $dir/checks
-    file copy cells/params.tcl $dir/cells/
+    file mkdir $dir
+    foreach folder {cells checks lib} { file copy $folder $dir/$folder }
     set status [catch {exec sh -c "cd $dir && tclsh checks/run.tcl cuapair_swpair_absent" 2>@1} output]
     list $status [string match "*no params file */checks_run/params/cuapair_swpair_absent.tcl*" $output]
 } -result {1 1}
 
-# Every file and folder in a folder, hidden ones too
+# Folder entries, hidden ones too
 proc entries {dir} {
     set found {}
     foreach path [glob -nocomplain -tails -directory $dir * .*] {
@@ -353,13 +349,12 @@ proc entries {dir} {
     return [lsort $found]
 }
 
-# the runner from another folder: it reads and writes under the project root above the script
+# runs from another folder
 named_test checks-run-elsewhere "the check runner takes every path from the project root, not the folder it runs in" -body {
     set dir $::scratch/checks_elsewhere
     file delete -force $dir
-    file mkdir $dir/project/cells $dir/project/params $dir/project/build/checks $dir/elsewhere
-    file copy checks $dir/project/checks
-    file copy cells/params.tcl $dir/project/cells/
+    file mkdir $dir/project/params $dir/project/build/checks $dir/elsewhere
+    foreach folder {cells checks lib} { file copy $folder $dir/project/$folder }
     file copy params/cuapair_swpair_w8.tcl $dir/project/params/
     file copy build/checks/cuapair_swpair_w8.flat $dir/project/build/checks/
     set status [catch {exec sh -c "cd $dir/elsewhere && tclsh $dir/project/checks/run.tcl cuapair_swpair_w8" 2>@1} output]
@@ -383,18 +378,12 @@ named_test flatten-elsewhere "flatten takes every path from the project root, no
     set flat $dir/project/build/checks/cuapair_ring_n10x10.flat
     set same 0
     if {[file exists $flat]} {
-        set channel [open $flat r]
-        set written [read $channel]
-        close $channel
-        set channel [open build/checks/cuapair_ring_n10x10.flat r]
-        set built [read $channel]
-        close $channel
-        set same [expr {$written eq $built}]
+        set same [expr {[files::read $flat] eq [files::read build/checks/cuapair_ring_n10x10.flat]}]
     }
     list $status $same [entries $dir/elsewhere]
 } -result {0 1 {}}
 
-# the Magic side, on a scratch copy with no sky130A tech
+# flatten without the tech
 named_test flatten-no-tech "flatten fails, naming PDK_ROOT, when Magic has not loaded sky130A" -body {
     set dir $::scratch/flatten_tech
     file delete -force $dir

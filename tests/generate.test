@@ -1,10 +1,13 @@
-# The generator in Magic, run through make on a scratch copy of the project
+# The generator in Magic, on scratch copies of the project
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib files.tcl]
 
 proc scratch {name cases} {
     set dir $::scratch/$name
     file delete -force $dir
     file mkdir $dir/params
     file copy cells $dir/cells
+    file copy lib $dir/lib
     file copy Makefile $dir/Makefile
     foreach case $cases {
         file copy tests/cases/$case.tcl $dir/params/$case.tcl
@@ -12,7 +15,7 @@ proc scratch {name cases} {
     return $dir
 }
 
-# Status and output of a command, which reads nothing, so that a prompt cannot hold up a run
+# Standard input is /dev/null, so that a prompt cannot hold up a run
 proc run {args} {
     set status [catch {exec {*}$args < /dev/null 2>@1} output options]
     if {$status} {
@@ -29,7 +32,7 @@ proc run_make {dir args} {
     return [run make -C $dir {*}$args]
 }
 
-# The generator of the scratch copy dir, started in folder, as user if one is given
+# The copy's generator, started in folder
 proc run_generator {folder dir name {user {}}} {
     set magicrc $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
     return [run {*}$user env CUAPAIR_CELL=$name sh -c \
@@ -44,7 +47,7 @@ proc views_of {dir name} {
     return $found
 }
 
-# every file under the named folders of a scratch copy, hidden ones too
+# Files under folders, hidden ones too
 proc files_under {dir args} {
     set found {}
     set pending {}
@@ -63,21 +66,19 @@ proc files_under {dir args} {
     return [lsort $found]
 }
 
-# A kit folder for PDK_ROOT in the scratch folder, holding the given magicrc text, or nothing
+# Stand-in kit folder
 proc kit_folder {name {magicrc ""}} {
     set folder [file normalize $::scratch/$name]
     file delete -force $folder
     file mkdir $folder
     if {$magicrc ne ""} {
         file mkdir $folder/sky130A/libs.tech/magic
-        set channel [open $folder/sky130A/libs.tech/magic/sky130A.magicrc w]
-        puts $channel $magicrc
-        close $channel
+        files::write $folder/sky130A/libs.tech/magic/sky130A.magicrc "$magicrc\n"
     }
     return $folder
 }
 
-# bad dicts stop make with the generator's message and leave no view behind
+# refused dicts
 foreach {case message} {
     cuapair_swpair_unknown_key "unknown key 'colour'"
     cuapair_swpair_nokit       "device 'nokit' is not a device of the kit"
@@ -96,7 +97,7 @@ foreach {case message} {
 named_test generate-refuses-diffpair "make refuses a kind that is not built yet and writes none of its views" -body {
     set dir [scratch diffpair {cuapair_diffpair_early}]
     lassign [run_make $dir cells] status output
-    list [expr {$status != 0}] [string match "*kind 'diffpair' is not built yet (built: swpair ring)*" $output] \
+    list [expr {$status != 0}] [string match "*kind 'diffpair' is not built, as cells/diffpair.tcl does not exist (kinds: ring swpair)*" $output] \
         [views_of $dir cuapair_diffpair_early]
 } -result {1 1 {}}
 
@@ -125,12 +126,8 @@ named_test generate-clears-stale "a refused dict removes views left by an earlie
 named_test generate-example "the example dict gives three views with 8 fingers a switch and 4 dummies" -body {
     set dir [scratch example {cuapair_swpair_example}]
     lassign [run_make $dir cells] status output
-    set channel [open $dir/build/views/spice/cuapair_swpair_example.spice]
-    set spice [read $channel]
-    close $channel
-    set channel [open $dir/build/views/lef/cuapair_swpair_example.lef]
-    set lef [read $channel]
-    close $channel
+    set spice [files::read $dir/build/views/spice/cuapair_swpair_example.spice]
+    set lef [files::read $dir/build/views/lef/cuapair_swpair_example.lef]
     list $status [llength [views_of $dir cuapair_swpair_example]] \
         [regexp -all -line {^XA\d+ D GA S VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15$} $spice] \
         [regexp -all -line {^XB\d+ D GB S VSS } $spice] \
@@ -138,8 +135,7 @@ named_test generate-example "the example dict gives three views with 8 fingers a
         [regexp -all -line {^  PIN (\S+)$} $lef]
 } -result {0 3 8 8 4 5}
 
-# A PDK_ROOT without the kit leaves Magic on its 'minimum' tech; each cell must stop before
-# anything is written, with a message that names PDK_ROOT and the magicrc
+# A PDK_ROOT without the kit leaves Magic on its 'minimum' tech
 foreach {case folder magicrc} {
     empty     kit_empty   ""
     absent    kit_absent  ""
@@ -163,14 +159,12 @@ named_test generate-pdk-stale "a build with an empty PDK_ROOT removes the views 
     lassign [run_make $dir -k cells PDK_ROOT=[kit_folder kit_stale]] status output
     set left [files_under $dir build/mag build/views]
     set again [lindex [run_make $dir cells] 0]
-    set channel [open $dir/build/mag/cuapair_ring_least.mag]
-    set tech [lindex [split [read $channel] \n] 1]
-    close $channel
+    set tech [lindex [split [files::read $dir/build/mag/cuapair_ring_least.mag] \n] 1]
     list $good $before [expr {$status != 0}] [string match "*PDK_ROOT*" $output] $left \
         $again [llength [files_under $dir build/mag build/views]] $tech
 } -result {0 6 1 1 {} 0 6 {tech sky130A}}
 
-# Views from an earlier build, an hour old, so that make draws the cell again
+# Views an hour old, so that make draws the cell again
 proc old_views {dir name} {
     foreach folder {build/mag build/views/spice build/views/lef} { file mkdir $dir/$folder }
     foreach path [list build/mag/$name.mag build/views/spice/$name.spice build/views/lef/$name.lef] {
@@ -179,13 +173,11 @@ proc old_views {dir name} {
     }
 }
 
-# an error anywhere in the generator stops make and leaves no view
+# errors in the generator
 named_test generate-part-error "an error raised as a part of the generator is sourced stops make with its message and removes the old views" -body {
     set dir [scratch part_error {cuapair_ring_least}]
     old_views $dir cuapair_ring_least
-    set channel [open $dir/cells/shapes.tcl a]
-    puts $channel {error "shapes.tcl is broken on purpose"}
-    close $channel
+    files::write $dir/cells/shapes.tcl "[files::read $dir/cells/shapes.tcl]error {shapes.tcl is broken on purpose}\n"
     lassign [run_make $dir cells] status output
     list [expr {$status != 0}] [string match "*generate: cuapair_ring_least: shapes.tcl is broken on purpose*" $output] \
         [files_under $dir build/mag build/views]
@@ -194,9 +186,7 @@ named_test generate-part-error "an error raised as a part of the generator is so
 named_test generate-silent-magic "make fails when Magic returns 0 without writing the views, and leaves none" -body {
     set dir [scratch silent_magic {cuapair_ring_least}]
     old_views $dir cuapair_ring_least
-    set channel [open $dir/cells/generate.tcl w]
-    puts $channel "quit -noprompt"
-    close $channel
+    files::write $dir/cells/generate.tcl "quit -noprompt\n"
     lassign [run_make $dir cells] status output
     list [expr {$status != 0}] \
         [string match "*generate: cuapair_ring_least: Magic returned without writing build/mag/cuapair_ring_least.mag*" $output] \
@@ -218,8 +208,7 @@ proc hand_over {dir} {
     }
 }
 
-# A scratch copy whose folder of one view refuses writes; an error unless it really does,
-# so that a test cannot pass on a folder that takes the views after all
+# The probe stops a test that would pass on a folder that takes the views after all
 proc read_only {dir folder} {
     file mkdir $dir/build/log $dir/build/mag $dir/build/views/spice $dir/build/views/lef
     hand_over $dir
@@ -250,8 +239,7 @@ foreach folder {build/mag build/views/spice build/views/lef} {
     } -result {1 1 {}}
 }
 
-# An old view in a folder that refuses writes cannot be removed, so make and the generator
-# name it and remove the cell's other views
+# old views in a read-only folder
 foreach {folder left} {
     build/mag       build/mag/cuapair_ring_least.mag
     build/views/lef build/views/lef/cuapair_ring_least.lef
@@ -279,7 +267,7 @@ foreach {folder left} {
     } -result [list 1 1 $left]
 }
 
-# make views: views/ holds exactly the views of the dicts, and build/ none of a removed dict
+# make views
 named_test generate-views-exact "make views removes the views of a dict that is gone, and of no dict at all" -body {
     set dir [scratch views_exact {cuapair_ring_least cuapair_ring_leading}]
     file mkdir $dir/views/spice $dir/views/lef
@@ -295,7 +283,7 @@ named_test generate-views-exact "make views removes the views of a dict that is 
     0 {views/lef/cuapair_ring_least.lef views/spice/cuapair_ring_least.spice} \
     {build/mag/cuapair_ring_least.mag build/views/lef/cuapair_ring_least.lef build/views/spice/cuapair_ring_least.spice}]
 
-# Make and the generator started in an empty folder write only under the project's root
+# runs from another folder
 proc empty_folder {name} {
     set folder [file normalize $::scratch/$name]
     file delete -force $folder
@@ -320,7 +308,7 @@ named_test generate-elsewhere-direct "the generator started in an empty folder r
     list $status [files_under $dir build/mag build/views] [files_under $here .]
 } -result {0 {build/mag/cuapair_ring_least.mag build/views/lef/cuapair_ring_least.lef build/views/spice/cuapair_ring_least.spice} {}}
 
-# signing off one configuration
+# one configuration
 proc every_config {} {
     return [lsort [lsearch -all -inline -not [glob signoff/*.toml] *.limits.toml]]
 }
@@ -353,18 +341,13 @@ named_test generate-signoff-configs "make CONFIGS=signoff/primitives.toml listed
     list $status [string match "*listed: pass, * in [llength [every_config]] configuration(s)*" $output]
 } -result {0 1}
 
-# An error in flatten.tcl outside its main catch, on a copy whose flat layout is from an earlier
-# run: make check must fail rather than judge the old flat layout
+# error outside flatten's catch
 named_test flatten-error-stale "an error as flatten.tcl is read, before its catch, fails make check and leaves no old flat layout" -body {
     set dir [scratch flatten_stale {cuapair_ring_least}]
     file copy checks $dir/checks
     lassign [run_make $dir check] first
-    set channel [open $dir/checks/flatten.tcl r]
-    set text [read $channel]
-    close $channel
-    set channel [open $dir/checks/flatten.tcl w]
-    puts -nonewline $channel [string map {"\nnamespace eval flatten " "\nerror {planted error before the procs}\nnamespace eval flatten "} $text]
-    close $channel
+    set text [files::read $dir/checks/flatten.tcl]
+    files::write $dir/checks/flatten.tcl [string map {"\nnamespace eval flatten " "\nerror {planted error before the procs}\nnamespace eval flatten "} $text]
     lassign [run_make $dir check] status output
     list $first [expr {$status != 0}] [file exists $dir/build/checks/cuapair_ring_least.flat]
 } -result {0 1 0}

@@ -1,8 +1,7 @@
 # Dict checks of the generator, run in plain tclsh
 
-foreach part {rules shapes params route ring swpair views} {
-    source cells/$part.tcl
-}
+source cells/generate.tcl
+generate::kind swpair
 
 proc check_case {name} {
     if {[catch {params::check [params::load tests/cases/$name.tcl] $name} message]} {
@@ -29,7 +28,7 @@ named_test params-defaults "defaults fill the keys that a dict leaves out" -body
     list [dict get $full device] [dict get $full l] [dict get $full dummies] [dict get $full ring]
 } -result {nfet_01v8_lvt 0.15 1 p}
 
-# refused dicts: each message names the key and the limit
+# refused dicts
 named_test params-unknown-key "an unknown key is refused by name" -body {
     check_case cuapair_swpair_unknown_key
 } -match glob -result "error: unknown key 'colour' for kind swpair*"
@@ -82,26 +81,17 @@ named_test params-renamed "a name that differs from its file is refused" -body {
     check_case cuapair_swpair_renamed
 } -result "error: name 'cuapair_swpair_other' differs from its params file 'cuapair_swpair_renamed'"
 
-named_test params-kind-not-built "a kind that is not built yet is refused" -body {
+named_test params-kind-not-built "a kind that is not built yet is refused, naming the kinds there are" -body {
     check_case cuapair_diffpair_early
-} -result "error: kind 'diffpair' is not built yet (built: swpair ring)"
+} -result "error: kind 'diffpair' is not built, as cells/diffpair.tcl does not exist (kinds: ring swpair)"
 
-named_test params-kind-planned "every planned kind is refused as not built yet" -body {
-    set messages {}
-    foreach kind {mirror mimarray} {
-        catch {params::check [list kind $kind name cuapair_${kind}_early] cuapair_${kind}_early} message
-        lappend messages $message
-    }
-    set messages
-} -result {{kind 'mirror' is not built yet (built: swpair ring)} {kind 'mimarray' is not built yet (built: swpair ring)}}
-
-named_test params-kind-missing "a dict without a kind names only the built kinds" -body {
+named_test params-kind-missing "a dict without a kind names the kinds there are" -body {
     check_case cuapair_swpair_nokind
-} -result "error: key 'kind' is missing (one of: swpair ring)"
+} -result "error: key 'kind' is missing (one of: ring swpair)"
 
-named_test params-kind-unknown "an unknown kind names only the built kinds" -body {
+named_test params-kind-unknown "an unknown kind names the kinds there are" -body {
     check_case cuapair_swpair_opamp
-} -result "error: kind 'opamp' is not one of: swpair ring"
+} -result "error: kind 'opamp' is not built, as cells/opamp.tcl does not exist (kinds: ring swpair)"
 
 named_test params-ring-small "a ring just below its least inside is refused" -body {
     check_case cuapair_ring_small
@@ -111,7 +101,7 @@ named_test params-ring-type "an unknown ring type is refused" -body {
     check_case cuapair_ring_kind
 } -result "error: ring 'x' is not one of: p n pn"
 
-# numbers: plain decimals only, each written in one form
+# plain decimals
 named_test params-decimal-form "a plain decimal is written without leading zeros, trailing fraction zeros or a bare point" -body {
     set written {}
     foreach value {2.0 7.5 0.15 010 0 0.0 00.50 12.3450 120} {
@@ -172,7 +162,7 @@ named_test params-empty "an empty file is refused" -body {
     check_case cuapair_swpair_empty
 } -result "error: tests/cases/cuapair_swpair_empty.tcl is empty"
 
-# dummies are shorted onto their neighbouring strip, gate on VSS
+# dummy nets
 named_test swpair-row-nets "a row's dummies take the net of the strip beside them" -body {
     swpair::row_nets ABBA 1
 } -result {{VSS GA GB GB GA VSS} {S S D S D S S}}
@@ -181,7 +171,7 @@ named_test swpair-row-nets-odd "with an odd row length the right dummy sits on D
     swpair::row_nets ABA 2
 } -result {{VSS VSS GA GB GA VSS VSS} {S S S D S D D D}}
 
-# the manufacturing grid of rules.tcl
+# manufacturing grid
 named_test grid-on "a length on the grid converts to nm" -body {
     list [shapes::nm 0.005] [shapes::nm 12.345] [params::number {w 12.345} w]
 } -result {5 12345 12.345}

@@ -1,0 +1,2 @@
+kind  spacing
+name  cuapair_spacing_a

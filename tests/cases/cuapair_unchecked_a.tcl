@@ -1,0 +1,2 @@
+kind  unchecked
+name  cuapair_unchecked_a

@@ -1,0 +1,23 @@
+# made-up kind that asks for a layout check that checks/ does not hold
+
+namespace eval spacing {}
+
+proc spacing::defaults {} {
+    return {kind spacing name ""}
+}
+
+proc spacing::check {params} {}
+
+proc spacing::checks {} {
+    return {ring spacing}
+}
+
+proc spacing::ports {params} {
+    return {}
+}
+
+proc spacing::devices {params} {
+    return {}
+}
+
+proc spacing::draw {params} {}

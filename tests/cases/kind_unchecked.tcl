@@ -1,0 +1,23 @@
+# made-up kind that lists no layout check
+
+namespace eval unchecked {}
+
+proc unchecked::defaults {} {
+    return {kind unchecked name ""}
+}
+
+proc unchecked::check {params} {}
+
+proc unchecked::checks {} {
+    return {}
+}
+
+proc unchecked::ports {params} {
+    return {}
+}
+
+proc unchecked::devices {params} {
+    return {}
+}
+
+proc unchecked::draw {params} {}

@@ -8,7 +8,7 @@ Each primitive is drawn from a Tcl dict in `params/NAME.tcl`, one cell per file.
 | SPICE subcircuit | `build/views/spice/NAME.spice`, committed in `views/spice/` | the dict alone |
 | LEF abstract | `build/views/lef/NAME.lef`, committed in `views/lef/` | the drawn shapes |
 
-Because the SPICE view never looks at the layout, LVS compares two independent descriptions of the cell. Devices are drawn finger by finger, so the extracted netlist holds one device per finger and each finger gets its own mismatch draw. The SKY130 numbers live once in `cells/rules.tcl`, each named after its rule, and the library's own sizes (ring bands, bus and spine widths) are named once at the top of the file that draws with them. Each kind has the same three procs, `defaults`, `check` and `draw`, in its own file (`cells/swpair.tcl`, `cells/ring.tcl`).
+Because the SPICE view never looks at the layout, LVS compares two independent descriptions of the cell. Devices are drawn finger by finger, so the extracted netlist holds one device per finger and each finger gets its own mismatch draw. The SKY130 numbers live once in `cells/rules.tcl`, each named after its rule, and the library's own sizes (ring bands, bus and spine widths) are named once at the top of the file that draws with them. Each kind is one file, `cells/KIND.tcl` (`cells/swpair.tcl`, `cells/ring.tcl`), that holds every proc of the kind, and the generator, the view writers and the layout checks find it by the dict's `kind`.
 
 A dict that breaks a rule stops the generator with a message that names the key and the limit, and nothing is written for that cell. Views left by an earlier build of the same cell are removed, so `make` fails rather than signing off a stale layout. For example, `w 0.415` gives
 
@@ -145,7 +145,7 @@ The planted faults `ring_gap`, `pair_off_centroid`, `ring_corner`, `well_gap` an
 
 ## Adding a primitive
 
-A new cell of a kind that is built already needs no change of the generator, the Makefile or the checks. The Makefile builds every dict in `params/`, and `checks/run.tcl` picks the layout checks by the dict's `kind`. The cell's name is given in these places, in this order:
+A new cell of a kind that is built already needs no change of the generator, the Makefile or the checks. The Makefile builds every dict in `params/`, and `checks/run.tcl` takes the layout checks from the file of the dict's `kind`. The cell's name is given in these places, in this order:
 
 1. `params/NAME.tcl`, the dict, whose `name` equals the file's name.
 2. `signoff/primitives.toml`. A switch pair goes at the end of the `cell` list of the `swpair` bench, and gets a `[[cell]]` table and its datasheet rows before `# Planted faults`. The `[[cell]]` table names the bench that stands in for the logic check, with its reason, and asks for RC extraction. A ring goes into the `cells` list of `[library]`, and needs no bench.
@@ -216,14 +216,21 @@ Then, from the project root:
 
 with 130.1 ohm for either switch and a match of 1.46 % (mean + 3 sigma), both at ss_1v10, while the figures of the other two pairs stayed as in the table of the switch pair section. A cell that stays in the library then gets its row in the cell table of its kind's section, with the size from its LEF and the `area_um2` figure of that run, and its rows in the figures tables. `make test` repeats the example in a temporary copy of the project (the test `newcell-signoff`), as a check that these steps still lead to a pass. That copy has no locked files beside it, so there its lock check is not applicable.
 
-A new kind is named today in five places of the generator and the checks, and then gets a section here with its key, port and cell tables, and cases in `tests/cases/` for `tests/params.test` and `tests/generate.test`.
+A new kind is one new file, `cells/KIND.tcl`, besides its dicts in `params/` and its entries in the configuration. The generator loads the file of a dict's kind when it first meets the kind, so no other file names it. The file defines these procs in the namespace `KIND`, and the generator stops with the names of any that are missing:
 
-| File | What the kind adds |
+| Proc | Returns |
 |---|---|
-| `cells/KIND.tcl` | the procs `KIND::defaults` (every key, "" for a required one), `KIND::check` and `KIND::draw` |
-| `cells/generate.tcl` | the file in the part list, before `views` |
-| `cells/params.tcl` | the kind in `built`, and out of `planned` |
-| `cells/views.tcl` | its ports in `views::ports` and its device lines in `views::spice` |
-| `checks/run.tcl` | its layout checks in the `applies` table |
+| `KIND::defaults` | every key with its default, "" for a required one |
+| `KIND::check params` | nothing, and stops with a message on a key that breaks a limit |
+| `KIND::draw params` | nothing, and adds the cell's shapes and pin labels |
+| `KIND::ports params` | the ports of the SPICE and LEF views in order, the ring's `VSS` and `VDD` included |
+| `KIND::devices params` | the device lines of the SPICE subcircuit, written from the dict alone |
+| `KIND::checks` | the layout checks that apply, for example `{centroid dummies ring}` |
+
+A kind with a guard ring draws it with the procs of `cells/ring.tcl`, as `cells/swpair.tcl` does. The other files in `cells/` (`rules`, `shapes`, `params`, `route`, `device`, `views` and `generate`) are parts of the generator, and a dict whose kind names one of them is refused. A kind without a file stops the generator with the kinds there are:
+
+    generate: cuapair_diffpair_early: kind 'diffpair' is not built, as cells/diffpair.tcl does not exist (kinds: ring swpair)
+
+The kind then gets a section here with its key, port and cell tables, and cases in `tests/cases/` for `tests/params.test` and `tests/generate.test`. `tests/kinds.test` places a made-up kind in a scratch copy of `cells/` and shows that the dict check, the view writers and the layout checks find it there.
 
 A kind with datasheet rows also gets a bench of its own in the configuration. Like `benches/swpair.tcl`, it can read its cells from the netlist that signoff gives it, so that a new cell of the kind only adds its name to the bench's `cell` list.
