@@ -4,7 +4,7 @@ namespace eval generate {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable parts {rules shapes params route device views}
-    variable family {defaults check draw ports devices checks}
+    variable family {defaults numbers check draw ports devices checks}
     variable loaded {}
 }
 

@@ -1,9 +1,6 @@
 # Reading and checking dicts
 
-namespace eval params {
-    variable numbers {w h l fingers dummies}
-    variable counts {fingers dummies}
-}
+namespace eval params {}
 
 proc params::load {path} {
     if {![file exists $path]} {
@@ -65,9 +62,6 @@ proc params::kit_device {device} {
 
 # Keys, defaults and limits of the kind
 proc params::check {params stem} {
-    variable numbers
-    variable counts
-
     if {![dict exists $params kind]} {
         error "key 'kind' is missing (one of: [generate::kinds])"
     }
@@ -86,10 +80,12 @@ proc params::check {params stem} {
     }
 
     # numbers in written form
-    dict for {key value} $full {
-        if {$key ni $numbers} continue
-        set value [decimal $key $value]
-        if {$key in $counts && ![string is digit $value]} {
+    dict for {key type} [::${kind}::numbers] {
+        if {$type ni {length count}} {
+            error "cells/$kind.tcl gives key '$key' the number type '$type' (length or count)"
+        }
+        set value [decimal $key [dict get $full $key]]
+        if {$type eq "count" && ![string is digit $value]} {
             error "$key '[dict get $full $key]' is not a whole number"
         }
         dict set full $key $value

@@ -7,6 +7,10 @@ namespace eval ring {
     variable pn_gap 300        ;# p+ tap to the n ring's well
 }
 
+proc ring::numbers {} {
+    return {w length h length}
+}
+
 proc ring::defaults {} {
     return {kind ring name "" w "" h "" ring p}
 }

@@ -18,6 +18,11 @@ namespace eval swpair {
     variable clearance 400          ;# content to the ring's inside edge
 }
 
+# lengths in um, and counts
+proc swpair::numbers {} {
+    return {w length l length fingers count dummies count}
+}
+
 proc swpair::defaults {} {
     set device nfet_01v8_lvt
     return [dict create kind swpair name "" device $device w "" \

@@ -6,6 +6,10 @@ proc plate::defaults {} {
     return {kind plate name "" w "" h 1}
 }
 
+proc plate::numbers {} {
+    return {w length h length}
+}
+
 proc plate::check {params} {
     params::number $params w
     params::number $params h

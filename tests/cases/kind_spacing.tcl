@@ -6,6 +6,10 @@ proc spacing::defaults {} {
     return {kind spacing name ""}
 }
 
+proc spacing::numbers {} {
+    return {}
+}
+
 proc spacing::check {params} {}
 
 proc spacing::checks {} {

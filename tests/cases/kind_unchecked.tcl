@@ -6,6 +6,10 @@ proc unchecked::defaults {} {
     return {kind unchecked name ""}
 }
 
+proc unchecked::numbers {} {
+    return {}
+}
+
 proc unchecked::check {params} {}
 
 proc unchecked::checks {} {

@@ -221,6 +221,7 @@ A new kind is one new file, `cells/KIND.tcl`, besides its dicts in `params/` and
 | Proc | Returns |
 |---|---|
 | `KIND::defaults` | every key with its default, "" for a required one |
+| `KIND::numbers` | the keys that hold numbers, each a `length` in um or a `count`, which the dict check takes only as plain decimals |
 | `KIND::check params` | nothing, and stops with a message on a key that breaks a limit |
 | `KIND::draw params` | nothing, and adds the cell's shapes and pin labels |
 | `KIND::ports params` | the ports of the SPICE and LEF views in order, the ring's `VSS` and `VDD` included |
