@@ -1,7 +1,6 @@
 # cuapair-cells: views, layout checks and sign-off
 
-# Every path is taken from the project's root, so make started in another folder
-# (make -f ROOT/Makefile) runs itself again there
+# make -f ROOT/Makefile from another folder runs again in ROOT, since every path is the root's
 ROOT := $(patsubst %/,%,$(dir $(realpath $(lastword $(MAKEFILE_LIST)))))
 ifneq ($(realpath $(CURDIR)),$(ROOT))
 
@@ -23,7 +22,7 @@ GENERATOR := $(wildcard cells/*.tcl) lib/files.tcl
 VIEWS = build/mag/$(1).mag build/views/spice/$(1).spice build/views/lef/$(1).lef
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-# The listed check reads every configuration, whatever CONFIGS is set to
+# the listed check reads every configuration, whatever CONFIGS is set to
 override EVERY_CONFIG := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIGS := $(EVERY_CONFIG)
 SIGNOFFS := $(EVERY_CONFIG:signoff/%.toml=signoff-%)
@@ -33,7 +32,7 @@ SIGNOFFS := $(EVERY_CONFIG:signoff/%.toml=signoff-%)
 
 all: signoff
 
-# views of a dict that is no longer in params/ are removed, as a build from scratch would have none
+# views of dicts no longer in params/
 STALE := $(filter-out $(foreach cell,$(CELLS),$(call VIEWS,$(cell))), \
 	$(wildcard build/mag/*.mag build/views/spice/*.spice build/views/lef/*.lef))
 
@@ -41,13 +40,12 @@ cells: $(MAGS)
 	@$(if $(STALE),rm -f $(STALE))
 
 # Cells depend on the kit's magicrc, so a new kit redraws them. Without a kit every cell is
-# remade, and the generator removes its old views and stops with a message that names PDK_ROOT.
+# remade, so the generator removes its old views and stops with a message naming PDK_ROOT.
 KIT := $(or $(wildcard $(MAGICRC)),no-kit)
 .PHONY: no-kit
 
-# One Magic run writes all three views of a cell. The old views are removed first, so a view
-# that is there after Magic returns was written by this run. Magic reads commands from standard
-# input when a script stops on an error, so /dev/null keeps it from waiting at a prompt.
+# Old views are removed first, so a view found after Magic returns is this run's. Magic reads
+# standard input after a script's error, so /dev/null keeps it from waiting at a prompt.
 build/mag/%.mag build/views/spice/%.spice build/views/lef/%.lef: params/%.tcl $(GENERATOR) $(KIT)
 	@mkdir -p build/log
 	@echo "generate $*"
@@ -59,7 +57,7 @@ build/mag/%.mag build/views/spice/%.spice build/views/lef/%.lef: params/%.tcl $(
 			tail -5 build/log/$*.generate.log >&2; rm -f $(call VIEWS,$*); exit 1; }; \
 	done
 
-# views/ holds exactly the views of the dicts in params/
+# committed views
 UNKNOWN_VIEWS := $(filter-out $(CELLS:%=views/spice/%.spice) $(CELLS:%=views/lef/%.lef), \
 	$(wildcard views/spice/* views/lef/*))
 
@@ -69,10 +67,10 @@ views: cells
 	cp $(CELLS:%=build/views/spice/%.spice) views/spice/
 	cp $(CELLS:%=build/views/lef/%.lef) views/lef/
 
-# layout checks read back from the flattened layout
+# layout checks
 FLATS := $(CELLS:%=build/checks/%.flat)
 
-# As for the views, the old flat layout is removed first and Magic's exit status is not trusted
+# Magic's exit status is not trusted here either
 build/checks/%.flat: build/mag/%.mag checks/flatten.tcl checks/flat.tcl cells/rules.tcl $(KIT)
 	@mkdir -p build/log build/checks
 	@rm -f $@
@@ -84,11 +82,11 @@ build/checks/%.flat: build/mag/%.mag checks/flatten.tcl checks/flat.tcl cells/ru
 check: $(FLATS)
 	@tclsh checks/run.tcl $(CELLS)
 
-# every dict is a cell of a configuration, and every listed cell has a dict
+# dicts against configurations
 listed:
 	@tclsh checks/listed.tcl $(EVERY_CONFIG)
 
-# the configurations that make and CI sign off
+# configurations signed off
 configs:
 	@echo $(CONFIGS)
 
@@ -98,7 +96,7 @@ test: check listed
 signoff: check listed
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# one configuration, signoff-NAME for signoff/NAME.toml
+# signoff-NAME
 $(SIGNOFFS): signoff-%: check listed
 	signoff run signoff/$*.toml
 
