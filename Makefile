@@ -117,16 +117,17 @@ doc/pictures/%.png: build/mag/%.mag doc/render.py doc/gds.tcl
 	klayout -zz -r doc/render.py -rd gds=build/gds/$*.gds -rd png=build/pictures/$*.png
 	mv build/pictures/$*.png $@
 
-# conductance study and the block against it (not in CI), written to doc/results. The tools of
-# both are looked for first, so that the second's missing tool does not leave the first rewritten.
+# Conductance study and the block against it, written to doc/results and not run in CI. Every
+# tool is looked for first, so that a tool missing for study.tcl does not leave block.md rewritten.
 analysis: cells
-	@for tool in signoff ngspice gnuplot; do command -v $$tool > /dev/null \
+	@for tool in signoff ngspice gnuplot git; do command -v $$tool > /dev/null \
 		|| { echo "make analysis needs $$tool on PATH, and it is missing" >&2; exit 2; }; done
 	tclsh analysis/block.tcl
 	tclsh analysis/study.tcl
 
-# 1x rejection over the sign-off's mismatch samples at the five corners (not in CI), written to
-# doc/results. REUSE=1 writes the report and its histogram again from the last whole run's samples.
+# 1x rejection over the mismatch samples of the rej1x row, written to doc/results and not run in
+# CI. REUSE=1 writes the report and histogram again from the samples the last whole run kept.
+# The studies run in build/analysis and build/rejection, so both can run at once.
 rejection: cells
 	tclsh analysis/rejection_study.tcl $(if $(REUSE),--reuse)
 

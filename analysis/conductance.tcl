@@ -1,7 +1,4 @@
-# Conversion loss of the switch pair from the Fourier terms of its conductance.
-# Each switch's conductance follows its gate waveform through g(VGS), tabulated from an ngspice
-# DC sweep at zero drain-source voltage. The pair's g(t) repeats at fLO, and its Fourier terms
-# fill a conversion matrix over the sidebands fIF + n fLO, closed by the source and IF terminations.
+# Conversion loss of the switch pair from the Fourier terms of its conductance
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib spectrum.tcl]
 
@@ -16,7 +13,7 @@ namespace eval conductance {
     variable least_gain 1e-10
 }
 
-# g(VGS) of one finger, from a wrdata file of VGS and g
+# g(VGS) table of one finger
 proc conductance::read_table {path} {
     if {![file exists $path]} {
         error "no conductance table $path"
@@ -36,7 +33,7 @@ proc conductance::read_table {path} {
     return $table
 }
 
-# Linear interpolation in the table; a voltage outside it is an error, not a clamp
+# A voltage outside the table stops rather than clamps.
 proc conductance::lookup {table v} {
     set low 0
     set high [expr {[llength $table] - 1}]
@@ -52,9 +49,7 @@ proc conductance::lookup {table v} {
     return [expr {$g1 + ($g2 - $g1) * ($v - $v1) / ($v2 - $v1)}]
 }
 
-# Gate voltage of switch A at time t; B is the same half an LO period later.
-# pulse: AC-coupled trapezoid of duty D (width at half swing), edge time and swing about the bias.
-# sine: bias plus a sine of peak-to-peak swing.
+# Gate voltage of switch A
 proc conductance::gate {drive t} {
     variable pi
     variable f_lo
@@ -81,8 +76,7 @@ proc conductance::gate {drive t} {
     return [expr {$bias + $swing * ($level - $duty)}]
 }
 
-# Fourier terms G(k), k = -kmax..kmax, of the pair's conductance over one LO period.
-# size_a, size_b: fingers of each switch, fractions allowed for a width mismatch.
+# Fourier terms of the pair
 proc conductance::terms {table drive size_a size_b kmax} {
     variable pi
     variable f_lo
@@ -111,7 +105,7 @@ proc conductance::terms {table drive size_a size_b kmax} {
     return $terms
 }
 
-# complex helpers on {re im}
+# complex arithmetic
 proc conductance::cmul {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -129,7 +123,7 @@ proc conductance::cabs {a} {
     return [expr {hypot([lindex $a 0], [lindex $a 1])}]
 }
 
-# Solves A x = b by Gaussian elimination with partial pivoting
+# Gaussian elimination, partial pivoting
 proc conductance::solve {matrix vector} {
     set size [llength $vector]
     for {set col 0} {$col < $size} {incr col} {
@@ -175,8 +169,7 @@ proc conductance::solve {matrix vector} {
     return $x
 }
 
-# Impedance of the IF termination at f: the load in parallel with the hold cap. With hold
-# "ideal", the IF port sees only the load at fIF and a short at every other sideband.
+# With hold "ideal" the IF port sees the load at fIF and a short at every other sideband.
 proc conductance::load {f sideband hold} {
     variable pi
     variable load_ohm
@@ -186,8 +179,7 @@ proc conductance::load {f sideband hold} {
     return [cdiv {1.0 0.0} [list [expr {1.0 / $load_ohm}] [expr {2.0 * $pi * $f * $hold}]]]
 }
 
-# Conversion loss in dB from the source tone at fIF + order fLO to fIF, or "inf" when the pair's
-# conductance does not vary. Available power of the 50 ohm source against IF power in the load.
+# The loss is "inf" when the pair's conductance does not vary.
 proc conductance::loss {terms f_if order {hold ""}} {
     variable f_lo
     variable source_ohm
@@ -222,7 +214,7 @@ proc conductance::loss {terms f_if order {hold ""}} {
             lappend line $entry
         }
         lappend matrix $line
-        # the source drives only its own sideband: G(row - order) times 1 V
+        # source at its own sideband
         lappend vector [dict get $terms [expr {$row - $n - $order}]]
     }
     set current [lindex [solve $matrix $vector] $n]
@@ -233,11 +225,10 @@ proc conductance::loss {terms f_if order {hold ""}} {
     if {$gain < $conductance::least_gain} {
         return inf
     }
-    # one volt of source against v_if: (1 / 4 Rs) over (|v_if|^2 / RL), as the two powers
+    # available against delivered power
     return [expr {10.0 * log10(($load_ohm / (4.0 * $source_ohm)) / ($gain * $gain))}]
 }
 
-# The figures of one drive point: 2x loss, 1x loss, 1x rejection, and the 1x-to-2x term ratio.
 # Terms below least_gain of the mean conductance count as zero.
 proc conductance::predict {table drive size_a size_b} {
     variable sidebands

@@ -5,24 +5,21 @@
 .param swing={ratio * vdd}
 .param pswing={swing * (1 - sine)} sswing={swing * sine / 2}
 
-* -30 dBm available at 410 MHz: 20 mV peak open-circuit behind 50 ohm
+* RF source, -30 dBm available
 Vrf source 0 dc 0 sin(0 20m {410meg / slow})
 Rsource source rf 50
 Xpair rf if ga gb pair
 Chold if 0 {5p * slow}
 Rload if 0 1k
 
-* AC-coupled pulses of duty D about the bias, B half a period after A; sine = 1 gives sines instead.
-* The swing is the supply times the coupling ratio, so no gate swings further than a buffer on
-* the corner's supply can drive it through a coupling cap.
+* gate drive, B half a period after A
 Vga ga ga_sine pulse({bias - pswing * duty} {bias + pswing * (1 - duty)} 0 {rise} {rise} {duty * period - rise} {period})
 Vga_sine ga_sine 0 sin(0 {sswing} {200meg / slow} 0 0 0)
 Vgb gb gb_sine pulse({bias - pswing * duty} {bias + pswing * (1 - duty)} {period / 2} {rise} {rise} {duty * period - rise} {period})
 Vgb_sine gb_sine 0 sin(0 {sswing} {200meg / slow} 0 0 180)
 
-* Models, the pair, the supply, the sweep lists and the transient times are written by
-* analysis/study.tcl into the run folder. With slow > 1 every time and the hold cap are
-* multiplied by slow, which keeps each termination at its sideband and divides the devices'
+* Written by analysis/study.tcl into the run folder. With slow > 1 every time and the hold cap
+* are multiplied by slow, which keeps each termination at its sideband and divides the devices'
 * charge currents by slow.
 .include models.sp
 .include pair.sp
@@ -33,7 +30,7 @@ set num_threads = 1
 set index = 0
 set wr_vecnames
 
-* pulses at every coupling ratio and duty, then sines at every ratio
+* pulses, then sines
 foreach ratio $ratios
   foreach duty $duties
     alterparam ratio = $ratio

@@ -1,36 +1,79 @@
-# The drive that a record's gates show, in the terms of the conductance analysis: levels, edge
-# times, the switches' g(VGS) table at a corner, and the pair's conductance terms from the
-# recorded waveforms. Used by analysis/block.tcl and analysis/rejection_study.tcl.
+# The drive a record's gates show, in the terms of the conductance analysis
 
 source [file join [file dirname [file normalize [info script]]] summary.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib drive.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] cells params.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib config.tcl]
 
-namespace eval gates {}
+namespace eval gates {
+    variable here [file dirname [file normalize [info script]]]
+}
 
-# Least, greatest and mean of a gate's samples
+# Switch pair placed by a schematic
+proc gates::switch_pair {schematic params} {
+    set names {}
+    foreach line [split [files::read $schematic] \n] {
+        if {[regexp -nocase {^\s*x\S*\s.*\s(cuapair_swpair_\w+)\s*$} $line -> name] && $name ni $names} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] != 1} {
+        error "$schematic places [llength $names] switch pairs ([join $names {, }]), not one"
+    }
+    set pair [params::load [file join $params [lindex $names 0].tcl]]
+    foreach key {device w l fingers} {
+        if {![dict exists $pair $key]} {
+            error "[lindex $names 0] has no $key"
+        }
+    }
+    foreach key {w l} {
+        summary::number [dict get $pair $key]
+    }
+    set fingers [dict get $pair fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "[lindex $names 0] has '$fingers' fingers, not a whole number"
+    }
+    return [dict create name [lindex $names 0] device [dict get $pair device] \
+        w [dict get $pair w] l [dict get $pair l] fingers $fingers]
+}
+
+# Switch pair of the signed-off block
+proc gates::block_pair {config} {
+    variable here
+    set schematic [config::get [config::get $config library] schematic]
+    return [switch_pair $schematic [file join [file dirname $here] params]]
+}
+
+# Least, greatest and mean
 proc gates::levels {samples} {
     return [list {*}[summary::span $samples] [drive::mean $samples]]
 }
 
-# g(VGS) of one switch finger at a process and temperature, from analysis/gvgs.sp run in dir
-proc gates::table {dir process temp} {
-    global env
+# Models of a corner
+proc gates::models {corner} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the kit's models cannot be found"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return ".lib $library [config::get $corner process]\n.temp [config::get $corner temp]\n"
+}
+
+# g(VGS) table at a corner
+proc gates::table {dir corner switch} {
+    variable here
     file mkdir $dir
-    set channel [open $dir/models.sp w]
-    puts $channel ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process"
-    puts $channel ".temp $temp"
-    close $channel
-    file copy -force analysis/gvgs.sp $dir/gvgs.sp
-    if {[catch {exec sh -c "cd $dir && ngspice -b gvgs.sp > gvgs.log 2>&1"} message]} {
-        error "ngspice failed on $dir/gvgs.sp: $message"
+    files::write $dir/models.sp [models $corner]
+    files::write $dir/finger.sp [format "Xfinger d g 0 0 sky130_fd_pr__%s w=%s l=%s\n" \
+        [dict get $switch device] [dict get $switch w] [dict get $switch l]]
+    file copy -force [file join $here gvgs.sp] $dir/gvgs.sp
+    if {[catch {exec sh -c "cd '$dir' && ngspice -b gvgs.sp > gvgs.log 2>&1"} message]} {
+        error "ngspice failed on $dir/gvgs.sp: $message (see $dir/gvgs.log)"
     }
     return [conductance::read_table $dir/gvgs.txt]
 }
 
-# Mean 10-90 % rise and 90-10 % fall times of a gate, each from a crossing of one level to the
-# next crossing of the other in the same direction. Crossings are placed by linear interpolation
-# on the record's 48.8 ps grid, so an edge of a few steps reads long where a step spans the bend
-# at its top or bottom: a 100 ps linear edge (80 ps from 10 to 90 %) reads about 95 ps.
+# Crossings are interpolated on the record's grid, so an edge of a few steps reads long. A 100 ps
+# linear edge (80 ps from 10 to 90 %) reads about 95 ps.
 proc gates::edges {time samples} {
     lassign [gates::levels $samples] low high
     if {$high - $low < $drive::least_swing} {
@@ -67,8 +110,7 @@ proc gates::edges {time samples} {
     return [list [drive::mean $rises] [drive::mean $falls]]
 }
 
-# Fourier terms G(k), k = -kmax..kmax, of the pair's conductance from the recorded gate waveforms:
-# the record holds 40 LO periods, so LO harmonic k is bin 40 k of the whole record
+# The record holds whole LO periods, so LO harmonic k is bin k times the period count.
 proc gates::recorded_terms {table gate_a gate_b fingers kmax} {
     set count [llength $gate_a]
     set g {}

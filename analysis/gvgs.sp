@@ -1,8 +1,8 @@
-* conductance of one nfet_01v8_lvt finger (7.5/0.15 um) against VGS at zero drain-source voltage
+* conductance of one switch finger against VGS at zero drain-source voltage
 
 .include models.sp
+.include finger.sp
 
-Xfinger d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
 Vd d 0 1m
 Vg g 0 0
 

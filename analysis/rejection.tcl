@@ -1,45 +1,35 @@
-# The 1x rejection over mismatch: per sample, the gates' skew, width difference and duty difference
-# against the rejection, and the rejection that the skew and width predict.
-# Procedures only; analysis/rejection_study.tcl runs them on the conversion testbench.
+# The 1x rejection over mismatch, and what the gates' skew and width predict
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib files.tcl]
 
 namespace eval rejection {
-    # The drive's timing error e = dt + j dw / (2 tan(pi D)) and the rejection it leaves: 47.5 dB
-    # at 5 ps, falling 20 dB a decade (cuapair-cells architecture, its section on the mixer block: a 120 um
-    # pair with ideal pulses at ss_1v10)
+    # 47.5 dB at 5 ps of timing error, falling 20 dB a decade, for a 120 um pair with ideal pulses
+    # at ss_1v10 (cuapair-cells architecture, its section on the mixer block)
     variable reference_db 47.5
     variable reference_ps 5.0
-    variable figures {cl_db rej1x_db lo_iso_db idd_ma duty_a duty_b overlap_ps skew_ps width_ps settle_mv}
 }
 
-# The figures a post.log of the conversion testbench prints, as a dict; any other line, a figure
-# missing or one that is not a number is an error
-proc rejection::read_sample {path} {
-    variable figures
-    if {![file exists $path]} {
-        error "no sample log $path"
+# Samples kept for --reuse
+proc rejection::kept {path corners samples} {
+    set text [files::read $path]
+    if {[catch {dict size $text}] || ![dict exists $text origin target] || ![dict exists $text origin commit]
+            || ![dict exists $text corners] || [catch {dict size [dict get $text corners]}]} {
+        error "$path is not the samples file of a whole run"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set result [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
-            error "$path:$number: unreadable line '$line'"
-        }
-        dict set result $name $value
+    set data [dict get $text corners]
+    if {[lsort [dict keys $data]] ne [lsort $corners]} {
+        error "$path holds the corners [dict keys $data], not those of the rej1x row ($corners)"
     }
-    foreach name $figures {
-        if {![dict exists $result $name]} {
-            error "$path has no $name"
+    foreach corner $corners {
+        set rows [dict get $data $corner]
+        if {[llength $rows] != $samples} {
+            error "$path holds [llength $rows] samples at $corner, not $samples"
         }
     }
-    return $result
+    return [list [dict get $text origin] $data]
 }
 
-# Rejection predicted from the skew and width difference (ps) at duty D
+# Rejection from skew and width
 proc rejection::predict {skew_ps width_ps duty} {
     variable reference_db
     variable reference_ps
@@ -64,7 +54,7 @@ proc rejection::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-# Sample standard deviation (n - 1)
+# Sample sigma (n - 1)
 proc rejection::sigma {values} {
     set m [mean $values]
     set sum 0.0
@@ -78,7 +68,7 @@ proc rejection::statistic {values} {
     return [expr {[mean $values] - 3.0 * [sigma $values]}]
 }
 
-# Pearson correlation of two lists of equal length
+# Pearson correlation
 proc rejection::correlation {xs ys} {
     if {[llength $xs] != [llength $ys]} {
         error "[llength $xs] values against [llength $ys]"
@@ -99,7 +89,7 @@ proc rejection::correlation {xs ys} {
     return [expr {$sxy / sqrt($sxx * $syy)}]
 }
 
-# Root mean square of the differences of two lists
+# RMS difference
 proc rejection::rms {xs ys} {
     if {[llength $xs] != [llength $ys] || [llength $xs] == 0} {
         error "[llength $xs] values against [llength $ys]"
@@ -111,7 +101,7 @@ proc rejection::rms {xs ys} {
     return [expr {sqrt($sum / [llength $xs])}]
 }
 
-# A normal deviate of unit sigma from Tcl's own generator (Box-Muller); its seed is set by the caller
+# Unit normal deviate (Box-Muller)
 proc rejection::gauss {} {
     set u [expr {rand()}]
     while {$u == 0.0} {
@@ -120,9 +110,8 @@ proc rejection::gauss {} {
     return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
 }
 
-# What the drive's sigmas predict: sets of samples with normal skew and width difference of the
-# given sigmas (ps) at duty D, each sample's rejection from predict, and the median, 10th and 90th
-# percentile of the sets' mean - 3 sigma. The seed fixes the draw.
+# The median, 10th and 90th percentile of mean - 3 sigma over sets of samples drawn with the
+# given skew and width sigmas
 proc rejection::model_statistic {sigma_skew sigma_width duty sets samples seed} {
     if {$sigma_skew < 0.0 || $sigma_width < 0.0 || $sigma_skew + $sigma_width == 0.0} {
         error "sigmas $sigma_skew and $sigma_width ps give no timing error"

@@ -1,82 +1,99 @@
-# The 1x rejection over 40 mismatch samples at the five corners: what explains its spread, and
-# the statistic against what the gates' skew and width predict. Runs the conversion testbench on
-# the schematic with signoff sim, a corner at a time, and writes doc/results/rejection.md and
-# doc/results/rejection.png. Run from the project root: tclsh analysis/rejection_study.tcl
+# The 1x rejection over the sign-off's mismatch samples, against what the gates' skew and width predict
 
-source analysis/rejection.tcl
-source analysis/gates.tcl
-source analysis/results.tcl
+set here [file dirname [file normalize [info script]]]
+source [file join $here rejection.tcl]
+source [file join $here gates.tcl]
+source [file join $here results.tcl]
+cd [file dirname $here]
 
-set corners {tt ss_1v10 ss_1v32 ff_1v10 ff_1v32}
-# process and temperature of each corner, for the switches' g(VGS) table
-set kit_corners {tt {tt 27} ss_1v10 {ss 85} ss_1v32 {ss 85} ff_1v10 {ff -40} ff_1v32 {ff -40}}
-set fingers 16
-set samples 40
-set limit_db 25.0
-set sim_dir build/signoff/shm2x.sim.conversion/spec/conversion
-set work build/analysis/rejection
-set period_ps 5000.0
-# the draw of the sigma model: sets of 40 samples, and its fixed seed
+set work build/rejection
+set sim $work/sim
+set kept $work/samples.txt
+set cores 3
+set figure_names {rej1x_db lo_iso_db duty_a duty_b skew_ps width_ps}
+# sigma model draw
 set model_sets 1000
 set model_seed 20261223
 
-# --reuse reads the samples that the last whole run kept, to write the report and histogram again
+# arguments and tools
 set reuse [expr {$argv eq "--reuse"}]
 if {!$reuse && [llength $argv] > 0} {
     puts stderr "usage: tclsh analysis/rejection_study.tcl ?--reuse?"
     exit 1
 }
-results::require rejection [expr {$reuse ? {gnuplot} : {signoff ngspice gnuplot}}]
-if {$reuse && ![file isfile $work/samples.txt]} {
-    puts stderr "rejection: no $work/samples.txt from an earlier whole run to reuse"
+set target [expr {$reuse ? "make rejection REUSE=1" : "make rejection"}]
+set script [string trim "analysis/rejection_study.tcl $argv"]
+results::require rejection [expr {$reuse ? {gnuplot git} : {signoff ngspice gnuplot git}}]
+if {$reuse && ![file isfile $kept]} {
+    puts stderr "rejection: no $kept from an earlier whole run to reuse"
     exit 1
 }
+set commit [results::commit]
+
+# rejection row and switch pair
+set config [config::load $results::configuration]
+set row [config::entry $config spec rej1x]
+set corners [config::get $row corners]
+set samples [config::get $row samples]
+set limit_db [config::get $row min]
+set switch [gates::block_pair $config]
+set fingers [dict get $switch fingers]
+set arguments [list --corner [join $corners ,] --schematic --samples $samples]
 
 set report [results::stage $work/report]
-set data [dict create]
-foreach corner [expr {$reuse ? {} : $corners}] {
-    puts "rejection: $corner, $samples samples"
-    # g(VGS) of one switch finger at the corner, with no mismatch
-    set table [gates::table $work/$corner {*}[dict get $kit_corners $corner]]
 
-    if {[catch {exec signoff sim signoff/shm2x.toml conversion --corner $corner --schematic --samples $samples > $work/$corner.log 2>@1} message]} {
-        error "signoff sim failed at $corner: $message (see $work/$corner.log)"
-    }
-    set rows {}
-    for {set n 1} {$n <= $samples} {incr n} {
-        set sample [rejection::read_sample $sim_dir/${corner}_sample_$n/post.log]
-        dict set sample n $n
-        set duty [expr {([dict get $sample duty_a] + [dict get $sample duty_b]) / 2.0}]
-        dict set sample both [rejection::predict [dict get $sample skew_ps] [dict get $sample width_ps] $duty]
-        dict set sample skew_only [rejection::predict [dict get $sample skew_ps] 0.0 $duty]
-        dict set sample width_only [rejection::predict 0.0 [dict get $sample width_ps] $duty]
-        # the conductance analysis on the sample's own gate waveforms, switches matched
-        set record [spectrum::read $sim_dir/${corner}_sample_$n/conversion.txt]
-        set terms [gates::recorded_terms $table [drive::finite $record gate_a] [drive::finite $record gate_b] \
-            $fingers [expr {2 * $conductance::sidebands}]]
-        set cl1 [conductance::loss $terms 15e6 1]
-        set cl [conductance::loss $terms 10e6 2]
-        if {$cl1 eq "inf" || $cl eq "inf"} {
-            error "sample $n at $corner: the analysis finds no [expr {$cl eq "inf" ? "2x" : "1x"}] conversion"
+# samples of every corner
+if {!$reuse} {
+    puts "rejection: [llength $corners] corners of $samples samples in $sim"
+    results::simulate $sim $work/sim.log -j $cores {*}$arguments
+
+    # every run, before any table
+    set runs [dict create]
+    foreach corner $corners {
+        for {set n 1} {$n <= $samples} {incr n} {
+            dict set runs $corner $n [results::run $sim $corner $figure_names $n]
         }
-        dict set sample waveforms [expr {$cl1 - $cl}]
-        lappend rows $sample
     }
-    dict set data $corner $rows
-}
-if {$reuse} {
-    set channel [open $work/samples.txt r]
-    set data [read $channel]
-    close $channel
+
+    set data [dict create]
+    foreach corner $corners {
+        # finger table, no mismatch
+        set table [gates::table $work/$corner [config::entry $config corner $corner] $switch]
+        set rows {}
+        for {set n 1} {$n <= $samples} {incr n} {
+            set run [dict get $runs $corner $n]
+            set sample [dict filter [dict get $run figures] key {*}$figure_names]
+            dict set sample n $n
+            set duty [expr {([dict get $sample duty_a] + [dict get $sample duty_b]) / 2.0}]
+            dict set sample both [rejection::predict [dict get $sample skew_ps] [dict get $sample width_ps] $duty]
+            dict set sample skew_only [rejection::predict [dict get $sample skew_ps] 0.0 $duty]
+            dict set sample width_only [rejection::predict 0.0 [dict get $sample width_ps] $duty]
+
+            # analysis on the recorded gates
+            set record [spectrum::read [dict get $run record]]
+            set terms [gates::recorded_terms $table [drive::finite $record gate_a] [drive::finite $record gate_b] \
+                $fingers [expr {2 * $conductance::sidebands}]]
+            set cl1 [conductance::loss $terms 15e6 1]
+            set cl [conductance::loss $terms 10e6 2]
+            if {$cl1 eq "inf" || $cl eq "inf"} {
+                error "sample $n at $corner: the analysis finds no [expr {$cl eq "inf" ? "2x" : "1x"}] conversion"
+            }
+            dict set sample waveforms [expr {$cl1 - $cl}]
+            lappend rows $sample
+        }
+        dict set data $corner $rows
+    }
+    set origin [dict create target $target commit $commit]
+    files::write $kept [dict create origin $origin corners $data]
 } else {
-    results::write_file $work/samples.txt $data
+    lassign [rejection::kept $kept $corners $samples] origin data
 }
 
 proc column {rows key} {
     return [lmap row $rows {dict get $row $key}]
 }
 
-# per corner: the statistics and how well each prediction follows the samples
+# statistics and fit of each prediction
 set summary [dict create]
 set statistics [dict create]
 foreach corner $corners {
@@ -93,7 +110,7 @@ foreach corner $corners {
             r [rejection::correlation $measured $predicted] rms [rejection::rms $measured $predicted]]
     }
     dict set entry lo_iso [rejection::statistic [column $rows lo_iso_db]]
-    # what the drive's sigmas predict, at the corner's mean duty
+    # model of the drive's sigmas
     set sigma_skew [rejection::sigma [column $rows skew_ps]]
     set sigma_width [rejection::sigma [column $rows width_ps]]
     set duty [rejection::mean [concat [column $rows duty_a] [column $rows duty_b]]]
@@ -110,9 +127,14 @@ set worst [dict get [summary::least [lmap corner $corners {
 set lines {}
 lappend lines "# 1x rejection over mismatch"
 lappend lines ""
-lappend lines "Written by `tclsh analysis/rejection_study.tcl`; edit that script, not this file. Every figure below is computed by that run, which simulates the conversion testbench on the schematic of `cuapair_shm2x` with $samples mismatch samples at each corner (`signoff sim signoff/shm2x.toml conversion --corner CORNER --schematic --samples $samples`, the samples and seeds of the sign-off run)."
+set kept_by ""
+if {$reuse} {
+    set kept_by [format " Its samples were kept by `%s` at commit %s." [dict get $origin target] [dict get $origin commit]]
+}
+lappend lines "[results::written_by $target $script $commit]$kept_by Every figure below is computed from the conversion testbench on the schematic of `cuapair_shm2x` with $samples mismatch samples at each corner of the rej1x row (`signoff sim $results::configuration conversion [join $arguments] --out $sim`, the samples and seeds of the sign-off run)."
 lappend lines ""
-lappend lines "Each sample's rejection is predicted from its gates' skew dt and width difference dw as 47.5 dB - 20 log10(|e| / 5 ps) with e = dt + j dw / (2 tan(pi D)), D the mean duty of the two gates. The prediction holds the switches matched and takes only the gates' timing, so it reads high where the switches themselves, the coupling caps or anything else adds a 1x term. The duty difference of A and B is dw over the 5 ns period, so it carries the same information as dw."
+lappend lines [format "Each sample's rejection is predicted from its gates' skew dt and width difference dw as %g dB - 20 log10(|e| / %g ps) with e = dt + j dw / (2 tan(pi D)), D the mean duty of the two gates. The prediction holds the switches matched and takes only the gates' timing, so it reads high where the switches themselves, the coupling caps or anything else adds a 1x term. The duty difference of A and B is dw over the %g ns period, so it carries the same information as dw." \
+    $rejection::reference_db $rejection::reference_ps [expr {1e9 / $conductance::f_lo}]]
 lappend lines ""
 lappend lines "## Statistic at each corner"
 lappend lines ""
@@ -139,13 +161,13 @@ foreach corner $corners {
         [dict get $e sigma_width] $median $low $high [dict get $e statistic]]
 }
 lappend lines ""
-lappend lines "The last prediction of the first table runs the conductance analysis (\`analysis/conductance.tcl\`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance."
+lappend lines "The last prediction of the first table runs the conductance analysis (\`analysis/conductance.tcl\`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched, $fingers fingers a switch as in \`[dict get $switch name]\`: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance."
 lappend lines ""
 set w [dict get $summary $worst]
 lappend lines [format "The least statistic is %.2f dB at %s, %.2f dB above the %.0f dB limit." \
     [dict get $w statistic] $worst [expr {[dict get $w statistic] - $limit_db}] $limit_db]
 
-# which explains the spread, and the statistic against the prediction
+# best prediction and the gaps
 set explained {}
 foreach corner $corners {
     set e [dict get $summary $corner]
@@ -184,7 +206,7 @@ foreach model {both waveforms} {
 lappend lines ""
 lappend lines "## Samples at $worst"
 lappend lines ""
-lappend lines "!\[Histogram of rej1x_db at $worst, made by analysis/rejection_study.tcl\](rejection.png)"
+lappend lines "!\[Histogram of rej1x_db at $worst, made by $target at commit $commit\](rejection.png)"
 lappend lines ""
 lappend lines "| Sample | Skew (ps) | Width difference (ps) | Duty A - B (1e-3) | rej1x (dB) | From skew and width (dB) | Skew alone (dB) | Width alone (dB) | From the gate waveforms (dB) |"
 lappend lines "|---|---|---|---|---|---|---|---|---|"
@@ -194,15 +216,15 @@ foreach row [dict get $data $worst] {
         [expr {1e3 * ([dict get $row duty_a] - [dict get $row duty_b])}] \
         [dict get $row rej1x_db] [dict get $row both] [dict get $row skew_only] [dict get $row width_only] [dict get $row waveforms]]
 }
-results::write_file $report/rejection.md "[join $lines \n]\n"
+files::write $report/rejection.md "[join $lines \n]\n"
 
 # histogram of the worst corner, 2 dB bins
 set statistic [dict get $w statistic]
-results::write_file $work/worst.txt "[join [column [dict get $data $worst] rej1x_db] \n]\n"
+files::write $work/worst.txt "[join [column [dict get $data $worst] rej1x_db] \n]\n"
 set plot [join [list \
     "set terminal pngcairo size 900,540 font 'DejaVu Sans,14'" \
     "set output '$report/rejection.png'" \
-    "set title 'rej1x\\_db at [string map {_ \\_} $worst], $samples mismatch samples (analysis/rejection\\_study.tcl)'" \
+    "set title '[string map {_ \\_} "rej1x_db at $worst, $samples mismatch samples ($target, commit $commit)"]'" \
     "set xlabel '1x rejection (dB)'" \
     "set ylabel 'samples in each 2 dB bin'" \
     "set style fill solid 0.5" \
@@ -218,7 +240,7 @@ set plot [join [list \
     "plot '$work/worst.txt' using (bin(\$1)):(1) smooth frequency with boxes title 'samples' lc 'blue', \\" \
     "  keyentry with lines lc 'red' dt 2 lw 2 title '[format {limit, %.0f dB} $limit_db]', \\" \
     "  keyentry with lines lc 'black' dt 3 lw 2 title '[format {mean - 3 sigma, %.2f dB} $statistic]'"] \n]
-results::write_file $work/plot.gp "$plot\n"
+files::write $work/plot.gp "$plot\n"
 results::plot $work/plot.gp
 results::publish $report {rejection.md rejection.png} doc/results
 puts [format "rejection: least statistic %.2f dB at %s; wrote doc/results/rejection.md and doc/results/rejection.png" $statistic $worst]

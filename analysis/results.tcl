@@ -1,9 +1,13 @@
-# How a study writes: the tools it checks for first, a work folder of its own, and the move of
-# its finished files into doc/results at the very end
+# How a study runs, reads its own runs and moves its reports into doc/results
 
-namespace eval results {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib config.tcl]
 
-# A study that would stop on a missing tool after minutes of simulation stops before it starts
+namespace eval results {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable configuration signoff/shm2x.toml
+}
+
+# tools, before any simulation
 proc results::require {study tools} {
     foreach tool $tools {
         if {[auto_execok $tool] eq ""} {
@@ -13,10 +17,27 @@ proc results::require {study tools} {
     }
 }
 
-proc results::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+# Changes under build/ and doc/results/ do not count, because they hold only what the studies
+# write, and make analysis would otherwise mark its second report with the first one's output.
+proc results::commit {{folder ""}} {
+    if {$folder eq ""} {
+        set folder $results::root
+    }
+    if {[catch {exec git -C $folder rev-parse --short HEAD 2>@1} hash]} {
+        error "the commit of $folder cannot be read: [lindex [split $hash \n] 0]"
+    }
+    if {[catch {exec git -C $folder status --porcelain -- . :(exclude)build :(exclude)doc/results 2>@1} changes]} {
+        error "the changes of $folder cannot be read: [lindex [split $changes \n] 0]"
+    }
+    if {[string trim $changes] ne ""} {
+        return "$hash plus uncommitted changes"
+    }
+    return $hash
+}
+
+# first line of a report
+proc results::written_by {target script commit} {
+    return "Written by `$target` (`tclsh $script`) at commit $commit. Edit that script, not this file."
 }
 
 # gnuplot prints its warnings on stderr, so only its exit status tells whether the picture was drawn
@@ -27,16 +48,65 @@ proc results::plot {script} {
     }
 }
 
-# An empty work folder, so that nothing an earlier run left there can be moved out
+# empty work folder
 proc results::stage {folder} {
     file delete -force $folder
     file mkdir $folder
     return $folder
 }
 
-# Moves the finished files from the work folder into the destination, all of them or none. Each
-# is copied in beside its final name before the first one is renamed over an old result, so a
-# failure leaves the destination as it was and the only step between the files is a rename.
+# The folder is removed before the call, so a signoff that returns without writing leaves
+# nothing from an earlier run to be read.
+proc results::simulate {sim log args} {
+    variable configuration
+    file delete -force $sim
+    file mkdir [file dirname $sim]
+    if {[catch {exec signoff sim $configuration conversion {*}$args --out $sim > $log 2>@1} message]} {
+        error "signoff sim failed: $message (see $log)"
+    }
+}
+
+# figures of a post.log
+proc results::figures {path names} {
+    set result [dict create]
+    set number 0
+    foreach line [split [files::read $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path:$number: unreadable line '$line'"
+        }
+        dict set result $name $value
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "$path has no $name"
+        }
+    }
+    return $result
+}
+
+# one run of signoff sim
+proc results::run {sim corner names {sample ""}} {
+    if {![file isdirectory $sim]} {
+        error "no folder $sim, so signoff sim did not run there"
+    }
+    set name [expr {$sample eq "" ? $corner : "${corner}_sample_$sample"}]
+    set folder [file join $sim spec conversion $name]
+    if {![file isdirectory $folder]} {
+        error "$sim holds no run $name"
+    }
+    foreach file {post.log conversion.txt} {
+        if {![file isfile [file join $folder $file]]} {
+            error "the run $name in $sim has no $file"
+        }
+    }
+    return [dict create figures [figures [file join $folder post.log] $names] \
+        record [file join $folder conversion.txt]]
+}
+
+# Every file is copied in beside its final name before the first rename, so a failure leaves
+# the destination as it was.
 proc results::publish {work names destination} {
     foreach name $names {
         set path [file join $work $name]

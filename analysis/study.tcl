@@ -1,34 +1,41 @@
-# The conductance study: the analysis against ngspice over a drive sweep at tt and ss_1v10, two
-# probe decks that tell where they differ, and the drive and width of least loss at ss_1v10.
-# Writes doc/results/analysis.md and its plot. Run from the project root: tclsh analysis/study.tcl
+# The conductance study: the analysis against ngspice over a drive sweep at two corners
 
-source analysis/conductance.tcl
-source analysis/summary.tcl
-source analysis/results.tcl
+set here [file dirname [file normalize [info script]]]
+source [file join $here gates.tcl]
+source [file join $here results.tcl]
+cd [file dirname $here]
 
-results::require study {ngspice gnuplot}
+set target "make analysis"
+results::require study {ngspice gnuplot git}
+set commit [results::commit]
 set report [results::stage build/analysis/report]
 
-set corners {
-    tt      {process tt temp 27 vdd 1.2}
-    ss_1v10 {process ss temp 85 vdd 1.1}
+# corners and switch finger of the block
+set config [config::load $results::configuration]
+set corners [dict create]
+foreach name {tt ss_1v10} {
+    dict set corners $name [config::entry $config corner $name]
 }
-set finger_um 7.5
+set switch [gates::block_pair $config]
+set finger_um [dict get $switch w]
+set limit_db [config::get [config::entry $config spec cl_ssb] max]
+
+# drive sweep
 set widths {120 240 480}
 set duties {0.15 0.2 0.25 0.3 0.4 0.5}
 set bias 0.4
 set edge 50e-12
-set agreement_db 1.5
-set limit_db 15.0
+set agreement_db $summary::agreement_db
 
-# gate swing as a share of the corner's supply: through a coupling cap of five gate capacitances, and whole
+# The gate swing is 5/6 of the supply through a coupling cap of five gate capacitances, or the
+# whole supply.
 set ratios [list [expr {5.0 / 6.0}] 1.0]
 
-# the slow deck multiplies every time and the hold cap by this
+# slow deck and ngspice runs
 set slow 1000
 set parallel 3
 
-# search of the analysis at ss_1v10, and the duties that the LO buffer is to make
+# search and buffer duties
 set search_corner ss_1v10
 set search_widths {120 240 360 480}
 set search_duties {0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
@@ -36,7 +43,7 @@ set search_biases {0.0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.6
 set search_ratio [expr {5.0 / 6.0}]
 set buffer_duties {0.15 0.2 0.25}
 
-# sideband counts of the analysis, at a few points against the table deck
+# sideband check points
 set check_width 480
 set check_duties {0.25 0.5}
 set check_sidebands {24 48 96}
@@ -46,18 +53,14 @@ proc fingers_of {width} {
 }
 
 proc device_pair {fingers} {
+    set finger [format "sky130_fd_pr__%s w=%s l=%s" [dict get $::switch device] [dict get $::switch w] [dict get $::switch l]]
     set lines [list ".subckt pair d s ga gb"]
     for {set i 1} {$i <= $fingers} {incr i} {
-        lappend lines "XA$i d ga s 0 sky130_fd_pr__nfet_01v8_lvt w=$::finger_um l=0.15"
-        lappend lines "XB$i d gb s 0 sky130_fd_pr__nfet_01v8_lvt w=$::finger_um l=0.15"
+        lappend lines "XA$i d ga s 0 $finger"
+        lappend lines "XB$i d gb s 0 $finger"
     }
     lappend lines ".ends pair"
     return "[join $lines \n]\n"
-}
-
-proc models {corner} {
-    dict with corner {}
-    return ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process\n.temp $temp\n"
 }
 
 proc sweep {vdd bias factor ratios duties} {
@@ -73,7 +76,7 @@ proc sweep {vdd bias factor ratios duties} {
         ".endc"] \n]\n
 }
 
-# The drive points in the order the core deck runs them
+# drive points, in deck order
 proc drive_points {ratios duties} {
     set points {}
     foreach ratio $ratios {
@@ -147,17 +150,10 @@ set tables [dict create]
 foreach {name corner} $corners {
     set dir build/analysis/$name
     file delete -force $dir
-    file mkdir $dir
-    results::write_file $dir/models.sp [models $corner]
-    file copy analysis/gvgs.sp $dir/gvgs.sp
-    jobs::add $dir gvgs.sp
-}
-jobs::wait
-foreach {name corner} $corners {
-    dict set tables $name [conductance::read_table build/analysis/$name/gvgs.txt]
+    dict set tables $name [gates::table $dir $corner $switch]
 }
 
-# the device, slow and table decks of every corner and width
+# device, slow and table decks
 set decks {device slow table}
 foreach {name corner} $corners {
     foreach kind $decks {
@@ -167,20 +163,20 @@ foreach {name corner} $corners {
             file copy analysis/core.sp $run/core.sp
             set fingers [fingers_of $width]
             if {$kind eq "table"} {
-                results::write_file $run/models.sp "* behavioural switches, no device models\n"
-                results::write_file $run/pair.sp [summary::table_pair [dict get $tables $name] $fingers]
+                files::write $run/models.sp "* behavioural switches, no device models\n"
+                files::write $run/pair.sp [summary::table_pair [dict get $tables $name] $fingers]
             } else {
-                results::write_file $run/models.sp [models $corner]
-                results::write_file $run/pair.sp [device_pair $fingers]
+                files::write $run/models.sp [gates::models $corner]
+                files::write $run/pair.sp [device_pair $fingers]
             }
-            results::write_file $run/sweep.sp [sweep [dict get $corner vdd] $bias [expr {$kind eq "slow" ? $slow : 1}] $ratios $duties]
+            files::write $run/sweep.sp [sweep [dict get $corner vdd] $bias [expr {$kind eq "slow" ? $slow : 1}] $ratios $duties]
             jobs::add $run core.sp
         }
     }
 }
 puts "study: [llength $jobs::queue] decks queued behind $jobs::running running"
 
-# search of the analysis at ss_1v10
+# search of the analysis
 set search_vdd [dict get $corners $search_corner vdd]
 set search_swing [summary::swing $search_ratio $search_vdd]
 set search {}
@@ -199,13 +195,13 @@ set best [summary::least $search cl]
 set run build/analysis/$search_corner/best
 file mkdir $run
 file copy analysis/core.sp $run/core.sp
-results::write_file $run/models.sp [models [dict get $corners $search_corner]]
-results::write_file $run/pair.sp [device_pair [fingers_of [dict get $best width]]]
-results::write_file $run/sweep.sp [sweep $search_vdd [dict get $best bias] 1 $search_ratio [dict get $best duty]]
+files::write $run/models.sp [gates::models [dict get $corners $search_corner]]
+files::write $run/pair.sp [device_pair [fingers_of [dict get $best width]]]
+files::write $run/sweep.sp [sweep $search_vdd [dict get $best bias] 1 $search_ratio [dict get $best duty]]
 jobs::add $run core.sp
 puts "study: search done, lowest predicted loss [format %.2f [dict get $best cl]] dB"
 
-# predictions of every point, and the pair's 2fLO term against its mean conductance
+# predicted loss of every point
 set points {}
 foreach {name corner} $corners {
     set vdd [dict get $corner vdd]
@@ -228,7 +224,7 @@ foreach {name corner} $corners {
     }
 }
 
-# the analysis at more sidebands, at a few points
+# more sidebands at a few points
 set checks {}
 set kept $conductance::sidebands
 foreach {name corner} $corners {
@@ -251,7 +247,7 @@ set conductance::sidebands $kept
 jobs::wait
 puts "study: every deck has run"
 
-# simulated loss of every point, with the gate swing read back from each record
+# simulated loss of every point
 set swing_error 0.0
 set read_points {}
 foreach point $points {
@@ -311,9 +307,9 @@ proc point_miss {point} {
 
 set lines {}
 lappend lines "# Conductance analysis against ngspice" ""
-lappend lines "Written by \`make analysis\` (\`tclsh analysis/study.tcl\`); edit those, not this file. Every figure and every statement below is computed by that run."
+lappend lines "[results::written_by $target analysis/study.tcl $commit] Every figure and every statement below is computed by that run."
 lappend lines ""
-lappend lines "The analysis (\`analysis/conductance.tcl\`) takes each switch's conductance from g(VGS) of one 7.5/0.15 um nfet_01v8_lvt finger at zero drain-source voltage, tabulated by an ngspice DC sweep (\`analysis/gvgs.sp\`) at the corner. The pair's g(t) over one LO period gives the Fourier terms of a conversion matrix over the sidebands fIF + n fLO (n = -$conductance::sidebands to $conductance::sidebands), closed by the 50 ohm source at every sideband and by 1 kohm in parallel with 5 pF at the IF port. The RF tone is 410 MHz at -30 dBm available. Gates are AC-coupled pulses of duty D (width at half swing) with [format %.0f [expr {$edge * 1e12}]] ps edges about a bias of $bias V, switch B half an LO period after A. A sine drive of the same peak-to-peak swing is shown for comparison."
+lappend lines "The analysis (\`analysis/conductance.tcl\`) takes each switch's conductance from g(VGS) of one [dict get $switch w]/[dict get $switch l] um [dict get $switch device] finger of \`[dict get $switch name]\` at zero drain-source voltage, tabulated by an ngspice DC sweep (\`analysis/gvgs.sp\`) at the corner. The pair's g(t) over one LO period gives the Fourier terms of a conversion matrix over the sidebands fIF + n fLO (n = -$conductance::sidebands to $conductance::sidebands), closed by the [format %g $conductance::source_ohm] ohm source at every sideband and by [format %g [expr {$conductance::load_ohm / 1e3}]] kohm in parallel with [format %g [expr {$conductance::hold_farad * 1e12}]] pF at the IF port. The RF tone is 410 MHz at -30 dBm available. Gates are AC-coupled pulses of duty D (width at half swing) with [format %.0f [expr {$edge * 1e12}]] ps edges about a bias of $bias V, switch B half an LO period after A. A sine drive of the same peak-to-peak swing is shown for comparison."
 lappend lines ""
 set swing_texts {}
 foreach {name corner} $corners {
@@ -323,7 +319,7 @@ foreach {name corner} $corners {
 lappend lines [format "The gate swing is the corner's supply times a coupling ratio k of %s, so it is %s. The study writes the supply into every deck as \`vdd\`, and the gate swing read back from every record is within %.2f mV of k times that supply." \
     [join [lmap ratio $ratios {format %.3f $ratio}] " or "] [join $swing_texts ", and "] [expr {$swing_error * 1e3}]]
 lappend lines ""
-lappend lines "Three decks read the 10 MHz product of the same drive from the coherent 4096-point record (\`benches/lib/spectrum.tcl\`), all from \`analysis/core.sp\`:"
+lappend lines "Three decks read the 10 MHz product of the same drive from the coherent $spectrum::points-point record (\`benches/lib/spectrum.tcl\`), all from \`analysis/core.sp\`:"
 lappend lines ""
 lappend lines "| Deck | Switches | Times and hold cap |"
 lappend lines "|---|---|---|"
@@ -357,7 +353,7 @@ foreach name [corner_list] {
     lappend lines ""
 }
 
-# the groups of points, and the differences between the decks
+# groups and deck differences
 set groups {narrow "Pulses below 50 % duty" half "Pulses at 50 % duty" sine "Sines"}
 set lowest_duty [lindex [summary::span $duties] 0]
 lappend lines "## Where the decks differ" ""
@@ -461,15 +457,15 @@ lappend lines [format "Within the duties of %s to %s that the LO buffer is to ma
     [dict get $window_best bias] [expr {[dict get $window_best cl] - [dict get $best cl]}]]
 lappend lines ""
 lappend lines "The search and the decks hold only the ideal drive and the pair with its 5 pF hold cap. The LO buffer, the coupling caps and the bias resistors are not in them, and neither is mismatch."
-results::write_file $report/analysis.md "[join $lines \n]\n"
+files::write $report/analysis.md "[join $lines \n]\n"
 
-# plot: the pulses below 50 % duty and the sines on a scale of their own, every point beside them
+# plot, two panels
 set data {}
 foreach point $points {
     lappend data [format "%s %s %s %d %d" [dict get $point predicted] [dict get $point device] [dict get $point table] \
         [expr {[dict get $point corner] eq "tt" ? 0 : 1}] [expr {[dict get $point group] eq "half"}]]
 }
-results::write_file build/analysis/points.txt "[join $data \n]\n"
+files::write build/analysis/points.txt "[join $data \n]\n"
 
 proc loss_range {points step} {
     set values {}
@@ -480,7 +476,7 @@ proc loss_range {points step} {
     return [list [expr {$step * floor($low / $step - 0.5)}] [expr {$step * ceil($high / $step + 0.5)}]]
 }
 
-# gnuplot lines of one panel: the band and the equal line, then the points that pass the filter
+# one gnuplot panel
 proc loss_panel {title range filter} {
     lassign $range low high
     set data "'build/analysis/points.txt' using 1"
@@ -499,7 +495,7 @@ set operating [lmap point $points {expr {[dict get $point group] eq "half" ? [co
 set plot [join [list \
     "set terminal pngcairo size 1200,620 font 'DejaVu Sans,14'" \
     "set output '$report/analysis.png'" \
-    "set multiplot layout 1,2 title 'Conversion loss, analysis against ngspice (make analysis)'" \
+    "set multiplot layout 1,2 title '[string map {_ \\_} "Conversion loss, analysis against ngspice ($target, commit $commit)"]'" \
     "set size ratio -1" \
     "set xlabel 'predicted (dB)'" \
     "set ylabel 'simulated (dB)'" \
@@ -510,7 +506,7 @@ set plot [join [list \
     "unset key" \
     {*}[loss_panel "every point, 50 % duty included" [loss_range $points 10.0] 1] \
     "unset multiplot"] \n]
-results::write_file build/analysis/plot.gp "$plot\n"
+files::write build/analysis/plot.gp "$plot\n"
 results::plot build/analysis/plot.gp
 results::publish $report {analysis.md analysis.png} doc/results
 puts "study: wrote doc/results/analysis.md and doc/results/analysis.png"

@@ -1,10 +1,12 @@
-# Figures and statements of the conductance study, computed from its points
+# Figures and statements of the conductance study
 
 source [file join [file dirname [file normalize [info script]]] conductance.tcl]
 
 namespace eval summary {
-    # -30 dBm available: 20 mV peak behind the source
+    # -30 dBm available, 20 mV peak
     variable available_w [expr {0.02 * 0.02 / (8.0 * $conductance::source_ohm)}]
+    # agreement with ngspice
+    variable agreement_db 1.5
 }
 
 proc summary::number {value} {
@@ -14,8 +16,7 @@ proc summary::number {value} {
     return $value
 }
 
-# Gate swing of a buffer on the supply vdd through a coupling ratio; a ratio above 1 would ask for
-# more swing than the supply, so it stops rather than clamps
+# Gate swing through a coupling ratio
 proc summary::swing {ratio vdd} {
     number $ratio
     number $vdd
@@ -28,7 +29,7 @@ proc summary::swing {ratio vdd} {
     return [expr {$ratio * $vdd}]
 }
 
-# Least and greatest of a list of numbers
+# Least and greatest
 proc summary::span {values} {
     if {[llength $values] == 0} {
         error "no values"
@@ -43,7 +44,7 @@ proc summary::span {values} {
     return [list $low $high]
 }
 
-# "A to B" in the given format, or one figure when both read the same
+# range as text
 proc summary::range_text {values format} {
     lassign [span $values] low high
     set low [format $format $low]
@@ -55,7 +56,7 @@ proc summary::range_text {values format} {
     return "$low to $high"
 }
 
-# The point whose key is least; the first of equals
+# least point, first of equals
 proc summary::least {points key} {
     if {[llength $points] == 0} {
         error "no points to choose from"
@@ -73,7 +74,7 @@ proc summary::least {points key} {
     return $best
 }
 
-# Where a value sits in the grid it was searched over: lowest, highest or inside
+# place in a search grid
 proc summary::edge {value grid} {
     if {[llength $grid] < 2} {
         error "a grid of [llength $grid] values has no inside"
@@ -92,7 +93,7 @@ proc summary::edge {value grid} {
     return inside
 }
 
-# The common step of a uniform grid, rounded to 1e-9 so that 0.1 - 0.05 reads 0.05
+# The step is rounded to 1e-9, so that 0.1 - 0.05 reads 0.05.
 proc summary::step {grid} {
     if {[llength $grid] < 2} {
         error "a grid of [llength $grid] values has no step"
@@ -108,7 +109,7 @@ proc summary::step {grid} {
     return [format %.9g [expr {round($step * 1e9) / 1e9}]]
 }
 
-# Sentence for a searched quantity: where its optimum sits
+# sentence on an optimum
 proc summary::edge_sentence {name value grid {unit ""}} {
     set where [edge $value $grid]
     lassign [span $grid] low high
@@ -119,7 +120,7 @@ proc summary::edge_sentence {name value grid {unit ""}} {
     }
 }
 
-# Points whose key differs from zero by more than the limit
+# points past a limit
 proc summary::beyond {points key limit} {
     number $limit
     set found {}
@@ -134,7 +135,7 @@ proc summary::beyond {points key limit} {
     return $found
 }
 
-# Values of a key over the points for which the filter (a dict of key and value) holds
+# filtered column of points
 proc summary::column {points key {filter {}}} {
     set values {}
     foreach point $points {
@@ -151,7 +152,7 @@ proc summary::column {points key {filter {}}} {
     return $values
 }
 
-# Step, stop and start of the transient that gives the coherent record, every time multiplied by slow
+# transient times, slowed
 proc summary::tran_times {slow} {
     number $slow
     if {$slow <= 0.0} {
@@ -163,7 +164,7 @@ proc summary::tran_times {slow} {
     return [list [format %.15g $step] [format %.15g $stop] [format %.15g $start]]
 }
 
-# Record of a deck whose times were multiplied by slow, on the time axis the spectrum expects
+# record of a slowed deck
 proc summary::record {path slow} {
     number $slow
     set record [spectrum::read $path]
@@ -173,7 +174,7 @@ proc summary::record {path slow} {
     return $record
 }
 
-# Conversion loss of a record: available RF power against the power of the 10 MHz bin in the load
+# conversion loss of a record
 proc summary::loss {record} {
     variable available_w
     set load_ohm $conductance::load_ohm
@@ -184,14 +185,13 @@ proc summary::loss {record} {
     return [expr {10.0 * log10($available_w / ($amplitude * $amplitude / (2.0 * $load_ohm)))}]
 }
 
-# Peak-to-peak of one column over a checked record, to read back the gate swing a deck applied
+# peak-to-peak of a column
 proc summary::swing_of {record column} {
     lassign [span [spectrum::column $record $column]] low high
     return [expr {$high - $low}]
 }
 
-# A pair of behavioural switches that follow the conductance table of one finger, times the
-# finger count, and carry no charge
+# charge-free pair from the table
 proc summary::table_pair {table fingers} {
     number $fingers
     if {[llength $table] < 2} {

@@ -1,4 +1,4 @@
-# The conductance analysis and the coherent spectrum measurement
+# The conductance analysis and the coherent spectrum
 
 source analysis/conductance.tcl
 source benches/lib/spectrum.tcl
@@ -63,7 +63,7 @@ named_test analysis-outside-table "a gate voltage beyond the table fails rather 
     string match "VGS * V is outside the table*" $message
 } -result 1
 
-# the spectrum, on records made by ngspice as the testbenches make them
+# coherent spectrum
 proc record {deck} {
     set dir $::scratch/spectrum
     file mkdir $dir
@@ -104,7 +104,7 @@ named_test spectrum-garbled "a waveform line with a word in it fails" -body {
     set message
 } -result "tests/cases/wave_garbled.txt:3: unreadable line '1.1e-7 oops'"
 
-# 4096 points with their time axis bent just past the tolerance of 1 % of a step
+# time axes bent past 1 % of a step
 proc bent_time {start jump} {
     set time {}
     for {set i 0} {$i < 4096} {incr i} {
@@ -116,16 +116,16 @@ proc bent_time {start jump} {
 }
 
 named_test spectrum-start-late "a record that starts 2 % of a step late fails" -body {
-    catch {spectrum::check [bent_time [expr {100e-9 + 0.02 * $spectrum::step}] 0.0]} message
+    catch {spectrum::check [bent_time [expr {$spectrum::start + 0.02 * $spectrum::step}] 0.0]} message
     string match "the record starts at *" $message
 } -result 1
 
 named_test spectrum-start-near "a record that starts 0.5 % of a step late passes" -body {
-    spectrum::check [bent_time [expr {100e-9 + 0.005 * $spectrum::step}] 0.0]
+    spectrum::check [bent_time [expr {$spectrum::start + 0.005 * $spectrum::step}] 0.0]
 } -result {}
 
 named_test spectrum-step-bent "a record with one step 2 % long fails" -body {
-    catch {spectrum::check [bent_time 100e-9 [expr {0.02 * $spectrum::step}]]} message
+    catch {spectrum::check [bent_time $spectrum::start [expr {0.02 * $spectrum::step}]]} message
     string match "the record is not linearised: step * at point 2048" $message
 } -result 1
 
@@ -134,7 +134,7 @@ named_test spectrum-no-column "asking for a column the record lacks fails" -body
     string match "the record has no column 'v(if)'*" $message
 } -result 1
 
-# the study's own figures and statements
+# study figures and statements
 source analysis/summary.tcl
 
 named_test summary-swing "a coupling ratio of 1 gives the whole supply" -body {
@@ -240,8 +240,15 @@ named_test summary-column "a column is read only from the points that match the 
 } -result {{50 52} {50 10}}
 
 named_test summary-tran-times "the slowed transient keeps the coherent step count" -body {
-    list [summary::tran_times 1] [summary::tran_times 1000]
-} -result {{4.8828125e-11 2.99951171875e-07 1e-07} {4.8828125e-08 0.000299951171875 0.0001}}
+    set result {}
+    foreach slow {1 1000} {
+        lassign [summary::tran_times $slow] step stop start
+        lappend result [expr {abs($step - $slow * $spectrum::step) < 1e-6 * $step}] \
+            [expr {abs($start - $slow * $spectrum::start) < 1e-6 * $start}] \
+            [expr {round(($stop - $start) / $step)}]
+    }
+    set result
+} -result {1 1 4095 1 1 4095}
 
 named_test summary-tran-times-zero "a time factor of 0 fails" -body {
     catch {summary::tran_times 0}
@@ -270,7 +277,7 @@ named_test summary-loss-silent "a record with nothing at 10 MHz fails" -body {
     set time {}
     set zero {}
     for {set i 0} {$i < 4096} {incr i} {
-        lappend time [expr {100e-9 + $i * $spectrum::step}]
+        lappend time [expr {$spectrum::start + $i * $spectrum::step}]
         lappend zero 0.0
     }
     list [catch {summary::loss [dict create names {time v(if)} time $time columns [list $zero]]} message] $message

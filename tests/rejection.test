@@ -1,4 +1,4 @@
-# The rejection study's own reading and arithmetic (analysis/rejection.tcl)
+# Arithmetic and kept samples of the rejection study
 
 source analysis/rejection.tcl
 
@@ -26,26 +26,6 @@ named_test rejection-predict-none "no skew and no width difference predict no 1x
 named_test rejection-predict-duty "a duty of 0.5 or more fails" -body {
     list [catch {rejection::predict 1.0 1.0 0.5}] [catch {rejection::predict 1.0 1.0 0.0}]
 } -result {1 1}
-
-named_test rejection-read "a sample's log reads as its figures" -body {
-    set sample [rejection::read_sample tests/cases/rejection_sample.txt]
-    list [dict get $sample rej1x_db] [dict get $sample skew_ps] [dict get $sample width_ps]
-} -result {48.2 -1.5 4.2}
-
-named_test rejection-read-garbled "a figure with a word after it fails" -body {
-    catch {rejection::read_sample tests/cases/rejection_garbled.txt} message
-    set message
-} -result "tests/cases/rejection_garbled.txt:2: unreadable line 'rej1x_db = 48.2 dB'"
-
-named_test rejection-read-missing-figure "a log without the width difference fails" -body {
-    catch {rejection::read_sample tests/cases/rejection_no_width.txt} message
-    set message
-} -result "tests/cases/rejection_no_width.txt has no width_ps"
-
-named_test rejection-read-missing "a missing log fails" -body {
-    catch {rejection::read_sample tests/cases/rejection_absent.txt} message
-    set message
-} -result "no sample log tests/cases/rejection_absent.txt"
 
 # 1 to 5: mean 3, sample sigma sqrt(10 / 4) = 1.58114, mean - 3 sigma = -1.74342
 named_test rejection-statistic "mean - 3 sigma uses the sample sigma" -body {
@@ -96,3 +76,41 @@ named_test rejection-model-orders "3 ps of skew sigma reads lower than 3 ps of w
 named_test rejection-model-none "no sigma at all, or no set, fails" -body {
     list [catch {rejection::model_statistic 0.0 0.0 0.2 10 40 1}] [catch {rejection::model_statistic 1.0 1.0 0.2 0 40 1}]
 } -result {1 1}
+
+# kept samples
+set kept_corners {tt ss_1v10 ss_1v32 ff_1v10 ff_1v32}
+
+proc kept_case {name text} {
+    set path $::scratch/kept/$name.txt
+    file mkdir [file dirname $path]
+    files::write $path $text
+    return $path
+}
+
+named_test rejection-kept "kept samples give their origin and 40 rows a corner" -body {
+    lassign [rejection::kept tests/cases/rejection_samples.txt $kept_corners 40] origin data
+    list $origin [lsort [dict keys $data]] [llength [dict get $data ff_1v32]] [dict get [lindex [dict get $data tt] 2] n]
+} -result {{target {make rejection} commit abc1234} {ff_1v10 ff_1v32 ss_1v10 ss_1v32 tt} 40 3}
+
+named_test rejection-kept-corners "kept samples of other corners fail" -body {
+    set text [files::read tests/cases/rejection_samples.txt]
+    set path [kept_case corners [dict set text corners [dict remove [dict get $text corners] ff_1v32]]]
+    list [catch {rejection::kept $path $kept_corners 40} message] [string match "*holds the corners tt ss_1v10 ss_1v32 ff_1v10, not those of the rej1x row*" $message]
+} -result {1 1}
+
+named_test rejection-kept-count "39 kept samples at one corner fail where 40 are asked for" -body {
+    set text [files::read tests/cases/rejection_samples.txt]
+    dict set text corners ss_1v32 [lrange [dict get $text corners ss_1v32] 1 end]
+    set path [kept_case count $text]
+    list [catch {rejection::kept $path $kept_corners 40} message] $message
+} -result [list 1 "$::scratch/kept/count.txt holds 39 samples at ss_1v32, not 40"]
+
+named_test rejection-kept-garbled "a kept file that is not a dict of origin and corners fails" -body {
+    set odd [kept_case odd "origin {target x commit y} corners"]
+    set bare [kept_case bare "corners {tt {}}"]
+    list [catch {rejection::kept $odd $kept_corners 40} message] $message [catch {rejection::kept $bare $kept_corners 40}]
+} -result [list 1 "$::scratch/kept/odd.txt is not the samples file of a whole run" 1]
+
+named_test rejection-kept-missing "a missing kept file fails" -body {
+    list [catch {rejection::kept $::scratch/kept/absent.txt $kept_corners 40} message] $message
+} -result [list 1 "no file $::scratch/kept/absent.txt"]

@@ -1,20 +1,17 @@
-# How the studies write doc/results (analysis/results.tcl), and what a study does without its tools
+# How the studies read their runs and write doc/results, and what a study does without its tools
 
 source analysis/results.tcl
 
 proc put_file {path text} {
     file mkdir [file dirname $path]
-    results::write_file $path $text
+    files::write $path $text
 }
 
 proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [files::read $path]
 }
 
-# Every file and folder under a root with its size and time, so that any write shows
+# folder tree with sizes and times
 proc snapshot {root} {
     set entries {}
     foreach path [lsort [glob -nocomplain -directory $root * .*]] {
@@ -27,7 +24,7 @@ proc snapshot {root} {
     return $entries
 }
 
-# the move into the destination
+# publish cases
 proc publish_case {name} {
     set root $::scratch/publish/$name
     file delete -force $root
@@ -98,18 +95,27 @@ named_test results-stage "a work folder starts empty whatever an earlier run lef
     list [file isdirectory $folder] [glob -nocomplain $folder/*]
 } -result {1 {}}
 
-# A copy of the studies, with doc/results as committed, to run with a PATH of our choosing
+# study copy in a repository
 proc study_copy {name} {
     set copy $::scratch/studies/$name
     file delete -force $copy
-    file mkdir $copy/benches $copy/doc
-    file copy analysis $copy/analysis
-    file copy benches/lib $copy/benches/lib
-    file copy doc/results $copy/doc/results
+    file mkdir $copy/benches $copy/doc $copy/cells $copy/signoff $copy/blocks
+    foreach path {analysis lib params benches/lib doc/results cells/params.tcl blocks/shm2x
+            signoff/shm2x.toml signoff/shm2x.limits.toml} {
+        file copy $path $copy/$path
+    }
+    git_commit $copy
     return $copy
 }
 
-# Stand-ins for the other tools on PATH, each of which exits 1, so a study that reached one would fail
+proc git_commit {folder} {
+    exec git -C $folder init -q
+    exec git -C $folder add -A
+    exec git -C $folder -c user.name=tests -c user.email=tests@localhost commit -q -m copy
+    return [exec git -C $folder rev-parse --short HEAD]
+}
+
+# failing tool stand-ins
 proc stand_ins {folder tools} {
     file mkdir $folder
     foreach tool $tools {
@@ -119,7 +125,7 @@ proc stand_ins {folder tools} {
     return $folder
 }
 
-# A gnuplot that draws a stand-in picture where the script asks for it, after which it fails or not
+# stand-in gnuplot
 proc plotter {folder status} {
     set script [string map [list @TCLSH@ [info nameofexecutable] @STATUS@ $status] {#!@TCLSH@
 set channel [open [lindex $argv 0] r]
@@ -134,7 +140,7 @@ exit @STATUS@
     file attributes $folder/gnuplot -permissions 0755
 }
 
-# Runs a study in its copy with only the given folder on PATH: exit status and its printed lines
+# study run with a PATH
 proc run_study {copy bin args} {
     set here [pwd]
     cd $copy
@@ -152,16 +158,27 @@ proc run_study {copy bin args} {
     return [list $status $lines]
 }
 
-# Each study without one of its tools: one line, a non-zero exit and nothing written in the copy
+# real git among stand-ins
+proc with_git {folder} {
+    file mkdir $folder
+    file link -symbolic $folder/git [lindex [auto_execok git] 0]
+    return $folder
+}
+
+# missing tools
 foreach {name script arguments present missing} {
-    study-gnuplot analysis/study.tcl {} {ngspice signoff} gnuplot
-    study-ngspice analysis/study.tcl {} {gnuplot signoff} ngspice
-    block-signoff analysis/block.tcl {} {ngspice gnuplot} signoff
-    block-ngspice analysis/block.tcl {} {signoff gnuplot} ngspice
-    rejection-signoff analysis/rejection_study.tcl {} {ngspice gnuplot} signoff
-    rejection-ngspice analysis/rejection_study.tcl {} {signoff gnuplot} ngspice
-    rejection-gnuplot analysis/rejection_study.tcl {} {signoff ngspice} gnuplot
-    rejection-reuse-gnuplot analysis/rejection_study.tcl --reuse {signoff ngspice} gnuplot
+    study-gnuplot analysis/study.tcl {} {ngspice signoff git} gnuplot
+    study-ngspice analysis/study.tcl {} {gnuplot signoff git} ngspice
+    study-git analysis/study.tcl {} {ngspice gnuplot signoff} git
+    block-signoff analysis/block.tcl {} {ngspice gnuplot git} signoff
+    block-ngspice analysis/block.tcl {} {signoff gnuplot git} ngspice
+    block-git analysis/block.tcl {} {signoff ngspice gnuplot} git
+    rejection-signoff analysis/rejection_study.tcl {} {ngspice gnuplot git} signoff
+    rejection-ngspice analysis/rejection_study.tcl {} {signoff gnuplot git} ngspice
+    rejection-gnuplot analysis/rejection_study.tcl {} {signoff ngspice git} gnuplot
+    rejection-git analysis/rejection_study.tcl {} {signoff ngspice gnuplot} git
+    rejection-reuse-gnuplot analysis/rejection_study.tcl --reuse {signoff ngspice git} gnuplot
+    rejection-reuse-git analysis/rejection_study.tcl --reuse {signoff ngspice gnuplot} git
 } {
     set study [lindex [split [file rootname [file tail $script]] _] 0]
     named_test studies-$name-missing "[string trim "[file tail $script] $arguments"] without $missing stops at its start, writing nothing" -body {
@@ -173,40 +190,210 @@ foreach {name script arguments present missing} {
     } -result [list 2 [list "$study needs $missing on PATH, and it is missing"] 1]
 }
 
-# the rejection study again from kept samples, with a gnuplot that fails or draws
+# reuse of kept samples
 proc reuse_copy {name} {
     set copy [study_copy $name]
-    file mkdir $copy/build/analysis/rejection
-    file copy tests/cases/rejection_samples.txt $copy/build/analysis/rejection/samples.txt
+    file mkdir $copy/build/rejection
+    file copy tests/cases/rejection_samples.txt $copy/build/rejection/samples.txt
     return $copy
 }
 
 named_test studies-rejection-plot-fails "a gnuplot that fails after starting its picture leaves doc/results as it was" -body {
     set copy [reuse_copy plot-fails]
-    set bin [stand_ins $::scratch/studies/plot-fails-bin {}]
+    set bin [with_git $::scratch/studies/plot-fails-bin]
     plotter $bin 1
     set before [snapshot $copy/doc/results]
     lassign [run_study $copy $bin analysis/rejection_study.tcl --reuse] status lines
-    list [expr {$status != 0}] [string match "gnuplot failed on build/analysis/rejection/plot.gp*" [lindex $lines 0]] \
-        [expr {[snapshot $copy/doc/results] eq $before}] [file exists $copy/build/analysis/rejection/report/rejection.md]
+    list [expr {$status != 0}] [string match "gnuplot failed on build/rejection/plot.gp*" [lindex $lines 0]] \
+        [expr {[snapshot $copy/doc/results] eq $before}] [file exists $copy/build/rejection/report/rejection.md]
 } -result {1 1 1 1}
 
+# ff_1v32 alternates 49 and 45 dB over 40 samples: 47 - 3 * 2 sqrt(40 / 39) = 40.92 dB
 named_test studies-rejection-reuse "a finished run moves its report and histogram into doc/results together" -body {
     set copy [reuse_copy reuse]
-    set bin [stand_ins $::scratch/studies/reuse-bin {}]
+    set commit [exec git -C $copy rev-parse --short HEAD]
+    set bin [with_git $::scratch/studies/reuse-bin]
     plotter $bin 0
     lassign [run_study $copy $bin analysis/rejection_study.tcl --reuse] status lines
     set report [read_text $copy/doc/results/rejection.md]
     list $status [lindex $lines end] [string match "# 1x rejection over mismatch\n*" $report] \
-        [string match "*| 3 | +0.50 | +6.50 | +0.900 | 46.30 |*" $report] \
-        [read_text $copy/doc/results/rejection.png] [glob -nocomplain $copy/build/analysis/rejection/report/*]
-} -result [list 0 "rejection: least statistic 39.45 dB at ff_1v32; wrote doc/results/rejection.md and doc/results/rejection.png" 1 1 "stand-in picture\n" {}]
+        [string match "*Written by `make rejection REUSE=1` (`tclsh analysis/rejection_study.tcl --reuse`) at commit $commit. Edit that script, not this file. Its samples were kept by `make rejection` at commit abc1234.*" $report] \
+        [string match "*| 3 | +2.50 | -4.00 | +0.100 | 49.00 |*" $report] \
+        [read_text $copy/doc/results/rejection.png] [glob -nocomplain $copy/build/rejection/report/*]
+} -result [list 0 "rejection: least statistic 40.92 dB at ff_1v32; wrote doc/results/rejection.md and doc/results/rejection.png" 1 1 1 "stand-in picture\n" {}]
 
 named_test studies-rejection-reuse-no-samples "reusing a run that kept no samples fails in one line, writing nothing" -body {
     set copy [study_copy no-samples]
-    set bin [stand_ins $::scratch/studies/no-samples-bin {}]
+    set bin [with_git $::scratch/studies/no-samples-bin]
     plotter $bin 0
     set before [snapshot $copy]
     lassign [run_study $copy $bin analysis/rejection_study.tcl --reuse] status lines
     list $status $lines [expr {[snapshot $copy] eq $before}]
-} -result [list 1 {{rejection: no build/analysis/rejection/samples.txt from an earlier whole run to reuse}} 1]
+} -result [list 1 {{rejection: no build/rejection/samples.txt from an earlier whole run to reuse}} 1]
+
+named_test studies-rejection-reuse-other-count "reusing samples of another count fails and leaves doc/results as it was" -body {
+    set copy [reuse_copy other-count]
+    set text [read_text $copy/build/rejection/samples.txt]
+    dict set text corners tt [lrange [dict get $text corners tt] 0 2]
+    files::write $copy/build/rejection/samples.txt $text
+    set bin [with_git $::scratch/studies/other-count-bin]
+    plotter $bin 0
+    set before [snapshot $copy/doc/results]
+    lassign [run_study $copy $bin analysis/rejection_study.tcl --reuse] status lines
+    list $status [lindex $lines 0] [expr {[snapshot $copy/doc/results] eq $before}]
+} -result {1 {build/rejection/samples.txt holds 3 samples at tt, not 40} 1}
+
+# stand-in signoff sim
+proc sim_stand_in {folder files} {
+    set script [string map [list @TCLSH@ [info nameofexecutable] @FILES@ [list $files]] {#!@TCLSH@
+set out [lindex $argv [expr {[lsearch -exact $argv --out] + 1}]]
+foreach path @FILES@ {
+    file mkdir [file dirname [file join $out $path]]
+    set channel [open [file join $out $path] w]
+    puts $channel "cl_db = 10.0"
+    close $channel
+}
+exit 0
+}]
+    with_git $folder
+    stand_ins $folder {ngspice gnuplot}
+    put_file $folder/signoff $script
+    file attributes $folder/signoff -permissions 0755
+    return $folder
+}
+
+# missing runs
+# An earlier run's folder is left in place first, so that reading it would show.
+foreach {name script folder files description message} {
+    block-nothing analysis/block.tcl build/analysis/block/sim {}
+        "a signoff that writes no folder"
+        "no folder build/analysis/block/sim, so signoff sim did not run there"
+    block-no-figures analysis/block.tcl build/analysis/block/sim {spec/conversion/tt/conversion.txt}
+        "a run without its figures"
+        "the run tt in build/analysis/block/sim has no post.log"
+    block-no-record analysis/block.tcl build/analysis/block/sim {spec/conversion/tt/post.log}
+        "a run without its record"
+        "the run tt in build/analysis/block/sim has no conversion.txt"
+    block-other-corner analysis/block.tcl build/analysis/block/sim {spec/conversion/ss_1v10/post.log}
+        "a run at another corner"
+        "build/analysis/block/sim holds no run tt"
+    rejection-nothing analysis/rejection_study.tcl build/rejection/sim {}
+        "a signoff that writes no folder"
+        "no folder build/rejection/sim, so signoff sim did not run there"
+    rejection-no-figures analysis/rejection_study.tcl build/rejection/sim {spec/conversion/tt_sample_1/conversion.txt}
+        "a sample without its figures"
+        "the run tt_sample_1 in build/rejection/sim has no post.log"
+} {
+    named_test studies-$name "[file tail $script] stops at $description, with an earlier run's folder left in place" -body {
+        set copy [study_copy $name]
+        foreach file {post.log conversion.txt} {
+            put_file $copy/$folder/spec/conversion/tt/$file "left by an earlier run\n"
+            put_file $copy/$folder/spec/conversion/tt_sample_1/$file "left by an earlier run\n"
+        }
+        set bin [sim_stand_in $::scratch/studies/$name-bin $files]
+        set before [snapshot $copy/doc/results]
+        lassign [run_study $copy $bin $script] status lines
+        set first [lsearch -inline -not -glob $lines "rejection: * corners of *"]
+        list $status $first [expr {[snapshot $copy/doc/results] eq $before}]
+    } -result [list 1 $message 1]
+}
+
+# run names
+proc commit_case {name} {
+    set folder $::scratch/commit/$name
+    file delete -force $folder
+    put_file $folder/analysis/study.tcl "puts study\n"
+    put_file $folder/doc/results/analysis.md "old\n"
+    return [list $folder [git_commit $folder]]
+}
+
+named_test results-commit-clean "a clean project gives its short commit" -body {
+    lassign [commit_case clean] folder hash
+    expr {[results::commit $folder] eq $hash && [string length $hash] >= 7}
+} -result 1
+
+named_test results-commit-changed "a changed script marks the commit" -body {
+    lassign [commit_case changed] folder hash
+    put_file $folder/analysis/study.tcl "puts changed\n"
+    expr {[results::commit $folder] eq "$hash plus uncommitted changes"}
+} -result 1
+
+named_test results-commit-new-file "a new file outside build/ marks the commit" -body {
+    lassign [commit_case new] folder hash
+    put_file $folder/analysis/extra.tcl "puts extra\n"
+    expr {[results::commit $folder] eq "$hash plus uncommitted changes"}
+} -result 1
+
+named_test results-commit-outputs "changes under build/ and doc/results/ alone leave the commit bare" -body {
+    lassign [commit_case outputs] folder hash
+    put_file $folder/build/analysis/points.txt "1 2\n"
+    put_file $folder/doc/results/analysis.md "new\n"
+    expr {[results::commit $folder] eq $hash}
+} -result 1
+
+named_test results-commit-no-repository "a folder outside any repository fails" -body {
+    set folder $::scratch/commit/none
+    file mkdir $folder
+    list [catch {results::commit $folder} message] [string match "the commit of $folder cannot be read: *" $message]
+} -result {1 1}
+
+named_test results-written-by "the report's first line names the target, the script and the commit" -body {
+    results::written_by "make analysis" analysis/block.tcl "0a1b2c3 plus uncommitted changes"
+} -result {Written by `make analysis` (`tclsh analysis/block.tcl`) at commit 0a1b2c3 plus uncommitted changes. Edit that script, not this file.}
+
+# figures and record of a run
+proc run_case {name files} {
+    set sim $::scratch/runs/$name
+    file delete -force $sim
+    file mkdir $sim
+    foreach file $files {
+        file mkdir [file dirname $sim/spec/conversion/$file]
+        file copy tests/cases/rejection_sample.txt $sim/spec/conversion/$file
+    }
+    return $sim
+}
+
+named_test results-run "a run gives its figures and the path of its record" -body {
+    set sim [run_case whole {tt_sample_2/post.log tt_sample_2/conversion.txt}]
+    set run [results::run $sim tt {rej1x_db skew_ps} 2]
+    list [dict get $run figures rej1x_db] [dict get $run figures skew_ps] [expr {[dict get $run record] eq "$sim/spec/conversion/tt_sample_2/conversion.txt"}]
+} -result {48.2 -1.5 1}
+
+named_test results-run-no-folder "a study folder that is not there fails" -body {
+    list [catch {results::run $::scratch/runs/absent tt {cl_db}} message] $message
+} -result [list 1 "no folder $::scratch/runs/absent, so signoff sim did not run there"]
+
+named_test results-run-no-sample "a sample that was not run fails" -body {
+    set sim [run_case one_sample {tt_sample_1/post.log tt_sample_1/conversion.txt}]
+    list [catch {results::run $sim tt {cl_db} 2} message] $message
+} -result [list 1 "$::scratch/runs/one_sample holds no run tt_sample_2"]
+
+named_test results-run-no-figures "a run without post.log fails" -body {
+    set sim [run_case no_figures {tt/conversion.txt}]
+    list [catch {results::run $sim tt {cl_db}} message] $message
+} -result [list 1 "the run tt in $::scratch/runs/no_figures has no post.log"]
+
+named_test results-run-no-record "a run without its record fails" -body {
+    set sim [run_case no_record {tt/post.log}]
+    list [catch {results::run $sim tt {cl_db}} message] $message
+} -result [list 1 "the run tt in $::scratch/runs/no_record has no conversion.txt"]
+
+named_test results-figures "a run's log reads as its figures" -body {
+    set figures [results::figures tests/cases/rejection_sample.txt {rej1x_db skew_ps width_ps}]
+    list [dict get $figures rej1x_db] [dict get $figures skew_ps] [dict get $figures width_ps]
+} -result {48.2 -1.5 4.2}
+
+named_test results-figures-garbled "a figure with a word after it fails" -body {
+    catch {results::figures tests/cases/rejection_garbled.txt {rej1x_db}} message
+    set message
+} -result "tests/cases/rejection_garbled.txt:2: unreadable line 'rej1x_db = 48.2 dB'"
+
+named_test results-figures-missing-figure "a log without the width difference fails" -body {
+    catch {results::figures tests/cases/rejection_no_width.txt {rej1x_db width_ps}} message
+    set message
+} -result "tests/cases/rejection_no_width.txt has no width_ps"
+
+named_test results-figures-missing "a missing log fails" -body {
+    catch {results::figures tests/cases/rejection_absent.txt {rej1x_db}} message
+    set message
+} -result "no file tests/cases/rejection_absent.txt"
