@@ -257,7 +257,7 @@ proc conductance::predict {table drive size_a size_b} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set options [dict create table "" fingers 16 mismatch 0.0 shape pulse duty 0.25 edge 50e-12 swing 1.0 bias 0.4]
+    set options [dict create table "" fingers "" mismatch 0.0 shape pulse duty 0.25 edge 50e-12 swing 1.0 bias 0.4]
     foreach {key value} $argv {
         set key [string trimleft $key -]
         if {![dict exists $options $key]} {
@@ -270,6 +270,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set table [conductance::read_table [dict get $options table]]
         set drive [dict filter $options key shape duty edge swing bias]
         set fingers [dict get $options fingers]
+        if {![string is double -strict $fingers] || $fingers <= 0} {
+            error "-fingers takes the finger count of a switch, not '$fingers'"
+        }
         set figures [conductance::predict $table $drive $fingers [expr {$fingers * (1.0 + [dict get $options mismatch])}]]
     } message]} {
         puts stderr "conductance: $message"

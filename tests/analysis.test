@@ -332,3 +332,22 @@ named_test summary-step-uneven "a grid with one step 10 % long fails" -body {
 named_test summary-step-one "a grid of one value has no step" -body {
     catch {summary::step {0.3}}
 } -result 1
+
+# command line of the analysis
+proc analysis_command {args} {
+    set status [catch {exec [info nameofexecutable] analysis/conductance.tcl {*}$args 2>@1} output]
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+named_test analysis-command "the command line prints the figures of a drive point" -body {
+    lassign [analysis_command -table tests/cases/gvgs_linear.txt -fingers 16 -bias 0.5] status first
+    list $status [string match "cl_db = *" $first]
+} -result {0 1}
+
+named_test analysis-command-no-fingers "the command line without a finger count fails" -body {
+    analysis_command -table tests/cases/gvgs_linear.txt
+} -result {1 {conductance: -fingers takes the finger count of a switch, not ''}}
+
+named_test analysis-command-word-fingers "a finger count that is a word fails" -body {
+    lindex [analysis_command -table tests/cases/gvgs_linear.txt -fingers many] 0
+} -result 1
