@@ -1,8 +1,8 @@
 # Conductance analysis against ngspice
 
-Written by `make analysis` (`tclsh analysis/study.tcl`); edit those, not this file. Every figure and every statement below is computed by that run.
+Written by `make analysis` (`tclsh analysis/study.tcl`) at commit efc39b8. Edit that script, not this file. Every figure and every statement below is computed by that run.
 
-The analysis (`analysis/conductance.tcl`) takes each switch's conductance from g(VGS) of one 7.5/0.15 um nfet_01v8_lvt finger at zero drain-source voltage, tabulated by an ngspice DC sweep (`analysis/gvgs.sp`) at the corner. The pair's g(t) over one LO period gives the Fourier terms of a conversion matrix over the sidebands fIF + n fLO (n = -24 to 24), closed by the 50 ohm source at every sideband and by 1 kohm in parallel with 5 pF at the IF port. The RF tone is 410 MHz at -30 dBm available. Gates are AC-coupled pulses of duty D (width at half swing) with 50 ps edges about a bias of 0.4 V, switch B half an LO period after A. A sine drive of the same peak-to-peak swing is shown for comparison.
+The analysis (`analysis/conductance.tcl`) takes each switch's conductance from g(VGS) of one 7.5/0.15 um nfet_01v8_lvt finger of `cuapair_swpair_w120` at zero drain-source voltage, tabulated by an ngspice DC sweep (`analysis/gvgs.sp`) at the corner. The pair's g(t) over one LO period gives the Fourier terms of a conversion matrix over the sidebands fIF + n fLO (n = -24 to 24), closed by the 50 ohm source at every sideband and by 1 kohm in parallel with 5 pF at the IF port. The RF tone is 410 MHz at -30 dBm available. Gates are AC-coupled pulses of duty D (width at half swing) with 50 ps edges about a bias of 0.4 V, switch B half an LO period after A. A sine drive of the same peak-to-peak swing is shown for comparison.
 
 The gate swing is the corner's supply times a coupling ratio k of 0.833 or 1.000, so it is 1.000 and 1.200 V at tt (supply 1.20 V), and 0.917 and 1.100 V at ss_1v10 (supply 1.10 V). The study writes the supply into every deck as `vdd`, and the gate swing read back from every record is within 0.41 mV of k times that supply.
 

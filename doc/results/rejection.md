@@ -1,6 +1,6 @@
 # 1x rejection over mismatch
 
-Written by `tclsh analysis/rejection_study.tcl`; edit that script, not this file. Every figure below is computed by that run, which simulates the conversion testbench on the schematic of `cuapair_shm2x` with 40 mismatch samples at each corner (`signoff sim signoff/shm2x.toml conversion --corner CORNER --schematic --samples 40`, the samples and seeds of the sign-off run).
+Written by `make rejection` (`tclsh analysis/rejection_study.tcl`) at commit efc39b8. Edit that script, not this file. Every figure below is computed from the conversion testbench on the schematic of `cuapair_shm2x` with 40 mismatch samples at each corner of the rej1x row (`signoff sim signoff/shm2x.toml conversion --corner tt,ss_1v10,ss_1v32,ff_1v10,ff_1v32 --schematic --samples 40 --out build/rejection/sim`, the samples and seeds of the sign-off run).
 
 Each sample's rejection is predicted from its gates' skew dt and width difference dw as 47.5 dB - 20 log10(|e| / 5 ps) with e = dt + j dw / (2 tan(pi D)), D the mean duty of the two gates. The prediction holds the switches matched and takes only the gates' timing, so it reads high where the switches themselves, the coupling caps or anything else adds a 1x term. The duty difference of A and B is dw over the 5 ns period, so it carries the same information as dw.
 
@@ -26,7 +26,7 @@ The same model, fed not with each sample's own skew and width difference but wit
 | ff_1v10 | 2.50 | 5.20 | 34.71 | 31.32 to 37.28 | 36.28 |
 | ff_1v32 | 1.63 | 3.54 | 38.82 | 35.44 to 41.40 | 39.76 |
 
-The last prediction of the first table runs the conductance analysis (`analysis/conductance.tcl`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance.
+The last prediction of the first table runs the conductance analysis (`analysis/conductance.tcl`) on each sample's own recorded gate waveforms, with the g(VGS) table of one finger at the corner's process and temperature and both switches matched, 16 fingers a switch as in `cuapair_swpair_w120`: the 1x loss at 15 MHz minus the 2x loss at 10 MHz. It sees each gate's whole pulse, so a width difference that comes from unequal edges counts only as far as it changes the switches' conductance.
 
 The least statistic is 34.29 dB at ss_1v10, 9.29 dB above the 25 dB limit.
 The prediction that follows the samples best (the highest correlation r) is the gate waveforms at every corner.
@@ -36,7 +36,7 @@ The measured statistic minus the one predicted from the gate waveforms is -0.14 
 
 ## Samples at ss_1v10
 
-![Histogram of rej1x_db at ss_1v10, made by analysis/rejection_study.tcl](rejection.png)
+![Histogram of rej1x_db at ss_1v10, made by make rejection at commit efc39b8](rejection.png)
 
 | Sample | Skew (ps) | Width difference (ps) | Duty A - B (1e-3) | rej1x (dB) | From skew and width (dB) | Skew alone (dB) | Width alone (dB) | From the gate waveforms (dB) |
 |---|---|---|---|---|---|---|---|---|
