@@ -34,7 +34,7 @@ A cell whose build fails in any way fails `make`, and its views are removed, so 
 
 The listed check always reads every configuration, so `make CONFIGS=signoff/primitives.toml signoff` narrows only the sign-off. After a change of the generator or a dict, run `make views` and commit the views, because sign-off compares them with the ones just built.
 
-Each study runs `signoff sim ... --out` into its own folder under `build/` and does not read signoff's own folder. It moves its report and picture into `doc/results/` together, only when every step has succeeded, and the report names the make target and the commit it was run at. `make analysis` writes *Conductance analysis against ngspice* and *The block's conversion loss against the conductance analysis*, and `make rejection` writes *1x rejection over mismatch* with its histogram.
+Each study runs `signoff sim ... --out` into its own folder (`build/analysis` and `build/rejection`), so the two can run at the same time, and neither reads signoff's own folder. `make rejection` simulates with three cores (`signoff sim -j 3`). It moves its report and picture into `doc/results/` together, only when every step has succeeded, and the report names the make target and the commit it was run at. `make analysis` writes *Conductance analysis against ngspice* and *The block's conversion loss against the conductance analysis*, and `make rejection` writes *1x rejection over mismatch* with its histogram.
 
 ## Tools
 
@@ -47,6 +47,7 @@ Each study runs `signoff sim ... --out` into its own folder under `build/` and d
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, the specification rows and planted faults |
 | `klayout` | only for `make pictures` |
 | `gnuplot` (`gnuplot-nox`) | only for `make analysis` and `make rejection` |
+| `git` | only for `make analysis` and `make rejection`, whose reports name the commit they were run at |
 
 `signoff run signoff/NAME.toml` ends in one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, which CI prints. No release is cut while that list holds a row.
 
