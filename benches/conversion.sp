@@ -1,18 +1,19 @@
 * cuapair_shm2x conversion: 2x and 1x mixing, LO leakage and supply current from one coherent record
 
+.include lib/record.sp
+
 Vsupply vdd 0 {vdd}
 Xdut rf lop lon if vdd 0 cuapair_shm2x
 
-* 0 dBm LO available in total from two ground-referenced 50 ohm sources in anti-phase
-Vlop lop_source 0 dc 0 sin(0 0.4472 200meg 0 0 0)
-Vlon lon_source 0 dc 0 sin(0 0.4472 200meg 0 0 180)
+* LO, 0 dBm available from two 50 ohm sources in anti-phase
+Vlop lop_source 0 dc 0 sin(0 0.4472 {f_lo} 0 0 0)
+Vlon lon_source 0 dc 0 sin(0 0.4472 {f_lo} 0 0 180)
 Rlop lop_source lop 50
 Rlon lon_source lon 50
 
-* Two RF tones, each -30 dBm available (20 mV peak open-circuit behind 50 ohm): 410 MHz mixes
-* with 2fLO down to 10 MHz, 215 MHz with fLO down to 15 MHz
-Vrf2x rf_tone 0 dc 0 sin(0 20m 410meg 0 0 0)
-Vrf1x rf_source rf_tone dc 0 sin(0 20m 215meg 0 0 0)
+* RF tones, -30 dBm available each
+Vrf2x rf_tone 0 dc 0 sin(0 20m {f_rf2x} 0 0 0)
+Vrf1x rf_source rf_tone dc 0 sin(0 20m {f_rf1x} 0 0 0)
 Rrf rf_source rf 50
 
 Rif if 0 1k
@@ -23,12 +24,10 @@ Rif if 0 1k
 * over 100 dB down and the statistic reads 36.3 dB, for about 1.5 times the run time of 1e-4.
 .options reltol=3e-5
 
-* The record: 4096 points over 200 ns from 200 ns, after five time constants of the squarers'
-* self-bias loop. The sources are written too, so the post script reads the available powers
-* from the record rather than from a copy of the amplitudes above.
+* The sources are written too, so that the post script reads the available powers from the record.
 .control
 set num_threads = 1
-tran 48.828125p 399.951171875n 200n
+tran $record_step $record_stop $record_start
 linearize v(if) v(xdut.ga) v(xdut.gb) i(vsupply) v(rf_source) v(lop_source) v(lon_source)
 let if_out = v(if)
 let gate_a = v(xdut.ga)

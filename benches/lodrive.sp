@@ -1,11 +1,13 @@
 * cuapair_shm2x LO drive: switch-gate pulses, RF at 50 ohm to ground, IF into 1 kohm
 
+.include lib/record.sp
+
 Vsupply vdd 0 {vdd}
 Xdut rf lop lon if vdd 0 cuapair_shm2x
 
-* 0 dBm available in total from two ground-referenced 50 ohm sources in anti-phase
-Vlop lop_source 0 dc 0 sin(0 0.4472 200meg 0 0 0)
-Vlon lon_source 0 dc 0 sin(0 0.4472 200meg 0 0 180)
+* LO, as in the conversion testbench
+Vlop lop_source 0 dc 0 sin(0 0.4472 {f_lo} 0 0 0)
+Vlon lon_source 0 dc 0 sin(0 0.4472 {f_lo} 0 0 180)
 Rlop lop_source lop 50
 Rlon lon_source lon 50
 
@@ -16,11 +18,9 @@ Rif if 0 1k
 * from the step control alone. At 1e-4 they are under 0.2 ps, for about twice the run time.
 .options reltol=1e-4
 
-* The record is the conversion testbench's, 4096 points over 40 LO periods. It starts at 200 ns,
-* after five time constants of the squarers' self-bias loop (about 35 ns at ss_1v10).
 .control
 set num_threads = 1
-tran 48.828125p 399.951171875n 200n
+tran $record_step $record_stop $record_start
 linearize v(xdut.ga) v(xdut.gb) i(vsupply)
 let gate_a = v(xdut.ga)
 let gate_b = v(xdut.gb)
