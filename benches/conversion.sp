@@ -5,7 +5,7 @@
 Vsupply vdd 0 {vdd}
 Xdut rf lop lon if vdd 0 cuapair_shm2x
 
-* LO, 0 dBm available from two 50 ohm sources in anti-phase
+* LO, 0 dBm in anti-phase
 Vlop lop_source 0 dc 0 sin(0 0.4472 {f_lo} 0 0 0)
 Vlon lon_source 0 dc 0 sin(0 0.4472 {f_lo} 0 0 180)
 Rlop lop_source lop 50
@@ -24,7 +24,7 @@ Rif if 0 1k
 * over 100 dB down and the statistic reads 36.3 dB, for about 1.5 times the run time of 1e-4.
 .options reltol=3e-5
 
-* The sources are written too, so that the post script reads the available powers from the record.
+* record, with the sources for the available powers
 .control
 set num_threads = 1
 tran $record_step $record_stop $record_start

@@ -5,7 +5,7 @@
 Vsupply vdd 0 {vdd}
 Xdut rf lop lon if vdd 0 cuapair_shm2x
 
-* LO, as in the conversion testbench
+* LO, 0 dBm in anti-phase
 Vlop lop_source 0 dc 0 sin(0 0.4472 {f_lo} 0 0 0)
 Vlon lon_source 0 dc 0 sin(0 0.4472 {f_lo} 0 0 180)
 Rlop lop_source lop 50

@@ -1,12 +1,14 @@
-# The LO-drive measurement, on records made by ngspice as the mixer testbench makes them
+# LO-drive measurement and the record file, on records made by ngspice
 
 source benches/lib/drive.tcl
+source lib/config.tcl
 
+# The deck is run where it lies, so that its include of the record file is found, and writes
+# its record under scratch.
 proc drive_record {deck} {
     set dir $::scratch/drive
     file mkdir $dir
-    file copy -force tests/cases/$deck.sp $dir/$deck.sp
-    set status [catch {exec sh -c "cd $dir && ngspice -b $deck.sp" 2>@1} output]
+    set status [catch {exec sh -c "cd $dir && ngspice -b [file normalize tests/cases/$deck.sp]" 2>@1} output]
     if {$status} { error "ngspice failed on $deck.sp: $output" }
     return $dir/$deck.txt
 }
@@ -19,7 +21,7 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# exit status, standard output and standard error of the script run as the sign-off runs it
+# status, output and errors of the script
 proc drive_run {args} {
     set dir $::scratch/drive
     file mkdir $dir
@@ -33,9 +35,7 @@ proc drive_run {args} {
     }
     set result [list $status]
     foreach stream {stdout stderr} {
-        set channel [open $dir/$stream.txt r]
-        lappend result [string trim [read $channel]]
-        close $channel
+        lappend result [string trim [files::read $dir/$stream.txt]]
     }
     return $result
 }
@@ -73,20 +73,28 @@ named_test drive-overlap-none "pulses that do not overlap read 0, also when 10 p
 } -result {0.0 0.0}
 
 # settling
-# Each gate steps between samples 2047 and 2048, so its two half means differ by the step
-named_test drive-settle-a "A settling 2.02 mV against B 1 mV reads 2.02 mV" -body {
+# Each gate steps between samples 2047 and 2048, so its two half means differ by the step. The
+# decks' 2.02 and 1.98 mV lie 1 % either side of the drive_settle row.
+proc drive_settle_limit {} {
+    config::get [config::entry [config::load signoff/shm2x.toml] spec drive_settle] max
+}
+
+named_test drive-settle-a "A settling 2.02 mV against B 1 mV reads 2.02 mV, just past the row" -body {
     set settle [dict get [drive_figures drive_settle_a] settle_mv]
-    list [near $settle 2.02 0.001] [expr {$settle > 2.0}]
+    set limit [drive_settle_limit]
+    list [near $settle 2.02 0.001] [expr {$settle > $limit && $settle < 1.02 * $limit}]
 } -result {1 1}
 
-named_test drive-settle-b "B settling -2.02 mV against A 1 mV reads 2.02 mV" -body {
+named_test drive-settle-b "B settling -2.02 mV against A 1 mV reads 2.02 mV, just past the row" -body {
     set settle [dict get [drive_figures drive_settle_b] settle_mv]
-    list [near $settle 2.02 0.001] [expr {$settle > 2.0}]
+    set limit [drive_settle_limit]
+    list [near $settle 2.02 0.001] [expr {$settle > $limit && $settle < 1.02 * $limit}]
 } -result {1 1}
 
-named_test drive-settle-under "A settling 1.98 mV against B 1 mV reads 1.98 mV" -body {
+named_test drive-settle-under "A settling 1.98 mV against B 1 mV reads 1.98 mV, just under the row" -body {
     set settle [dict get [drive_figures drive_settle_under] settle_mv]
-    list [near $settle 1.98 0.001] [expr {$settle < 2.0}]
+    set limit [drive_settle_limit]
+    list [near $settle 1.98 0.001] [expr {$settle < $limit && $settle > 0.98 * $limit}]
 } -result {1 1}
 
 # supply current
@@ -127,15 +135,11 @@ named_test drive-garbled "a record line with a malformed number fails" -body {
 # ngspice writes nan for a run that diverged
 named_test drive-nan "a record with nan in a gate column fails" -body {
     set path [drive_record drive_ideal]
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
+    set lines [split [string trimright [files::read $path]] \n]
     set fields [regexp -all -inline {\S+} [lindex $lines 1000]]
     lset fields 2 nan
     lset lines 1000 [join $fields " "]
-    set channel [open $::scratch/drive/drive_nan.txt w]
-    puts $channel [join $lines \n]
-    close $channel
+    files::write $::scratch/drive/drive_nan.txt [join $lines \n]\n
     drive_run $::scratch/drive/drive_nan.txt
 } -result {1 {} {drive: gate_b is not a finite number at point 999 (nan)}}
 
@@ -181,3 +185,63 @@ named_test drive-no-record "without a file or SIGNOFF_DIR the script fails" -set
 } -cleanup {
     array set ::env $saved
 } -result {1 {} {drive: no record given and SIGNOFF_DIR is not set}}
+
+# record file
+named_test record-shared "the shared record is 4096 points over 200 ns from 200 ns" -body {
+    set record [spectrum::record_file benches/lib/record.sp]
+    list [dict get $record points] [expr {[dict get $record points] * [dict get $record step] == 200e-9}] \
+        [expr {[dict get $record start] == 200e-9}] [expr {$spectrum::points == [dict get $record points]}]
+} -result {4096 1 1 1}
+
+named_test record-numbers "SPICE suffixes read as the written digits" -body {
+    list [expr {[spectrum::number 1.1p] == 1.1e-12}] [spectrum::number 200meg] [spectrum::number 20m] \
+        [spectrum::number 2.5e3k] [catch {spectrum::number 200mhz}]
+} -result {1 200000000.0 0.02 2500000.0 1}
+
+named_test record-derived "a record file of 50 ps steps from 200 ns to 399.95 ns holds 4000 points" -body {
+    dict get [spectrum::record_file tests/cases/record_offgrid.sp] points
+} -result 4000
+
+proc record_error {name} {
+    list [catch {spectrum::record_file tests/cases/$name.sp} message] $message
+}
+
+named_test record-missing "a missing record file stops" -body {
+    record_error record_absent
+} -result {1 {no file tests/cases/record_absent.sp}}
+
+named_test record-garbled "a step with two decimal points stops" -body {
+    record_error record_garbled
+} -result {1 {tests/cases/record_garbled.sp:4: record_step '50.0.5p' is not a number}}
+
+named_test record-nostop "a record file without its stop stops" -body {
+    record_error record_nostop
+} -result {1 {tests/cases/record_nostop.sp sets no record_stop}}
+
+named_test record-unquoted "an unquoted step stops" -body {
+    record_error record_unquoted
+} -result {1 {tests/cases/record_unquoted.sp:4: record_step must be a quoted string, or ngspice rounds it to six digits}}
+
+named_test record-partial "a span that is not a whole number of steps stops" -body {
+    record_error record_partial
+} -result {1 {tests/cases/record_partial.sp: the record from 200 ns to 399.96 ns is 3999.2 steps of 0.05 ns, not a whole number}}
+
+named_test record-past-whole "a span 2e-6 steps past a whole number stops, 2e-7 steps past reads as whole" -body {
+    list [lindex [record_error record_past_whole] 0] [dict get [spectrum::record_file tests/cases/record_near_whole.sp] points]
+} -result {1 4000}
+
+named_test record-open "a control block that is never closed stops" -body {
+    record_error record_open
+} -result {1 {tests/cases/record_open.sp: the control block is never closed}}
+
+named_test record-badparam "a tone in unknown units stops" -body {
+    record_error record_badparam
+} -result {1 {tests/cases/record_badparam.sp:3: unreadable .param 'f_lo=200mhz'}}
+
+named_test record-stray "an element line stops" -body {
+    record_error record_stray
+} -result {1 {tests/cases/record_stray.sp:3: unreadable line 'V1 a 0 1'}}
+
+named_test record-twice "a step set twice stops" -body {
+    record_error record_twice
+} -result {1 {tests/cases/record_twice.sp:7: record_step is set twice}}

@@ -1,23 +1,62 @@
-# Conversion loss, 1x rejection, LO leakage and supply current of the mixer, with the drive figures
-# of its gates, from the coherent record of benches/conversion.sp
+# Conversion and drive figures of the mixer
 
 source [file join [file dirname [file normalize [info script]]] drive.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib config.tcl]
 
-# The testbench's terminations, and the bins (5 MHz apart) of its tones and products
+# Terminations and configuration. The configuration's path, and the path of the limits file it
+# includes, are taken from the project's root, where the sign-off starts the post script.
 namespace eval conversion {
     variable source_ohm 50.0
     variable load_ohm 1000.0
-    variable bin_rf2x 82
-    variable bin_rf1x 43
-    variable bin_lo 40
-    variable bin_if2x 2
-    variable bin_if1x 3
-    # the most that either gate's mean may move between the two halves of the record, in mV
-    variable most_settle_mv 2.0
+    variable config signoff/shm2x.toml
 }
 
-# Power in watts of a tone of peak amplitude v: available from an open-circuit source behind
-# source_ohm, or delivered into load_ohm
+# tones and products in Hz
+proc conversion::tones_of {record} {
+    set lo [spectrum::param $record f_lo]
+    set rf2x [spectrum::param $record f_rf2x]
+    set rf1x [spectrum::param $record f_rf1x]
+    return [dict create lo $lo rf2x $rf2x rf1x $rf1x \
+        if2x [expr {abs($rf2x - 2.0 * $lo)}] if1x [expr {abs($rf1x - $lo)}]]
+}
+
+namespace eval conversion {
+    variable tones [tones_of $spectrum::shared]
+}
+
+proc conversion::megahertz {frequency} {
+    return "[format %.9g [expr {$frequency / 1e6}]] MHz"
+}
+
+# bin of a tone, which must be whole
+proc conversion::bin {record frequency} {
+    set length [expr {[dict get $record points] * [dict get $record step]}]
+    set k [expr {$frequency * $length}]
+    if {abs($k - round($k)) > 1e-9} {
+        error "[megahertz $frequency] is not on a bin of the record, whose bins are [megahertz [expr {1.0 / $length}]] apart"
+    }
+    set k [expr {round($k)}]
+    if {$k < 0 || 2 * $k >= [dict get $record points]} {
+        error "[megahertz $frequency] is outside the record's spectrum"
+    }
+    return $k
+}
+
+# settling limit of the configuration
+proc conversion::settle_limit {path} {
+    set row [config::entry [config::load $path] spec drive_settle]
+    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    if {$unit ne "mV"} {
+        error "the drive_settle row of $path is in '$unit', not mV"
+    }
+    set most [config::get $row max]
+    if {![string is double -strict $most]} {
+        error "the drive_settle row of $path has max '$most', not a number"
+    }
+    return $most
+}
+
+# tone powers
 proc conversion::available {v} {
     variable source_ohm
     return [expr {$v * $v / (8.0 * $source_ohm)}]
@@ -28,7 +67,7 @@ proc conversion::delivered {v} {
     return [expr {$v * $v / (2.0 * $load_ohm)}]
 }
 
-# Ratio of two powers in dB; a tone that is not in the record at all is an error, not a figure
+# power ratio in dB
 proc conversion::ratio_db {numerator denominator what} {
     if {$denominator <= 0.0} {
         error "the record holds no $what"
@@ -39,46 +78,46 @@ proc conversion::ratio_db {numerator denominator what} {
     return [expr {10.0 * log10($numerator / $denominator)}]
 }
 
-proc conversion::tone {record column bin} {
-    return [spectrum::amplitude [drive::finite $record $column] $bin]
+proc conversion::tone {record column frequency} {
+    return [spectrum::amplitude [drive::finite $record $column] [bin $spectrum::shared $frequency]]
 }
 
-# The four figures of the specification's rows from a record read by spectrum::read
+# the specification's figures
 proc conversion::figures {record} {
-    variable bin_rf2x
-    variable bin_rf1x
-    variable bin_lo
-    variable bin_if2x
-    variable bin_if1x
+    variable tones
+    foreach name {lo rf2x rf1x if2x if1x} {
+        set $name [dict get $tones $name]
+    }
 
-    set rf2x [available [tone $record rf_open $bin_rf2x]]
-    set rf1x [available [tone $record rf_open $bin_rf1x]]
-    set lo [expr {[available [tone $record lop_open $bin_lo]] + [available [tone $record lon_open $bin_lo]]}]
+    set rf2x_w [available [tone $record rf_open $rf2x]]
+    set rf1x_w [available [tone $record rf_open $rf1x]]
+    set lo_w [expr {[available [tone $record lop_open $lo]] + [available [tone $record lon_open $lo]]}]
 
-    set if2x [delivered [tone $record if_out $bin_if2x]]
-    set if1x [delivered [tone $record if_out $bin_if1x]]
-    set leak [delivered [tone $record if_out $bin_lo]]
+    set if2x_w [delivered [tone $record if_out $if2x]]
+    set if1x_w [delivered [tone $record if_out $if1x]]
+    set leak_w [delivered [tone $record if_out $lo]]
 
-    set cl [ratio_db $rf2x $if2x "10 MHz product"]
-    set cl1 [ratio_db $rf1x $if1x "15 MHz product"]
+    set cl [ratio_db $rf2x_w $if2x_w "[megahertz $if2x] product"]
+    set cl1 [ratio_db $rf1x_w $if1x_w "[megahertz $if1x] product"]
     return [dict create \
         cl_db $cl \
         rej1x_db [expr {$cl1 - $cl}] \
-        lo_iso_db [ratio_db $lo $leak "200 MHz leakage"]]
+        lo_iso_db [ratio_db $lo_w $leak_w "[megahertz $lo] leakage"]]
 }
 
-# Every figure of one record: the specification's, then the drive's. A record whose gates are
-# still moving gives its settling alone, which fails the drive_settle row; the other figures are
-# withheld, so their rows have no value and fail too, and the reason is kept in withheld.
+# Every figure of one record, the specification's and then the drive's. A record whose gates are
+# still moving gives its settling alone, which fails the drive_settle row. The other rows then
+# have no value and fail too, and the reason is kept in withheld.
 proc conversion::measure {path} {
-    variable most_settle_mv
+    variable config
     variable withheld ""
+    set most [settle_limit $config]
     set record [spectrum::read $path]
     set drive [drive::figures $record]
     set settle [dict get $drive settle_mv]
-    if {$settle > $most_settle_mv} {
+    if {$settle > $most} {
         set withheld [format "a gate's mean moves by %.3g mV between the halves of the record, more than %g mV, so it has not settled and the other figures are withheld" \
-            $settle $most_settle_mv]
+            $settle $most]
         return [dict create settle_mv $settle]
     }
     set result [figures $record]

@@ -1,16 +1,18 @@
-# Duty, overlap, skew, settling and supply current of the mixer's LO drive, from its coherent record
+# LO drive figures of the mixer
 
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
-# The mixer's squarers bias themselves through 28 kohm and 2.6 pF, and that loop settles with a
-# time constant of about 35 ns at ss_1v10, so the mixer's records start at 200 ns, after five of
-# those, instead of the spectrum's 100 ns.
+# LO period and pulse counts. Either end of the record can cut a pulse, so two complete pulses
+# fewer than its periods and one rise more are allowed.
 namespace eval drive {
-    variable period 5e-9
-    variable start 200e-9
+    variable period [expr {1.0 / [spectrum::param $spectrum::shared f_lo]}]
+    variable periods [expr {round($spectrum::points * $spectrum::step / $period)}]
+    if {abs($spectrum::points * $spectrum::step / $period - $periods) > 1e-6} {
+        error "the record is not a whole number of LO periods"
+    }
     variable least_swing 0.1
-    variable least_pulses 38
-    variable most_rises 41
+    variable least_pulses [expr {$periods - 2}]
+    variable most_rises [expr {$periods + 1}]
 }
 
 proc drive::mean {values} {
@@ -21,7 +23,7 @@ proc drive::mean {values} {
     return [expr {$sum / [llength $values]}]
 }
 
-# Midpoint between the lowest and highest sample
+# midpoint of the swing
 proc drive::half {samples} {
     set sorted [lsort -real $samples]
     return [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]
@@ -32,7 +34,7 @@ proc drive::swing {samples} {
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
-# Crossings of level as {rise t} or {fall t}, each placed by linear interpolation between samples
+# interpolated crossings of a level
 proc drive::crossings {time samples level} {
     set result {}
     set before [lindex $samples 0]
@@ -55,8 +57,7 @@ proc drive::crossings {time samples level} {
     return $result
 }
 
-# Complete pulses of one gate as {rise fall}, after the checks that keep a dead or doubled
-# buffer from reading as a figure
+# complete pulses of one gate
 proc drive::pulses {name time samples} {
     variable least_swing
     variable least_pulses
@@ -128,9 +129,9 @@ proc drive::skew {pulses_a pulses_b} {
     return [mean $offsets]
 }
 
-# Intervals above level over the whole record, including those cut by its ends. The record is a
-# whole number of LO periods, so the first sample is placed again one step after the last to
-# close the record without losing its final step.
+# Intervals above level, with those cut by the ends of the record. The first sample is placed
+# again one step after the last, which closes the record of whole LO periods without losing its
+# final step.
 proc drive::highs {time samples level} {
     set end [expr {[lindex $time 0] + $spectrum::points * $spectrum::step}]
     lappend time $end
@@ -152,7 +153,7 @@ proc drive::highs {time samples level} {
     return $result
 }
 
-# Time a period during which both gates are above half their swing
+# overlap a period
 proc drive::overlap {time samples_a samples_b} {
     variable period
     set highs_a [highs $time $samples_a [half $samples_a]]
@@ -168,11 +169,11 @@ proc drive::overlap {time samples_a samples_b} {
             }
         }
     }
-    set periods [expr {$spectrum::points * $spectrum::step / $period}]
+    variable periods
     return [expr {$total / $periods}]
 }
 
-# Mean of the first half of the record against the mean of the second
+# first half's mean against the second's
 proc drive::settling {samples} {
     set middle [expr {[llength $samples] / 2}]
     set first [mean [lrange $samples 0 [expr {$middle - 1}]]]
@@ -181,10 +182,9 @@ proc drive::settling {samples} {
 }
 
 # spectrum::read takes nan and inf for numbers, as a diverged run can write them, so they are
-# stopped here before they print as a figure
+# stopped here before they print as a figure.
 proc drive::finite {record name} {
-    variable start
-    set samples [spectrum::column $record $name $start]
+    set samples [spectrum::column $record $name]
     set index 0
     foreach value $samples {
         if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
@@ -195,7 +195,7 @@ proc drive::finite {record name} {
     return $samples
 }
 
-# Figures of a record read by spectrum::read, in the order they are printed
+# figures in their printed order
 proc drive::figures {record} {
     variable period
     set time [dict get $record time]
@@ -235,9 +235,7 @@ proc drive::lines {figures} {
     return $result
 }
 
-# The command line of a measurement script as the sign-off runs it: the record named on the
-# command line, or NAME.txt in $SIGNOFF_DIR; prints "name = value" lines, or stops with exit 1.
-# after, if given, runs once the figures are printed.
+# command line
 proc drive::run_script {name measure {after ""}} {
     global argv env
     if {[catch {

@@ -22,8 +22,8 @@ XCqp LON QP sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 XCqn LOP QN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 .ends shm2x_phase
 
-* Squarer: AC-coupled inverter biased at its own trip point through its 27.8 kohm feedback
-* resistor. Its output is the inverse of its input, so IN gives I.
+* Squarer, an AC-coupled inverter held at its own trip point by 27.8 kohm of feedback. It
+* inverts, so IN gives I.
 .subckt shm2x_squarer A Y VDD VSS
 XC A X sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 XR X Y VSS sky130_fd_pr__res_high_po w=0.35 l=26.92
@@ -31,7 +31,7 @@ XMn Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35
 XMp Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.7
 .ends shm2x_squarer
 
-* Pulse path: Y = A and B, a NAND and the gate driver
+* pulse path, Y = A and B
 .subckt shm2x_path A B Y VDD VSS
 XMn1 NAND A STACK VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15
 XMn2 STACK B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15
@@ -41,8 +41,8 @@ XMdn Y NAND VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15
 XMdp Y NAND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
 .ends shm2x_path
 
-* Replica of four switch fingers, diode-connected and fed by 11.4 kohm; its voltage is the
-* switches' mean gate voltage
+* Replica of four switch fingers, diode-connected and fed by 11.4 kohm. Its voltage sets the
+* switches' mean gate voltage.
 .subckt shm2x_replica REP VDD VSS
 XR VDD REP VSS sky130_fd_pr__res_high_po w=1.41 l=48.16
 XM1 REP REP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15

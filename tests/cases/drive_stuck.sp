@@ -1,4 +1,6 @@
-* drive record whose B gate falls once at 150 ns and stays low, so it never rises
+* drive record whose B gate falls once at 250 ns and stays low, so it never rises
+
+.include ../../benches/lib/record.sp
 
 Va gate_a 0 pulse(0 1.8 0.5005n 300p 300p 0.705n 5n)
 Vb gate_b 0 pwl(0 1.8 250n 1.8 250.3n 0)
@@ -6,7 +8,7 @@ Vdd vdd 0 1.8
 Idd vdd 0 dc 7.25m
 .control
 set num_threads = 1
-tran 48.828125p 399.951171875n 200n
+tran $record_step $record_stop $record_start
 linearize
 let supply = -i(vdd)
 set wr_singlescale

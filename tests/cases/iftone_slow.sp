@@ -6,7 +6,7 @@ Vga ga 0 pulse(0.2 1.3 0 50n 50n 1.2u 5u)
 Rga ga 0 1k
 
 .control
-tran 48.828125n 299.951171875u 100u
+tran 48.828125n 399.951171875u 200u
 linearize v(if) v(ga)
 set wr_vecnames
 wrdata iftone_slow.txt v(if) v(ga)

@@ -1,0 +1,5 @@
+[[spec]]
+name = "drive_settle"
+figure = "conversion.settle_mv"
+max = "two"
+unit = "mV"
