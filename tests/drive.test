@@ -230,6 +230,11 @@ named_test record-past-whole "a span 2e-6 steps past a whole number stops, 2e-7 
     list [lindex [record_error record_past_whole] 0] [dict get [spectrum::record_file tests/cases/record_near_whole.sp] points]
 } -result {1 4000}
 
+named_test record-lo-periods "a record file of 200 ns holds 40 periods of 200 MHz, and 40.2 of 201 MHz stops" -body {
+    list [drive::lo_periods [spectrum::record_file tests/cases/record_offgrid.sp]] \
+        [catch {drive::lo_periods [spectrum::record_file tests/cases/record_lo_off.sp]} message] $message
+} -result {40 1 {the record holds 40.2 LO periods, not a whole number}}
+
 named_test record-open "a control block that is never closed stops" -body {
     record_error record_open
 } -result {1 {tests/cases/record_open.sp: the control block is never closed}}

@@ -2,14 +2,22 @@
 
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
+namespace eval drive {}
+
+# LO periods in a record file's dict
+proc drive::lo_periods {record} {
+    set count [expr {[dict get $record points] * [dict get $record step] * [spectrum::param $record f_lo]}]
+    if {abs($count - round($count)) > 1e-6} {
+        error [format "the record holds %.9g LO periods, not a whole number" $count]
+    }
+    return [expr {round($count)}]
+}
+
 # LO period and pulse counts. Either end of the record can cut a pulse, so two complete pulses
 # fewer than its periods and one rise more are allowed.
 namespace eval drive {
     variable period [expr {1.0 / [spectrum::param $spectrum::shared f_lo]}]
-    variable periods [expr {round($spectrum::points * $spectrum::step / $period)}]
-    if {abs($spectrum::points * $spectrum::step / $period - $periods) > 1e-6} {
-        error "the record is not a whole number of LO periods"
-    }
+    variable periods [lo_periods $spectrum::shared]
     variable least_swing 0.1
     variable least_pulses [expr {$periods - 2}]
     variable most_rises [expr {$periods + 1}]
