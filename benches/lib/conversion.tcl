@@ -82,7 +82,7 @@ proc conversion::tone {record column frequency} {
     return [spectrum::amplitude [drive::finite $record $column] [bin $spectrum::shared $frequency]]
 }
 
-# the specification's figures
+# conversion figures
 proc conversion::figures {record} {
     variable tones
     foreach name {lo rf2x rf1x if2x if1x} {
@@ -105,7 +105,7 @@ proc conversion::figures {record} {
         lo_iso_db [ratio_db $lo_w $leak_w "[megahertz $lo] leakage"]]
 }
 
-# Every figure of one record, the specification's and then the drive's. A record whose gates are
+# Every figure of one record, the conversion's and then the drive's. A record whose gates are
 # still moving gives its settling alone, which fails the drive_settle row. The other rows then
 # have no value and fail too, and the reason is kept in withheld.
 proc conversion::measure {path} {
