@@ -67,8 +67,7 @@ named_test analysis-outside-table "a gate voltage beyond the table fails rather 
 proc record {deck} {
     set dir $::scratch/spectrum
     file mkdir $dir
-    file copy -force tests/cases/$deck.sp $dir/$deck.sp
-    set status [catch {exec sh -c "cd $dir && ngspice -b $deck.sp" 2>@1} output]
+    set status [catch {exec sh -c "cd $dir && ngspice -b [file normalize tests/cases/$deck.sp]" 2>@1} output]
     if {$status} { error "ngspice failed on $deck.sp: $output" }
     return [spectrum::read $dir/$deck.txt]
 }

@@ -5,8 +5,7 @@ source analysis/gates.tcl
 proc gates_record {deck} {
     set dir $::scratch/gates
     file mkdir $dir
-    file copy -force tests/cases/$deck.sp $dir/$deck.sp
-    set status [catch {exec sh -c "cd $dir && ngspice -b $deck.sp" 2>@1} output]
+    set status [catch {exec sh -c "cd $dir && ngspice -b [file normalize tests/cases/$deck.sp]" 2>@1} output]
     if {$status} { error "ngspice failed on $deck.sp: $output" }
     return [spectrum::read $dir/$deck.txt]
 }
@@ -42,8 +41,7 @@ named_test gates-edges-short "100 ps edges read between 80 and 100 ps" -body {
 named_test gates-edges-dead "a gate with no pulse fails" -body {
     set dir $::scratch/drive
     file mkdir $dir
-    file copy -force tests/cases/drive_dead.sp $dir/drive_dead.sp
-    exec sh -c "cd $dir && ngspice -b drive_dead.sp" 2>@1
+    exec sh -c "cd $dir && ngspice -b [file normalize tests/cases/drive_dead.sp]" 2>@1
     set record [spectrum::read $dir/drive_dead.txt]
     catch {gates::edges [dict get $record time] [drive::finite $record gate_b]} message
     string match "*has no edges to read*" $message
