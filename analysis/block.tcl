@@ -49,7 +49,7 @@ set predicted [dict get [conductance::predict $table $trapezoid $fingers $finger
 set shorter [dict replace $trapezoid edge [expr {0.8 * [dict get $trapezoid edge]}]]
 set predicted_shorter [dict get [conductance::predict $table $shorter $fingers $fingers] cl_db]
 set terms [gates::recorded_terms $table $gate_a $gate_b $fingers [expr {2 * $conductance::sidebands}]]
-set from_record [conductance::loss $terms 10e6 2]
+set from_record [conductance::loss $terms $conductance::f_if2x 2]
 set block [dict get $figures cl_db]
 
 set difference [expr {$predicted - $block}]

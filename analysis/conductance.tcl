@@ -1,10 +1,13 @@
 # Conversion loss of the switch pair from the Fourier terms of its conductance
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib spectrum.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib conversion.tcl]
 
 namespace eval conductance {
     variable pi [expr {acos(-1)}]
-    variable f_lo 200e6
+    # tones of the mixer testbenches
+    variable f_lo [dict get $conversion::tones lo]
+    variable f_if2x [dict get $conversion::tones if2x]
+    variable f_if1x [dict get $conversion::tones if1x]
     variable source_ohm 50.0
     variable load_ohm 1000.0
     variable hold_farad 5e-12
@@ -233,9 +236,11 @@ proc conductance::loss {terms f_if order {hold ""}} {
 proc conductance::predict {table drive size_a size_b} {
     variable sidebands
     variable least_gain
+    variable f_if2x
+    variable f_if1x
     set terms [terms $table $drive $size_a $size_b [expr {2 * $sidebands}]]
-    set cl [loss $terms 10e6 2]
-    set cl1 [loss $terms 15e6 1]
+    set cl [loss $terms $f_if2x 2]
+    set cl1 [loss $terms $f_if1x 1]
     set floor [expr {$least_gain * [cabs [dict get $terms 0]]}]
     set g1 [cabs [dict get $terms 1]]
     set g2 [cabs [dict get $terms 2]]

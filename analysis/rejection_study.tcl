@@ -73,8 +73,8 @@ if {!$reuse} {
             set record [spectrum::read [dict get $run record]]
             set terms [gates::recorded_terms $table [drive::finite $record gate_a] [drive::finite $record gate_b] \
                 $fingers [expr {2 * $conductance::sidebands}]]
-            set cl1 [conductance::loss $terms 15e6 1]
-            set cl [conductance::loss $terms 10e6 2]
+            set cl1 [conductance::loss $terms $conductance::f_if1x 1]
+            set cl [conductance::loss $terms $conductance::f_if2x 2]
             if {$cl1 eq "inf" || $cl eq "inf"} {
                 error "sample $n at $corner: the analysis finds no [expr {$cl eq "inf" ? "2x" : "1x"}] conversion"
             }

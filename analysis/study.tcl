@@ -67,6 +67,7 @@ proc sweep {vdd bias factor ratios duties} {
     lassign [summary::tran_times $factor] step stop start
     return [join [list \
         ".param vdd=$vdd bias=$bias edge=$::edge slow=$factor" \
+        [format ".param f_lo=%.10g f_rf=%.10g" [dict get $conversion::tones lo] [dict get $conversion::tones rf2x]] \
         ".control" \
         "set ratios = ( $ratios )" \
         "set duties = ( $duties )" \
@@ -186,7 +187,7 @@ foreach width $search_widths {
         foreach bias_try $search_biases {
             set drive [dict create shape pulse duty $duty edge $edge swing $search_swing bias $bias_try]
             set terms [conductance::terms [dict get $tables $search_corner] $drive $fingers $fingers [expr {2 * $conductance::sidebands}]]
-            lappend search [dict create width $width duty $duty bias $bias_try cl [conductance::loss $terms 10e6 2]]
+            lappend search [dict create width $width duty $duty bias $bias_try cl [conductance::loss $terms $conductance::f_if2x 2]]
             update
         }
     }
@@ -236,7 +237,7 @@ foreach {name corner} $corners {
         foreach count $check_sidebands {
             set conductance::sidebands $count
             set terms [conductance::terms [dict get $tables $name] $drive $fingers $fingers [expr {2 * $count}]]
-            dict set entry $count [conductance::loss $terms 10e6 2]
+            dict set entry $count [conductance::loss $terms $conductance::f_if2x 2]
             update
         }
         lappend checks $entry
