@@ -18,10 +18,8 @@ Rrf rf_source rf 50
 
 Rif if 0 1k
 
-* The default reltol of 1e-3 leaves timing errors of up to 20 ps between the two gates. At 1e-4 the
-* step control alone left a 15 MHz product 65.5 dB under the 10 MHz one at tt with no mismatch,
-* and the rej1x statistic at ff_1v10 read 34.9 dB against 36.6 dB at 1e-5. At 3e-5 the floor is
-* over 100 dB down and the statistic reads 36.3 dB, for about 1.5 times the run time of 1e-4.
+* Tighter than the drive testbench, because at looser tolerances the step control alone leaves a
+* 15 MHz product that reads as 1x mixing. Keep it when the block changes.
 .options reltol=3e-5
 
 * record, with the sources for the available powers

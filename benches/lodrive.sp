@@ -14,8 +14,8 @@ Rlon lon_source lon 50
 Rrf rf 0 50
 Rif if 0 1k
 
-* The default reltol of 1e-3 left timing errors of up to 20 ps between the two gates at ff_1v10,
-* from the step control alone. At 1e-4 they are under 0.2 ps, for about twice the run time.
+* Tighter than the default, because its step control alone leaves timing errors between the two
+* gates that are large against the skew row.
 .options reltol=1e-4
 
 .control

@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, and G1 to G11 by a trial of the build as a new user would run it.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, and N1 to N6 by reading the project's files side by side with the field's model codebases.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +279,33 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - medium
      - ``benches/swpair.tcl`` reads every pair of its ``cell`` list, and ``doc/primitives.md`` gives the steps of adding a primitive.
      - ``newcell-signoff``, ``newcell-quoted`` and ``swpair-*`` in ``make test``.
+   * - N1
+     - The coherent record was stated in four files, one of them with an old start, and the FFT bins and the settling limit were bare numbers in the conversion script.
+     - medium
+     - The record and the tone frequencies are defined in ``benches/lib/record.sp``, which both decks include and ``benches/lib/spectrum.tcl`` reads. The bins are computed from the frequencies, and the settling limit is read from the row ``drive_settle``. The LO and RF amplitudes stay literal in the two decks, because ngspice reads 0.4472 from a ``.param`` one bit lower than from a source line and that moves the time steps.
+     - ``record-*``, ``conversion-bin-*``, ``conversion-tones*`` and ``conversion-settle-*`` in ``make test``, and ``signoff sim signoff/shm2x.toml conversion lodrive --corner tt,ff_1v32 --samples 0`` before and after, with equal figures.
+   * - N2
+     - The studies read signoff's own folder ``build/signoff/``, which every sign-off run empties, and repeated the corners, sample count, limit and finger count.
+     - medium
+     - Each study runs ``signoff sim ... --out`` into its own folder under ``build/`` and stops on a missing run, figure or record. Corners, samples, limits and fingers are read from the configuration and the block's switch-pair dict.
+     - ``results-run-*``, ``results-figures-*`` and ``studies-*`` in ``make test``, and ``make analysis`` and ``make rejection``.
+   * - N3
+     - Adding a primitive kind touched five files, and the view writer held the switch pair's ports.
+     - medium
+     - Each kind is one file ``cells/KIND.tcl`` with the procs ``defaults``, ``numbers``, ``check``, ``draw``, ``ports``, ``devices`` and ``checks``, found by the dict's ``kind``.
+     - ``kinds-*`` in ``make test``, which add a made-up kind in a scratch copy.
+   * - N4
+     - Four scripts had their own copies of reading and writing a text file, and two parsed the configurations each in its own way.
+     - low
+     - ``lib/files.tcl`` and ``lib/config.tcl`` are shared by the generator, the benches, the checks and the studies.
+     - ``config-*`` in ``make test``.
+   * - N5
+     - The datasheet gave the gates' duty as 0.155 to 0.253 over the whole range, but ff at 85 C and 1.1 V with high passives reads 0.260.
+     - medium
+     - That crossing is the corner ``ff_hot_1v10`` of ``signoff/shm2x.toml``, and its duty stands as a miss in ``signoff/pending`` until the buffer is mended. The datasheet states the range only over the corners that were run.
+     - ``signoff run signoff/shm2x.toml``.
+   * - N6
+     - Figures in the documents came from runs that the project cannot repeat, and runs were named by date.
+     - low
+     - Every figure names its make target or ``signoff`` command and its commit, and the generated reports write their commit themselves. Figures without such a run were removed.
+     - ``results-commit-*`` and ``results-written-by`` in ``make test``.

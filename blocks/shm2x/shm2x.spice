@@ -3,8 +3,8 @@
 * Phase networks on the LO. Each output has its resistor from one side and its cap from the other,
 * so with LON = -LOP it keeps the LO amplitude and lags it by 2 atan(wRC). The Q network's RC is
 * about 13 times the I network's. Unloaded, that puts Q 118 degrees behind I at a point where the
-* difference is stationary in RC. The squarers' input capacitance loads both networks, and the
-* lag at the squarer inputs is about 99 degrees at tt, which gives pulses of about 20 %.
+* difference is stationary in RC. The squarers' input capacitance loads both networks and brings
+* the lag closer to 90 degrees, and the Q network's value sets the pulses' duty.
 .subckt shm2x_phase LOP LON IP IN QP QN VSS
 
 * I network, 1.04 kohm (two 2.08 kohm strips) and 0.205 pF
