@@ -104,16 +104,16 @@ named_test newcell-signoff "a copy with the section's edits signs off, with the 
     newcell::edit $dir
 
     foreach step $newcell::steps {
-        # the sign-off takes three cores, as every run on the shared build machine does
-        lassign [newcell::run $dir [string map {{signoff run } {signoff run -j 3 }} $step]] status output
+        # three cores, and -v for the rows that pass
+        lassign [newcell::run $dir [string map {{signoff run } {signoff run -v -j 3 }} $step]] status output
         if {$status} {
             return "$step exited $status: [join [lrange [split $output \n] end-9 end] \n]"
         }
     }
     set verdict [lindex [split [string trimright $output \n] \n] end]
     set met 0
-    foreach line [split [files::read $dir/build/signoff/primitives/spec/table.md] \n] {
-        if {[string match "*of cuapair_swpair_w16*| met |" $line]} { incr met }
+    foreach line [split $output \n] {
+        if {[regexp {^\s+pass ron_(a|b|match)_w16: } $line]} { incr met }
     }
     list [string match {SIGNOFF PASS primitives: * passed; not applicable: *} $verdict] \
         [regexp {not applicable: (.*, )?lock(,|$)} $verdict] $met

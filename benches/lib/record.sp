@@ -5,7 +5,7 @@
 * 100 dB floors of the figures.
 .param f_lo=200meg f_rf2x=410meg f_rf1x=215meg
 
-* The record spans 40 LO periods and starts once the squarers' self-bias loop has settled, which
+* The record starts once the squarers' self-bias loop has settled, which
 * the row drive_settle holds at every corner. Keep the values quoted, because ngspice rounds an
 * unquoted or computed value to six digits and the record is then no longer coherent.
 .control
