@@ -1,6 +1,6 @@
 # The block's conversion loss against the conductance analysis
 
-Written by `make analysis` (`tclsh analysis/block.tcl`) at commit efc39b8. Edit that script, not this file. Every figure below is computed by that run.
+Written by `make analysis` (`tclsh analysis/block.tcl`) at commit fed1378. Edit that script, not this file. Every figure below is computed by that run.
 
 The run simulates the conversion testbench (`benches/conversion.sp`) on the schematic of `cuapair_shm2x` at tt with no mismatch (`signoff sim signoff/shm2x.toml conversion --corner tt --schematic --samples 0 --out build/analysis/block/sim`), and reads the two switch gates from its coherent record. The conductance analysis (`analysis/conductance.tcl`) then predicts the loss of the pair, 16 fingers a switch as in `cuapair_swpair_w120`, with the g(VGS) table of one finger at tt, a 50 ohm source, 1 kohm and 5 pF at IF, and 24 sidebands each way.
 

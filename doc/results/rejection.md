@@ -1,6 +1,6 @@
 # 1x rejection over mismatch
 
-Written by `make rejection` (`tclsh analysis/rejection_study.tcl`) at commit efc39b8. Edit that script, not this file. Every figure below is computed from the conversion testbench on the schematic of `cuapair_shm2x` with 40 mismatch samples at each corner of the rej1x row (`signoff sim signoff/shm2x.toml conversion --corner tt,ss_1v10,ss_1v32,ff_1v10,ff_1v32 --schematic --samples 40 --out build/rejection/sim`, the samples and seeds of the sign-off run).
+Written by `make rejection` (`tclsh analysis/rejection_study.tcl`) at commit fed1378. Edit that script, not this file. Every figure below is computed from the conversion testbench on the schematic of `cuapair_shm2x` with 40 mismatch samples at each corner of the rej1x row (`signoff sim signoff/shm2x.toml conversion --corner tt,ss_1v10,ss_1v32,ff_1v10,ff_1v32 --schematic --samples 40 --out build/rejection/sim`, the samples and seeds of the sign-off run).
 
 Each sample's rejection is predicted from its gates' skew dt and width difference dw as 47.5 dB - 20 log10(|e| / 5 ps) with e = dt + j dw / (2 tan(pi D)), D the mean duty of the two gates. The prediction holds the switches matched and takes only the gates' timing, so it reads high where the switches themselves, the coupling caps or anything else adds a 1x term. The duty difference of A and B is dw over the 5 ns period, so it carries the same information as dw.
 
@@ -36,7 +36,7 @@ The measured statistic minus the one predicted from the gate waveforms is -0.14 
 
 ## Samples at ss_1v10
 
-![Histogram of rej1x_db at ss_1v10, made by make rejection at commit efc39b8](rejection.png)
+![Histogram of rej1x_db at ss_1v10, made by make rejection at commit fed1378](rejection.png)
 
 | Sample | Skew (ps) | Width difference (ps) | Duty A - B (1e-3) | rej1x (dB) | From skew and width (dB) | Skew alone (dB) | Width alone (dB) | From the gate waveforms (dB) |
 |---|---|---|---|---|---|---|---|---|
