@@ -1,6 +1,6 @@
 # What the conductance study tells us
 
-The conductance analysis predicts the switch pair's conversion loss from the Fourier terms of its conductance over one LO period. `make analysis` compares it with three ngspice decks driven by the same ideal pulses: the device deck with the kit's nfet_01v8_lvt fingers, a slow deck with the same fingers whose times and hold cap are stretched 1000 times, and a table deck whose behavioural switches follow the analysis' own g(VGS) table. Every figure below is taken from the report *Conductance analysis against ngspice*, written by `make analysis` at commit de618e5. The report only states figures, and this note draws the conclusions from them.
+The conductance analysis predicts the switch pair's conversion loss from the Fourier terms of its conductance over one LO period. `make analysis` compares it with three ngspice decks driven by the same ideal pulses: the device deck with the kit's nfet_01v8_lvt fingers, a slow deck with the same fingers whose times and hold cap are stretched 1000 times, and a table deck whose behavioural switches follow the analysis' own g(VGS) table. Every figure below is taken from the report *Conductance analysis against ngspice*, written by `make analysis` at commit fed1378. The report only states figures, and this note draws the conclusions from them.
 
 The three decks split any difference between the analysis and the device deck into three parts:
 
@@ -12,15 +12,15 @@ The three decks split any difference between the analysis and the device deck in
 
 ## The offset below 50 % duty
 
-For every pulse below 50 % duty the analysis reads 0.16 to 1.48 dB more loss than the device deck (report, section Where the decks differ). The decks split it as follows:
+For every pulse below 50 % duty the analysis reads 0.16 to 1.52 dB more loss than the device deck (report, section Where the decks differ). The decks split it as follows:
 
 | Part | Below 50 % duty (dB) |
 |---|---|
 | predicted - table deck | +0.02 to +1.12 |
 | table deck - slow deck | -0.05 to +0.04 |
-| slow deck - device deck | +0.07 to +0.40 |
+| slow deck - device deck | +0.06 to +0.44 |
 
-Most of the offset is the analysis' truncation at 24 sidebands, and the rest, up to 0.40 dB, is the devices' charge, which lowers the loss. The devices conduct as the g(VGS) table says to within 0.05 dB. More sidebands close the gap: at 480 um a switch, duty 0.25 and k = 1 the prediction at tt falls from 12.18 dB at 24 sidebands to 11.93 dB at 96, against 11.88 dB in the table deck.
+Most of the offset is the analysis' truncation at 24 sidebands, and the rest, up to 0.44 dB, is the devices' charge, which lowers the loss. The devices conduct as the g(VGS) table says to within 0.05 dB. More sidebands close the gap: at 480 um a switch, duty 0.25 and k = 1 the prediction at tt falls from 12.18 dB at 24 sidebands to 11.93 dB at 96, against 11.88 dB in the table deck.
 
 What we do not know:
 
@@ -32,9 +32,9 @@ With sines the analysis agrees with the table deck within 0.01 dB and reads 0.11
 
 ## 50 % duty
 
-The misses at 50 % duty do not come from the devices' capacitances. The table deck, which carries no charge at all, reads 49.13 to 57.53 dB there, and the device deck 50.98 to 59.42 dB. The devices' charge raises the loss at 50 % duty (slow deck - device deck is -4.38 to -0.44 dB) instead of setting what is left of the product. The misses come from the analysis, whose prediction lies 4.57 to 13.24 dB above the table deck. At 96 sidebands the prediction is still 1.94 to 2.91 dB above the table deck at the two points run, so the analysis has not converged there.
+The misses at 50 % duty do not come from the devices' capacitances. The table deck, which carries no charge at all, reads 49.13 to 57.53 dB there, and the device deck 50.97 to 59.51 dB. The devices' charge raises the loss at 50 % duty (slow deck - device deck is -4.20 to -0.25 dB) instead of setting what is left of the product. The misses come from the analysis, whose prediction lies 4.57 to 13.23 dB above the table deck. At 96 sidebands the prediction is still 1.94 to 2.91 dB above the table deck at the two points run, so the analysis has not converged there.
 
-At 50 % duty the pair's 2fLO conductance term is only 1.37 to 1.47 % of its mean, against 86 % at duty 0.15, so the product depends on small details of each switch's edges, and a 1.5 dB agreement is not a useful test at that duty. The devices also conduct differently from g(VGS) there by -0.43 to +1.57 dB (table deck - slow deck), and no run has shown why. None of this changes the drive: 50 % duty loses 51 to 59 dB in the device deck, so the pair must be driven with narrow pulses.
+At 50 % duty the pair's 2fLO conductance term is only 1.37 to 1.47 % of its mean, against 86 % at duty 0.15, so the product depends on small details of each switch's edges, and a 1.5 dB agreement is not a useful test at that duty. The devices also conduct differently from g(VGS) there by -0.43 to +1.57 dB (table deck - slow deck), and no run has shown why. None of this changes the drive: 50 % duty loses 51 to 60 dB in the device deck, so the pair must be driven with narrow pulses.
 
 ## The drive of least loss at ss_1v10
 
