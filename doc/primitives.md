@@ -50,13 +50,13 @@ The S/D strips are contacted along their whole width and strapped in met1. Over 
 | `cuapair_swpair_w8` | 4 | 2.0/0.15 | `ABBA/BAAB` | 10.94 x 9.90 | 113.6 |
 | `cuapair_swpair_w120` | 16 | 7.5/0.15 | `ABBAABBAABBAABBA/BAABBAABBAABBAAB` | 16.70 x 20.90 | 358.5 |
 
-The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff run signoff/primitives.toml`, which include the implant around the ring.
+The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff run signoff/primitives.toml` at commit c47e6b7, which include the implant around the ring.
 
 ![cuapair_swpair_w120](pictures/cuapair_swpair_w120.png)
 
 *`cuapair_swpair_w120`, rendered by `make pictures`.*
 
-The `swpair` testbench (`benches/swpair.tcl`) is a command that signoff runs at each corner and sample. It takes the switch pairs from the extracted netlist that signoff gives it, in the order of the bench's `cell` list, and writes one ngspice deck that turns each switch on in turn with its gate at VDD and 10 mV across it. For a pair `cuapair_swpair_TAG` it prints `ron_a_TAG_ohm`, `ron_b_TAG_ohm` and `ron_match_TAG_pct`, the difference of the two as a percentage of their mean. A pair must have the ports `D S GA GB VSS`, with `VDD` after them for `ring pn`, which the bench ties to the supply. All pairs share one run because a sample's mismatch draws follow the devices drawn before them, so a pair listed anywhere but at the end would move the figures of the pairs after it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is the one that `signoff run signoff/primitives.toml` wrote on those netlists, at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
+The `swpair` testbench (`benches/swpair.tcl`) is a command that signoff runs at each corner and sample. It takes the switch pairs from the extracted netlist that signoff gives it, in the order of the bench's `cell` list, and writes one ngspice deck that turns each switch on in turn with its gate at VDD and 10 mV across it. For a pair `cuapair_swpair_TAG` it prints `ron_a_TAG_ohm`, `ron_b_TAG_ohm` and `ron_match_TAG_pct`, the difference of the two as a percentage of their mean. A pair must have the ports `D S GA GB VSS`, with `VDD` after them for `ring pn`, which the bench ties to the supply. All pairs share one run because a sample's mismatch draws follow the devices drawn before them, so a pair listed anywhere but at the end would move the figures of the pairs after it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is the one that `signoff run signoff/primitives.toml` wrote on those netlists at commit c47e6b7 (the CI run of that commit), at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
 
 | Row | Limit | Worst | Unit | Where |
 |---|---|---|---|---|
@@ -101,6 +101,8 @@ A `p` ring is a closed p+ tap band on `VSS`. An `n` ring is an n-well band holdi
 | `cuapair_ring_p10x10` | 10 x 10 | 11.0 x 11.0 | 126.6 |
 | `cuapair_ring_n10x10` | 10 x 10 | 12.0 x 12.0 | 144.0 |
 | `cuapair_ring_pn10x10` | 10 x 10 | 13.6 x 13.6 | 185.0 |
+
+The areas are from the same run as the switch pairs' (`signoff run signoff/primitives.toml` at commit c47e6b7).
 
 ![cuapair_ring_n10x10](pictures/cuapair_ring_n10x10.png)
 
@@ -214,7 +216,7 @@ Then, from the project root:
 
     SIGNOFF PASS primitives: 10 passed; not applicable: abutment, routed, liberty, arcs, goals
 
-with 130.1 ohm for either switch and a match of 1.46 % (mean + 3 sigma), both at ss_1v10, while the figures of the other two pairs stayed as in the table of the switch pair section. A cell that stays in the library then gets its row in the cell table of its kind's section, with the size from its LEF and the `area_um2` figure of that run, and its rows in the figures tables. `make test` repeats the example in a temporary copy of the project (the test `newcell-signoff`), as a check that these steps still lead to a pass. That copy has no locked files beside it, so there its lock check is not applicable.
+with the three rows of the new pair met, while the figures of the other two pairs stayed as in the table of the switch pair section. A cell that stays in the library then gets its row in the cell table of its kind's section, with the size from its LEF and the `area_um2` figure of that run, and its rows in the figures tables. `make test` repeats the example in a temporary copy of the project (the test `newcell-signoff`), as a check that these steps still lead to a pass. That copy has no locked files beside it, so there its lock check is not applicable.
 
 A new kind is one new file, `cells/KIND.tcl`, besides its dicts in `params/` and its entries in the configuration. The generator loads the file of a dict's kind when it first meets the kind, so no other file names it. The file defines these procs in the namespace `KIND`, and the generator stops with the names of any that are missing:
 
