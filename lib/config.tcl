@@ -1,11 +1,10 @@
-# Reading the sign-off configurations, so that benches and studies take corners, rows and
-# sample counts from them instead of restating them
+# Sign-off configurations for benches and studies
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval config {}
 
-# Quote, bracket and brace depth of a line, with comments cut off
+# line without its comment
 proc config::strip {line} {
     set out ""
     set quoted 0
@@ -49,7 +48,7 @@ proc config::depth {text} {
     return $depth
 }
 
-# One value from the front of text: the value and the rest of the text
+# leading value and the rest
 proc config::value {text} {
     set text [string trimleft $text]
     if {[regexp {^"((?:[^"\\]|\\.)*)"(.*)$} $text -> body rest]} {
@@ -97,8 +96,7 @@ proc config::value {text} {
     error "no value at '$text'"
 }
 
-# The TOML of a configuration as a dict: top-level keys, a dict for each [table] and a list of
-# dicts for each [[array]]. Any line that is not read stops with its file and line number.
+# TOML as a dict, [[arrays]] as lists of dicts
 proc config::parse {path text {arrays_name ""}} {
     if {$arrays_name ne ""} {
         upvar 1 $arrays_name arrays
@@ -182,7 +180,7 @@ proc config::parse {path text {arrays_name ""}} {
     return $result
 }
 
-# A configuration with its included file: arrays add up, and a key given in both stops
+# Arrays of the included limits add up, and a key given in both files stops, as in signoff.
 proc config::load {path} {
     set own [parse $path [files::read $path] own_arrays]
     if {![dict exists $own include]} {
@@ -203,7 +201,7 @@ proc config::load {path} {
     return $included
 }
 
-# The entries of an array of tables ([[corner]], [[spec]] ...); none is an error
+# entries of an array
 proc config::entries {config array} {
     if {![dict exists $config $array]} {
         error "the configuration has no \[\[$array\]\]"
@@ -211,7 +209,7 @@ proc config::entries {config array} {
     return [dict get $config $array]
 }
 
-# The one entry of an array with the given name
+# entry by name
 proc config::entry {config array name} {
     set found {}
     foreach entry [entries $config $array] {
@@ -225,7 +223,7 @@ proc config::entry {config array name} {
     return [lindex $found 0]
 }
 
-# A key of an entry, which must be there
+# required key
 proc config::get {entry key} {
     if {![dict exists $entry $key]} {
         set name [expr {[dict exists $entry name] ? "'[dict get $entry name]'" : "an entry"}]
@@ -234,7 +232,7 @@ proc config::get {entry key} {
     return [dict get $entry $key]
 }
 
-# Names of the corners of a configuration, in their written order
+# corner names in order
 proc config::corner_names {config} {
     return [lmap corner [entries $config corner] {get $corner name}]
 }

@@ -1,4 +1,4 @@
-# Whole text files, read and written in one step
+# Whole text files
 
 namespace eval files {}
 
@@ -12,7 +12,7 @@ proc files::read {path} {
     return $text
 }
 
-# The text is written as given, with no newline added
+# text as given, no newline added
 proc files::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
