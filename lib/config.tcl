@@ -60,40 +60,40 @@ proc config::value {text} {
     if {[regexp {^([-+]?[0-9][0-9_]*(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)(.*)$} $text -> number rest]} {
         return [list [string map {_ ""} [string trimleft $number +]] $rest]
     }
-    if {[string index $text 0] eq "\["} {
-        set items {}
-        set rest [string trimleft [string range $text 1 end]]
-        while {[string index $rest 0] ne "\]"} {
-            lassign [value $rest] item rest
-            lappend items $item
-            set rest [string trimleft $rest]
-            if {[string index $rest 0] eq ","} {
-                set rest [string trimleft [string range $rest 1 end]]
-            } elseif {[string index $rest 0] ne "\]"} {
-                error "an array item is not followed by a comma or a closing bracket"
-            }
-        }
-        return [list $items [string range $rest 1 end]]
+    switch -- [string index $text 0] {
+        "\[" { return [sequence [string range $text 1 end] "\]" array] }
+        "\{" { return [sequence [string range $text 1 end] "\}" table] }
     }
-    if {[string index $text 0] eq "\{"} {
-        set table [dict create]
-        set rest [string trimleft [string range $text 1 end]]
-        while {[string index $rest 0] ne "\}"} {
+    error "no value at '$text'"
+}
+
+# items of an array or an inline table, up to its closing character
+proc config::sequence {text close type} {
+    set items {}
+    set rest [string trimleft $text]
+    while {[string index $rest 0] ne $close} {
+        if {$type eq "table"} {
             if {![regexp {^([A-Za-z0-9_-]+)\s*=(.*)$} $rest -> key rest]} {
                 error "an inline table holds no 'key = value' at '$rest'"
             }
-            lassign [value $rest] item rest
-            dict set table $key $item
-            set rest [string trimleft $rest]
-            if {[string index $rest 0] eq ","} {
-                set rest [string trimleft [string range $rest 1 end]]
-            } elseif {[string index $rest 0] ne "\}"} {
-                error "an inline table entry is not followed by a comma or a closing brace"
+            if {[dict exists $items $key]} {
+                error "an inline table gives key '$key' twice"
             }
         }
-        return [list $table [string range $rest 1 end]]
+        lassign [value $rest] item rest
+        if {$type eq "table"} {
+            dict set items $key $item
+        } else {
+            lappend items $item
+        }
+        set rest [string trimleft $rest]
+        if {[string index $rest 0] eq ","} {
+            set rest [string trimleft [string range $rest 1 end]]
+        } elseif {[string index $rest 0] ne $close} {
+            error "an $type item is not followed by a comma or '$close'"
+        }
     }
-    error "no value at '$text'"
+    return [list $items [string range $rest 1 end]]
 }
 
 # TOML as a dict, [[arrays]] as lists of dicts

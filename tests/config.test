@@ -66,3 +66,11 @@ named_test config-project "the project's own configurations are read whole" -bod
     }
     expr {[llength $names] == 2 && [::tcl::mathfunc::min {*}$names] >= 3}
 } -result 1
+
+named_test config-inline-twice "an inline table that gives a key twice stops" -body {
+    config_error { config::parse case.toml "params = {vbias = 0.5, vbias = 0.6}" }
+} -result {error: case.toml:1: an inline table gives key 'vbias' twice}
+
+named_test config-array-comma "array items without a comma between them stop" -body {
+    config_error { config::parse case.toml {corners = ["tt" "ss"]} }
+} -result {error: case.toml:1: an array item is not followed by a comma or ']'}
