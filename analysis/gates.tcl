@@ -117,7 +117,7 @@ proc gates::recorded_terms {table gate_a gate_b fingers kmax} {
     foreach a $gate_a b $gate_b {
         lappend g [expr {$fingers * ([conductance::lookup $table $a] + [conductance::lookup $table $b])}]
     }
-    set periods [expr {round($spectrum::points * $spectrum::step * $conductance::f_lo)}]
+    set periods $drive::periods
     set terms [dict create]
     for {set k 0} {$k <= $kmax} {incr k} {
         set omega [expr {2.0 * $conductance::pi * $k * $periods / $count}]
