@@ -27,7 +27,7 @@ override EVERY_CONFIG := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIGS := $(EVERY_CONFIG)
 SIGNOFFS := $(EVERY_CONFIG:signoff/%.toml=signoff-%)
 
-.PHONY: all cells views check listed configs test signoff $(SIGNOFFS) pictures analysis rejection clean
+.PHONY: all cells views check listed configs test signoff $(SIGNOFFS) pictures analysis rejection compression clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -128,5 +128,10 @@ analysis: cells
 # The studies run in build/analysis and build/rejection, so both can run at once.
 rejection: cells
 	tclsh analysis/rejection_study.tcl $(if $(REUSE),--reuse)
+
+# Input 1 dB compression at every corner, its plot, and the point read again from a conversion
+# run at tt, written to doc/results and not run in CI. It runs in build/compression.
+compression: cells
+	tclsh analysis/compression_study.tcl
 
 endif

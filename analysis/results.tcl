@@ -57,13 +57,17 @@ proc results::stage {folder} {
 
 # The folder is removed before the call, so a signoff that returns without writing leaves
 # nothing from an earlier run to be read.
-proc results::simulate {sim log args} {
+proc results::simulate_bench {bench sim log args} {
     variable configuration
     file delete -force $sim
     file mkdir [file dirname $sim]
-    if {[catch {exec signoff sim $configuration conversion {*}$args --out $sim > $log 2>@1} message]} {
+    if {[catch {exec signoff sim $configuration $bench {*}$args --out $sim > $log 2>@1} message]} {
         error "signoff sim failed: $message (see $log)"
     }
+}
+
+proc results::simulate {sim log args} {
+    simulate_bench conversion $sim $log {*}$args
 }
 
 # figures of a post.log

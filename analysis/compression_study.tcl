@@ -1,0 +1,177 @@
+# The RF power sweep of the compression testbench at every corner of the configuration, its plot,
+# and the point read again from a plain conversion run at tt
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here results.tcl]
+source [file join [file dirname $here] benches lib compression.tcl]
+cd [file dirname $here]
+
+set work build/compression
+set sim $work/sim
+set cores 4
+# the second source's tolerance on a rise of 1 dB, from the issue that asks for it
+set second_tolerance_db 0.2
+
+if {[llength $argv] > 0} {
+    puts stderr "usage: tclsh analysis/compression_study.tcl"
+    exit 1
+}
+set target "make compression"
+set script analysis/compression_study.tcl
+results::require compression {signoff ngspice gnuplot git}
+set commit [results::commit]
+
+set config [config::load $results::configuration]
+set corners [config::corner_names $config]
+set limit_dbm [config::get [config::entry $config spec p1db] min]
+set settle [conversion::settle_limit $results::configuration]
+set steps [compression::steps $compression::deck]
+set report [results::stage $work/report]
+
+# the sweep at every corner
+puts "compression: [llength $corners] corners of [llength $steps] steps in $sim"
+results::simulate_bench compression $sim $work/sim.log -j $cores --corner [join $corners ,] --schematic
+
+set data [dict create]
+foreach corner $corners {
+    set folder [file join $sim spec compression $corner]
+    if {![file isdirectory $folder]} {
+        error "$sim holds no run $corner"
+    }
+    set printed [dict get [results::figures [file join $folder post.log] p1db_dbm] p1db_dbm]
+    set table [compression::table $folder $steps $settle]
+    set point [compression::p1db $table]
+    if {abs($point - $printed) > 1e-4} {
+        error [format "at %s the post script printed %.4f dBm and the table gives %.4f dBm" $corner $printed $point]
+    }
+    dict set data $corner [dict create point $point table $table]
+}
+
+# least point
+set worst [lindex $corners 0]
+foreach corner $corners {
+    if {[dict get $data $corner point] < [dict get $data $worst point]} {
+        set worst $corner
+    }
+}
+
+# Second source: the conversion testbench at tt, once as it stands and once with its 410 MHz tone
+# at the point that the sweep found at tt, in a copy of the deck and the configuration under build/
+set point_tt [dict get $data tt point]
+set amplitude [expr {sqrt(0.4 * pow(10.0, $point_tt / 10.0))}]
+set tone {Vrf2x rf_tone 0 dc 0 sin(0 20m {f_rf2x} 0 0 0)}
+set lines [split [files::read benches/conversion.sp] \n]
+if {[llength [lsearch -all -exact $lines $tone]] != 1} {
+    error "benches/conversion.sp does not hold the line '$tone' once"
+}
+set second $work/second
+file mkdir $second
+set lines [lmap line $lines {
+    if {$line eq $tone} {
+        set line [format {Vrf2x rf_tone 0 dc 0 sin(0 %.6g {f_rf2x} 0 0 0)} $amplitude]
+    }
+    string map [list ".include lib/record.sp" ".include [file normalize benches/lib/record.sp]"] $line
+}]
+files::write $second/conversion.sp [join $lines \n]
+set own [files::read $results::configuration]
+if {[string first {deck = "benches/conversion.sp"} $own] < 0} {
+    error "$results::configuration does not name benches/conversion.sp"
+}
+files::write $second/shm2x.toml [string map [list {deck = "benches/conversion.sp"} "deck = \"$second/conversion.sp\""] $own]
+
+set losses [dict create]
+foreach {name configuration} [list small $results::configuration large $second/shm2x.toml] {
+    set run $work/$name
+    file delete -force $run
+    if {[catch {exec signoff sim $configuration conversion --corner tt --schematic --out $run > $run.log 2>@1} message]} {
+        error "signoff sim failed: $message (see $run.log)"
+    }
+    dict set losses $name [dict get [results::run $run tt cl_db] figures cl_db]
+}
+set rise [expr {[dict get $losses large] - [dict get $losses small]}]
+set agrees [expr {abs($rise - 1.0) <= $second_tolerance_db}]
+
+# report
+set lines [list "# Input 1 dB compression of the mixer" "" [results::written_by $target $script $commit] ""]
+lappend lines "The compression testbench (`benches/compression.sp`) steps the available power of one 410 MHz tone\
+    from -30 dBm to +6 dBm in [llength $steps] steps, each a fresh run with its own coherent record, at each\
+    corner of `$results::configuration`, on the schematic with no mismatch. The point is the available power at\
+    which the loss first rises 1 dB above its value at -30 dBm, on the line between the two steps that bracket\
+    it (`benches/lib/compression.tcl`). The row `p1db` asks for at least [format %g $limit_dbm] dBm."
+lappend lines ""
+lappend lines "| Corner | P1dB (dBm) | Margin (dB) | Loss at -30 dBm (dB) | Most IF power (dBm) | At RF (dBm) |"
+lappend lines "|---|---|---|---|---|---|"
+foreach corner $corners {
+    set entry [dict get $data $corner]
+    set table [dict get $entry table]
+    set most ""
+    foreach row $table {
+        lassign $row power loss
+        set output [expr {$power - $loss}]
+        if {$most eq "" || $output > [lindex $most 0]} {
+            set most [list $output $power]
+        }
+    }
+    lappend lines [format "| `%s` | %.2f | %.2f | %.2f | %.2f | %.2f |" $corner [dict get $entry point] \
+        [expr {[dict get $entry point] - $limit_dbm}] [lindex $table 0 1] {*}$most]
+}
+lappend lines ""
+lappend lines [format "The point is least at `%s`, %.2f dBm." $worst [dict get $data $worst point]]
+lappend lines ""
+lappend lines "## Second source"
+lappend lines ""
+lappend lines [format "A copy of the conversion testbench with its 410 MHz tone at %.2f dBm available (%.4f V open circuit), the point found at tt, reads a loss of %.3f dB at tt, against %.3f dB as the testbench stands at -30 dBm: a rise of %.3f dB, where 1 dB within %.1f dB is expected. %s" \
+    $point_tt $amplitude [dict get $losses large] [dict get $losses small] $rise $second_tolerance_db \
+    [expr {$agrees ? "The two agree." : "The two do not agree."}]]
+lappend lines ""
+lappend lines "!\[IF power and conversion loss against available RF power at tt and $worst, made by $target at commit $commit\](compression.png)"
+files::write $report/compression.md "[join $lines \n]\n"
+
+# plot of tt and the least corner
+set plotted [lsort -unique [list tt $worst]]
+foreach corner $plotted {
+    set rows {}
+    foreach row [dict get $data $corner table] {
+        lassign $row power loss
+        lappend rows [format "%.4f %.4f %.4f" $power $loss [expr {$power - $loss}]]
+    }
+    files::write $work/$corner.txt "[join $rows \n]\n"
+}
+set colours {tt blue}
+dict set colours $worst red
+set ifs {}
+set cls {}
+set marks {}
+foreach corner $plotted {
+    set name [string map {_ \\_} $corner]
+    set colour [dict get $colours $corner]
+    set point [dict get $data $corner point]
+    lappend ifs "'$work/$corner.txt' using 1:3 with linespoints pt 7 ps 0.6 lc '$colour' title '$name'"
+    lappend cls "'$work/$corner.txt' using 1:2 with linespoints pt 7 ps 0.6 lc '$colour' title '[format {%s, P1dB %.2f dBm} $name $point]'"
+    lappend marks "set arrow from $point, graph 0 to $point, graph 1 nohead lc '$colour' dt 3 lw 2"
+}
+set plot [list \
+    "set terminal pngcairo size 900,800 font 'DejaVu Sans,13'" \
+    "set output '$report/compression.png'" \
+    "set multiplot layout 2,1 title '[string map {_ \\_} "IF power and loss against RF power ($target, commit $commit)"]'" \
+    "set grid" \
+    "set key top left opaque box" \
+    "set xrange \[-31:7\]" \
+    "set arrow from $limit_dbm, graph 0 to $limit_dbm, graph 1 nohead lc 'black' dt 2 lw 2" \
+    {*}$marks \
+    "set ylabel 'IF power at 10 MHz (dBm)'" \
+    "plot [join $ifs {, }]" \
+    "set key top left opaque box" \
+    "set xlabel 'available RF power at 410 MHz (dBm)'" \
+    "set ylabel 'conversion loss (dB)'" \
+    "plot [join $cls {, }], keyentry with lines lc 'black' dt 2 lw 2 title '[format {limit, %g dBm} $limit_dbm]'" \
+    "unset multiplot"]
+files::write $work/plot.gp "[join $plot \n]\n"
+results::plot $work/plot.gp
+results::publish $report {compression.md compression.png} doc/results
+puts [format "compression: least point %.2f dBm at %s; second source rise %.3f dB; wrote doc/results/compression.md and doc/results/compression.png" \
+    [dict get $data $worst point] $worst $rise]
+if {!$agrees} {
+    puts stderr [format "compression: the second source reads a rise of %.3f dB, not 1 dB within %.1f dB" $rise $second_tolerance_db]
+    exit 1
+}

@@ -1,0 +1,176 @@
+# Input 1 dB compression point of the mixer, from the records of the compression testbench
+
+source [file join [file dirname [file normalize [info script]]] conversion.tcl]
+
+# The reference step and the rise that defines the point are the issue's; the tolerance bounds
+# how far a record's available RF power may lie from the power that its step asks for. The
+# deck's path is taken from the project's root, where the sign-off starts the post script.
+namespace eval compression {
+    variable deck benches/compression.sp
+    variable reference_dbm -30.0
+    variable rise_db 1.0
+    variable tolerance_db 0.05
+}
+
+proc compression::dbm {watts} {
+    return [expr {10.0 * log10($watts / 1e-3)}]
+}
+
+# the powers of the deck's one 'foreach dbm' line, in its order
+proc compression::steps {path} {
+    set found {}
+    set number 0
+    foreach line [split [files::read $path] \n] {
+        incr number
+        if {[regexp {^\s*foreach\s+dbm\s+(.*)$} $line -> list]} {
+            lappend found $number $list
+        }
+    }
+    if {[llength $found] != 2} {
+        error "$path has [expr {[llength $found] / 2}] lines 'foreach dbm', not one"
+    }
+    lassign $found number list
+    set steps [regexp -all -inline {\S+} $list]
+    foreach step $steps {
+        if {![string is double -strict $step]} {
+            error "$path:$number: '$step' is not a power in dBm"
+        }
+    }
+    if {[llength $steps] < 2} {
+        error "$path:$number: a sweep needs two steps or more"
+    }
+    return $steps
+}
+
+# available RF power and conversion loss of one step's record, in dBm and dB
+proc compression::point {path limit} {
+    set record [spectrum::read $path]
+    set settle [expr {1e3 * max([drive::settling [drive::finite $record gate_a]],
+        [drive::settling [drive::finite $record gate_b]])}]
+    if {$settle > $limit} {
+        error [format "%s: a gate's mean moves by %.3g mV between the halves of the record, more than %g mV, so the step has not settled" \
+            $path $settle $limit]
+    }
+    set tones $conversion::tones
+    set rf [conversion::available [conversion::tone $record rf_open [dict get $tones rf2x]]]
+    set if [conversion::delivered [conversion::tone $record if_out [dict get $tones if2x]]]
+    set loss [conversion::ratio_db $rf $if "[conversion::megahertz [dict get $tones if2x]] product"]
+    return [list [dbm $rf] $loss]
+}
+
+# One row a step, from the records compression1.txt onwards of a run folder. A record missing,
+# one more than the steps, or a power off its step stops the table.
+proc compression::table {folder steps limit} {
+    variable tolerance_db
+    set table {}
+    set k 0
+    foreach step $steps {
+        incr k
+        set path [file join $folder compression$k.txt]
+        if {![file isfile $path]} {
+            error "no record $path of step $k at $step dBm"
+        }
+        lassign [point $path $limit] power loss
+        if {abs($power - $step) > $tolerance_db} {
+            error [format "step %d reads %.3f dBm available, not the %g dBm that it asks for" $k $power $step]
+        }
+        lappend table [list $power $loss]
+    }
+    set extra [file join $folder compression[incr k].txt]
+    if {[file exists $extra]} {
+        error "$extra is a record past the [llength $steps] steps of the deck"
+    }
+    return $table
+}
+
+# table of 'power loss' lines, with # comments
+proc compression::parse {text {name table}} {
+    set table {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
+                || ![string is double -strict [lindex $fields 1]]} {
+            error "$name:$number: unreadable line '$line'"
+        }
+        lappend table $fields
+    }
+    return $table
+}
+
+# The available power at which the loss first rises through its value at the reference step plus
+# rise_db, linear between the two steps that bracket it. The first step must be the reference,
+# and each step's power above the one before.
+proc compression::p1db {table} {
+    variable reference_dbm
+    variable rise_db
+    variable tolerance_db
+    if {[llength $table] < 2} {
+        error "the sweep has [llength $table] steps, fewer than two"
+    }
+    set k 0
+    foreach row $table {
+        incr k
+        if {[llength $row] != 2} {
+            error "step $k is '$row', not a power and a loss"
+        }
+        foreach value $row {
+            if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+                error "step $k is '$row', not a power and a loss"
+            }
+        }
+    }
+    lassign [lindex $table 0] first reference
+    if {abs($first - $reference_dbm) > $tolerance_db} {
+        error [format "the sweep starts at %g dBm, not at the reference step of %g dBm" $first $reference_dbm]
+    }
+    set target [expr {$reference + $rise_db}]
+    set most $reference
+    lassign [lindex $table 0] before_power before_loss
+    set k 1
+    foreach row [lrange $table 1 end] {
+        incr k
+        lassign $row power loss
+        if {$power <= $before_power} {
+            error [format "step %d at %g dBm is not above the step before it at %g dBm" $k $power $before_power]
+        }
+        if {$before_loss < $target && $loss >= $target} {
+            return [expr {$before_power + ($target - $before_loss) * ($power - $before_power) / ($loss - $before_loss)}]
+        }
+        set most [expr {max($most, $loss)}]
+        set before_power $power
+        set before_loss $loss
+    }
+    error [format "the loss rises at most %.3g dB above its %.3f dB at %g dBm, up to the last step at %g dBm, so the sweep does not reach compression" \
+        [expr {$most - $reference}] $reference $first $before_power]
+}
+
+# every figure of one run folder
+proc compression::measure {folder} {
+    variable deck
+    set limit [conversion::settle_limit $conversion::config]
+    set table [table $folder [steps $deck] $limit]
+    return [dict create p1db_dbm [p1db $table]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        if {[llength $argv] > 1} {
+            error "usage: tclsh benches/lib/compression.tcl ?FOLDER?"
+        } elseif {[llength $argv] == 1} {
+            set folder [lindex $argv 0]
+        } elseif {[info exists env(SIGNOFF_DIR)]} {
+            set folder $env(SIGNOFF_DIR)
+        } else {
+            error "no run folder given and SIGNOFF_DIR is not set"
+        }
+        set lines [drive::lines [compression::measure $folder]]
+    } message]} {
+        puts stderr "compression: $message"
+        exit 1
+    }
+    puts [join $lines \n]
+}

@@ -1,0 +1,261 @@
+# The input 1 dB compression search, on tables and on the testbench with the stand-in block of
+# compression_standin.spice
+
+source benches/lib/compression.tcl
+
+proc compression_near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# error message of a search that stops, or the point of one that does not
+proc compression_try {table} {
+    if {[catch {compression::p1db $table} result]} {
+        return [list error $result]
+    }
+    return [list point $result]
+}
+
+# Loss of 11 dB plus 10^((P - p1) / 10) dB, which rises by 1 dB above the small-signal loss at
+# P = p1 (plus 0.001 dB, the rise already at -30 dBm: 10^(-2.6) dB moves it by that much).
+proc compression_curve {steps p1} {
+    lmap step $steps {list $step [expr {11.0 + pow(10.0, ($step - $p1) / 10.0)}]}
+}
+
+# tables
+
+named_test compression-known "a table with its 1 dB point at -4 dBm, on the deck's steps, gives it within 0.05 dB" -body {
+    set point [compression::p1db [compression_curve [compression::steps benches/compression.sp] -4.0]]
+    compression_near $point -4.0 0.05
+} -result 1
+
+# ref 11, then 11.5 at -10 and 12.5 at -5: the line between them meets 12 at -7.5 dBm
+named_test compression-bracket "the point lies on the line between the two steps that bracket it" -body {
+    compression::p1db {{-30 11} {-10 11.5} {-5 12.5} {0 14}}
+} -result -7.5
+
+named_test compression-never "a table that rises 0.99 dB at most fails" -body {
+    compression_try {{-30 11} {-10 11.5} {-5 11.99} {0 11.8}}
+} -result {error {the loss rises at most 0.99 dB above its 11.000 dB at -30 dBm, up to the last step at 0 dBm, so the sweep does not reach compression}}
+
+# 12.01 at -5 dBm: 1 / 1.01 of the way from -10 to -5 dBm
+named_test compression-just-past "a table that rises 1.01 dB crosses, between its last two steps" -body {
+    compression_near [compression::p1db {{-30 11} {-10 11} {-5 12.01}}] [expr {-10 + 5 / 1.01}] 1e-9
+} -result 1
+
+named_test compression-at-target "a step exactly 1 dB up is the point" -body {
+    compression::p1db {{-30 11} {-10 11.5} {-5 12} {0 13}}
+} -result -5.0
+
+# expands to 10.2 dB, then rises through 12 between -3 and -2 dBm: -3 + 0.5 / 0.9
+named_test compression-expands "a table that first expands gives the first upward crossing of 1 dB" -body {
+    compression_near [compression::p1db {{-30 11} {-10 10.5} {-5 10.2} {-3 11.5} {-2 12.4} {0 13}}] \
+        [expr {-3 + 0.5 / 0.9}] 1e-9
+} -result 1
+
+# Two upward crossings, the first at -6 + 0.5 / 0.75 = -5.3333 dBm, the second at -2 + 0.25 / 0.75
+# = -1.6667 dBm; the larger rise follows the first crossing in one table and the second in the other.
+named_test compression-two-larger-first "of two crossings, the first, when the larger rise follows it" -body {
+    compression_near [compression::p1db {{-30 11} {-6 11.5} {-5 13.5} {-4 11.8} {-2 11.75} {-1 12.5}}] \
+        [expr {-6 + 0.5 / 2.0}] 1e-9
+} -result 1
+
+named_test compression-two-larger-second "of two crossings, the first, when the larger rise follows the second" -body {
+    compression_near [compression::p1db {{-30 11} {-6 11.5} {-5 12.25} {-4 11.8} {-2 11.75} {-1 13.5}}] \
+        [expr {-6 + 0.5 / 0.75}] 1e-9
+} -result 1
+
+named_test compression-out-of-order "a step below the one before it fails" -body {
+    compression_try {{-30 11} {-10 11.2} {-12 11.1} {0 13}}
+} -result {error {step 3 at -12 dBm is not above the step before it at -10 dBm}}
+
+named_test compression-repeated "a step at the power of the one before it fails" -body {
+    compression_try {{-30 11} {-10 11.2} {-10 11.3} {0 13}}
+} -result {error {step 3 at -10 dBm is not above the step before it at -10 dBm}}
+
+named_test compression-no-reference "a table without its step at -30 dBm fails" -body {
+    compression_try {{-20 11} {-10 11.2} {0 13}}
+} -result {error {the sweep starts at -20 dBm, not at the reference step of -30 dBm}}
+
+named_test compression-reference-tolerance "a first step 0.06 dB off -30 dBm fails, 0.04 dB off is read" -body {
+    list [lindex [compression_try {{-30.06 11} {0 13}}] 0] [lindex [compression_try {{-29.94 11} {0 13}}] 0] \
+        [lindex [compression_try {{-30.04 11} {0 13}}] 0] [lindex [compression_try {{-29.96 11} {0 13}}] 0]
+} -result {error error point point}
+
+named_test compression-one-step "a table of one step fails" -body {
+    compression_try {{-30 11}}
+} -result {error {the sweep has 1 steps, fewer than two}}
+
+named_test compression-nan "a step whose loss is nan fails" -body {
+    compression_try {{-30 11} {-10 nan} {0 13}}
+} -result {error {step 2 is '-10 nan', not a power and a loss}}
+
+named_test compression-parse "a table file is read, comments and blank lines skipped" -body {
+    compression::parse [files::read tests/cases/compression_table.txt] compression_table.txt
+} -result {{-30 11.0} {-10 11.4} {-5 12.6}}
+
+named_test compression-garbled "a garbled line of a table file fails with its number" -body {
+    list [catch {compression::parse [files::read tests/cases/compression_garbled.txt] compression_garbled.txt} message] $message
+} -result {1 {compression_garbled.txt:4: unreadable line '-10 11,4'}}
+
+named_test compression-three-fields "a line of three numbers fails" -body {
+    list [catch {compression::parse "-30 11\n-10 11.4 0.1\n"} message] $message
+} -result {1 {table:2: unreadable line '-10 11.4 0.1'}}
+
+# steps of a deck
+
+named_test compression-deck-steps "the testbench's steps start at -30 dBm, rise, reach +6 dBm, and are 0.25 dB apart from -9 to -1.5 dBm" -body {
+    set steps [compression::steps benches/compression.sp]
+    set rising 1
+    set fine {}
+    foreach before [lrange $steps 0 end-1] after [lrange $steps 1 end] {
+        if {$after <= $before} { set rising 0 }
+        if {$before >= -9 && $after <= -1.5} { lappend fine [expr {$after - $before}] }
+    }
+    list [lindex $steps 0] [lindex $steps end] $rising [lsort -unique $fine] [llength $fine]
+} -result {-30 6 1 0.25 30}
+
+named_test compression-deck-none "a deck without a 'foreach dbm' line fails" -body {
+    list [catch {compression::steps benches/conversion.sp} message] $message
+} -result {1 {benches/conversion.sp has 0 lines 'foreach dbm', not one}}
+
+named_test compression-deck-twice "a deck with two 'foreach dbm' lines fails" -body {
+    list [catch {compression::steps tests/cases/compression_twice.sp} message] $message
+} -result {1 {tests/cases/compression_twice.sp has 2 lines 'foreach dbm', not one}}
+
+named_test compression-deck-word "a step that is not a number fails" -body {
+    list [catch {compression::steps tests/cases/compression_word.sp} message] $message
+} -result {1 {tests/cases/compression_word.sp:3: '-5dbm' is not a power in dBm}}
+
+# the testbench on the stand-in
+
+# The testbench with its steps replaced by those given, run on the stand-in. Its folder holds the
+# records and the deck, whose steps the measurement reads.
+proc compression_run {name steps params} {
+    set dir $::scratch/compression/$name
+    file delete -force $dir
+    file mkdir $dir
+    set lines [split [files::read benches/compression.sp] \n]
+    set lines [lmap line $lines {
+        if {[regexp {^foreach dbm } $line]} {
+            set line "foreach dbm $steps"
+        }
+        string map [list ".include lib/record.sp" ".include [file normalize benches/lib/record.sp]"] $line
+    }]
+    set deck [list [lindex $lines 0] \
+        ".param vdd=1.2 k_2x=2.5 step=0 $params" \
+        ".include [file normalize tests/cases/compression_standin.spice]" \
+        {*}[lrange $lines 1 end]]
+    files::write $dir/deck.sp [join $deck \n]\n
+    set status [catch {exec sh -c "cd $dir && ngspice -b deck.sp" 2>@1} output]
+    if {$status} { error "ngspice failed on the compression testbench: $output" }
+    return $dir
+}
+
+# measure of a run folder with its own deck
+proc compression_measure {dir} {
+    set saved $compression::deck
+    set compression::deck $dir/deck.sp
+    set status [catch {compression::measure $dir} result]
+    set compression::deck $saved
+    if {$status} {
+        return [list error $result]
+    }
+    return [list point [dict get $result p1db_dbm]]
+}
+
+# status, output and errors of the script
+proc compression_script {args} {
+    set dir $::scratch/compression
+    file mkdir $dir
+    set status [catch {exec tclsh benches/lib/compression.tcl {*}$args > $dir/stdout.txt 2> $dir/stderr.txt} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "tclsh did not run: $output"
+        }
+        set status [lindex $code 2]
+    }
+    set result [list $status]
+    foreach stream {stdout stderr} {
+        lappend result [string trim [files::read $dir/$stream.txt]]
+    }
+    return $result
+}
+
+# With vc = 0.6 V the 10 MHz product falls by 1 dB more than at -30 dBm where
+# 1 - A^2 / 1.44 = (1 - 0.0004 / 1.44) x 10^(-1/20), so A^2 = 0.156955 V^2 and
+# P = A^2 / 400 = 3.92388e-4 W, -4.0628 dBm. Small signal: 2.5 x 0.4 / 2 = 0.5 V at 10 MHz a volt
+# of RF, (1 / 400) / (0.25 / 2000) = 20, a loss of 13.0103 dB. The run takes the testbench's own
+# steps, which the post script reads.
+named_test compression-standin "the stand-in's point reads -4.063 dBm within 0.05 dB, from the testbench's steps" -body {
+    set steps [join [compression::steps benches/compression.sp] " "]
+    lassign [compression_measure [compression_run standin $steps "vc=0.6"]] kind point
+    list $kind [compression_near $point -4.0628 0.05]
+} -result {point 1}
+
+# The record linearises steps of up to 48.828 ps, so the 410 MHz tone, 0.126 rad a step, reads
+# about (0.126)^2 / 12 = 0.13 % low, 0.011 dB, in the available power and the loss alike.
+named_test compression-standin-loss "the stand-in's first step reads -30 dBm and its small-signal loss of 13.01 dB within 0.02 dB" -body {
+    set dir $::scratch/compression/standin
+    lassign [compression::point $dir/compression1.txt 2] power loss
+    list [compression_near $power -30 0.02] [compression_near $loss 13.0103 0.02]
+} -result {1 1}
+
+named_test compression-script "the post script prints p1db_dbm of a run folder" -body {
+    lassign [compression_script $::scratch/compression/standin] status out err
+    list $status [regexp {^p1db_dbm = (\S+)$} $out -> point] [compression_near $point -4.0628 0.05] $err
+} -result {0 1 1 {}}
+
+# vc = 6 V moves the point up by 20 dB, past the last step at 0 dBm
+named_test compression-standin-never "a stand-in that does not compress within the steps fails" -body {
+    lassign [compression_measure [compression_run linear {-30 -10 -5 0} "vc=6"]] kind message
+    list $kind [string match "*does not reach compression*" $message]
+} -result {error 1}
+
+named_test compression-record-missing "a run folder without one step's record fails" -body {
+    set dir [compression_run missing {-30 -5 0} "vc=0.6"]
+    file delete $dir/compression2.txt
+    compression_measure $dir
+} -result [list error "no record $::scratch/compression/missing/compression2.txt of step 2 at -5 dBm"]
+
+named_test compression-record-extra "a run folder with a record past its steps fails" -body {
+    set dir [compression_run extra {-30 -5 0} "vc=0.6"]
+    file copy $dir/compression3.txt $dir/compression4.txt
+    compression_measure $dir
+} -result [list error "$::scratch/compression/extra/compression4.txt is a record past the 3 steps of the deck"]
+
+# A step's record read against a request 0.051 dB from its own power fails, one 0.049 dB from it
+# is read, on either side.
+named_test compression-record-off "a record just past 0.05 dB off its step fails, just within is read" -body {
+    set dir [compression_run off {-30 -5 0} "vc=0.6"]
+    set power [lindex [compression::point $dir/compression2.txt 2] 0]
+    set results {}
+    foreach offset {0.051 -0.051 0.049 -0.049} {
+        lappend results [catch {compression::table $dir [list -30 [expr {$power + $offset}] 0] 2} message]
+        lappend messages $message
+    }
+    list $results [string match "step 2 reads * dBm available, not the * dBm that it asks for" [lindex $messages 0]]
+} -result {{1 1 0 0} 1}
+
+proc compression_step {fraction} {
+    return [format %.6gm [expr {$fraction * [conversion::settle_limit signoff/shm2x.toml]}]]
+}
+
+named_test compression-settle-past "a step whose gate moves 1 % more than the limit fails" -body {
+    lassign [compression_measure [compression_run settle_past {-30 -5 0} "vc=0.6 step=[compression_step 1.01]"]] kind message
+    list $kind [string match "*compression1.txt: a gate's mean moves by * so the step has not settled" $message]
+} -result {error 1}
+
+named_test compression-settle-under "steps whose gate moves 1 % less than the limit are read" -body {
+    lindex [compression_measure [compression_run settle_under {-30 -5 0} "vc=0.6 step=[compression_step 0.99]"]] 0
+} -result point
+
+named_test compression-script-missing "the post script fails on a folder with no records" -body {
+    lassign [compression_script $::scratch/compression/none] status out err
+    list $status [string match "*no record*compression1.txt*" $err] $out
+} -result {1 1 {}}
+
+named_test compression-script-usage "two arguments fail with the usage" -body {
+    lassign [compression_script a b] status out err
+    list $status [string match "*usage*" $err] $out
+} -result {1 1 {}}
