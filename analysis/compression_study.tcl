@@ -44,7 +44,18 @@ foreach corner $corners {
     if {abs($point - $printed) > 1e-4} {
         error [format "at %s the post script printed %.4f dBm and the table gives %.4f dBm" $corner $printed $point]
     }
-    dict set data $corner [dict create point $point table $table]
+    # the RF node and the gates' low level at the step nearest the point
+    set nearest 0
+    for {set k 1} {$k < [llength $steps]} {incr k} {
+        if {abs([lindex $table $k 0] - $point) < abs([lindex $table $nearest 0] - $point)} {
+            set nearest $k
+        }
+    }
+    set record [spectrum::read [file join $folder compression[expr {$nearest + 1}].txt]]
+    set node [lsort -real [drive::finite $record rf_node]]
+    set low [expr {min([tcl::mathfunc::min {*}[drive::finite $record gate_a]], [tcl::mathfunc::min {*}[drive::finite $record gate_b]])}]
+    dict set data $corner [dict create point $point table $table nearest [lindex $table $nearest 0] \
+        node_low [lindex $node 0] node_high [lindex $node end] gate_low $low]
 }
 
 # least point
@@ -117,6 +128,17 @@ foreach corner $corners {
 }
 lappend lines ""
 lappend lines [format "The point is least at `%s`, %.2f dBm." $worst [dict get $data $worst point]]
+lappend lines ""
+lappend lines "At the step nearest the point, the RF node's swing and the lower of the two gates' least voltages, read from that step's record:"
+lappend lines ""
+lappend lines "| Corner | Step (dBm) | RF node, least (V) | RF node, most (V) | Gates' least (V) | Gates' least minus RF node's least (V) |"
+lappend lines "|---|---|---|---|---|---|"
+foreach corner $corners {
+    set entry [dict get $data $corner]
+    lappend lines [format "| `%s` | %.2f | %.3f | %.3f | %.3f | %.3f |" $corner [dict get $entry nearest] \
+        [dict get $entry node_low] [dict get $entry node_high] [dict get $entry gate_low] \
+        [expr {[dict get $entry gate_low] - [dict get $entry node_low]}]]
+}
 lappend lines ""
 lappend lines "## Second source"
 lappend lines ""

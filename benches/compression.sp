@@ -19,17 +19,18 @@ Rrf rf_source rf 50
 
 Rif if 0 1k
 
-* As in the conversion testbench, whose small-signal loss the first step repeats. At 1e-4 that
-* loss reads 0.02 dB lower at tt, and the point moves with it.
+* As in the conversion testbench, whose small-signal loss the first step repeats, so that both
+* read the loss at -30 dBm alike
 .options reltol=3e-5
 
 * Steps of available RF power in dBm: coarse from the reference of -30 dBm, 0.25 dB from -9 to
 * -1.5 dBm, where the loss rises through 1 dB at the eight corners, and coarse again to +6 dBm.
 * Each step starts afresh and is recorded as the conversion testbench's record is, so each
-* settles alike. A step's open-circuit amplitude is sqrt(8 x 50 ohm x P), P in W.
+* settles alike. A step's open-circuit amplitude is sqrt(8 x 50 ohm x P), P in W. The RF node is
+* recorded for the study of what compresses.
 .control
 set num_threads = 1
-save if xdut.ga xdut.gb rf_source vsupply#branch
+save rf if xdut.ga xdut.gb rf_source vsupply#branch
 set wr_singlescale
 set wr_vecnames
 let step = 0
@@ -39,14 +40,15 @@ foreach dbm -30 -20 -14 -10 -9 -8.75 -8.5 -8.25 -8 -7.75 -7.5 -7.25 -7 -6.75 -6.
   alterparam rf_open = $&open
   reset
   tran $record_step $record_stop $record_start
-  linearize v(if) v(xdut.ga) v(xdut.gb) v(rf_source) i(vsupply)
+  linearize v(rf) v(if) v(xdut.ga) v(xdut.gb) v(rf_source) i(vsupply)
   let if_out = v(if)
   let gate_a = v(xdut.ga)
   let gate_b = v(xdut.gb)
   let supply = -i(vsupply)
   let rf_open = v(rf_source)
+  let rf_node = v(rf)
   set record = compression{$&step}.txt
-  wrdata $record if_out gate_a gate_b supply rf_open
+  wrdata $record if_out gate_a gate_b supply rf_open rf_node
 end
 .endc
 .end
