@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, and N1 to N6 by reading the project's files side by side with the field's model codebases.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, and M1 to M3 by building the compression testbench.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +309,18 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - low
      - Every figure names its make target or ``signoff`` command and its commit, and the generated reports write their commit themselves. Figures without such a run were removed.
      - ``results-commit-*`` and ``results-written-by`` in ``make test``.
+   * - M1
+     - The loss curves upward between steps near compression, so a sweep with steps of several dB there reads the point off by tenths of a dB, on the side of the chord.
+     - low
+     - ``benches/compression.sp`` steps 0.25 dB from -9 to -1.5 dBm, the span where the loss rises through 1 dB at all eight corners, and coarsely elsewhere. The stand-in, whose point is known, is read within 0.05 dB.
+     - ``compression-deck-steps``, ``compression-standin`` and ``compression-known`` in ``make test``.
+   * - M2
+     - An amplitude formula that takes the power in mW instead of W, as a first draft of the testbench did, drives every step 30 dB below its power. The sweep then never compresses, and a table that took its powers from the step list would hide why.
+     - high
+     - Each record's available RF power is read from the source's own column and must lie within 0.05 dB of its step's power, and the table takes the power read, not the step's.
+     - ``compression-record-off`` and ``compression-standin-loss`` in ``make test``.
+   * - M3
+     - A run that stops between steps, or a folder that keeps a record of an earlier run with more steps, would give the search a table that is short or has a stranger in it.
+     - medium
+     - The measurement reads the steps from the deck's one ``foreach dbm`` line and stops on a missing record or on a record past the last step.
+     - ``compression-record-missing``, ``compression-record-extra`` and ``compression-deck-*`` in ``make test``.

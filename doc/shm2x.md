@@ -54,11 +54,13 @@ The resistor lengths allow for the head resistance of res_high_po as well as its
 
 So each mismatch sample is simulated once for both the specification's rows and the drive rows. When either gate's mean moves between the two halves of the record by more than the limit of the row `drive_settle`, which the script reads from the configuration, the script prints the settling alone and withholds every other figure. The settling row then fails on its value, and the other rows have none. The deck runs at a tighter reltol than ngspice's default and the drive testbench, because the step control otherwise leaves a floor in the 15 MHz bin (*Design review*, case C1).
 
+`benches/compression.sp` drives the block with one RF tone at 410 MHz and the same LO, and steps the tone's available power from -30 dBm to +6 dBm in 38 steps inside one ngspice run (`alterparam` and `reset`): coarse at first, 0.25 dB apart from -9 to -1.5 dBm, where the loss rises through 1 dB at all eight corners, and coarse again above. Each step starts afresh and writes its own coherent record, so each settles as the conversion testbench's record does. `benches/lib/compression.tcl` reads the steps from the deck, takes each record's available power and 10 MHz power as the conversion script does, stops on an unsettled step, a missing record or a power more than 0.05 dB off its step, and prints `p1db_dbm`: the available power at which the loss first rises 1 dB above its value at -30 dBm, on the line between the two steps that bracket it. A sweep that never rises by 1 dB prints nothing and fails the row.
+
 `benches/lodrive.sp` holds the same block and LO with RF through 50 ohm to ground and no tones. No row reads it, and it stays for studies of the drive alone (`signoff sim signoff/shm2x.toml lodrive`).
 
 ## Figures
 
-Every figure in this section is from `signoff run signoff/shm2x.toml` at commit b054121, on the schematic. It runs the five corners of the specification and three crossings of its ranges that `signoff/shm2x.toml` adds:
+Every figure in this section is from `signoff run signoff/shm2x.toml` at commit 9d5833e, on the schematic. It runs the five corners of the specification and three crossings of its ranges that `signoff/shm2x.toml` adds:
 
 | Corner | Process | Temperature | Supply | Passives |
 |---|---|---|---|---|
@@ -71,7 +73,7 @@ The rows with a statistic take 40 mismatch samples at each corner where a value 
 | Row | Limit | tt | ss_1v10 | ss_1v32 | ff_1v10 | ff_1v32 | ss_cold_1v10 | ff_hot_1v32 | ff_hot_1v10 |
 |---|---|---|---|---|---|---|---|---|---|
 | Conversion loss, `cl_ssb` (dB) | at most 15 | 10.99 | 11.24 | 11.43 | 10.66 | 10.96 | 10.16 | 11.98 | 12.20 |
-| Input P1dB, `p1db` (dBm) | at least -10 | no testbench yet | | | | | | | |
+| Input P1dB, `p1db` (dBm) | at least -10 | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 | -7.73 | -1.99 | -3.17 |
 | LO-to-IF isolation, `lo_iso`, mean - 3 sigma (dB) | at least 30 | 79.75 | 80.00 | 81.00 | 78.70 | 77.35 | | | |
 | 1x rejection, `rej1x`, mean - 3 sigma (dB) | at least 25 | 37.45 | 34.29 | 39.37 | 36.28 | 39.76 | | | |
 | Supply current, `idd` (mA) | at most 1.5 | 0.559 | 0.449 | 0.756 | 0.461 | 0.746 | 0.379 | 1.415 | 0.705 |
@@ -82,11 +84,26 @@ The rows with a statistic take 40 mismatch samples at each corner where a value 
 | Skew, `drive_skew`, sigma (ps) | at most 3 | 1.98 | 2.53 | 1.62 | 2.50 | 1.63 | 3.72 | | |
 | Width difference, `drive_width`, sigma (ps) | at most 6 | 4.27 | 5.48 | 3.67 | 5.20 | 3.54 | 8.32 | | |
 
-Every row of the specification that has a testbench is met on the schematic at every corner that it runs, with no trim. The supply current has the least margin, at `ff_hot_1v32`.
+Every binding row of the specification is met on the schematic at every corner that it runs, with no trim. The supply current has the least margin, at `ff_hot_1v32`. The input P1dB is least at `ss_cold_1v10`, 2.27 dB above its limit, and at the five corners of the specification at ff_1v10, 4.48 dB above it.
 
 Over the eight corners that were run, the duty of both gates is least at `ss_cold_1v10` and greatest at `ff_hot_1v10`, the corners that combine cold with low passives and heat with high passives. It is over its limit at both fast and hot crossings, and the skew and width-difference sigmas are over their limits at `ss_cold_1v10`. These misses stand in `signoff/pending` under the drive rows. The fault `slow_gate_bias`, which makes both gate resistors ten times their value, fails the settling row in the same run. At the five corners of the specification every drive row is met, and the width difference has the least margin, at ss_1v10.
 
 The LO-to-IF isolation has the widest margin, because the two gates' LO terms cancel at IF and the hold cap shunts what mismatch leaves.
+
+## Compression
+
+![IF power and conversion loss against available RF power at tt and ss_cold_1v10, drawn by make compression (tclsh analysis/compression_study.tcl) at commit 9d5833e](results/compression.png)
+
+*IF power at 10 MHz and conversion loss against available RF power at tt and at `ss_cold_1v10`, the corner of least P1dB. The picture is drawn by `make compression` (`tclsh analysis/compression_study.tcl`) at commit 9d5833e, whose report, [Input 1 dB compression of the mixer](results/compression.md), gives the point at all eight corners.*
+
+| Corner | tt | ss_1v10 | ss_1v32 | ff_1v10 | ff_1v32 |
+|---|---|---|---|---|---|
+| `p1db_dbm`, `signoff run signoff/shm2x.toml` at commit 9d5833e | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 |
+| `p1db_dbm`, `make compression` at commit 9d5833e | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 |
+
+At the five corners the IF power reaches -15.4 to -12.8 dBm at most, at 0 to +3 dBm of RF, and falls beyond. As a second source, the same study runs the conversion testbench at tt with its 410 MHz tone at the point found there, -4.01 dBm. It reads a loss of 11.996 dB, 1.005 dB above the 10.992 dB of the testbench as it stands, where 1 dB within 0.2 dB is asked.
+
+The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-parallel Schottky diode pairs in 0.13 um SiGe BiCMOS* has a measured input P1dB of -8 dBm at 325 GHz with 7 dBm of LO (its Section 4, Figure 8 and Table 1). Ours is a simulation of the schematic, not a measurement, and it reads 2.5 to 5.6 dB higher at the five corners. The two compress for different reasons. In the diode pair the LO alone swings the diodes' conductance, so the RF compresses it once its own swing on the diodes is no longer small against the LO's, and the point follows the LO power. In our mixer the buffer drives the gates from rail to rail about the replica's bias whatever the LO power, and the RF swings the switches' sources. At the step nearest the point the study's report reads the RF node at 0.24 to 0.46 V below ground, while the lower of the two gate levels is 0.01 to 0.36 V above it. On the RF's negative peaks an off switch then sees 0.47 to 0.60 V from gate to source, a narrower spread over the corners than either voltage alone has. The point is least at `ss_cold_1v10`, whose gates sit highest between pulses (0.36 V). This suggests that an off switch that begins to conduct on the RF's negative peaks sets the point, but no run of the project separates that from the on switch's resistance moving with the RF. A lower gate level between pulses may raise the point, and no run of the project has tried one.
 
 ## Studies
 
@@ -102,4 +119,4 @@ With the LO off, the squarers sit at their trip points and draw their full crowb
 
 ## Open items
 
-The RF power sweep for input P1dB, the LO drive sweep and the idler testbench are not built yet. The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. Every row of the block stands in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout. The drive misses at the crossings stand there with them.
+The LO drive sweep and the idler testbench are not built yet. The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. Every row of the block stands in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout. The drive misses at the crossings stand there with them.
