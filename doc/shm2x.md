@@ -105,6 +105,8 @@ At the five corners the IF power reaches -15.4 to -12.8 dBm at most, at 0 to +3 
 
 The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-parallel Schottky diode pairs in 0.13 um SiGe BiCMOS* has a measured input P1dB of -8 dBm at 325 GHz with 7 dBm of LO (its Section 4, Figure 8 and Table 1). Ours is a simulation of the schematic, not a measurement, and it reads 2.5 to 5.6 dB higher at the five corners. The two compress for different reasons. In the diode pair the LO alone swings the diodes' conductance, so the RF compresses it once its own swing on the diodes is no longer small against the LO's, and the point follows the LO power. In our mixer the buffer drives the gates from rail to rail about the replica's bias whatever the LO power, and the RF swings the switches' sources. At the step nearest the point the study's report reads the RF node at 0.24 to 0.46 V below ground, while the lower of the two gate levels is 0.01 to 0.36 V above it. On the RF's negative peaks an off switch then sees 0.47 to 0.60 V from gate to source, a narrower spread over the corners than either voltage alone has. The point is least at `ss_cold_1v10`, whose gates sit highest between pulses (0.36 V). This suggests that an off switch that begins to conduct on the RF's negative peaks sets the point, but no run of the project separates that from the on switch's resistance moving with the RF. A lower gate level between pulses may raise the point, and no run of the project has tried one.
 
+The sweep is the dearest bench of the sign-off. In `.ci/run` on a clean clone of main at commit b99236d, held to two cores, each of the eight compression runs took 302 to 371 s, the mixer's specification check 2658 s and the whole CI run 47 min 31 s, which leaves 12 of the 60 minutes that CI may take for the layout and its extraction.
+
 ## Studies
 
 `make analysis` runs the conversion testbench at tt with no mismatch, reads the drive that the gates see, and predicts the loss with the conductance analysis, once from a trapezoid of that duty, swing, bias and edges and once from the recorded gate waveforms. Its report, *The block's conversion loss against the conductance analysis*, gives both against the block's loss and the 1.5 dB agreement asked of the analysis.
