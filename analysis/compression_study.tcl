@@ -45,12 +45,7 @@ foreach corner $corners {
         error [format "at %s the post script printed %.4f dBm and the table gives %.4f dBm" $corner $printed $point]
     }
     # the RF node and the gates' low level at the step nearest the point
-    set nearest 0
-    for {set k 1} {$k < [llength $steps]} {incr k} {
-        if {abs([lindex $table $k 0] - $point) < abs([lindex $table $nearest 0] - $point)} {
-            set nearest $k
-        }
-    }
+    set nearest [compression::nearest $table $point]
     set record [spectrum::read [file join $folder compression[expr {$nearest + 1}].txt]]
     set node [lsort -real [drive::finite $record rf_node]]
     set low [expr {min([tcl::mathfunc::min {*}[drive::finite $record gate_a]], [tcl::mathfunc::min {*}[drive::finite $record gate_b]])}]
@@ -59,12 +54,7 @@ foreach corner $corners {
 }
 
 # least point
-set worst [lindex $corners 0]
-foreach corner $corners {
-    if {[dict get $data $corner point] < [dict get $data $worst point]} {
-        set worst $corner
-    }
-}
+set worst [compression::least [dict map {corner entry} $data {dict get $entry point}]]
 
 # Second source: the conversion testbench at tt, once as it stands and once with its 410 MHz tone
 # at the point that the sweep found at tt, in a copy of the deck and the configuration under build/
@@ -115,14 +105,7 @@ lappend lines "|---|---|---|---|---|---|"
 foreach corner $corners {
     set entry [dict get $data $corner]
     set table [dict get $entry table]
-    set most ""
-    foreach row $table {
-        lassign $row power loss
-        set output [expr {$power - $loss}]
-        if {$most eq "" || $output > [lindex $most 0]} {
-            set most [list $output $power]
-        }
-    }
+    set most [compression::most $table]
     lappend lines [format "| `%s` | %.2f | %.2f | %.2f | %.2f | %.2f |" $corner [dict get $entry point] \
         [expr {[dict get $entry point] - $limit_dbm}] [lindex $table 0 1] {*}$most]
 }

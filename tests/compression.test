@@ -101,6 +101,36 @@ named_test compression-three-fields "a line of three numbers fails" -body {
     list [catch {compression::parse "-30 11\n-10 11.4 0.1\n"} message] $message
 } -result {1 {table:2: unreadable line '-10 11.4 0.1'}}
 
+# picks of the study
+
+named_test compression-least-orders "the corner of the least point, whichever order the corners come in" -body {
+    list [compression::least {tt -4.0 ss -7.7 ff -2.0}] [compression::least {ss -7.7 tt -4.0 ff -2.0}] \
+        [compression::least {ff -2.0 tt -4.0 ss -7.7}]
+} -result {ss ss ss}
+
+named_test compression-least-none "no corners fail the least point" -body {
+    list [catch {compression::least {}} message] $message
+} -result {1 {no corner has a point}}
+
+named_test compression-nearest-orders "the step nearest a power, below it or above it" -body {
+    list [compression::nearest {{-30 11} {-5 11.6} {-4.75 11.8} {0 14}} -4.8] \
+        [compression::nearest {{-30 11} {-5 11.6} {-4.75 11.8} {0 14}} -4.95]
+} -result {2 1}
+
+named_test compression-nearest-empty "an empty sweep has no nearest step" -body {
+    list [catch {compression::nearest {} -4} message] $message
+} -result {1 {the sweep has no steps}}
+
+# the greatest IF power, -14 dBm, at the first, the middle and the last step
+named_test compression-most-orders "the greatest IF power and its step, wherever it lies" -body {
+    list [compression::most {{-10 4} {0 16} {3 20}}] [compression::most {{-10 9} {0 14} {3 19}}] \
+        [compression::most {{-10 11} {-5 11.5} {3 17}}]
+} -result {{-14 -10} {-14 0} {-14 3}}
+
+named_test compression-most-empty "an empty sweep has no greatest IF power" -body {
+    list [catch {compression::most {}} message] $message
+} -result {1 {the sweep has no steps}}
+
 # steps of a deck
 
 named_test compression-deck-steps "the testbench's steps start at -30 dBm, rise, reach +6 dBm, and are 0.25 dB apart from -9 to -1.5 dBm" -body {

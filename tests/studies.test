@@ -100,7 +100,7 @@ proc study_copy {name} {
     set copy $::scratch/studies/$name
     file delete -force $copy
     file mkdir $copy/benches $copy/doc $copy/cells $copy/signoff $copy/blocks
-    foreach path {analysis lib params benches/lib doc/results cells/params.tcl blocks/shm2x
+    foreach path {analysis lib params benches/lib benches/compression.sp doc/results cells/params.tcl blocks/shm2x
             signoff/shm2x.toml signoff/shm2x.limits.toml} {
         file copy $path $copy/$path
     }
@@ -179,6 +179,10 @@ foreach {name script arguments present missing} {
     rejection-git analysis/rejection_study.tcl {} {signoff ngspice gnuplot} git
     rejection-reuse-gnuplot analysis/rejection_study.tcl --reuse {signoff ngspice git} gnuplot
     rejection-reuse-git analysis/rejection_study.tcl --reuse {signoff ngspice gnuplot} git
+    compression-signoff analysis/compression_study.tcl {} {ngspice gnuplot git} signoff
+    compression-ngspice analysis/compression_study.tcl {} {signoff gnuplot git} ngspice
+    compression-gnuplot analysis/compression_study.tcl {} {signoff ngspice git} gnuplot
+    compression-git analysis/compression_study.tcl {} {signoff ngspice gnuplot} git
 } {
     set study [lindex [split [file rootname [file tail $script]] _] 0]
     named_test studies-$name-missing "[string trim "[file tail $script] $arguments"] without $missing stops at its start, writing nothing" -body {
@@ -283,6 +287,12 @@ foreach {name script folder files description message} {
     rejection-no-figures analysis/rejection_study.tcl build/rejection/sim {spec/conversion/tt_sample_1/conversion.txt}
         "a sample without its figures"
         "the run tt_sample_1 in build/rejection/sim has no post.log"
+    compression-nothing analysis/compression_study.tcl build/compression/sim {}
+        "a signoff that writes no folder"
+        "build/compression/sim holds no run tt"
+    compression-no-point analysis/compression_study.tcl build/compression/sim {spec/compression/tt/post.log}
+        "a run whose log has no point"
+        "build/compression/sim/spec/compression/tt/post.log has no p1db_dbm"
 } {
     named_test studies-$name "[file tail $script] stops at $description, with an earlier run's folder left in place" -body {
         set copy [study_copy $name]
@@ -293,7 +303,7 @@ foreach {name script folder files description message} {
         set bin [sim_stand_in $::scratch/studies/$name-bin $files]
         set before [snapshot $copy/doc/results]
         lassign [run_study $copy $bin $script] status lines
-        set first [lsearch -inline -not -glob $lines "rejection: * corners of *"]
+        set first [lsearch -inline -not -glob $lines "*: * corners of *"]
         list $status $first [expr {[snapshot $copy/doc/results] eq $before}]
     } -result [list 1 $message 1]
 }

@@ -148,6 +148,50 @@ proc compression::p1db {table} {
         [expr {$most - $reference}] $reference $first $before_power]
 }
 
+# Corner of the least point, of a dict of points by corner; the first of equal ones
+proc compression::least {points} {
+    set worst ""
+    dict for {corner point} $points {
+        if {$worst eq "" || $point < [dict get $points $worst]} {
+            set worst $corner
+        }
+    }
+    if {$worst eq ""} {
+        error "no corner has a point"
+    }
+    return $worst
+}
+
+# index of the step whose power lies nearest a power; the first of two as near
+proc compression::nearest {table power} {
+    if {[llength $table] == 0} {
+        error "the sweep has no steps"
+    }
+    set best 0
+    for {set k 1} {$k < [llength $table]} {incr k} {
+        if {abs([lindex $table $k 0] - $power) < abs([lindex $table $best 0] - $power)} {
+            set best $k
+        }
+    }
+    return $best
+}
+
+# greatest IF power of a table, power less loss, with the available power of its step
+proc compression::most {table} {
+    if {[llength $table] == 0} {
+        error "the sweep has no steps"
+    }
+    set result ""
+    foreach row $table {
+        lassign $row power loss
+        set output [expr {$power - $loss}]
+        if {$result eq "" || $output > [lindex $result 0]} {
+            set result [list $output $power]
+        }
+    }
+    return $result
+}
+
 # every figure of one run folder
 proc compression::measure {folder} {
     variable deck
