@@ -1,6 +1,6 @@
 # Input 1 dB compression of the mixer
 
-Written by `make compression` (`tclsh analysis/compression_study.tcl`) at commit 9d5833e. Edit that script, not this file.
+Written by `make compression` (`tclsh analysis/compression_study.tcl`) at commit 61f1e53. Edit that script, not this file.
 
 The compression testbench (`benches/compression.sp`) steps the available power of one 410 MHz tone from -30 dBm to +6 dBm in 38 steps, each a fresh run with its own coherent record, at each corner of `signoff/shm2x.toml`, on the schematic with no mismatch. The point is the available power at which the loss first rises 1 dB above its value at -30 dBm, on the line between the two steps that bracket it (`benches/lib/compression.tcl`). The row `p1db` asks for at least -10 dBm.
 
@@ -34,4 +34,4 @@ At the step nearest the point, the RF node's swing and the lower of the two gate
 
 A copy of the conversion testbench with its 410 MHz tone at -4.01 dBm available (0.3986 V open circuit), the point found at tt, reads a loss of 11.996 dB at tt, against 10.992 dB as the testbench stands at -30 dBm: a rise of 1.005 dB, where 1 dB within 0.2 dB is expected. The two agree.
 
-![IF power and conversion loss against available RF power at tt and ss_cold_1v10, made by make compression at commit 9d5833e](compression.png)
+![IF power and conversion loss against available RF power at tt and ss_cold_1v10, made by make compression at commit 61f1e53](compression.png)
