@@ -68,6 +68,10 @@ named_test compression-out-of-order "a step below the one before it fails" -body
     compression_try {{-30 11} {-10 11.2} {-12 11.1} {0 13}}
 } -result {error {step 3 at -12 dBm is not above the step before it at -10 dBm}}
 
+named_test compression-out-of-order-late "a step out of order after the point fails too" -body {
+    compression_try {{-30 11} {-10 11.2} {-5 12.5} {3 15} {0 14}}
+} -result {error {step 5 at 0 dBm is not above the step before it at 3 dBm}}
+
 named_test compression-repeated "a step at the power of the one before it fails" -body {
     compression_try {{-30 11} {-10 11.2} {-10 11.3} {0 13}}
 } -result {error {step 3 at -10 dBm is not above the step before it at -10 dBm}}

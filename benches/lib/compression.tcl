@@ -111,7 +111,9 @@ proc compression::p1db {table} {
     if {[llength $table] < 2} {
         error "the sweep has [llength $table] steps, fewer than two"
     }
+    # every step, also those past the point, before the search
     set k 0
+    set before ""
     foreach row $table {
         incr k
         if {[llength $row] != 2} {
@@ -122,6 +124,11 @@ proc compression::p1db {table} {
                 error "step $k is '$row', not a power and a loss"
             }
         }
+        set power [lindex $row 0]
+        if {$before ne "" && $power <= $before} {
+            error [format "step %d at %g dBm is not above the step before it at %g dBm" $k $power $before]
+        }
+        set before $power
     }
     lassign [lindex $table 0] first reference
     if {abs($first - $reference_dbm) > $tolerance_db} {
@@ -130,13 +137,8 @@ proc compression::p1db {table} {
     set target [expr {$reference + $rise_db}]
     set most $reference
     lassign [lindex $table 0] before_power before_loss
-    set k 1
     foreach row [lrange $table 1 end] {
-        incr k
         lassign $row power loss
-        if {$power <= $before_power} {
-            error [format "step %d at %g dBm is not above the step before it at %g dBm" $k $power $before_power]
-        }
         if {$before_loss < $target && $loss >= $target} {
             return [expr {$before_power + ($target - $before_loss) * ($power - $before_power) / ($loss - $before_loss)}]
         }
