@@ -30,7 +30,7 @@ set report [results::stage $work/report]
 
 # the sweep at every corner
 puts "compression: [llength $corners] corners of [llength $steps] steps in $sim"
-results::simulate_bench compression $sim $work/sim.log -j $cores --corner [join $corners ,] --schematic
+results::simulate_bench $results::configuration compression $sim $work/sim.log -j $cores --corner [join $corners ,] --schematic
 
 set data [dict create]
 foreach corner $corners {
@@ -59,7 +59,7 @@ set worst [compression::least [dict map {corner entry} $data {dict get $entry po
 # Second source: the conversion testbench at tt, once as it stands and once with its 410 MHz tone
 # at the point that the sweep found at tt, in a copy of the deck and the configuration under build/
 set point_tt [dict get $data tt point]
-set amplitude [expr {sqrt(0.4 * pow(10.0, $point_tt / 10.0))}]
+set amplitude [expr {sqrt(8.0 * $conversion::source_ohm * 1e-3 * pow(10.0, $point_tt / 10.0))}]
 set tone {Vrf2x rf_tone 0 dc 0 sin(0 20m {f_rf2x} 0 0 0)}
 set lines [split [files::read benches/conversion.sp] \n]
 if {[llength [lsearch -all -exact $lines $tone]] != 1} {
@@ -83,10 +83,7 @@ files::write $second/shm2x.toml [string map [list {deck = "benches/conversion.sp
 set losses [dict create]
 foreach {name configuration} [list small $results::configuration large $second/shm2x.toml] {
     set run $work/$name
-    file delete -force $run
-    if {[catch {exec signoff sim $configuration conversion --corner tt --schematic --out $run > $run.log 2>@1} message]} {
-        error "signoff sim failed: $message (see $run.log)"
-    }
+    results::simulate_bench $configuration conversion $run $run.log --corner tt --schematic
     dict set losses $name [dict get [results::run $run tt cl_db] figures cl_db]
 }
 set rise [expr {[dict get $losses large] - [dict get $losses small]}]

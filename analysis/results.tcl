@@ -57,8 +57,7 @@ proc results::stage {folder} {
 
 # The folder is removed before the call, so a signoff that returns without writing leaves
 # nothing from an earlier run to be read.
-proc results::simulate_bench {bench sim log args} {
-    variable configuration
+proc results::simulate_bench {configuration bench sim log args} {
     file delete -force $sim
     file mkdir [file dirname $sim]
     if {[catch {exec signoff sim $configuration $bench {*}$args --out $sim > $log 2>@1} message]} {
@@ -67,7 +66,8 @@ proc results::simulate_bench {bench sim log args} {
 }
 
 proc results::simulate {sim log args} {
-    simulate_bench conversion $sim $log {*}$args
+    variable configuration
+    simulate_bench $configuration conversion $sim $log {*}$args
 }
 
 # figures of a post.log

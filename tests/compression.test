@@ -52,8 +52,8 @@ named_test compression-expands "a table that first expands gives the first upwar
         [expr {-3 + 0.5 / 0.9}] 1e-9
 } -result 1
 
-# Two upward crossings, the first at -6 + 0.5 / 0.75 = -5.3333 dBm, the second at -2 + 0.25 / 0.75
-# = -1.6667 dBm; the larger rise follows the first crossing in one table and the second in the other.
+# Two upward crossings of 12 dB, the first between -6 and -5 dBm and the second between -2 and
+# -1 dBm; the larger rise follows the first crossing in one table and the second in the other.
 named_test compression-two-larger-first "of two crossings, the first, when the larger rise follows it" -body {
     compression_near [compression::p1db {{-30 11} {-6 11.5} {-5 13.5} {-4 11.8} {-2 11.75} {-1 12.5}}] \
         [expr {-6 + 0.5 / 2.0}] 1e-9
@@ -92,18 +92,6 @@ named_test compression-one-step "a table of one step fails" -body {
 named_test compression-nan "a step whose loss is nan fails" -body {
     compression_try {{-30 11} {-10 nan} {0 13}}
 } -result {error {step 2 is '-10 nan', not a power and a loss}}
-
-named_test compression-parse "a table file is read, comments and blank lines skipped" -body {
-    compression::parse [files::read tests/cases/compression_table.txt] compression_table.txt
-} -result {{-30 11.0} {-10 11.4} {-5 12.6}}
-
-named_test compression-garbled "a garbled line of a table file fails with its number" -body {
-    list [catch {compression::parse [files::read tests/cases/compression_garbled.txt] compression_garbled.txt} message] $message
-} -result {1 {compression_garbled.txt:4: unreadable line '-10 11,4'}}
-
-named_test compression-three-fields "a line of three numbers fails" -body {
-    list [catch {compression::parse "-30 11\n-10 11.4 0.1\n"} message] $message
-} -result {1 {table:2: unreadable line '-10 11.4 0.1'}}
 
 # picks of the study
 
@@ -251,6 +239,15 @@ named_test compression-record-missing "a run folder without one step's record fa
     file delete $dir/compression2.txt
     compression_measure $dir
 } -result [list error "no record $::scratch/compression/missing/compression2.txt of step 2 at -5 dBm"]
+
+named_test compression-record-garbled "a record with a garbled line fails the table" -body {
+    set dir [compression_run garbled {-30 -5 0} "vc=0.6"]
+    set lines [split [string trimright [files::read $dir/compression2.txt] \n] \n]
+    lset lines 100 [string map {e- x-} [lindex $lines 100]]
+    files::write $dir/compression2.txt [join $lines \n]\n
+    lassign [compression_measure $dir] kind message
+    list $kind [string match "*compression2.txt:* unreadable line*" $message]
+} -result {error 1}
 
 named_test compression-record-extra "a run folder with a record past its steps fails" -body {
     set dir [compression_run extra {-30 -5 0} "vc=0.6"]

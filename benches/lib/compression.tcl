@@ -83,24 +83,6 @@ proc compression::table {folder steps limit} {
     return $table
 }
 
-# table of 'power loss' lines, with # comments
-proc compression::parse {text {name table}} {
-    set table {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
-                || ![string is double -strict [lindex $fields 1]]} {
-            error "$name:$number: unreadable line '$line'"
-        }
-        lappend table $fields
-    }
-    return $table
-}
-
 # The available power at which the loss first rises through its value at the reference step plus
 # rise_db, linear between the two steps that bracket it. The first step must be the reference,
 # and each step's power above the one before.
