@@ -27,7 +27,7 @@ override EVERY_CONFIG := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIGS := $(EVERY_CONFIG)
 SIGNOFFS := $(EVERY_CONFIG:signoff/%.toml=signoff-%)
 
-.PHONY: all cells views check listed configs test signoff $(SIGNOFFS) pictures analysis rejection compression clean
+.PHONY: all cells views check listed configs test signoff $(SIGNOFFS) pictures analysis rejection compression losweep clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -133,5 +133,11 @@ rejection: cells
 # run at tt, written to doc/results and not run in CI. It runs in build/compression.
 compression: cells
 	tclsh analysis/compression_study.tcl
+
+# Conversion loss, duty of each gate and supply current against LO power at every corner, the knee
+# read again from the drive testbench, and the ideal drive of least loss at ss_1v10, written to
+# doc/results and not run in CI. It runs in build/losweep.
+losweep: cells
+	tclsh analysis/losweep_study.tcl
 
 endif

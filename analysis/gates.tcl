@@ -134,3 +134,51 @@ proc gates::recorded_terms {table gate_a gate_b fingers kmax} {
     }
     return $terms
 }
+
+# Pair of the core deck (analysis/core.sp): each switch a number of the block's fingers
+proc gates::device_pair {switch fingers} {
+    set finger [format "sky130_fd_pr__%s w=%s l=%s" [dict get $switch device] [dict get $switch w] [dict get $switch l]]
+    set lines [list ".subckt pair d s ga gb"]
+    for {set i 1} {$i <= $fingers} {incr i} {
+        lappend lines "XA$i d ga s 0 $finger"
+        lappend lines "XB$i d gb s 0 $finger"
+    }
+    lappend lines ".ends pair"
+    return "[join $lines \n]\n"
+}
+
+# Parameters and drive points of the core deck, its times multiplied by slow
+proc gates::core_sweep {vdd bias edge slow ratios duties} {
+    lassign [summary::tran_times $slow] step stop start
+    return [join [list \
+        ".param vdd=$vdd bias=$bias edge=$edge slow=$slow" \
+        [format ".param f_lo=%.10g f_rf=%.10g" [dict get $conversion::tones lo] [dict get $conversion::tones rf2x]] \
+        ".control" \
+        "set ratios = ( $ratios )" \
+        "set duties = ( $duties )" \
+        "set tstep = $step" \
+        "set tstop = $stop" \
+        "set tstart = $start" \
+        ".endc"] \n]\n
+}
+
+# Loss of the core deck with the kit's devices at one pulse drive, run in a folder of its own. The
+# gate swing is the coupling ratio times vdd, so a swing is given as vdd with a ratio of one.
+proc gates::core_loss {dir corner switch fingers swing bias edge duty} {
+    variable here
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $here core.sp] $dir/core.sp
+    files::write $dir/models.sp [models $corner]
+    files::write $dir/pair.sp [device_pair $switch $fingers]
+    files::write $dir/sweep.sp [core_sweep $swing $bias $edge 1 1 $duty]
+    if {[catch {exec sh -c "cd '$dir' && ngspice -b core.sp > core.log 2>&1"} message]} {
+        error "ngspice failed on $dir/core.sp: $message (see $dir/core.log)"
+    }
+    set record [summary::record $dir/core_1.txt 1]
+    set applied [summary::swing_of $record v(ga)]
+    if {abs($applied - $swing) > 1e-3} {
+        error [format "the gate of %s swings %.4f V, not %.4f V" $dir $applied $swing]
+    }
+    return [summary::loss $record]
+}

@@ -52,31 +52,6 @@ proc fingers_of {width} {
     return [expr {int(round($width / $::finger_um))}]
 }
 
-proc device_pair {fingers} {
-    set finger [format "sky130_fd_pr__%s w=%s l=%s" [dict get $::switch device] [dict get $::switch w] [dict get $::switch l]]
-    set lines [list ".subckt pair d s ga gb"]
-    for {set i 1} {$i <= $fingers} {incr i} {
-        lappend lines "XA$i d ga s 0 $finger"
-        lappend lines "XB$i d gb s 0 $finger"
-    }
-    lappend lines ".ends pair"
-    return "[join $lines \n]\n"
-}
-
-proc sweep {vdd bias factor ratios duties} {
-    lassign [summary::tran_times $factor] step stop start
-    return [join [list \
-        ".param vdd=$vdd bias=$bias edge=$::edge slow=$factor" \
-        [format ".param f_lo=%.10g f_rf=%.10g" [dict get $conversion::tones lo] [dict get $conversion::tones rf2x]] \
-        ".control" \
-        "set ratios = ( $ratios )" \
-        "set duties = ( $duties )" \
-        "set tstep = $step" \
-        "set tstop = $stop" \
-        "set tstart = $start" \
-        ".endc"] \n]\n
-}
-
 # drive points, in deck order
 proc drive_points {ratios duties} {
     set points {}
@@ -168,9 +143,9 @@ foreach {name corner} $corners {
                 files::write $run/pair.sp [summary::table_pair [dict get $tables $name] $fingers]
             } else {
                 files::write $run/models.sp [gates::models $corner]
-                files::write $run/pair.sp [device_pair $fingers]
+                files::write $run/pair.sp [gates::device_pair $switch $fingers]
             }
-            files::write $run/sweep.sp [sweep [dict get $corner vdd] $bias [expr {$kind eq "slow" ? $slow : 1}] $ratios $duties]
+            files::write $run/sweep.sp [gates::core_sweep [dict get $corner vdd] $bias $edge [expr {$kind eq "slow" ? $slow : 1}] $ratios $duties]
             jobs::add $run core.sp
         }
     }
@@ -197,8 +172,8 @@ set run build/analysis/$search_corner/best
 file mkdir $run
 file copy analysis/core.sp $run/core.sp
 files::write $run/models.sp [gates::models [dict get $corners $search_corner]]
-files::write $run/pair.sp [device_pair [fingers_of [dict get $best width]]]
-files::write $run/sweep.sp [sweep $search_vdd [dict get $best bias] 1 $search_ratio [dict get $best duty]]
+files::write $run/pair.sp [gates::device_pair $switch [fingers_of [dict get $best width]]]
+files::write $run/sweep.sp [gates::core_sweep $search_vdd [dict get $best bias] $edge 1 $search_ratio [dict get $best duty]]
 jobs::add $run core.sp
 puts "study: search done, lowest predicted loss [format %.2f [dict get $best cl]] dB"
 

@@ -261,6 +261,7 @@ named_test compression-record-off "a record just past 0.05 dB off its step fails
     set dir [compression_run off {-30 -5 0} "vc=0.6"]
     set power [lindex [compression::point $dir/compression2.txt 2] 0]
     set results {}
+    set messages {}
     foreach offset {0.051 -0.051 0.049 -0.049} {
         lappend results [catch {compression::table $dir [list -30 [expr {$power + $offset}] 0] 2} message]
         lappend messages $message

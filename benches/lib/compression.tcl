@@ -185,20 +185,5 @@ proc compression::measure {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        if {[llength $argv] > 1} {
-            error "usage: tclsh benches/lib/compression.tcl ?FOLDER?"
-        } elseif {[llength $argv] == 1} {
-            set folder [lindex $argv 0]
-        } elseif {[info exists env(SIGNOFF_DIR)]} {
-            set folder $env(SIGNOFF_DIR)
-        } else {
-            error "no run folder given and SIGNOFF_DIR is not set"
-        }
-        set lines [drive::lines [compression::measure $folder]]
-    } message]} {
-        puts stderr "compression: $message"
-        exit 1
-    }
-    puts [join $lines \n]
+    drive::run_folder compression compression::measure
 }

@@ -267,6 +267,27 @@ proc drive::run_script {name measure {after ""}} {
     }
 }
 
+# command line of a script that reads a whole run folder, as the sweeps' scripts do
+proc drive::run_folder {name measure} {
+    global argv env
+    if {[catch {
+        if {[llength $argv] > 1} {
+            error "usage: tclsh benches/lib/$name.tcl ?FOLDER?"
+        } elseif {[llength $argv] == 1} {
+            set folder [lindex $argv 0]
+        } elseif {[info exists env(SIGNOFF_DIR)]} {
+            set folder $env(SIGNOFF_DIR)
+        } else {
+            error "no run folder given and SIGNOFF_DIR is not set"
+        }
+        set lines [drive::lines [{*}$measure $folder]]
+    } message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+    puts [join $lines \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     drive::run_script drive drive::measure
 }

@@ -1,0 +1,11 @@
+[[spec]]
+name = "drive_duty_a"
+figure = "conversion.duty_a"
+min = "low"
+max = 0.25
+
+[[spec]]
+name = "drive_duty_b"
+figure = "conversion.duty_b"
+min = 0.15
+max = 0.25
