@@ -184,7 +184,13 @@ set device_best [gates::core_loss $work/core_best $ideal $switch $fingers [dict 
 
 # report
 proc dbm {value} { return [format %+.0f $value] }
-proc duty_text {value} { return [expr {$value eq "none" ? "none" : [format %.3f $value]}] }
+# not through expr, which would read "0.260" back as the number 0.26
+proc duty_text {value} {
+    if {$value eq "none"} {
+        return none
+    }
+    return [format %.3f $value]
+}
 
 set lines [list "# LO drive sweep of the mixer" "" [results::written_by $target $script $commit] ""]
 lappend lines "The LO sweep testbench (`benches/losweep.sp`) is the conversion testbench with the available LO power\
@@ -310,8 +316,9 @@ lappend lines [format "With the duty held to the drive rows' window of %g to %g,
 lappend lines ""
 set given [expr {$block_predicted - [dict get $search value]}]
 set device_given [expr {$device_block - $device_best}]
-lappend lines [format "The analysis' least is %.2f dB, %.2f dB under its reading at the block's drive. The kit's devices in the core deck of the conductance study (`analysis/core.sp`, ideal pulses, the pair with its 5 pF hold cap) read %.2f dB at the block's drive and %.2f dB at the least, %.2f dB apart. So the block's drive gives away about %.1f dB at `%s` against the best ideal drive of its edges and supply." \
-    [dict get $search value] $given $device_block $device_best $device_given [expr {max($given, $device_given)}] $ideal_corner]
+lappend lines [format "The analysis' least is %.2f dB, %.2f dB under its reading at the block's drive. The kit's devices in the core deck of the conductance study (`analysis/core.sp`, ideal pulses, the pair with its 5 pF hold cap) read %.2f dB at the block's drive and %.2f dB at the least, %.2f dB apart. So the block's drive gives away about %.1f dB at `%s` against the best ideal drive of its edges and supply. In the analysis %.2f dB of it is the hold to the duty window, and %.2f dB is where the block's duty and mean sit inside the window." \
+    [dict get $search value] $given $device_block $device_best $device_given [expr {max($given, $device_given)}] $ideal_corner \
+    [expr {[dict get $window_search value] - [dict get $search value]}] [expr {$block_predicted - [dict get $window_search value]}]]
 set ideal_entry [dict get $data $ideal_corner]
 set best_row [lindex $ideal_table [dict get $ideal_entry optimum index]]
 lappend lines ""
