@@ -258,6 +258,19 @@ foreach corner $corners {
 lappend lines ""
 lappend lines [format "The step of least loss lies below the knee or has a duty under %g at %d of the %d corners: %s." \
     $least_duty [llength $at_edge] [llength $corners] [expr {[llength $at_edge] ? [join $at_edge {, }] : "none"}]]
+lappend lines ""
+lappend lines "At the sweep's ends, and the most that the loss rises above its least from the knee up:"
+lappend lines ""
+lappend lines "| Corner | Supply at [dbm [lindex $steps 0]] dBm (mA) | Loss at [dbm [lindex $steps end]] dBm (dB) | Minus the loss at [format %g $specified] dBm (dB) | Supply at [dbm [lindex $steps end]] dBm (mA) | Most loss from the knee up, above the least (dB) |"
+lappend lines "|---|---|---|---|---|---|"
+foreach corner $corners {
+    set entry [dict get $data $corner]
+    set table [dict get $entry table]
+    set most [tcl::mathfunc::max {*}[lmap row [lrange $table [dict get $entry knee index] end] {lindex $row 1}]]
+    lappend lines [format "| `%s` | %.3f | %.2f | %+.2f | %.3f | %.2f |" $corner [lindex $table 0 4] [lindex $table end 1] \
+        [expr {[lindex $table end 1] - [lindex [dict get $entry specified] 1]}] [lindex $table end 4] \
+        [expr {$most - [dict get $entry optimum loss]}]]
+}
 set falling {}
 foreach corner $corners {
     set entry [dict get $data $corner]

@@ -56,6 +56,8 @@ So each mismatch sample is simulated once for both the specification's rows and 
 
 `benches/compression.sp` drives the block with one RF tone at 410 MHz and the same LO, and steps the tone's available power from -30 dBm to +6 dBm in 38 steps inside one ngspice run (`alterparam` and `reset`): coarse at first, 0.25 dB apart from -9 to -1.5 dBm, where the loss rises through 1 dB at all eight corners, and coarse again above. Each step starts afresh and writes its own coherent record, so each settles as the conversion testbench's record does. `benches/lib/compression.tcl` reads the steps from the deck, takes each record's available power and 10 MHz power as the conversion script does, stops on an unsettled step, a missing record or a power more than 0.05 dB off its step, and prints `p1db_dbm`: the available power at which the loss first rises 1 dB above its value at -30 dBm, on the line between the two steps that bracket it. A sweep that never rises by 1 dB prints nothing and fails the row.
 
+`benches/losweep.sp` is the conversion testbench with the available LO power of both sources together stepped from -30 dBm to +6 dBm in 1 dB steps in the same way. `benches/lib/losweep.tcl` reads each step's loss, the duty of each gate and the supply current, and finds the step of least loss with the span over which the loss stays within 1 dB of it, and the knee: the lowest step of the run of steps that holds 0 dBm and in which both gates pulse with a duty of 0.15 or more. No row reads it; `make losweep` runs it.
+
 `benches/lodrive.sp` holds the same block and LO with RF through 50 ohm to ground and no tones. No row reads it, and it stays for studies of the drive alone (`signoff sim signoff/shm2x.toml lodrive`).
 
 ## Figures
@@ -107,6 +109,35 @@ The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-para
 
 The sweep is the dearest bench of the sign-off. In `.ci/run` on a clean clone of main at commit b99236d, held to two cores, each of the eight compression runs took 302 to 371 s, the mixer's specification check 2658 s and the whole CI run 47 min 31 s, which leaves 12 of the 60 minutes that CI may take for the layout and its extraction.
 
+## LO drive
+
+![Conversion loss, duty of each gate and supply current against LO power at the eight corners, drawn by make losweep (tclsh analysis/losweep_study.tcl) at commit 70b4f16](results/losweep.png)
+
+*Conversion loss, the duty of gate A (dots) and gate B (rings), and the supply current against the available LO power of both sources together, at the eight corners of the configuration. The picture is drawn by `make losweep` (`tclsh analysis/losweep_study.tcl`) at commit 70b4f16, whose report, [LO drive sweep of the mixer](results/losweep.md), gives the figures below.*
+
+All figures in this section are from that run, on the schematic with no mismatch.
+
+| Corner | Knee (dBm) | Margin of 0 dBm (dB) | Least loss (dB) at (dBm) | Loss at 0 dBm (dB) | Supply at 0 dBm (mA) | Supply at least loss (mA) |
+|---|---|---|---|---|---|---|
+| tt | -20 | 20 | 10.32 at -21 | 10.99 | 0.559 | 0.773 |
+| ss_1v10 | -16 | 16 | 10.50 at -16 | 11.24 | 0.448 | 0.487 |
+| ss_1v32 | -22 | 22 | 10.43 at -22 | 11.43 | 0.756 | 1.300 |
+| ff_1v10 | -16 | 16 | 10.19 at -17 | 10.66 | 0.461 | 0.423 |
+| ff_1v32 | -26 | 26 | 10.24 at -27 | 10.96 | 0.746 | 1.383 |
+| ss_cold_1v10 | -1 | 1 | 10.10 at -3 | 10.16 | 0.379 | 0.345 |
+| ff_hot_1v32 | -25 | 25 | 10.46 at -25 | 11.98 | 1.415 | 2.908 |
+| ff_hot_1v10 | -24 | 24 | 10.54 at -24 | 12.20 | 0.705 | 1.296 |
+
+The buffer squares the LO, so once the gates pulse the loss moves little with the LO: from the knee up to +6 dBm it stays within 1 dB of its least at tt, ss_1v10, ff_1v10 and ss_cold_1v10, and rises by at most about 1.7 dB at the others. The least is not on a plateau above the knee. It lies at the knee or a step below it at every corner, where the pulses are narrowest, and at four corners its duty is under 0.15. This agrees with the conductance study, which finds narrow pulses best. The supply current does not rise with the LO as it would in a pumped diode mixer: at six corners it is lower at 0 dBm than at the step of least loss. The squarers sit near their trip points and draw crowbar current, which a larger LO cuts by swinging them through faster.
+
+At the five corners of the specification the knee lies 16 to 26 dB under the specified 0 dBm. At the crossing `ss_cold_1v10` it lies at -1 dBm, 1 dB under, because the squarers' pfets are starved at -40 C and 1.1 V (*Design review*, cases E2 and W1). At both fast and hot crossings the duty at 0 dBm is over 0.25, as the drive rows already show; it lies inside the window from -25 to -19 dBm at `ff_hot_1v32` and from -24 to -18 dBm at `ff_hot_1v10`. The drive testbench, run at `ss_cold_1v10` at -2 and -1 dBm, reads the same duties as the sweep to three decimals (0.145 under the window and 0.151 inside it).
+
+A user of the block at the five corners needs an LO of -13 dBm or more to keep 3 dB above the highest knee there (-16 dBm); at `ss_cold_1v10` it needs +2 dBm. Driving harder than 0 dBm buys little: the loss at +6 dBm is within 0.3 dB of that at 0 dBm at every corner except `ff_hot_1v10`, where it is 0.09 dB lower, and the current falls.
+
+With the ideal drive of the conductance analysis at ss_1v10, the block's own edges (164 ps rising, 100 ps falling from 10 to 90 %) and its supply, the search of `make losweep` finds its least loss, 10.15 dB, at duty 0.125, a swing of 1.1 V and a mean gate voltage of 0.4 V. The duty and the mean lie inside the ranges searched. The swing lies at its bound, the supply, so the search does not show what a larger swing would give; a gate swing beyond the supply would need more than the buffer's rail. The block's gate swings 1.063 V about 0.480 V with a duty of 0.224, which the analysis reads at 11.37 dB. The block thus gives away about 1.2 dB against the ideal drive (1.22 dB in the analysis, 1.20 dB in the kit's devices driven by ideal pulses). Holding the duty to the window of the drive rows accounts for 0.08 dB of it; the rest is where the block's duty and mean sit inside the window. In current, the block draws 0.448 mA at 0 dBm against 0.487 mA at -16 dBm, where its loss is least and 0.74 dB lower.
+
+The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-parallel Schottky diode pairs in 0.13 um SiGe BiCMOS* finds its optimum LO power at about 10 dBm in simulation, and was measured at 7 dBm because of its source (Section 4, Figure 6). The copy of the paper that the project holds gives the figure's caption and the optimum in its text but not the curve, so the shapes are compared only as that text allows. In both mixers too weak an LO leaves the loss high, and both have an LO power of least loss. They differ above it. The diode pair is pumped by the LO itself, so its conductance waveform, and with it the loss, keeps changing with the LO power on both sides of the optimum. Our switches are driven by a squaring buffer whose output swings from rail to rail once it switches, so above the knee the gates barely change and the loss stays nearly flat, while the least lies at the knee, where the pulses are narrowest. Our block needs about 30 dB less LO power than the paper's, because the LO drives only the inputs of the squarers and the buffer's supply drives the switches.
+
 ## Studies
 
 `make analysis` runs the conversion testbench at tt with no mismatch, reads the drive that the gates see, and predicts the loss with the conductance analysis, once from a trapezoid of that duty, swing, bias and edges and once from the recorded gate waveforms. Its report, *The block's conversion loss against the conductance analysis*, gives both against the block's loss and the 1.5 dB agreement asked of the analysis.
@@ -117,8 +148,8 @@ The spread of the 1x rejection over mismatch, and how well the gates' timing exp
 
 The specification's ranges allow more crossings than the three of the configuration (for example ss at 85 C with low passives, or ff at -40 C with high passives). None of them is a corner of the configuration or has any other run in the project, and the crossing runs stand open in `signoff/pending` (`brief:study:crossings`).
 
-With the LO off, the squarers sit at their trip points and draw their full crowbar current. No row of the specification holds the block with its LO off, and no run of the project measures that current, so a user of the block should gate its supply or its LO path when the mixer is not in use. The project has no run of the block at any LO power other than 0 dBm, and that is left to the LO drive sweep.
+With the LO off, the squarers sit at their trip points and draw their full crowbar current. No row of the specification holds the block with its LO off, and no run of the project holds it with the LO off. The LO drive sweep's lowest step, -30 dBm, where no corner pulses, reads 0.061 mA at `ss_cold_1v10` up to 2.775 mA at `ff_hot_1v32`, over the 1.5 mA of the row `idd` (which holds at 0 dBm), and 1.231 mA at ff_1v32, the highest of the five corners. So a user of the block should gate its supply or its LO path when the mixer is not in use.
 
 ## Open items
 
-The LO drive sweep and the idler testbench are not built yet. The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. Every row of the block stands in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout. The drive misses at the crossings stand there with them.
+The idler testbench is not built yet. The knee of the buffer lies 1 dB under the specified LO at `ss_cold_1v10` (*Design review*, case W1). The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. Every row of the block stands in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout. The drive misses at the crossings stand there with them.
