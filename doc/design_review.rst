@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, and M1 to M4 by building the compression testbench.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, and W1 to W3 by running the LO drive sweep.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - Inverter chains drive each gate with a 50 % square wave, so one switch is always on, the conductance has almost no 2fLO term and the loss is far over its limit.
      - high
      - The LO buffer makes one narrow pulse per LO period in each of two mirror-image paths, half a period apart and not overlapping. The LO input is differential.
-     - ``make analysis`` sweeps ideal pulses up to 50 % duty (*Conductance analysis against ngspice*). ``drive_duty_a``, ``drive_duty_b``, ``drive_overlap`` and ``cl_ssb`` in ``signoff run signoff/shm2x.toml``.
+     - ``make analysis`` sweeps ideal pulses up to 50 % duty (*Conductance analysis against ngspice*). ``make losweep`` at commit 6c19e69 (*LO drive sweep of the mixer*) searches the ideal pulse's duty, swing and mean at ss_1v10 with the block's edges, and finds its least at duty 0.125. ``drive_duty_a``, ``drive_duty_b``, ``drive_overlap`` and ``cl_ssb`` in ``signoff run signoff/shm2x.toml``.
    * - R2
      - At ss_1v10 a pair of 30 um switches stays over the loss limit even with ideal pulses, because its on-resistance is hundreds of ohms against the 50 ohm source.
      - high
      - The block uses ``cuapair_swpair_w120``, 16 fingers of 7.5/0.15 um a switch. The conductance study finds that more width buys little loss at ss_1v10.
-     - ``signoff sim signoff/primitives.toml swpair -j 1`` at commit b054121 reads 18.82 ohm a switch at ss_1v10. ``cl_ssb`` in ``signoff run signoff/shm2x.toml``. The LO drive sweep is open (``brief:study:lo_sweep``).
+     - ``signoff sim signoff/primitives.toml swpair -j 1`` at commit b054121 reads 18.82 ohm a switch at ss_1v10. ``cl_ssb`` in ``signoff run signoff/shm2x.toml``. ``make losweep`` at commit 6c19e69: with 120 um a switch the ideal drive's least at ss_1v10 is 10.15 dB in the analysis and 10.08 dB in the kit's devices, and the block reads 10.50 dB there at its least (-16 dBm of LO) and 11.24 dB at 0 dBm.
    * - R3
      - ``linearize`` keeps both ends of the record, so a stop time a whole number of steps after the start gives one point more than a power of two. ngspice's ``fft`` pads it and applies a Hann window, and the 10 MHz product leaks into the 15 MHz bin.
      - high
@@ -167,18 +167,18 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
    * - E1
      - The squarers load the phase networks, so the lag difference at their inputs is well under its unloaded value, and by arithmetic a weak LO takes the duty under the window at 1.32 V.
      - high
-     - The Q network (2.80 kohm) centres the loaded duty. No run of the project drives a weak LO (``brief:study:lo_sweep``).
-     - ``drive_duty_a`` and ``drive_duty_b`` at every corner.
+     - The Q network (2.80 kohm) centres the loaded duty. Confirmed by the LO drive sweep: at 1.32 V the duty falls under 0.15 below -22 dBm at ss_1v32 and below -26 dBm at ff_1v32, 22 and 26 dB under the specified drive.
+     - ``drive_duty_a`` and ``drive_duty_b`` at every corner. ``make losweep`` at commit 6c19e69 (*LO drive sweep of the mixer*).
    * - E2
      - At ss, -40 C and 1.1 V the squarer pfets are starved, and by arithmetic the pulses narrow with a large skew sigma.
      - high
-     - Confirmed in part. At ``ss_cold_1v10`` the duty stays in the window but both sigmas miss, and the misses stand in ``signoff/pending``.
-     - ``drive_skew`` and ``drive_width`` at ``ss_cold_1v10``.
+     - Confirmed in part. At ``ss_cold_1v10`` the duty stays in the window but both sigmas miss, and the misses stand in ``signoff/pending``. The LO drive sweep puts the knee there at -1 dBm (W1).
+     - ``drive_skew`` and ``drive_width`` at ``ss_cold_1v10``. ``make losweep`` at commit 6c19e69.
    * - E3
      - The squarers idle at their trip points, so with no LO the current can pass its limit.
      - medium
      - No fix, because the specification holds the current at 0 dBm of LO. The datasheet tells the user to gate the block when the LO is off.
-     - None. The runs without LO were single runs that the project does not hold.
+     - No run holds the LO off. ``make losweep`` at commit 6c19e69 reads 0.061 to 2.775 mA at -30 dBm of LO, where no corner pulses, over the limit at ``ff_hot_1v32``.
    * - E4
      - The testbench gave the squarers' self-bias a time constant shorter than its RC at the high-resistance corner.
      - low
@@ -329,3 +329,18 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - low
      - The search checks the order of every step before it looks for the crossing.
      - ``compression-out-of-order-late`` in ``make test``.
+   * - W1
+     - At ``ss_cold_1v10`` the buffer makes pulses of 0.15 duty or more only from -1 dBm of LO up, so the specified 0 dBm lies 1 dB above the knee, under the 3 dB asked of the LO drive sweep. At the five corners the margin is 16 to 26 dB.
+     - medium
+     - No fix in this change, so the case is listed here. The squarers are self-biased inverters whose pfets are starved at -40 C and 1.1 V (E2): at -30 dBm the block draws 0.061 mA there, against 0.243 to 1.231 mA at the five corners. Giving them more current moves every drive row and the supply row at all corners, where the supply at ``ff_hot_1v32`` is already 1.415 mA of 1.5 mA, so it is a redesign of the squarers of its own. At ``ss_cold_1v10`` a user needs +2 dBm of LO for 3 dB of margin.
+     - ``make losweep`` at commit 6c19e69 (*LO drive sweep of the mixer*), with the knee read again by the drive testbench at -2 and -1 dBm. ``losweep-knee-*`` in ``make test``.
+   * - W2
+     - The least loss lies at the knee or one or two steps below it, where the pulses are narrowest, not on a plateau above it. The drive rows' duty window and the block's place in it leave the loss at 0 dBm 0.47 to 1.00 dB above the least over LO power at the five corners, and 0.06 to 1.66 dB over all eight.
+     - low
+     - No fix. At ss_1v10 the search of the ideal drive finds that holding the duty to the window costs 0.08 dB, and the block gives away 1.2 dB in all; its duty of 0.224 and mean of 0.480 V sit away from the best in the window (duty 0.15, mean 0.3 V). Moving them means retuning the phase networks and the replica, left to the re-tuned block.
+     - ``make losweep`` at commit 6c19e69. ``losweep-least-*`` and ``optimum-*`` in ``make test``.
+   * - W3
+     - The supply current falls as the LO grows at most corners, so a weak LO draws more than the specified one: 2.908 mA at ``ff_hot_1v32`` at -25 dBm against 1.415 mA at 0 dBm.
+     - low
+     - No fix, because the row ``idd`` holds the current at the specified 0 dBm, where it is met. The datasheet gives the current against LO power.
+     - ``make losweep`` at commit 6c19e69.

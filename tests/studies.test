@@ -100,7 +100,7 @@ proc study_copy {name} {
     set copy $::scratch/studies/$name
     file delete -force $copy
     file mkdir $copy/benches $copy/doc $copy/cells $copy/signoff $copy/blocks
-    foreach path {analysis lib params benches/lib benches/compression.sp doc/results cells/params.tcl blocks/shm2x
+    foreach path {analysis lib params benches/lib benches/compression.sp benches/losweep.sp benches/lodrive.sp doc/results cells/params.tcl blocks/shm2x
             signoff/shm2x.toml signoff/shm2x.limits.toml} {
         file copy $path $copy/$path
     }
@@ -183,6 +183,10 @@ foreach {name script arguments present missing} {
     compression-ngspice analysis/compression_study.tcl {} {signoff gnuplot git} ngspice
     compression-gnuplot analysis/compression_study.tcl {} {signoff ngspice git} gnuplot
     compression-git analysis/compression_study.tcl {} {signoff ngspice gnuplot} git
+    losweep-signoff analysis/losweep_study.tcl {} {ngspice gnuplot git} signoff
+    losweep-ngspice analysis/losweep_study.tcl {} {signoff gnuplot git} ngspice
+    losweep-gnuplot analysis/losweep_study.tcl {} {signoff ngspice git} gnuplot
+    losweep-git analysis/losweep_study.tcl {} {signoff ngspice gnuplot} git
 } {
     set study [lindex [split [file rootname [file tail $script]] _] 0]
     named_test studies-$name-missing "[string trim "[file tail $script] $arguments"] without $missing stops at its start, writing nothing" -body {
@@ -293,6 +297,12 @@ foreach {name script folder files description message} {
     compression-no-point analysis/compression_study.tcl build/compression/sim {spec/compression/tt/post.log}
         "a run whose log has no point"
         "build/compression/sim/spec/compression/tt/post.log has no p1db_dbm"
+    losweep-nothing analysis/losweep_study.tcl build/losweep/sim {}
+        "a signoff that writes no folder"
+        "build/losweep/sim holds no run tt"
+    losweep-no-figures analysis/losweep_study.tcl build/losweep/sim {spec/losweep/tt/post.log}
+        "a run whose log has none of the sweep's figures"
+        "build/losweep/sim/spec/losweep/tt/post.log has no optimum_dbm"
 } {
     named_test studies-$name "[file tail $script] stops at $description, with an earlier run's folder left in place" -body {
         set copy [study_copy $name]

@@ -58,29 +58,36 @@ proc compression::point {path limit} {
     return [list [dbm $rf] $loss]
 }
 
-# One row a step, from the records compression1.txt onwards of a run folder. A record missing,
-# one more than the steps, or a power off its step stops the table.
-proc compression::table {folder steps limit} {
+# One row a step, from the records PREFIX1.txt onwards of a run folder, each read by the command
+# prefix point with the settling limit; a row's first value is the power read, which must lie
+# within tolerance_db of its step. A record missing, one more than the steps, or a power off its
+# step stops the table. What names the power in the message.
+proc compression::records {folder prefix steps point limit what} {
     variable tolerance_db
     set table {}
     set k 0
     foreach step $steps {
         incr k
-        set path [file join $folder compression$k.txt]
+        set path [file join $folder $prefix$k.txt]
         if {![file isfile $path]} {
             error "no record $path of step $k at $step dBm"
         }
-        lassign [point $path $limit] power loss
+        set row [{*}$point $path $limit]
+        set power [lindex $row 0]
         if {abs($power - $step) > $tolerance_db} {
-            error [format "step %d reads %.3f dBm available, not the %g dBm that it asks for" $k $power $step]
+            error [format "step %d reads %.3f dBm %s, not the %g dBm that it asks for" $k $power $what $step]
         }
-        lappend table [list $power $loss]
+        lappend table $row
     }
-    set extra [file join $folder compression[incr k].txt]
+    set extra [file join $folder $prefix[incr k].txt]
     if {[file exists $extra]} {
         error "$extra is a record past the [llength $steps] steps of the deck"
     }
     return $table
+}
+
+proc compression::table {folder steps limit} {
+    return [records $folder compression $steps compression::point $limit available]
 }
 
 # The available power at which the loss first rises through its value at the reference step plus
@@ -185,5 +192,5 @@ proc compression::measure {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    drive::run_folder compression compression::measure
+    drive::run_script compression compression::measure {} folder
 }

@@ -243,18 +243,22 @@ proc drive::lines {figures} {
     return $result
 }
 
-# command line
-proc drive::run_script {name measure {after ""}} {
+# Command line of a script that reads one record (kind file, SIGNOFF_DIR/NAME.txt by default) or
+# a whole run folder (kind folder, SIGNOFF_DIR by default), as the sweeps' scripts do
+proc drive::run_script {name measure {after ""} {kind file}} {
     global argv env
     if {[catch {
+        if {$kind ni {file folder}} {
+            error "the input of $name is a file or a folder, not '$kind'"
+        }
         if {[llength $argv] > 1} {
-            error "usage: tclsh benches/lib/$name.tcl ?FILE?"
+            error "usage: tclsh benches/lib/$name.tcl ?[string toupper $kind]?"
         } elseif {[llength $argv] == 1} {
             set path [lindex $argv 0]
         } elseif {[info exists env(SIGNOFF_DIR)]} {
-            set path [file join $env(SIGNOFF_DIR) $name.txt]
+            set path [expr {$kind eq "file" ? [file join $env(SIGNOFF_DIR) $name.txt] : $env(SIGNOFF_DIR)}]
         } else {
-            error "no record given and SIGNOFF_DIR is not set"
+            error "no [expr {$kind eq "file" ? "record" : "run folder"}] given and SIGNOFF_DIR is not set"
         }
         set lines [drive::lines [{*}$measure $path]]
     } message]} {
@@ -265,27 +269,6 @@ proc drive::run_script {name measure {after ""}} {
     if {$after ne ""} {
         uplevel #0 $after
     }
-}
-
-# command line of a script that reads a whole run folder, as the sweeps' scripts do
-proc drive::run_folder {name measure} {
-    global argv env
-    if {[catch {
-        if {[llength $argv] > 1} {
-            error "usage: tclsh benches/lib/$name.tcl ?FOLDER?"
-        } elseif {[llength $argv] == 1} {
-            set folder [lindex $argv 0]
-        } elseif {[info exists env(SIGNOFF_DIR)]} {
-            set folder $env(SIGNOFF_DIR)
-        } else {
-            error "no run folder given and SIGNOFF_DIR is not set"
-        }
-        set lines [drive::lines [{*}$measure $folder]]
-    } message]} {
-        puts stderr "$name: $message"
-        exit 1
-    }
-    puts [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -3,14 +3,13 @@
 
 source [file join [file dirname [file normalize [info script]]] compression.tcl]
 
-# The specified drive and the 1 dB span around the least loss are the issue's; the tolerance
-# bounds how far a record's available LO power may lie from the power that its step asks for.
-# The deck's path is taken from the project's root, where the sign-off starts the post script.
+# The specified drive and the 1 dB span around the least loss are the issue's. A record's
+# available LO power must lie within compression::tolerance_db of its step's. The deck's path
+# is taken from the project's root, where the sign-off starts the post script.
 namespace eval losweep {
     variable deck benches/losweep.sp
     variable specified_dbm 0.0
     variable within_db 1.0
-    variable tolerance_db 0.05
 }
 
 # least and greatest duty of the drive_duty rows, which must agree for the two gates
@@ -75,30 +74,10 @@ proc losweep::point {path limit} {
         [expr {1e3 * $idd}]]
 }
 
-# One row a step, from the records losweep1.txt onwards of a run folder. A record missing, one
-# more than the steps, or a power off its step stops the table.
+# One row a step, from the records losweep1.txt onwards of a run folder, as compression::records
+# reads them
 proc losweep::table {folder steps limit} {
-    variable tolerance_db
-    set table {}
-    set k 0
-    foreach step $steps {
-        incr k
-        set path [file join $folder losweep$k.txt]
-        if {![file isfile $path]} {
-            error "no record $path of step $k at $step dBm"
-        }
-        set row [point $path $limit]
-        set power [lindex $row 0]
-        if {abs($power - $step) > $tolerance_db} {
-            error [format "step %d reads %.3f dBm of LO available, not the %g dBm that it asks for" $k $power $step]
-        }
-        lappend table $row
-    }
-    set extra [file join $folder losweep[incr k].txt]
-    if {[file exists $extra]} {
-        error "$extra is a record past the [llength $steps] steps of the deck"
-    }
-    return $table
+    return [compression::records $folder losweep $steps losweep::point $limit "of LO available"]
 }
 
 proc losweep::finite {value} {
@@ -192,10 +171,9 @@ proc losweep::place {row window} {
 
 # index of the step at a power, which must be one of the sweep's
 proc losweep::at {table power} {
-    variable tolerance_db
     set k 0
     foreach row $table {
-        if {abs([lindex $row 0] - $power) <= $tolerance_db} {
+        if {abs([lindex $row 0] - $power) <= $compression::tolerance_db} {
             return $k
         }
         incr k
@@ -252,5 +230,5 @@ proc losweep::measure {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    drive::run_folder losweep losweep::measure
+    drive::run_script losweep losweep::measure {} folder
 }

@@ -111,9 +111,9 @@ The sweep is the dearest bench of the sign-off. In `.ci/run` on a clean clone of
 
 ## LO drive
 
-![Conversion loss, duty of each gate and supply current against LO power at the eight corners, drawn by make losweep (tclsh analysis/losweep_study.tcl) at commit 70b4f16](results/losweep.png)
+![Conversion loss, duty of each gate and supply current against LO power at the eight corners, drawn by make losweep (tclsh analysis/losweep_study.tcl) at commit 6c19e69](results/losweep.png)
 
-*Conversion loss, the duty of gate A (dots) and gate B (rings), and the supply current against the available LO power of both sources together, at the eight corners of the configuration. The picture is drawn by `make losweep` (`tclsh analysis/losweep_study.tcl`) at commit 70b4f16, whose report, [LO drive sweep of the mixer](results/losweep.md), gives the figures below.*
+*Conversion loss, the duty of gate A (dots) and gate B (rings), and the supply current against the available LO power of both sources together, at the eight corners of the configuration. The picture is drawn by `make losweep` (`tclsh analysis/losweep_study.tcl`) at commit 6c19e69, whose report, [LO drive sweep of the mixer](results/losweep.md), gives the figures below.*
 
 All figures in this section are from that run, on the schematic with no mismatch.
 
@@ -128,15 +128,15 @@ All figures in this section are from that run, on the schematic with no mismatch
 | ff_hot_1v32 | -25 | 25 | 10.46 at -25 | 11.98 | 1.415 | 2.908 |
 | ff_hot_1v10 | -24 | 24 | 10.54 at -24 | 12.20 | 0.705 | 1.296 |
 
-The buffer squares the LO, so once the gates pulse the loss moves little with the LO: from the knee up to +6 dBm it stays within 1 dB of its least at tt, ss_1v10, ff_1v10 and ss_cold_1v10, and rises by at most about 1.7 dB at the others. The least is not on a plateau above the knee. It lies at the knee or a step below it at every corner, where the pulses are narrowest, and at four corners its duty is under 0.15. This agrees with the conductance study, which finds narrow pulses best. The supply current does not rise with the LO as it would in a pumped diode mixer: at six corners it is lower at 0 dBm than at the step of least loss. The squarers sit near their trip points and draw crowbar current, which a larger LO cuts by swinging them through faster.
+The buffer squares the LO, so once the gates pulse the loss moves little with the LO: from the knee up to +6 dBm it stays within 1 dB of its least at tt, ss_1v10, ff_1v10 and ss_cold_1v10, and rises 1.12 to 1.80 dB above it at the others. The least is not on a plateau above the knee. It lies at the knee or one or two steps below it at every corner, where the pulses are narrowest, and at four corners its duty is under 0.15. This agrees with the conductance study, which finds narrow pulses best. The supply current does not rise with the LO as it would in a pumped diode mixer: at six corners it is lower at 0 dBm than at the step of least loss. The squarers sit near their trip points and draw crowbar current, which a larger LO cuts by swinging them through faster.
 
 At the five corners of the specification the knee lies 16 to 26 dB under the specified 0 dBm. At the crossing `ss_cold_1v10` it lies at -1 dBm, 1 dB under, because the squarers' pfets are starved at -40 C and 1.1 V (*Design review*, cases E2 and W1). At both fast and hot crossings the duty at 0 dBm is over 0.25, as the drive rows already show; it lies inside the window from -25 to -19 dBm at `ff_hot_1v32` and from -24 to -18 dBm at `ff_hot_1v10`. The drive testbench, run at `ss_cold_1v10` at -2 and -1 dBm, reads the same duties as the sweep to three decimals (0.145 under the window and 0.151 inside it).
 
-A user of the block at the five corners needs an LO of -13 dBm or more to keep 3 dB above the highest knee there (-16 dBm); at `ss_cold_1v10` it needs +2 dBm. Driving harder than 0 dBm buys little: the loss at +6 dBm is within 0.3 dB of that at 0 dBm at every corner except `ff_hot_1v10`, where it is 0.09 dB lower, and the current falls.
+A user of the block at the five corners needs an LO of -13 dBm or more to keep 3 dB above the highest knee there (-16 dBm); at `ss_cold_1v10` it needs +2 dBm. Driving harder than 0 dBm buys nothing: the loss at +6 dBm is 0.03 to 0.21 dB higher than at 0 dBm at every corner but `ff_hot_1v10`, where it is 0.09 dB lower, and the current moves by -0.45 to +0.05 mA.
 
 With the ideal drive of the conductance analysis at ss_1v10, the block's own edges (164 ps rising, 100 ps falling from 10 to 90 %) and its supply, the search of `make losweep` finds its least loss, 10.15 dB, at duty 0.125, a swing of 1.1 V and a mean gate voltage of 0.4 V. The duty and the mean lie inside the ranges searched. The swing lies at its bound, the supply, so the search does not show what a larger swing would give; a gate swing beyond the supply would need more than the buffer's rail. The block's gate swings 1.063 V about 0.480 V with a duty of 0.224, which the analysis reads at 11.37 dB. The block thus gives away about 1.2 dB against the ideal drive (1.22 dB in the analysis, 1.20 dB in the kit's devices driven by ideal pulses). Holding the duty to the window of the drive rows accounts for 0.08 dB of it; the rest is where the block's duty and mean sit inside the window. In current, the block draws 0.448 mA at 0 dBm against 0.487 mA at -16 dBm, where its loss is least and 0.74 dB lower.
 
-The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-parallel Schottky diode pairs in 0.13 um SiGe BiCMOS* finds its optimum LO power at about 10 dBm in simulation, and was measured at 7 dBm because of its source (Section 4, Figure 6). The copy of the paper that the project holds gives the figure's caption and the optimum in its text but not the curve, so the shapes are compared only as that text allows. In both mixers too weak an LO leaves the loss high, and both have an LO power of least loss. They differ above it. The diode pair is pumped by the LO itself, so its conductance waveform, and with it the loss, keeps changing with the LO power on both sides of the optimum. Our switches are driven by a squaring buffer whose output swings from rail to rail once it switches, so above the knee the gates barely change and the loss stays nearly flat, while the least lies at the knee, where the pulses are narrowest. Our block needs about 30 dB less LO power than the paper's, because the LO drives only the inputs of the squarers and the buffer's supply drives the switches.
+The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-parallel Schottky diode pairs in 0.13 um SiGe BiCMOS* finds its optimum LO power at about 10 dBm in simulation, and was measured at 7 dBm because of its source (Section 4, Figure 6). The copy of the paper that the project holds gives the figure's caption and the optimum in its text but not the curve, so the shapes are compared only as that text allows. In both mixers too weak an LO leaves the loss high, and both have an LO power of least loss. They differ above it. The diode pair is pumped by the LO itself, so its conductance waveform, and with it the loss, keeps changing with the LO power on both sides of the optimum. Our switches are driven by a squaring buffer whose output swings from rail to rail once it switches, so above the knee the gates barely change and the loss stays nearly flat, while the least lies at the knee, where the pulses are narrowest. At the five corners our loss is least at -27 to -16 dBm of LO, 26 to 37 dB under the paper's simulated optimum, because the LO drives only the inputs of the squarers and the buffer's supply drives the switches, where the paper's diodes are pumped by the LO alone.
 
 ## Studies
 
