@@ -90,27 +90,27 @@ proc compression::table {folder steps limit} {
     return [records $folder compression $steps compression::point $limit available]
 }
 
-# The available power at which the loss first rises through its value at the reference step plus
-# rise_db, linear between the two steps that bracket it. The first step must be the reference,
-# and each step's power above the one before.
-proc compression::p1db {table} {
-    variable reference_dbm
-    variable rise_db
-    variable tolerance_db
+proc compression::finite {value} {
+    return [expr {![catch {expr {abs($value) < 1e300}} finite] && $finite}]
+}
+
+# A sweep's table: two steps or more, each row of size values of which those at the indices
+# numbers are finite, and each step's power, its first value, above the one before. What names
+# the values of a row in the message.
+proc compression::check {table size what numbers} {
     if {[llength $table] < 2} {
         error "the sweep has [llength $table] steps, fewer than two"
     }
-    # every step, also those past the point, before the search
     set k 0
     set before ""
     foreach row $table {
         incr k
-        if {[llength $row] != 2} {
-            error "step $k is '$row', not a power and a loss"
+        if {[llength $row] != $size} {
+            error "step $k is '$row', not $what"
         }
-        foreach value $row {
-            if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-                error "step $k is '$row', not a power and a loss"
+        foreach index $numbers {
+            if {![finite [lindex $row $index]]} {
+                error "step $k is '$row', not $what"
             }
         }
         set power [lindex $row 0]
@@ -119,6 +119,17 @@ proc compression::p1db {table} {
         }
         set before $power
     }
+}
+
+# The available power at which the loss first rises through its value at the reference step plus
+# rise_db, linear between the two steps that bracket it. The first step must be the reference,
+# and each step's power above the one before.
+proc compression::p1db {table} {
+    variable reference_dbm
+    variable rise_db
+    variable tolerance_db
+    # every step, also those past the point, before the search
+    check $table 2 "a power and a loss" {0 1}
     lassign [lindex $table 0] first reference
     if {abs($first - $reference_dbm) > $tolerance_db} {
         error [format "the sweep starts at %g dBm, not at the reference step of %g dBm" $first $reference_dbm]

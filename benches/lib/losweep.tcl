@@ -80,38 +80,18 @@ proc losweep::table {folder steps limit} {
     return [compression::records $folder losweep $steps losweep::point $limit "of LO available"]
 }
 
-proc losweep::finite {value} {
-    return [expr {![catch {expr {abs($value) < 1e300}} finite] && $finite}]
-}
-
 # Every row holds a power, a loss, two duties (a number or "none") and a current, each power
 # above the one before.
 proc losweep::check {table} {
-    if {[llength $table] < 2} {
-        error "the sweep has [llength $table] steps, fewer than two"
-    }
+    compression::check $table 5 "a power, a loss, two duties and a current" {0 1 4}
     set k 0
-    set before ""
     foreach row $table {
         incr k
-        if {[llength $row] != 5} {
-            error "step $k is '$row', not a power, a loss, two duties and a current"
-        }
-        lassign $row power loss duty_a duty_b current
-        foreach value [list $power $loss $current] {
-            if {![finite $value]} {
-                error "step $k is '$row', not a power, a loss, two duties and a current"
-            }
-        }
-        foreach value [list $duty_a $duty_b] {
-            if {$value ne "none" && (![finite $value] || $value <= 0.0 || $value >= 1.0)} {
+        foreach value [lrange $row 2 3] {
+            if {$value ne "none" && (![compression::finite $value] || $value <= 0.0 || $value >= 1.0)} {
                 error "step $k has a duty '$value', neither a fraction of the period nor none"
             }
         }
-        if {$before ne "" && $power <= $before} {
-            error [format "step %d at %g dBm is not above the step before it at %g dBm" $k $power $before]
-        }
-        set before $power
     }
 }
 
