@@ -256,7 +256,10 @@ proc drive::run_script {name measure {after ""} {kind file}} {
         } elseif {[llength $argv] == 1} {
             set path [lindex $argv 0]
         } elseif {[info exists env(SIGNOFF_DIR)]} {
-            set path [expr {$kind eq "file" ? [file join $env(SIGNOFF_DIR) $name.txt] : $env(SIGNOFF_DIR)}]
+            set path $env(SIGNOFF_DIR)
+            if {$kind eq "file"} {
+                set path [file join $path $name.txt]
+            }
         } else {
             error "no [expr {$kind eq "file" ? "record" : "run folder"}] given and SIGNOFF_DIR is not set"
         }
