@@ -27,7 +27,7 @@ override EVERY_CONFIG := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIGS := $(EVERY_CONFIG)
 SIGNOFFS := $(EVERY_CONFIG:signoff/%.toml=signoff-%)
 
-.PHONY: all cells views check listed configs test signoff $(SIGNOFFS) pictures analysis rejection compression losweep clean
+.PHONY: all cells views check listed configs test signoff $(SIGNOFFS) pictures analysis rejection compression losweep idler clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -139,5 +139,11 @@ compression: cells
 # doc/results and not run in CI. It runs in build/losweep.
 losweep: cells
 	tclsh analysis/losweep_study.tcl
+
+# The idler testbench at tt, each case's loss and the currents at the RF port, and the same
+# terminations in the conductance analysis, written to doc/results and not run in CI. It runs in
+# build/idler.
+idler: cells
+	tclsh analysis/idler_study.tcl
 
 endif

@@ -182,8 +182,10 @@ proc conductance::load {f sideband hold} {
     return [cdiv {1.0 0.0} [list [expr {1.0 / $load_ohm}] [expr {2.0 * $pi * $f * $hold}]]]
 }
 
-# The loss is "inf" when the pair's conductance does not vary.
-proc conductance::loss {terms f_if order {hold ""}} {
+# The loss is "inf" when the pair's conductance does not vary. A source, when given, is a command
+# prefix called with a sideband's index and frequency that returns the RF source's impedance there
+# as {re im}; without it the source is source_ohm at every sideband.
+proc conductance::loss {terms f_if order {hold ""} {source ""}} {
     variable f_lo
     variable source_ohm
     variable load_ohm
@@ -211,7 +213,12 @@ proc conductance::loss {terms f_if order {hold ""}} {
             set m [expr {$col - $n}]
             set f [expr {$f_if + $m * $f_lo}]
             lassign [load $f $m $hold] zr zi
-            set z [list [expr {$source_ohm + $zr}] $zi]
+            if {$source eq ""} {
+                set z [list [expr {$source_ohm + $zr}] $zi]
+            } else {
+                lassign [{*}$source $m $f] sr si
+                set z [list [expr {$sr + $zr}] [expr {$si + $zi}]]
+            }
             set entry [cmul [dict get $terms [expr {$row - $col}]] $z]
             if {$row == $col} { lset entry 0 [expr {[lindex $entry 0] + 1.0}] }
             lappend line $entry

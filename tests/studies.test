@@ -100,7 +100,7 @@ proc study_copy {name} {
     set copy $::scratch/studies/$name
     file delete -force $copy
     file mkdir $copy/benches $copy/doc $copy/cells $copy/signoff $copy/blocks
-    foreach path {analysis lib params benches/lib benches/compression.sp benches/losweep.sp benches/lodrive.sp doc/results cells/params.tcl blocks/shm2x
+    foreach path {analysis lib params benches/lib benches/compression.sp benches/losweep.sp benches/lodrive.sp benches/idler.sp doc/results cells/params.tcl blocks/shm2x
             signoff/shm2x.toml signoff/shm2x.limits.toml} {
         file copy $path $copy/$path
     }
@@ -187,6 +187,9 @@ foreach {name script arguments present missing} {
     losweep-ngspice analysis/losweep_study.tcl {} {signoff gnuplot git} ngspice
     losweep-gnuplot analysis/losweep_study.tcl {} {signoff ngspice git} gnuplot
     losweep-git analysis/losweep_study.tcl {} {signoff ngspice gnuplot} git
+    idler-signoff analysis/idler_study.tcl {} {ngspice git} signoff
+    idler-ngspice analysis/idler_study.tcl {} {signoff git} ngspice
+    idler-git analysis/idler_study.tcl {} {signoff ngspice} git
 } {
     set study [lindex [split [file rootname [file tail $script]] _] 0]
     named_test studies-$name-missing "[string trim "[file tail $script] $arguments"] without $missing stops at its start, writing nothing" -body {
@@ -303,6 +306,12 @@ foreach {name script folder files description message} {
     losweep-no-figures analysis/losweep_study.tcl build/losweep/sim {spec/losweep/tt/post.log}
         "a run whose log has none of the sweep's figures"
         "build/losweep/sim/spec/losweep/tt/post.log has no optimum_dbm"
+    idler-nothing analysis/idler_study.tcl build/idler/sim {}
+        "a signoff that writes no folder"
+        "build/idler/sim holds no run tt"
+    idler-no-figures analysis/idler_study.tcl build/idler/sim {spec/idler/tt/post.log}
+        "a run whose log has none of the bench's figures"
+        "build/idler/sim/spec/idler/tt/post.log has no dcl_pair_db"
 } {
     named_test studies-$name "[file tail $script] stops at $description, with an earlier run's folder left in place" -body {
         set copy [study_copy $name]
@@ -313,7 +322,7 @@ foreach {name script folder files description message} {
         set bin [sim_stand_in $::scratch/studies/$name-bin $files]
         set before [snapshot $copy/doc/results]
         lassign [run_study $copy $bin $script] status lines
-        set first [lsearch -inline -not -glob $lines "*: * corners of *"]
+        set first [lsearch -inline -not -glob $lines "*: * in build/*"]
         list $status $first [expr {[snapshot $copy/doc/results] eq $before}]
     } -result [list 1 $message 1]
 }
