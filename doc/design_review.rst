@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, and W1 to W3 by running the LO drive sweep.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, and I1 to I5 by building the idler testbench.
 
 .. list-table::
    :header-rows: 1
@@ -344,3 +344,28 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - low
      - No fix, because the row ``idd`` holds the current at the specified 0 dBm, where it is met. The datasheet gives the current against LO power.
      - ``make losweep`` at commit 6c19e69.
+   * - I1
+     - A first idler short, one LC branch whose reactance ran capacitive above 810 MHz, left the even sidebands there near a short (5 to 8 ohm at 1 to 1.2 GHz). The pair then read 0.67 dB more loss with it, and the conductance analysis moves the pair's loss by 0.58 dB when the even sidebands from \|n\| = 6 up are shorted, so the testbench, not the pair, would have failed the row.
+     - high
+     - The network has a pole at every sideband with n even up to \|n\| = 24 and a zero at every multiple of fLO, written by ``analysis/idler_network.tcl``. The deck's AC check holds the shorted port within 1 % of the open one at all 25 kept sidebands.
+     - ``idler-network-committed``, ``idler-ports-*`` and ``idler-analysis-pair`` in ``make test``. ``make idler`` at commit 4667c21.
+   * - I2
+     - At ngspice's own time step the trapezoidal rule moves the network's poles, so in the transient the port is no longer open at 410 MHz: the stand-in, which draws no RF current, read 0.06 dB between the idlers shorted and in 50 ohm.
+     - high
+     - The idler testbench's transient takes steps of 20 ps at most; the stand-in's change is then 0.002 dB, and the block's figures moved by under 0.002 dB.
+     - ``idler-standin`` in ``make test``, which holds both changes of the stand-in within 0.01 dB.
+   * - I3
+     - A short at 190 and 210 MHz that leaves fLO between them open needs a network whose modes decay in 200 to 360 ns, longer than any record start the testbenches can afford.
+     - medium
+     - The idlers either side of each multiple of fLO share one wide zero there, which shorts the LO's harmonics at the RF port too; in the pair those carry no current at odd harmonics. The slowest mode then decays in 58 ns, and the idler testbench starts its record at 400 ns.
+     - ``idler-halves`` and ``idler-start-*`` in ``make test``; the halves check in every run of the idler testbench.
+   * - I4
+     - The single switch degrades by 0.73 dB with its idlers in 50 ohm, under the 1 dB of the row ``idler_single``.
+     - medium
+     - No fix. The conductance analysis with every sideband terminated exactly reads 0.80 dB at the same drive, so the 1 dB lies beyond this switch and drive; the row stands in ``signoff/pending`` with its figure.
+     - ``idler_single`` in ``signoff run signoff/shm2x.toml``. ``make idler`` at commit 4667c21.
+   * - I5
+     - ``signoff sim`` stops with an error when a row that its bench feeds is missed, so a study could not read the run of the missed ``idler_single``.
+     - low
+     - ``make idler`` runs the bench from a copy of the configuration under ``build/idler`` without the idler rows, and checks the post script's figures against its own reading of the records.
+     - ``studies-idler-*`` in ``make test``. ``make idler`` at commit 4667c21.

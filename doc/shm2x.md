@@ -58,6 +58,8 @@ So each mismatch sample is simulated once for both the specification's rows and 
 
 `benches/losweep.sp` is the conversion testbench with the available LO power of both sources together stepped from -30 dBm to +6 dBm in 1 dB steps in the same way. `benches/lib/losweep.tcl` reads each step's loss, the duty of each gate and the supply current, and finds the step of least loss with the span over which the loss stays within 1 dB of it, and the knee: the lowest step of the run of steps that holds 0 dBm and in which both gates pulse with a duty of 0.15 or more. No row reads it; `make losweep` runs it.
 
+`benches/idler.sp` runs the block at tt with one 410 MHz tone four ways: the pair as built and a single switch, whose gate B the testbench holds at VSS through 1 milliohm on the block's own net `xdut.gb`, each with the RF port's idlers in 50 ohm (the source alone) and shorted by an ideal network of the testbench across the port. `benches/lib/idler.tcl` checks the two ports with the deck's AC analysis, checks each record, and prints `dcl_pair_db`, the magnitude of the pair's change of loss from the idlers shorted to the idlers in 50 ohm, and `dcl_single_db`, the single switch's rise. Section Idlers gives the network and the figures.
+
 `benches/lodrive.sp` holds the same block and LO with RF through 50 ohm to ground and no tones. No row reads it, and it stays for studies of the drive alone (`signoff sim signoff/shm2x.toml lodrive`).
 
 ## Figures
@@ -138,6 +140,25 @@ With the ideal drive of the conductance analysis at ss_1v10, the block's own edg
 
 The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-parallel Schottky diode pairs in 0.13 um SiGe BiCMOS* finds its optimum LO power at about 10 dBm in simulation, and was measured at 7 dBm because of its source (Section 4, Figure 6). The copy of the paper that the project holds gives the figure's caption and the optimum in its text but not the curve, so the shapes are compared only as that text allows. In both mixers too weak an LO leaves the loss high, and both have an LO power of least loss. They differ above it. The diode pair is pumped by the LO itself, so its conductance waveform, and with it the loss, keeps changing with the LO power on both sides of the optimum. Our switches are driven by a squaring buffer whose output swings from rail to rail once it switches, so above the knee the gates barely change and the loss stays nearly flat, while the least lies at the knee, where the pulses are narrowest. At the five corners our loss is least at -27 to -16 dBm of LO, 26 to 37 dB under the paper's simulated optimum, because the LO drives only the inputs of the squarers and the buffer's supply drives the switches, where the paper's diodes are pumped by the LO alone.
 
+## Idlers
+
+*Design of a 400 GHz Schottky Mixer for High-Performance Operation* by Siles, Grajal and Krozer finds that the conversion loss of its anti-parallel pair is unchanged when all idler impedances are 50 ohm instead of short circuits, while that of a single-diode mixer degrades (Section IV, Fig. 9). The paper names as idlers the even-order frequency components, whose currents cancel within the pair. In our pair the switches' conductance holds only even harmonics of fLO, so at the RF port the sidebands fIF + n fLO with n odd carry no current, and the gates' charge reaches the port only at even harmonics of fLO. The testbench therefore takes as idlers the sidebands with n odd (190, 210, 590, 610 MHz and on) and the multiples of fLO, and keeps the sidebands with n even (10, 390, 410, 790, 810 MHz and on) at 50 ohm in both cases.
+
+2fLO (400 MHz) lies only 10 MHz from the RF (410 MHz), and the idlers 190 and 210 MHz straddle fLO, so the short is a network of high Q. It is a series cap and a chain of 25 parallel tanks (`benches/lib/idler_trap.sp`, written by `tclsh analysis/idler_network.tcl`), one resonant at each sideband with n even up to |n| = 24, so the port is open there, exactly. Between two poles its reactance passes through zero once, and the tanks' caps are solved to put that zero at each multiple of fLO, with the reactance fIF either side under 0.8 ohm. Its slowest natural mode with the port decays with a time constant of 58 ns, so the idler testbench starts its record at 400 ns, not at the 200 ns of the other testbenches, and the post script checks that the 10 MHz product moves by under 0.05 dB between the record's halves. The deck checks the network with an AC analysis at every multiple of fIF up to 4.81 GHz: at the 25 kept sidebands the shorted port agrees with the open one within 1 %, and at the 48 idlers the open port is 50 ohm within 1 % and the shorted one under 1 ohm. The transient runs with a largest step of 20 ps, because at the default step the trapezoidal rule moves the network's poles enough to unbalance the port at 410 MHz (*Design review*, case I2).
+
+`make idler` (`tclsh analysis/idler_study.tcl`) at commit 4667c21 writes the report [Idler terminations of the mixer](results/idler.md), from which these figures come:
+
+| Case | Idlers shorted (dB) | Idlers in 50 ohm (dB) | Change (dB) | Row |
+|---|---|---|---|---|
+| pair | 11.110 | 10.991 | 0.12 | `idler_pair`, at most 0.5: met on the schematic |
+| single switch | 11.649 | 12.382 | +0.73 | `idler_single`, at least 1: not met |
+| pair, conductance analysis | 11.150 | 11.150 | +0.000 | |
+| switch A alone, conductance analysis | 11.730 | 12.530 | +0.801 | |
+
+The pair reproduces the paper: its loss moves by 0.12 dB, and the conductance analysis, which carries no charge and terminates each sideband exactly, reads no change at all. The single switch degrades as the paper says, by 0.73 dB, but not by the 1 dB of its row, which stands in `signoff/pending`. In the single switch the idler that carries the most current is 3fLO + fIF (610 MHz): with the idlers in 50 ohm the block drives 36.6 uA into the port there, 23.2 uA at fLO + fIF (210 MHz), 15.1 uA at 3fLO - fIF (590 MHz) and 5.0 uA at fLO - fIF (190 MHz), against 35.5 uA at the RF itself. By arithmetic on those currents the four idlers then take 25 ohm times the sum of their squares, 53 nW, as much as the 58 nW that reaches the IF (a loss of 12.38 dB from 1 uW). Shorting them returns that power to the mixing. The analysis, at the same drive with every sideband terminated exactly, gives 0.80 dB, so the 1 dB of the row lies beyond what this switch and drive give, and it is no shortfall of the testbench. The paper gives no figure for its single diode's degradation, so the row's 1 dB is the issue's reading of it.
+
+Each run of the four cases made while building the testbench (`signoff sim signoff/shm2x.toml idler --corner tt`) took 2.7 to 2.8 minutes of one core, which a sign-off of the mixer now spends as well.
+
 ## Studies
 
 `make analysis` runs the conversion testbench at tt with no mismatch, reads the drive that the gates see, and predicts the loss with the conductance analysis, once from a trapezoid of that duty, swing, bias and edges and once from the recorded gate waveforms. Its report, *The block's conversion loss against the conductance analysis*, gives both against the block's loss and the 1.5 dB agreement asked of the analysis.
@@ -152,4 +173,4 @@ With the LO off, the squarers sit at their trip points and draw their full crowb
 
 ## Open items
 
-The idler testbench is not built yet. The knee of the buffer lies 1 dB under the specified LO at `ss_cold_1v10` (*Design review*, case W1). The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. Every row of the block stands in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout. The drive misses at the crossings stand there with them.
+The single switch's degradation under idlers in 50 ohm is 0.73 dB, under the 1 dB of its row. The knee of the buffer lies 1 dB under the specified LO at `ss_cold_1v10` (*Design review*, case W1). The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. Every row of the block stands in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout. The drive misses at the crossings stand there with them.
