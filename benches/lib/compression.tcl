@@ -45,12 +45,7 @@ proc compression::steps {path} {
 # available RF power and conversion loss of one step's record, in dBm and dB
 proc compression::point {path limit} {
     set record [spectrum::read $path]
-    set settle [expr {1e3 * max([drive::settling [drive::finite $record gate_a]],
-        [drive::settling [drive::finite $record gate_b]])}]
-    if {$settle > $limit} {
-        error [format "%s: a gate's mean moves by %.3g mV between the halves of the record, more than %g mV, so the step has not settled" \
-            $path $settle $limit]
-    }
+    drive::settled $path $record $limit "the step"
     set tones $conversion::tones
     set rf [conversion::available [conversion::tone $record rf_open [dict get $tones rf2x]]]
     set if [conversion::delivered [conversion::tone $record if_out [dict get $tones if2x]]]

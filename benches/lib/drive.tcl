@@ -189,6 +189,19 @@ proc drive::settling {samples} {
     return [expr {abs($first - $last)}]
 }
 
+# Both gates of a sweep's record, after a check that neither mean moves between the record's
+# halves by more than the limit in mV; what names the record in the message
+proc drive::settled {path record limit what} {
+    set gate_a [finite $record gate_a]
+    set gate_b [finite $record gate_b]
+    set settle [expr {1e3 * max([settling $gate_a], [settling $gate_b])}]
+    if {$settle > $limit} {
+        error [format "%s: a gate's mean moves by %.3g mV between the halves of the record, more than %g mV, so %s has not settled" \
+            $path $settle $limit $what]
+    }
+    return [list $gate_a $gate_b]
+}
+
 # spectrum::read takes nan and inf for numbers, as a diverged run can write them, so they are
 # stopped here before they print as a figure.
 proc drive::finite {record name} {

@@ -141,13 +141,7 @@ proc idler::loss {path name limit} {
     variable open_a
     lassign [dict get $cases $name] held shorted
     set record [spectrum::read $path]
-    set gate_a [drive::finite $record gate_a]
-    set gate_b [drive::finite $record gate_b]
-    set settle [expr {1e3 * max([drive::settling $gate_a], [drive::settling $gate_b])}]
-    if {$settle > $limit} {
-        error [format "%s: a gate's mean moves by %.3g mV between the halves of the record, more than %g mV, so it has not settled" \
-            $path $settle $limit]
-    }
+    lassign [drive::settled $path $record $limit it] gate_a gate_b
     set swing [drive::swing $gate_b]
     if {$held && $swing >= $held_v} {
         error [format "%s: gate B swings %.3g V, so it is not held for the case %s" $path $swing $name]

@@ -55,13 +55,7 @@ proc losweep::duty {name time samples reason} {
 proc losweep::point {path limit} {
     set record [spectrum::read $path]
     set time [dict get $record time]
-    set gate_a [drive::finite $record gate_a]
-    set gate_b [drive::finite $record gate_b]
-    set settle [expr {1e3 * max([drive::settling $gate_a], [drive::settling $gate_b])}]
-    if {$settle > $limit} {
-        error [format "%s: a gate's mean moves by %.3g mV between the halves of the record, more than %g mV, so the step has not settled" \
-            $path $settle $limit]
-    }
+    lassign [drive::settled $path $record $limit "the step"] gate_a gate_b
     set lo [dict get $conversion::tones lo]
     set lo_w [expr {[conversion::available [conversion::tone $record lop_open $lo]] \
         + [conversion::available [conversion::tone $record lon_open $lo]]}]
