@@ -86,6 +86,25 @@ named_test idler-ports-missing "a table without the row of an idler fails" -body
     lindex [idler_ports missing {} 4790] 1
 } -result "$::scratch/idler/missing.txt has no row at 4790 MHz"
 
+named_test idler-ports-shifted "a table whose idler row lies 0.5 MHz off its frequency fails" -body {
+    set path $::scratch/idler/shifted.txt
+    idler_ports shifted_base
+    set lines [split [string trimright [files::read $::scratch/idler/shifted_base.txt] \n] \n]
+    set index [lsearch -glob $lines "2200000000.0 *"]
+    lset lines $index [string map {2200000000.0 2200500000.0} [lindex $lines $index]]
+    files::write $path "[join $lines \n]\n"
+    idler_try idler::ports $path
+} -result [list error "$::scratch/idler/shifted.txt has no row at 2200 MHz"]
+
+named_test idler-ports-twice "a table with two rows at one frequency fails" -body {
+    set path $::scratch/idler/twice.txt
+    idler_ports twice_base
+    set lines [split [string trimright [files::read $::scratch/idler/twice_base.txt] \n] \n]
+    lappend lines [lindex $lines end]
+    files::write $path "[join $lines \n]\n"
+    idler_try idler::ports $path
+} -result [list error "$::scratch/idler/twice.txt has two rows at 4810 MHz"]
+
 named_test idler-ports-nan "a table with a nan impedance fails" -body {
     lindex [idler_ports nan {600 {nan 0 50 0}}] 1
 } -result "$::scratch/idler/nan.txt: a port impedance at 600 MHz is 'nan'"

@@ -91,7 +91,11 @@ proc idler::ports {path} {
     set columns [dict get $record columns]
     set k 0
     foreach f [dict get $record time] {
-        dict set table [expr {round($f / 1e6)}] [lmap column $columns {
+        set key [expr {round($f)}]
+        if {[dict exists $table $key]} {
+            error "$path has two rows at [format %.6g [expr {$f / 1e6}]] MHz"
+        }
+        dict set table $key [lmap column $columns {
             set value [lindex $column $k]
             if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
                 error "$path: a port impedance at [format %.6g [expr {$f / 1e6}]] MHz is '$value'"
@@ -123,8 +127,9 @@ proc idler::ports {path} {
     return [list [llength $keep] [llength $idlers]]
 }
 
+# the row at a frequency, to the hertz
 proc idler::row {table f path} {
-    set key [expr {round($f / 1e6)}]
+    set key [expr {round($f)}]
     if {![dict exists $table $key]} {
         error "$path has no row at [format %.6g [expr {$f / 1e6}]] MHz"
     }
