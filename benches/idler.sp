@@ -29,8 +29,9 @@ Rhold xdut.gb 0 {r_hold}
 * analysis/idler_network.tcl), across the RF port through r_trap. It is open at every sideband
 * fIF + n fLO with n even up to |n| = 24, and shorts the LO's harmonics and the idlers, the
 * sidebands with n odd. Its slowest natural mode with the port decays with a time constant of
-* 58 ns, so the record starts at 400 ns, over five of them, and 200 ns later than the other
-* testbenches' records. benches/lib/idler.tcl reads that start from this deck.
+* 58 ns, by the design scan that analysis/idler_network.tcl describes, so the record starts at
+* 400 ns, over five of them, and 200 ns later than the other testbenches' records.
+* benches/lib/idler.tcl reads that start from this deck, and checks the halves of each record.
 .include lib/idler_trap.sp
 
 Vtrap rf trap 0

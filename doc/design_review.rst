@@ -345,19 +345,19 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - No fix, because the row ``idd`` holds the current at the specified 0 dBm, where it is met. The datasheet gives the current against LO power.
      - ``make losweep`` at commit 6c19e69.
    * - I1
-     - A first idler short, one LC branch whose reactance ran capacitive above 810 MHz, left the even sidebands there near a short (5 to 8 ohm at 1 to 1.2 GHz). The pair then read 0.67 dB more loss with it, and the conductance analysis moves the pair's loss by 0.58 dB when the even sidebands from \|n\| = 6 up are shorted, so the testbench, not the pair, would have failed the row.
+     - A first idler short, one LC branch whose reactance ran capacitive above 810 MHz, left the even sidebands there near a short, and the pair's loss moved with it by more than the row allows. The conductance analysis also moves the pair's loss when the even sidebands far above the RF are shorted, so such a testbench, not the pair, would fail the row.
      - high
      - The network has a pole at every sideband with n even up to \|n\| = 24 and a zero at every multiple of fLO, written by ``analysis/idler_network.tcl``. The deck's AC check holds the shorted port within 1 % of the open one at all 25 kept sidebands.
-     - ``idler-network-committed``, ``idler-ports-*`` and ``idler-analysis-pair`` in ``make test``. ``make idler`` at commit 4667c21.
+     - ``idler-network-committed``, ``idler-ports-*`` and ``idler-analysis-pair`` in ``make test``. ``make idler`` at commit 4667c21, where the pair moves by 0.12 dB.
    * - I2
-     - At ngspice's own time step the trapezoidal rule moves the network's poles, so in the transient the port is no longer open at 410 MHz: the stand-in, which draws no RF current, read 0.06 dB between the idlers shorted and in 50 ohm.
+     - At ngspice's own time step the trapezoidal rule moves the network's poles, so in the transient the port is no longer open at 410 MHz, and a stand-in that draws no RF current read a change of loss between the idlers shorted and in 50 ohm.
      - high
-     - The idler testbench's transient takes steps of 20 ps at most; the stand-in's change is then 0.002 dB, and the block's figures moved by under 0.002 dB.
+     - The idler testbench's transient takes steps of 20 ps at most.
      - ``idler-standin`` in ``make test``, which holds both changes of the stand-in within 0.01 dB.
    * - I3
-     - A short at 190 and 210 MHz that leaves fLO between them open needs a network whose modes decay in 200 to 360 ns, longer than any record start the testbenches can afford.
+     - A short at 190 and 210 MHz that leaves fLO between them open needs sharp notches 10 MHz apart, whose modes decay over several hundred ns, longer than any record start the testbenches can afford.
      - medium
-     - The idlers either side of each multiple of fLO share one wide zero there, which shorts the LO's harmonics at the RF port too; in the pair those carry no current at odd harmonics. The slowest mode then decays in 58 ns, and the idler testbench starts its record at 400 ns.
+     - The idlers either side of each multiple of fLO share one wide zero there, which shorts the LO's harmonics at the RF port too; in the pair those carry no current at odd harmonics. The idler testbench starts its record at 400 ns, and checks the 10 MHz product between the record's halves.
      - ``idler-halves`` and ``idler-start-*`` in ``make test``; the halves check in every run of the idler testbench.
    * - I4
      - The single switch degrades by 0.73 dB with its idlers in 50 ohm, under the 1 dB of the row ``idler_single``.

@@ -144,7 +144,7 @@ The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-para
 
 *Design of a 400 GHz Schottky Mixer for High-Performance Operation* by Siles, Grajal and Krozer finds that the conversion loss of its anti-parallel pair is unchanged when all idler impedances are 50 ohm instead of short circuits, while that of a single-diode mixer degrades (Section IV, Fig. 9). The paper names as idlers the even-order frequency components, whose currents cancel within the pair. In our pair the switches' conductance holds only even harmonics of fLO, so at the RF port the sidebands fIF + n fLO with n odd carry no current, and the gates' charge reaches the port only at even harmonics of fLO. The testbench therefore takes as idlers the sidebands with n odd (190, 210, 590, 610 MHz and on) and the multiples of fLO, and keeps the sidebands with n even (10, 390, 410, 790, 810 MHz and on) at 50 ohm in both cases.
 
-2fLO (400 MHz) lies only 10 MHz from the RF (410 MHz), and the idlers 190 and 210 MHz straddle fLO, so the short is a network of high Q. It is a series cap and a chain of 25 parallel tanks (`benches/lib/idler_trap.sp`, written by `tclsh analysis/idler_network.tcl`), one resonant at each sideband with n even up to |n| = 24, so the port is open there, exactly. Between two poles its reactance passes through zero once, and the tanks' caps are solved to put that zero at each multiple of fLO, with the reactance fIF either side under 0.8 ohm. Its slowest natural mode with the port decays with a time constant of 58 ns, so the idler testbench starts its record at 400 ns, not at the 200 ns of the other testbenches, and the post script checks that the 10 MHz product moves by under 0.05 dB between the record's halves. The deck checks the network with an AC analysis at every multiple of fIF up to 4.81 GHz: at the 25 kept sidebands the shorted port agrees with the open one within 1 %, and at the 48 idlers the open port is 50 ohm within 1 % and the shorted one under 1 ohm. The transient runs with a largest step of 20 ps, because at the default step the trapezoidal rule moves the network's poles enough to unbalance the port at 410 MHz (*Design review*, case I2).
+2fLO (400 MHz) lies only 10 MHz from the RF (410 MHz), and the idlers 190 and 210 MHz straddle fLO, so the short is a network of high Q. It is a series cap and a chain of 25 parallel tanks (`benches/lib/idler_trap.sp`, written by `tclsh analysis/idler_network.tcl`), one resonant at each sideband with n even up to |n| = 24, so the port is open there, exactly. Between two poles its reactance passes through zero once, and the tanks' caps are solved to put that zero at each multiple of fLO, with the reactance fIF either side under 0.8 ohm. By the scan that chose its two free values, which the project does not keep, its slowest natural mode with the port decays with a time constant of 58 ns, so the idler testbench starts its record at 400 ns, not at the 200 ns of the other testbenches, and the post script checks that the 10 MHz product moves by under 0.05 dB between the record's halves. The deck checks the network with an AC analysis at every multiple of fIF up to 4.81 GHz: at the 25 kept sidebands the shorted port agrees with the open one within 1 %, and at the 48 idlers the open port is 50 ohm within 1 % and the shorted one under 1 ohm. The transient runs with a largest step of 20 ps, because at the default step the trapezoidal rule moves the network's poles enough to unbalance the port at 410 MHz (*Design review*, case I2).
 
 `make idler` (`tclsh analysis/idler_study.tcl`) at commit 4667c21 writes the report [Idler terminations of the mixer](results/idler.md), from which these figures come:
 
