@@ -1,4 +1,4 @@
-# The RF power sweep of the compression testbench at every corner of the configuration, its plot,
+# The RF power sweep at every corner of the configuration beside the sign-off's search, its plot,
 # and the point read again from a plain conversion run at tt
 
 set here [file dirname [file normalize [info script]]]
@@ -8,8 +8,11 @@ cd [file dirname $here]
 
 set work build/compression
 set sim $work/sim
+set search $work/search
 set cores 4
-# the second source's tolerance on a rise of 1 dB, from the issue that asks for it
+
+# agreement of the search with the sweep, and of the second source with a rise of 1 dB
+set search_tolerance_db 0.1
 set second_tolerance_db 0.2
 
 if {[llength $argv] > 0} {
@@ -25,24 +28,41 @@ set config [config::load $results::configuration]
 set corners [config::corner_names $config]
 set limit_dbm [config::get [config::entry $config spec p1db] min]
 set settle [conversion::settle_limit $results::configuration]
-set steps [compression::steps $compression::deck]
+set steps [compression::steps benches/compression_sweep.sp]
 set report [results::stage $work/report]
 
-# the sweep at every corner
-puts "compression: [llength $corners] corners of [llength $steps] steps in $sim"
-results::simulate_bench $results::configuration compression $sim $work/sim.log -j $cores --corner [join $corners ,] --schematic
+# the sweep and the search at every corner
+puts "compression: [llength $corners] corners of [llength $steps] steps in $sim, and the search in $search"
+results::simulate_bench $results::configuration compression_sweep $sim $work/sim.log -j $cores --corner [join $corners ,] --schematic
+results::simulate_bench $results::configuration compression $search $work/search.log -j $cores --corner [join $corners ,] --schematic
 
 set data [dict create]
 foreach corner $corners {
-    set folder [file join $sim spec compression $corner]
-    if {![file isdirectory $folder]} {
-        error "$sim holds no run $corner"
+    set folders [dict create]
+    foreach {name run bench} [list sweep $sim compression_sweep search $search compression] {
+        set folder [file join $run spec $bench $corner]
+        if {![file isdirectory $folder]} {
+            error "$run holds no run $corner"
+        }
+        dict set folders $name $folder
     }
-    set printed [dict get [results::figures [file join $folder post.log] p1db_dbm] p1db_dbm]
-    set table [compression::table $folder $steps $settle]
-    set point [compression::p1db $table]
-    if {abs($point - $printed) > 1e-4} {
-        error [format "at %s the post script printed %.4f dBm and the table gives %.4f dBm" $corner $printed $point]
+    set printed [dict create]
+    foreach name {sweep search} {
+        dict set printed $name [dict get [results::figures [file join [dict get $folders $name] post.log] p1db_dbm] p1db_dbm]
+    }
+    set found [compression::table [dict get $folders search] $settle]
+    set searched [compression::p1db $found $compression::bracket_db]
+    set folder [dict get $folders sweep]
+    set table [compression::table $folder $settle]
+    if {[llength $table] != [llength $steps]} {
+        error "$folder holds [llength $table] steps, not the [llength $steps] of the sweep"
+    }
+    set point [compression::p1db $table $compression::bracket_db]
+    foreach {name value} [list sweep $point search $searched] {
+        if {abs($value - [dict get $printed $name]) > 1e-4} {
+            error [format "at %s the post script of the %s printed %.4f dBm and its table gives %.4f dBm" \
+                $corner $name [dict get $printed $name] $value]
+        }
     }
     # the RF node and the gates' low level at the step nearest the point
     set nearest [compression::nearest $table $point]
@@ -50,7 +70,17 @@ foreach corner $corners {
     set node [lsort -real [drive::finite $record rf_node]]
     set low [expr {min([tcl::mathfunc::min {*}[drive::finite $record gate_a]], [tcl::mathfunc::min {*}[drive::finite $record gate_b]])}]
     dict set data $corner [dict create point $point table $table nearest [lindex $table $nearest 0] \
-        node_low [lindex $node 0] node_high [lindex $node end] gate_low $low]
+        node_low [lindex $node 0] node_high [lindex $node end] gate_low $low \
+        searched $searched found $found count [compression::count [dict get $folders search]]]
+}
+
+# the search against the sweep
+set apart {}
+foreach corner $corners {
+    set entry [dict get $data $corner]
+    if {abs([dict get $entry searched] - [dict get $entry point]) > $search_tolerance_db} {
+        lappend apart $corner
+    }
 }
 
 # least point
@@ -91,7 +121,7 @@ set agrees [expr {abs($rise - 1.0) <= $second_tolerance_db}]
 
 # report
 set lines [list "# Input 1 dB compression of the mixer" "" [results::written_by $target $script $commit] ""]
-lappend lines "The compression testbench (`benches/compression.sp`) steps the available power of one 410 MHz tone\
+lappend lines "The compression sweep (`benches/compression_sweep.sp`) steps the available power of one 410 MHz tone\
     from -30 dBm to +6 dBm in [llength $steps] steps, each a fresh run with its own coherent record, at each\
     corner of `$results::configuration`, on the schematic with no mismatch. The point is the available power at\
     which the loss first rises 1 dB above its value at -30 dBm, on the line between the two steps that bracket\
@@ -108,6 +138,38 @@ foreach corner $corners {
 }
 lappend lines ""
 lappend lines [format "The point is least at `%s`, %.2f dBm." $worst [dict get $data $worst point]]
+lappend lines ""
+lappend lines "## The sign-off's search"
+lappend lines ""
+lappend lines "The row `p1db` reads the compression testbench (`benches/compression.sp`), which searches for the point\
+    in one run a corner. After the reference at -30 dBm and a step at -12 dBm, each step goes where the line\
+    through the last two steps, log10 of the rise against dBm, meets 1 dB, until two steps at most\
+    [format %g $compression::bracket_db] dB apart bracket the point. The same post script reads both\
+    testbenches."
+lappend lines ""
+lappend lines "| Corner | Sweep (dBm) | Search (dBm) | Search less sweep (dB) | Steps of the search | Steps that bracket the point (dBm) |"
+lappend lines "|---|---|---|---|---|---|"
+foreach corner $corners {
+    set entry [dict get $data $corner]
+    set found [dict get $entry found]
+    set threshold [expr {[lindex $found 0 1] + $compression::rise_db}]
+    set pair ""
+    foreach before [lrange $found 0 end-1] after [lrange $found 1 end] {
+        if {$pair eq "" && [lindex $before 1] < $threshold && [lindex $after 1] >= $threshold} {
+            set pair [format "%.3f, %.3f" [lindex $before 0] [lindex $after 0]]
+        }
+    }
+    lappend lines [format "| `%s` | %.3f | %.3f | %+.3f | %d | %s |" $corner [dict get $entry point] \
+        [dict get $entry searched] [expr {[dict get $entry searched] - [dict get $entry point]}] \
+        [dict get $entry count] $pair]
+}
+lappend lines ""
+if {[llength $apart] == 0} {
+    lappend lines [format "The search lies within %.1f dB of the sweep at every corner." $search_tolerance_db]
+} else {
+    lappend lines [format "The search lies more than %.1f dB from the sweep at %s." $search_tolerance_db \
+        [join [lmap corner $apart {string cat "`" $corner "`"}] ", "]]
+}
 lappend lines ""
 lappend lines "At the step nearest the point, the RF node's swing and the lower of the two gates' least voltages, read from that step's record:"
 lappend lines ""
@@ -138,6 +200,11 @@ foreach corner $plotted {
         lappend rows [format "%.4f %.4f %.4f" $power $loss [expr {$power - $loss}]]
     }
     files::write $work/$corner.txt "[join $rows \n]\n"
+    set rows {}
+    foreach row [dict get $data $corner found] {
+        lappend rows [format "%.4f %.4f" {*}$row]
+    }
+    files::write $work/$corner.search.txt "[join $rows \n]\n"
 }
 set colours {tt blue}
 dict set colours $worst red
@@ -150,6 +217,7 @@ foreach corner $plotted {
     set point [dict get $data $corner point]
     lappend ifs "'$work/$corner.txt' using 1:3 with linespoints pt 7 ps 0.6 lc '$colour' title '$name'"
     lappend cls "'$work/$corner.txt' using 1:2 with linespoints pt 7 ps 0.6 lc '$colour' title '[format {%s, P1dB %.2f dBm} $name $point]'"
+    lappend cls "'$work/$corner.search.txt' using 1:2 with points pt 6 ps 1.6 lc '$colour' title '$name, steps of the search'"
     lappend marks "set arrow from $point, graph 0 to $point, graph 1 nohead lc '$colour' dt 3 lw 2"
 }
 set plot [list \
@@ -173,7 +241,13 @@ results::plot $work/plot.gp
 results::publish $report {compression.md compression.png} doc/results
 puts [format "compression: least point %.2f dBm at %s; second source rise %.3f dB; wrote doc/results/compression.md and doc/results/compression.png" \
     [dict get $data $worst point] $worst $rise]
+set status 0
 if {!$agrees} {
     puts stderr [format "compression: the second source reads a rise of %.3f dB, not 1 dB within %.1f dB" $rise $second_tolerance_db]
-    exit 1
+    set status 1
 }
+if {[llength $apart]} {
+    puts stderr [format "compression: the search lies more than %.1f dB from the sweep at %s" $search_tolerance_db [join $apart ", "]]
+    set status 1
+}
+exit $status

@@ -1,4 +1,4 @@
-* cuapair_shm2x compression: conversion loss against available RF power, one tone at 2fLO + fIF
+* cuapair_shm2x compression: the input 1 dB compression point found by a search in one run
 
 .include lib/record.sp
 
@@ -23,20 +23,38 @@ Rif if 0 1k
 * read the loss at -30 dBm alike
 .options reltol=3e-5
 
-* Steps of available RF power in dBm: coarse from the reference of -30 dBm, 0.25 dB from -9 to
-* -1.5 dBm, where the loss rises through 1 dB at the eight corners, and coarse again to +6 dBm.
-* Each step starts afresh and is recorded as the conversion testbench's record is, so each
-* settles alike. A step's open-circuit amplitude is sqrt(8 x 50 ohm x P), P in W. The RF node is
-* recorded for the study of what compresses.
+* The first step is the reference at -30 dBm and the second is at -12 dBm, below the point. Each
+* later step goes where the rise of the loss over the reference reaches 1 dB on the line through
+* the last two steps, with log10 of the rise against dBm, and 0.05 dB past it so that the point
+* is soon bracketed from both sides. A step moves at most 4 dB, and a step that would leave the
+* bracket goes to its middle. The search stops when the bracket is 0.25 dB wide or after 12
+* steps. Each step starts afresh and is recorded as the conversion testbench's record is, with
+* the power it asks for. The loss that steers the search is a DFT of the 10 MHz product over the
+* record; the post script reads every record again, so a step placed badly costs time, never a
+* wrong point.
 .control
 set num_threads = 1
 save rf if xdut.ga xdut.gb rf_source vsupply#branch
 set wr_singlescale
 set wr_vecnames
+
+* search state
 let step = 0
-foreach dbm -30 -20 -14 -10 -9 -8.75 -8.5 -8.25 -8 -7.75 -7.5 -7.25 -7 -6.75 -6.5 -6.25 -6 -5.75 -5.5 -5.25 -5 -4.75 -4.5 -4.25 -4 -3.75 -3.5 -3.25 -3 -2.75 -2.5 -2.25 -2 -1.75 -1.5 0 3 6
+let dbm = -30
+let reference = 0
+let low = 0
+let high = 0
+let have_low = 0
+let have_high = 0
+let last_dbm = 0
+let last_rise = 0
+let have_last = 0
+let done = 0
+
+while done = 0
+  setplot const
   let step = step + 1
-  let open = sqrt(0.4 * 10^($dbm / 10))
+  let open = sqrt(0.4 * 10^(dbm / 10))
   alterparam rf_open = $&open
   reset
   tran $record_step $record_stop $record_start
@@ -47,8 +65,79 @@ foreach dbm -30 -20 -14 -10 -9 -8.75 -8.5 -8.25 -8 -7.75 -7.5 -7.25 -7 -6.75 -6.
   let supply = -i(vsupply)
   let rf_open = v(rf_source)
   let rf_node = v(rf)
+  let asked = 0 * if_out + dbm
   set record = compression{$&step}.txt
-  wrdata $record if_out gate_a gate_b supply rf_open rf_node
+  wrdata $record if_out gate_a gate_b supply rf_open rf_node asked
+
+  * loss of this step: the 10 MHz product in 1 kohm, (I^2 + Q^2) / 500 W
+  let phase = 6.283185307179586 * 10e6 * time
+  let loss = dbm - 10 * log10(2000 * (mean(if_out * cos(phase))^2 + mean(if_out * sin(phase))^2))
+  set data = $curplot
+  setplot const
+  let loss = {$data}.loss
+
+  if step = 1
+    let reference = loss
+    let dbm = -12
+  else
+    let rise = loss - reference
+
+    * bracket
+    if rise < 1
+      if have_low = 0 or dbm > low
+        let low = dbm
+        let have_low = 1
+      end
+    else
+      if have_high = 0 or dbm < high
+        let high = dbm
+        let have_high = 1
+      end
+    end
+    if have_low = 1 and have_high = 1
+      if high - low <= 0.25
+        let done = 1
+      end
+    end
+    if step >= 12
+      let done = 1
+    end
+
+    * aim step
+    let slope = 0.1
+    if have_last = 1 and last_rise > 0.001 and rise > 0.001
+      let secant = (log10(rise) - log10(last_rise)) / (dbm - last_dbm)
+      if secant > 0.02
+        let slope = secant
+      end
+    end
+    if rise > 0.001
+      let aim = dbm - log10(rise) / slope
+    else
+      let aim = dbm + 3
+    end
+    if rise < 1
+      let aim = aim + 0.05
+    else
+      let aim = aim - 0.05
+    end
+    if aim > dbm + 4
+      let aim = dbm + 4
+    end
+    if aim < dbm - 4
+      let aim = dbm - 4
+    end
+    if have_low = 1 and have_high = 1
+      if aim <= low + 0.02 or aim >= high - 0.02
+        let aim = (low + high) / 2
+      end
+    end
+    let last_dbm = dbm
+    let last_rise = rise
+    let have_last = 1
+    let dbm = aim
+  end
 end
+echo "steps $&step" > compression_steps.txt
 .endc
 .end

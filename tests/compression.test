@@ -23,8 +23,8 @@ proc compression_curve {steps p1} {
 
 # tables
 
-named_test compression-known "a table with its 1 dB point at -4 dBm, on the deck's steps, gives it within 0.05 dB" -body {
-    set point [compression::p1db [compression_curve [compression::steps benches/compression.sp] -4.0]]
+named_test compression-known "a table with its 1 dB point at -4 dBm, on the sweep's steps, gives it within 0.05 dB" -body {
+    set point [compression::p1db [compression_curve [compression::steps benches/compression_sweep.sp] -4.0]]
     compression_near $point -4.0 0.05
 } -result 1
 
@@ -93,6 +93,17 @@ named_test compression-nan "a step whose loss is nan fails" -body {
     compression_try {{-30 11} {-10 nan} {0 13}}
 } -result {error {step 2 is '-10 nan', not a power and a loss}}
 
+# 12 dB is crossed halfway between -4.15 and -3.85 or -3.84 dBm
+named_test compression-bracket-widest "steps 0.3 dB apart around the point are read, 0.31 dB apart fail" -body {
+    set close [compression::p1db {{-30 11} {-12 11.1} {-4.15 11.9} {-3.85 12.1}} 0.3]
+    set wide [catch {compression::p1db {{-30 11} {-12 11.1} {-4.15 11.9} {-3.84 12.1}} 0.3} message]
+    list [compression_near $close -4.0 1e-9] $wide $message
+} -result {1 1 {the steps that bracket the point, at -4.150 and -3.840 dBm, lie 0.310 dB apart, more than 0.3 dB}}
+
+named_test compression-bracket-others "steps far apart away from the point do not count" -body {
+    compression_near [compression::p1db {{-30 11} {-12 11.1} {-4.15 11.9} {-3.85 12.1} {4 16}} 0.3] -4.0 1e-9
+} -result 1
+
 # picks of the study
 
 named_test compression-least-orders "the corner of the least point, whichever order the corners come in" -body {
@@ -125,8 +136,8 @@ named_test compression-most-empty "an empty sweep has no greatest IF power" -bod
 
 # steps of a deck
 
-named_test compression-deck-steps "the testbench's steps start at -30 dBm, rise, reach +6 dBm, and are 0.25 dB apart from -9 to -1.5 dBm" -body {
-    set steps [compression::steps benches/compression.sp]
+named_test compression-deck-steps "the sweep's steps start at -30 dBm, rise, reach +6 dBm, and are 0.25 dB apart from -9 to -1.5 dBm" -body {
+    set steps [compression::steps benches/compression_sweep.sp]
     set rising 1
     set fine {}
     foreach before [lrange $steps 0 end-1] after [lrange $steps 1 end] {
@@ -148,15 +159,16 @@ named_test compression-deck-word "a step that is not a number fails" -body {
     list [catch {compression::steps tests/cases/compression_word.sp} message] $message
 } -result {1 {tests/cases/compression_word.sp:3: '-5dbm' is not a power in dBm}}
 
-# the testbench on the stand-in
+# the testbenches on the stand-in
 
-# The testbench with its steps replaced by those given, run on the stand-in. Its folder holds the
-# records and the deck, whose steps the measurement reads.
+# A testbench run on the stand-in: the sweep with its steps replaced by those given, or the
+# search when no steps are given. Its folder holds the records and the deck.
 proc compression_run {name steps params} {
     set dir $::scratch/compression/$name
     file delete -force $dir
     file mkdir $dir
-    set lines [split [files::read benches/compression.sp] \n]
+    set deck [expr {$steps eq "" ? "benches/compression.sp" : "benches/compression_sweep.sp"}]
+    set lines [split [files::read $deck] \n]
     set lines [lmap line $lines {
         if {[regexp {^foreach dbm } $line]} {
             set line "foreach dbm $steps"
@@ -173,16 +185,32 @@ proc compression_run {name steps params} {
     return $dir
 }
 
-# measure of a run folder with its own deck
+# measure of a run folder
 proc compression_measure {dir} {
-    set saved $compression::deck
-    set compression::deck $dir/deck.sp
-    set status [catch {compression::measure $dir} result]
-    set compression::deck $saved
-    if {$status} {
+    if {[catch {compression::measure $dir} result]} {
         return [list error $result]
     }
     return [list point [dict get $result p1db_dbm]]
+}
+
+# the powers that a run's records ask for, in the order it took them
+proc compression_asked {dir} {
+    set count [compression::count $dir]
+    set powers {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend powers [format %.2f [compression::asked $dir/compression$k.txt]]
+    }
+    return $powers
+}
+
+# a record's column asked set to a value, on every line
+proc compression_ask {path value} {
+    set lines [split [string trimright [files::read $path] \n] \n]
+    set out [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lappend out "[lrange $line 0 end-1] $value"
+    }
+    files::write $path [join $out \n]\n
 }
 
 # status, output and errors of the script
@@ -207,11 +235,21 @@ proc compression_script {args} {
 # With vc = 0.6 V the 10 MHz product falls by 1 dB more than at -30 dBm where
 # 1 - A^2 / 1.44 = (1 - 0.0004 / 1.44) x 10^(-1/20), so A^2 = 0.156955 V^2 and
 # P = A^2 / 400 = 3.92388e-4 W, -4.0628 dBm. Small signal: 2.5 x 0.4 / 2 = 0.5 V at 10 MHz a volt
-# of RF, (1 / 400) / (0.25 / 2000) = 20, a loss of 13.0103 dB. The run takes the testbench's own
-# steps, which the post script reads.
-named_test compression-standin "the stand-in's point reads -4.063 dBm within 0.05 dB, from the testbench's steps" -body {
-    set steps [join [compression::steps benches/compression.sp] " "]
-    lassign [compression_measure [compression_run standin $steps "vc=0.6"]] kind point
+# of RF, (1 / 400) / (0.25 / 2000) = 20, a loss of 13.0103 dB. The record reads the available
+# power about 0.011 dB low (below), which the tolerance of the search's point takes in.
+named_test compression-standin "the search reads the stand-in's point of -4.063 dBm within 0.02 dB" -body {
+    lassign [compression_measure [compression_run standin "" "vc=0.6"]] kind point
+    list $kind [compression_near $point -4.0628 0.02]
+} -result {point 1}
+
+named_test compression-search-steps "the search starts at -30 and -12 dBm and brackets the point in at most 7 steps, not in order of power" -body {
+    set asked [compression_asked $::scratch/compression/standin]
+    list [lrange $asked 0 1] [expr {[llength $asked] <= 7}] [expr {$asked ne [lsort -real $asked]}]
+} -result {{-30.00 -12.00} 1 1}
+
+named_test compression-standin-sweep "the sweep's own steps read the stand-in's point within 0.05 dB" -body {
+    set steps [join [compression::steps benches/compression_sweep.sp] " "]
+    lassign [compression_measure [compression_run sweep $steps "vc=0.6"]] kind point
     list $kind [compression_near $point -4.0628 0.05]
 } -result {point 1}
 
@@ -225,20 +263,26 @@ named_test compression-standin-loss "the stand-in's first step reads -30 dBm and
 
 named_test compression-script "the post script prints p1db_dbm of a run folder" -body {
     lassign [compression_script $::scratch/compression/standin] status out err
-    list $status [regexp {^p1db_dbm = (\S+)$} $out -> point] [compression_near $point -4.0628 0.05] $err
+    list $status [regexp {^p1db_dbm = (\S+)$} $out -> point] [compression_near $point -4.0628 0.02] $err
 } -result {0 1 1 {}}
 
-# vc = 6 V moves the point up by 20 dB, past the last step at 0 dBm
-named_test compression-standin-never "a stand-in that does not compress within the steps fails" -body {
-    lassign [compression_measure [compression_run linear {-30 -10 -5 0} "vc=6"]] kind message
-    list $kind [string match "*does not reach compression*" $message]
+# vc = 60 V moves the point up by 40 dB, to +36 dBm, which 4 dB a step from -12 dBm cannot reach
+named_test compression-standin-never "a search that does not reach compression in 12 steps fails" -body {
+    set dir [compression_run linear "" "vc=60"]
+    lassign [compression_measure $dir] kind message
+    list $kind [string match "*does not reach compression*" $message] [compression::count $dir]
+} -result {error 1 12}
+
+named_test compression-sweep-coarse "a sweep whose steps around the point lie 5 dB apart fails" -body {
+    lassign [compression_measure [compression_run coarse {-30 -5 0} "vc=0.6"]] kind message
+    list $kind [string match "the steps that bracket the point, at -5.01? and -0.01? dBm, lie 5.000 dB apart, more than 0.3 dB" $message]
 } -result {error 1}
 
 named_test compression-record-missing "a run folder without one step's record fails" -body {
     set dir [compression_run missing {-30 -5 0} "vc=0.6"]
     file delete $dir/compression2.txt
     compression_measure $dir
-} -result [list error "no record $::scratch/compression/missing/compression2.txt of step 2 at -5 dBm"]
+} -result [list error "no record $::scratch/compression/missing/compression2.txt of step 2"]
 
 named_test compression-record-garbled "a record with a garbled line fails the table" -body {
     set dir [compression_run garbled {-30 -5 0} "vc=0.6"]
@@ -255,19 +299,51 @@ named_test compression-record-extra "a run folder with a record past its steps f
     compression_measure $dir
 } -result [list error "$::scratch/compression/extra/compression4.txt is a record past the 3 steps of the deck"]
 
-# A step's record read against a request 0.051 dB from its own power fails, one 0.049 dB from it
-# is read, on either side.
-named_test compression-record-off "a record just past 0.05 dB off its step fails, just within is read" -body {
+# A record that asks for a power 0.051 dB from its own fails, one 0.049 dB from it is read, on
+# either side.
+named_test compression-record-off "a record just past 0.05 dB off the power it asks for fails, just within is read" -body {
     set dir [compression_run off {-30 -5 0} "vc=0.6"]
     set power [lindex [compression::point $dir/compression2.txt 2] 0]
     set results {}
     set messages {}
     foreach offset {0.051 -0.051 0.049 -0.049} {
-        lappend results [catch {compression::table $dir [list -30 [expr {$power + $offset}] 0] 2} message]
+        compression_ask $dir/compression2.txt [expr {$power + $offset}]
+        lappend results [catch {compression::table $dir 2} message]
         lappend messages $message
     }
     list $results [string match "step 2 reads * dBm available, not the * dBm that it asks for" [lindex $messages 0]]
 } -result {{1 1 0 0} 1}
+
+named_test compression-asked-none "a record without its column asked fails" -body {
+    set dir [compression_run asked_none {-30 -5 0} "vc=0.6"]
+    set lines [split [string trimright [files::read $dir/compression2.txt] \n] \n]
+    files::write $dir/compression2.txt [join [lmap line $lines {lrange $line 0 end-1}] \n]\n
+    compression_measure $dir
+} -result [list error "$::scratch/compression/asked_none/compression2.txt has no column asked"]
+
+named_test compression-asked-two "a record that asks for two powers fails" -body {
+    set dir [compression_run asked_two {-30 -5 0} "vc=0.6"]
+    set lines [split [string trimright [files::read $dir/compression2.txt] \n] \n]
+    lset lines 50 "[lrange [lindex $lines 50] 0 end-1] -4.5"
+    files::write $dir/compression2.txt [join $lines \n]\n
+    compression_measure $dir
+} -result [list error "$::scratch/compression/asked_two/compression2.txt asks for 2 powers, not one"]
+
+named_test compression-count-none "a run folder without its count of steps fails" -body {
+    set dir [compression_run count_none {-30 -5 0} "vc=0.6"]
+    file delete $dir/compression_steps.txt
+    compression_measure $dir
+} -result [list error "no $::scratch/compression/count_none/compression_steps.txt, so the run did not finish its steps"]
+
+named_test compression-count-garbled "a count of steps that is not 'steps N' with N of two or more fails" -body {
+    set dir [compression_run count_garbled {-30 -5 0} "vc=0.6"]
+    set results {}
+    foreach text {"steps three" "steps 1" "steps 3 4" ""} {
+        files::write $dir/compression_steps.txt $text\n
+        lappend results [lindex [compression_measure $dir] 0]
+    }
+    set results
+} -result {error error error error}
 
 proc compression_step {fraction} {
     return [format %.6gm [expr {$fraction * [conversion::settle_limit signoff/shm2x.toml]}]]
@@ -279,12 +355,12 @@ named_test compression-settle-past "a step whose gate moves 1 % more than the li
 } -result {error 1}
 
 named_test compression-settle-under "steps whose gate moves 1 % less than the limit are read" -body {
-    lindex [compression_measure [compression_run settle_under {-30 -5 0} "vc=0.6 step=[compression_step 0.99]"]] 0
+    lindex [compression_measure [compression_run settle_under "" "vc=0.6 step=[compression_step 0.99]"]] 0
 } -result point
 
 named_test compression-script-missing "the post script fails on a folder with no records" -body {
     lassign [compression_script $::scratch/compression/none] status out err
-    list $status [string match "*no record*compression1.txt*" $err] $out
+    list $status [string match "*no */compression_steps.txt, so the run did not finish its steps" $err] $out
 } -result {1 1 {}}
 
 named_test compression-script-usage "two arguments fail with the usage" -body {

@@ -100,7 +100,7 @@ proc study_copy {name} {
     set copy $::scratch/studies/$name
     file delete -force $copy
     file mkdir $copy/benches $copy/doc $copy/cells $copy/signoff $copy/blocks
-    foreach path {analysis lib params benches/lib benches/compression.sp benches/losweep.sp benches/lodrive.sp benches/idler.sp doc/results cells/params.tcl blocks/shm2x
+    foreach path {analysis lib params benches/lib benches/compression.sp benches/compression_sweep.sp benches/losweep.sp benches/lodrive.sp benches/idler.sp doc/results cells/params.tcl blocks/shm2x
             signoff/shm2x.toml signoff/shm2x.limits.toml} {
         file copy $path $copy/$path
     }
@@ -297,9 +297,12 @@ foreach {name script folder files description message} {
     compression-nothing analysis/compression_study.tcl build/compression/sim {}
         "a signoff that writes no folder"
         "build/compression/sim holds no run tt"
-    compression-no-point analysis/compression_study.tcl build/compression/sim {spec/compression/tt/post.log}
+    compression-no-search analysis/compression_study.tcl build/compression/sim {spec/compression_sweep/tt/post.log}
+        "a sweep without its search"
+        "build/compression/search holds no run tt"
+    compression-no-point analysis/compression_study.tcl build/compression/sim {spec/compression_sweep/tt/post.log spec/compression/tt/post.log}
         "a run whose log has no point"
-        "build/compression/sim/spec/compression/tt/post.log has no p1db_dbm"
+        "build/compression/sim/spec/compression_sweep/tt/post.log has no p1db_dbm"
     losweep-nothing analysis/losweep_study.tcl build/losweep/sim {}
         "a signoff that writes no folder"
         "build/losweep/sim holds no run tt"

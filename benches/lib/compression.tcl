@@ -2,13 +2,14 @@
 
 source [file join [file dirname [file normalize [info script]]] conversion.tcl]
 
-# The reference step and the rise that defines the point are the issue's; the tolerance bounds
-# how far a record's available RF power may lie from the power that its step asks for. The
-# deck's path is taken from the project's root, where the sign-off starts the post script.
+# The point is where the loss has risen 1 dB above its value at the reference step. The two steps
+# that bracket it may lie bracket_db apart at most, so that the line between them stays within a
+# few thousandths of a dB of the curve. A record's available RF power may lie tolerance_db from
+# the power that its step asks for.
 namespace eval compression {
-    variable deck benches/compression.sp
     variable reference_dbm -30.0
     variable rise_db 1.0
+    variable bracket_db 0.3
     variable tolerance_db 0.05
 }
 
@@ -81,8 +82,44 @@ proc compression::records {folder prefix steps point limit what} {
     return $table
 }
 
-proc compression::table {folder steps limit} {
-    return [records $folder compression $steps compression::point $limit available]
+# steps that a run wrote, from the line 'steps N' of its compression_steps.txt
+proc compression::count {folder} {
+    set path [file join $folder compression_steps.txt]
+    if {![file isfile $path]} {
+        error "no $path, so the run did not finish its steps"
+    }
+    set text [string trim [files::read $path]]
+    if {![regexp {^steps (\d+)$} $text -> count] || $count < 2} {
+        error "$path reads '$text', not 'steps N' with two steps or more"
+    }
+    return $count
+}
+
+# the power that a record's step asks for, its column asked, one value throughout
+proc compression::asked {path} {
+    set record [spectrum::read $path]
+    set index [lsearch -exact [dict get $record names] asked]
+    if {$index < 1} {
+        error "$path has no column asked"
+    }
+    set values [lsort -unique -real [lindex [dict get $record columns] $index-1]]
+    if {[llength $values] != 1} {
+        error "$path asks for [llength $values] powers, not one"
+    }
+    return [lindex $values 0]
+}
+
+# One row a step, power and loss, in order of power, whatever order the run took them in
+proc compression::table {folder limit} {
+    set steps {}
+    for {set k 1} {$k <= [count $folder]} {incr k} {
+        set path [file join $folder compression$k.txt]
+        if {![file isfile $path]} {
+            error "no record $path of step $k"
+        }
+        lappend steps [asked $path]
+    }
+    return [lsort -real -index 0 [records $folder compression $steps compression::point $limit available]]
 }
 
 proc compression::finite {value} {
@@ -117,9 +154,10 @@ proc compression::check {table size what numbers} {
 }
 
 # The available power at which the loss first rises through its value at the reference step plus
-# rise_db, linear between the two steps that bracket it. The first step must be the reference,
-# and each step's power above the one before.
-proc compression::p1db {table} {
+# rise_db, linear between the two steps that bracket it, which may lie widest dB apart at most
+# when widest is given. The first step must be the reference, and each step's power above the one
+# before.
+proc compression::p1db {table {widest ""}} {
     variable reference_dbm
     variable rise_db
     variable tolerance_db
@@ -135,6 +173,10 @@ proc compression::p1db {table} {
     foreach row [lrange $table 1 end] {
         lassign $row power loss
         if {$before_loss < $target && $loss >= $target} {
+            if {$widest ne "" && $power - $before_power > $widest + 1e-9} {
+                error [format "the steps that bracket the point, at %.3f and %.3f dBm, lie %.3f dB apart, more than %g dB" \
+                    $before_power $power [expr {$power - $before_power}] $widest]
+            }
             return [expr {$before_power + ($target - $before_loss) * ($power - $before_power) / ($loss - $before_loss)}]
         }
         set most [expr {max($most, $loss)}]
@@ -191,10 +233,9 @@ proc compression::most {table} {
 
 # every figure of one run folder
 proc compression::measure {folder} {
-    variable deck
+    variable bracket_db
     set limit [conversion::settle_limit $conversion::config]
-    set table [table $folder [steps $deck] $limit]
-    return [dict create p1db_dbm [p1db $table]]
+    return [dict create p1db_dbm [p1db [table $folder $limit] $bracket_db]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

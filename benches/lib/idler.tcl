@@ -4,8 +4,8 @@
 source [file join [file dirname [file normalize [info script]]] conversion.tcl]
 
 # The deck's path is taken from the project's root, where the sign-off starts the post script.
-# The agreement and the short are the issue's; the halves tolerance bounds how far the 10 MHz
-# product may move between the two halves of a record.
+# The project's own tolerances: the agreement of the port check, the short's resistance, and how
+# far the 10 MHz product may move between the two halves of a record.
 namespace eval idler {
     variable deck benches/idler.sp
     variable sidebands 24

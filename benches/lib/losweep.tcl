@@ -3,8 +3,9 @@
 
 source [file join [file dirname [file normalize [info script]]] compression.tcl]
 
-# The specified drive and the 1 dB span around the least loss are the issue's. A record's
-# available LO power must lie within compression::tolerance_db of its step's. The deck's path
+# The specified drive is the specification's 0 dBm of LO, and the span of 1 dB around the least
+# loss is the project's own measure of the optimum's width. A record's available LO power must
+# lie within compression::tolerance_db of its step's. The deck's path
 # is taken from the project's root, where the sign-off starts the post script.
 namespace eval losweep {
     variable deck benches/losweep.sp

@@ -155,7 +155,7 @@ The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-para
 | pair, conductance analysis | 11.150 | 11.150 | +0.000 | |
 | switch A alone, conductance analysis | 11.730 | 12.530 | +0.801 | |
 
-The pair reproduces the paper: its loss moves by 0.12 dB, and the conductance analysis, which carries no charge and terminates each sideband exactly, reads no change at all. The single switch degrades as the paper says, by 0.73 dB, but not by the 1 dB of its row, which stands in `signoff/pending`. In the single switch the idler that carries the most current is 3fLO + fIF (610 MHz): with the idlers in 50 ohm the block drives 36.6 uA into the port there, 23.2 uA at fLO + fIF (210 MHz), 15.1 uA at 3fLO - fIF (590 MHz) and 5.0 uA at fLO - fIF (190 MHz), against 35.5 uA at the RF itself. By arithmetic on those currents the four idlers then take 25 ohm times the sum of their squares, 53 nW, as much as the 58 nW that reaches the IF (a loss of 12.38 dB from 1 uW). Shorting them returns that power to the mixing. The analysis, at the same drive with every sideband terminated exactly, gives 0.80 dB, so the 1 dB of the row lies beyond what this switch and drive give, and it is no shortfall of the testbench. The paper gives no figure for its single diode's degradation, so the row's 1 dB is the issue's reading of it.
+The pair reproduces the paper: its loss moves by 0.12 dB, and the conductance analysis, which carries no charge and terminates each sideband exactly, reads no change at all. The single switch degrades as the paper says, by 0.73 dB, but not by the 1 dB of its row, which stands in `signoff/pending`. In the single switch the idler that carries the most current is 3fLO + fIF (610 MHz): with the idlers in 50 ohm the block drives 36.6 uA into the port there, 23.2 uA at fLO + fIF (210 MHz), 15.1 uA at 3fLO - fIF (590 MHz) and 5.0 uA at fLO - fIF (190 MHz), against 35.5 uA at the RF itself. By arithmetic on those currents the four idlers then take 25 ohm times the sum of their squares, 53 nW, as much as the 58 nW that reaches the IF (a loss of 12.38 dB from 1 uW). Shorting them returns that power to the mixing. The analysis, at the same drive with every sideband terminated exactly, gives 0.80 dB, so the 1 dB of the row lies beyond what this switch and drive give, and it is no shortfall of the testbench. The paper gives no figure for its single diode's degradation, so the row's 1 dB is the project's own reading of it.
 
 Each run of the four cases made while building the testbench (`signoff sim signoff/shm2x.toml idler --corner tt`) took 2.7 to 2.8 minutes of one core, which a sign-off of the mixer now spends as well.
 
