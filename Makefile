@@ -129,8 +129,9 @@ analysis: cells
 rejection: cells
 	tclsh analysis/rejection_study.tcl $(if $(REUSE),--reuse)
 
-# Input 1 dB compression at every corner, its plot, and the point read again from a conversion
-# run at tt, written to doc/results and not run in CI. It runs in build/compression.
+# Input 1 dB compression at every corner by the sweep and by the sign-off's search, its plot, and
+# the point read again from a conversion run at tt, written to doc/results and not run in CI. It
+# runs in build/compression.
 compression: cells
 	tclsh analysis/compression_study.tcl
 

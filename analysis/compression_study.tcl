@@ -143,9 +143,9 @@ lappend lines "## The sign-off's search"
 lappend lines ""
 lappend lines "The row `p1db` reads the compression testbench (`benches/compression.sp`), which searches for the point\
     in one run a corner. After the reference at -30 dBm and a step at -12 dBm, each step goes where the line\
-    through the last two steps, log10 of the rise against dBm, meets 1 dB, until two steps at most\
-    [format %g $compression::bracket_db] dB apart bracket the point. The same post script reads both\
-    testbenches."
+    through the last two steps, log10 of the rise against dBm, meets 1 dB, until two steps close around the\
+    point bracket it. The same post script reads both testbenches, and it refuses two steps that bracket the\
+    point more than [format %g $compression::bracket_db] dB apart."
 lappend lines ""
 lappend lines "| Corner | Sweep (dBm) | Search (dBm) | Search less sweep (dB) | Steps of the search | Steps that bracket the point (dBm) |"
 lappend lines "|---|---|---|---|---|---|"

@@ -312,8 +312,8 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
    * - M1
      - The loss curves upward between steps near compression, so a sweep with steps of several dB there reads the point off by tenths of a dB, on the side of the chord.
      - low
-     - ``benches/compression.sp`` steps 0.25 dB from -9 to -1.5 dBm, the span where the loss rises through 1 dB at all eight corners, and coarsely elsewhere. The stand-in, whose point is known, is read within 0.05 dB.
-     - ``compression-deck-steps``, ``compression-standin`` and ``compression-known`` in ``make test``.
+     - The sign-off's search stops once two steps at most 0.25 dB apart bracket the point, and the post script refuses a bracket wider than 0.3 dB. The sweep of ``make compression`` steps 0.25 dB from -9 to -1.5 dBm. The stand-in, whose point is known, is read within 0.02 dB by the search and within 0.05 dB by the sweep.
+     - ``compression-standin``, ``compression-standin-sweep``, ``compression-bracket-widest``, ``compression-sweep-coarse``, ``compression-deck-steps`` and ``compression-known`` in ``make test``.
    * - M2
      - An amplitude formula that takes the power in mW instead of W, as a first draft of the testbench did, drives every step 30 dB below its power. The sweep then never compresses, and a table that took its powers from the step list would hide why.
      - high
@@ -322,8 +322,8 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
    * - M3
      - A run that stops between steps, or a folder that keeps a record of an earlier run with more steps, would give the search a table that is short or has a stranger in it.
      - medium
-     - The measurement reads the steps from the deck's one ``foreach dbm`` line and stops on a missing record or on a record past the last step.
-     - ``compression-record-missing``, ``compression-record-extra`` and ``compression-deck-*`` in ``make test``.
+     - The run writes its count of steps when it ends, and each record the power that its step asks for. The measurement stops on a missing count, a missing record, a record past the count, or a record that asks for no power or for two.
+     - ``compression-record-missing``, ``compression-record-extra``, ``compression-count-*`` and ``compression-asked-*`` in ``make test``.
    * - M4
      - The search stopped at the first crossing, so a step out of order after the point went unread and the table passed.
      - low

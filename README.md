@@ -4,7 +4,7 @@ cuapair-cells is a library of matched layout primitives for SKY130 low-threshold
 
 The library so far holds the common-centroid switch pair (`swpair`) and the p+ and n-well guard rings (`ring`). Each cell in `params/` is drawn by `cells/generate.tcl` into a Magic layout, a SPICE subcircuit written from the dict alone, and a LEF abstract. Each primitive kind is one file, `cells/KIND.tcl`, which holds its defaults, dict check, drawing, ports, SPICE devices and layout checks, and the generator, views and checks find a kind by its name. The layout checks in `checks/` read each cell back from its layout and check that the matched devices share one centroid, that every row ends in dummies and that the guard ring is closed. `doc/primitives.md` describes the cells and the checks. The project's shared Tcl code is in `lib/`, where `files.tcl` reads and writes text files and `config.tcl` reads the sign-off configurations.
 
-The mixer, `cuapair_shm2x`, exists so far as a SPICE schematic kept as source, `blocks/shm2x/shm2x.spice`, and is signed off on it by `signoff/shm2x.toml` until it is laid out. Its conversion testbench, `benches/conversion.sp`, reads the conversion loss, 1x rejection, LO leakage, supply current and the switch gates' drive from one coherent record. The record and the testbench tones are defined once, in `benches/lib/record.sp`, which the decks and `benches/lib/spectrum.tcl` share, and the FFT bins are computed from the tone frequencies. `benches/compression.sp` steps the available power of one RF tone from -30 dBm to +6 dBm in one ngspice run, and `benches/lib/compression.tcl` finds the input 1 dB compression point from its records. `benches/losweep.sp` steps the available LO power from -30 dBm to +6 dBm in the same way, and `benches/lib/losweep.tcl` finds the least loss and the knee below which the buffer stops making pulses. `benches/idler.sp` runs the pair and a single switch with the RF port's idlers in 50 ohm and shorted by an ideal network of the testbench, `benches/lib/idler_trap.sp`, written by `tclsh analysis/idler_network.tcl`, and `benches/lib/idler.tcl` prints the change of loss of each. `benches/lodrive.sp` holds the LO drive alone and is read by no row; neither is `benches/losweep.sp`. `doc/shm2x.md` is the mixer's datasheet, `doc/rejection.md` explains its 1x rejection over mismatch, `doc/conductance.md` draws the conclusions of the conductance study, and `doc/design_review.rst` keeps the design review as a table of failing cases.
+The mixer, `cuapair_shm2x`, exists so far as a SPICE schematic kept as source, `blocks/shm2x/shm2x.spice`, and is signed off on it by `signoff/shm2x.toml` until it is laid out. Its conversion testbench, `benches/conversion.sp`, reads the conversion loss, 1x rejection, LO leakage, supply current and the switch gates' drive from one coherent record. The record and the testbench tones are defined once, in `benches/lib/record.sp`, which the decks and `benches/lib/spectrum.tcl` share, and the FFT bins are computed from the tone frequencies. `benches/compression.sp` searches for the input 1 dB compression point in at most 12 steps of the available power of one RF tone, inside one ngspice run, and `benches/lib/compression.tcl` reads the point from its records. `benches/compression_sweep.sp` steps the same tone from -30 dBm to +6 dBm in 38 steps for `make compression`, and no row reads it. `benches/losweep.sp` steps the available LO power from -30 dBm to +6 dBm in the same way, and `benches/lib/losweep.tcl` finds the least loss and the knee below which the buffer stops making pulses. `benches/idler.sp` runs the pair and a single switch with the RF port's idlers in 50 ohm and shorted by an ideal network of the testbench, `benches/lib/idler_trap.sp`, written by `tclsh analysis/idler_network.tcl`, and `benches/lib/idler.tcl` prints the change of loss of each. `benches/lodrive.sp` holds the LO drive alone and is read by no row; neither is `benches/losweep.sp`. `doc/shm2x.md` is the mixer's datasheet, `doc/rejection.md` explains its 1x rejection over mismatch, `doc/conductance.md` draws the conclusions of the conductance study, and `doc/design_review.rst` keeps the design review as a table of failing cases.
 
 ## Set-up
 
@@ -31,7 +31,7 @@ A cell whose build fails in any way fails `make`, and its views are removed, so 
 | `make pictures` | renders the layout pictures into `doc/pictures/` |
 | `make analysis` | the conductance study and the block's loss against it (not in CI) |
 | `make rejection` | the 1x rejection study over the sign-off's mismatch samples (not in CI). With `REUSE=1` it writes the report again from its last run's samples |
-| `make compression` | the RF power sweep at every corner, its plot, and the compression point read again from a conversion run at tt (not in CI) |
+| `make compression` | the RF power sweep at every corner beside the sign-off's search, its plot, and the compression point read again from a conversion run at tt (not in CI) |
 | `make losweep` | the LO power sweep at every corner, its plot, the knee read again from the drive testbench, and the ideal drive of least loss at ss_1v10 (not in CI) |
 | `make idler` | the idler testbench at tt, each case's loss, the currents at the RF port, and the same terminations in the conductance analysis (not in CI) |
 

@@ -54,7 +54,9 @@ The resistor lengths allow for the head resistance of res_high_po as well as its
 
 So each mismatch sample is simulated once for both the specification's rows and the drive rows. When either gate's mean moves between the two halves of the record by more than the limit of the row `drive_settle`, which the script reads from the configuration, the script prints the settling alone and withholds every other figure. The settling row then fails on its value, and the other rows have none. The deck runs at a tighter reltol than ngspice's default and the drive testbench, because the step control otherwise leaves a floor in the 15 MHz bin (*Design review*, case C1).
 
-`benches/compression.sp` drives the block with one RF tone at 410 MHz and the same LO, and steps the tone's available power from -30 dBm to +6 dBm in 38 steps inside one ngspice run (`alterparam` and `reset`): coarse at first, 0.25 dB apart from -9 to -1.5 dBm, where the loss rises through 1 dB at all eight corners, and coarse again above. Each step starts afresh and writes its own coherent record, so each settles as the conversion testbench's record does. `benches/lib/compression.tcl` reads the steps from the deck, takes each record's available power and 10 MHz power as the conversion script does, stops on an unsettled step, a missing record or a power more than 0.05 dB off its step, and prints `p1db_dbm`: the available power at which the loss first rises 1 dB above its value at -30 dBm, on the line between the two steps that bracket it. A sweep that never rises by 1 dB prints nothing and fails the row.
+`benches/compression.sp` drives the block with one RF tone at 410 MHz and the same LO, and searches for the input 1 dB compression point inside one ngspice run (`alterparam` and `reset`). The first step is the reference at -30 dBm and the second is at -12 dBm. Each later step goes where the line through the last two steps, with log10 of the loss's rise over the reference against dBm, reaches 1 dB, and 0.05 dB beyond, so that the point is soon bracketed from both sides. No step moves more than 4 dB, and a step that would leave the bracket goes to its middle. The search stops once two steps 0.25 dB apart or less bracket the point, or after 12 steps. It steers by a DFT of the 10 MHz product taken inside ngspice, and the post script reads every record again on its own, so a badly placed step costs time but never gives a wrong point. Each step starts afresh and writes its own coherent record with the power it asks for, so each settles as the conversion testbench's record does. `benches/lib/compression.tcl` takes each record's available power and 10 MHz power as the conversion script does, sorts the steps by power, and stops on an unsettled step, a missing record, a record that does not ask for exactly one power, a power more than 0.05 dB off what its step asks for, or a run that did not write its count of steps. It prints `p1db_dbm`, the available power at which the loss first rises 1 dB above its value at -30 dBm, on the line between the two steps that bracket it. Those two steps may lie 0.3 dB apart at most. A run that never rises by 1 dB, or brackets the point only more coarsely, prints nothing and fails the row.
+
+`benches/compression_sweep.sp` is the same testbench with 38 fixed steps from -30 dBm to +6 dBm, 0.25 dB apart from -9 to -1.5 dBm, and the same post script reads it. No row reads it. `make compression` runs it at every corner and sets its point beside the search's.
 
 `benches/losweep.sp` is the conversion testbench with the available LO power of both sources together stepped from -30 dBm to +6 dBm in 1 dB steps in the same way. `benches/lib/losweep.tcl` reads each step's loss, the duty of each gate and the supply current, and finds the step of least loss with the span over which the loss stays within 1 dB of it, and the knee: the lowest step of the run of steps that holds 0 dBm and in which both gates pulse with a duty of 0.15 or more. No row reads it; `make losweep` runs it.
 
