@@ -60,6 +60,71 @@ proc flatten::find {aliases name} {
     return $name
 }
 
+# .ext unit in nm: corners are in lambda over the scale line's last figure
+proc flatten::ext_unit {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^scale (\d+) (\d+) (\d+)$} $text -> rscale cscale lscale]} {
+        error "[file tail $path] has no scale line"
+    }
+    return [expr {$lscale / 100000.0}]
+}
+
+# Nodes of a .ext file, the substrate among them: name, kind, x and y in nm, and layer
+proc flatten::read_nodes {path unit} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set nodes {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^(node|substrate) } $line -> kind]} continue
+        if {![regexp {^(?:node|substrate) "([^"]+)" \d+ [-+.0-9eE]+ (-?\d+) (-?\d+) (\S+)( |$)} $line -> name x y layer]} {
+            error "[file tail $path]:$number: unreadable $kind line '$line'"
+        }
+        lappend nodes [list $name $kind [expr {round($x * $unit)}] [expr {round($y * $unit)}] $layer]
+    }
+    if {[llength $nodes] == 0} {
+        error "[file tail $path] holds no node"
+    }
+    return $nodes
+}
+
+proc flatten::describe {node} {
+    lassign $node name kind x y layer
+    set what [expr {$kind eq "substrate" ? "the substrate" : "a node"}]
+    if {$layer eq "space"} {
+        return "$what with no shape"
+    }
+    return "$what at ([um $x], [um $y]) um on $layer"
+}
+
+# Magic gives each unconnected piece of a net a node of its own under the net's label, and the
+# flat layout names nets alone, so a net in pieces is refused here.
+proc flatten::split_nets {nodes} {
+    set named [dict create]
+    foreach node $nodes {
+        dict lappend named [lindex $node 0] $node
+    }
+    set messages {}
+    dict for {name pieces} $named {
+        if {[llength $pieces] < 2} continue
+        set places {}
+        foreach node $pieces { lappend places [describe $node] }
+        lappend messages "net $name is in [llength $pieces] unconnected pieces: [join $places {, and }]"
+    }
+    return $messages
+}
+
+proc flatten::whole_nets {path} {
+    set split [split_nets [read_nodes $path [ext_unit $path]]]
+    if {[llength $split]} {
+        error [join $split "; "]
+    }
+}
+
 # Devices of a .ext file
 proc flatten::read_ext {path unit} {
     set channel [open $path r]
@@ -186,15 +251,8 @@ proc flatten::main {name} {
         error "Magic wrote no extraction of ${name}_flat"
     }
 
-    # ext corners are in the .ext's own unit, a lambda over its scale's last figure
-    set channel [open $work/${name}_flat.ext r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^scale (\d+) (\d+) (\d+)$} $text -> rscale cscale lscale]} {
-        error "${name}_flat.ext has no scale line"
-    }
-    set unit [expr {$lscale / 100000.0}]
-    set devices [read_ext $work/${name}_flat.ext $unit]
+    whole_nets $work/${name}_flat.ext
+    set devices [read_ext $work/${name}_flat.ext [ext_unit $work/${name}_flat.ext]]
 
     set tiles {}
     foreach type [dict get $flatten::classes fet] {
@@ -226,6 +284,9 @@ proc flatten::main {name} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# procs alone in tclsh
+if {[info commands magic::load] eq ""} return
 
 if {![info exists ::env(CUAPAIR_CELL)]} {
     puts stderr "flatten: set CUAPAIR_CELL to the cell's name"

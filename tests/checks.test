@@ -1,7 +1,7 @@
 # Layout checks on small flat layouts
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib files.tcl]
-foreach part {flat centroid dummies ring} {
+foreach part {flat centroid dummies ring flatten} {
     source checks/$part.tcl
 }
 
@@ -144,6 +144,79 @@ named_test dummies-vertical-long "in a row along y, l is taken along y: a dummy 
 named_test dummies-vertical-size "in a row along y, the dummies' w is taken across the row" -body {
     string match "*row 1: 2 dummies of w 1.000 l 0.150 um*" [report dummies dummies_vertical]
 } -result 1
+
+# rows joined by diffusion
+proc rows_found {name} {
+    return [regexp -all -line {^dummies: row \d+ along} [report dummies $name]]
+}
+
+named_test dummies-joined "two rows joined by a strip of diffusion at one end are two rows, and pass" -body {
+    set text [report dummies dummies_joined]
+    list [verdict dummies dummies_joined] [rows_found dummies_joined] \
+        [string match "*row 1 along x, 6 devices*row 2 along x, 6 devices*" $text]
+} -result {pass 2 1}
+
+named_test dummies-joined-far-lower "joined rows whose lower row lacks its dummy at the far end fail, naming that end" -body {
+    set text [report dummies dummies_joined_far_lower]
+    list [verdict dummies dummies_joined_far_lower] [rows_found dummies_joined_far_lower] \
+        [string match "*row 2 along x, 5 devices: first is a dummy on VSS at (0.325, 0.500); last is NOT a dummy, its gate is on GB at (2.325, 0.500)*" $text]
+} -result {fail 2 1}
+
+named_test dummies-joined-far-upper "joined rows whose upper row lacks its dummy at the far end fail, naming that end" -body {
+    set text [report dummies dummies_joined_far_upper]
+    list [verdict dummies dummies_joined_far_upper] [rows_found dummies_joined_far_upper] \
+        [string match "*row 1 along x, 5 devices: first is a dummy on VSS at (0.325, 2.000); last is NOT a dummy, its gate is on GA at (2.325, 2.000)*" $text]
+} -result {fail 2 1}
+
+named_test dummies-joined-near "joined rows whose upper row lacks its dummy at the joined end fail" -body {
+    set text [report dummies dummies_joined_near]
+    list [verdict dummies dummies_joined_near] \
+        [string match "*row 1 along x, 5 devices: first is NOT a dummy, its gate is on GA at (0.825, 2.000)*" $text]
+} -result {fail 1}
+
+named_test dummies-notch "diffusion that leaves one grid step of the space between two fingers open splits the row there" -body {
+    set text [report dummies dummies_notch]
+    list [verdict dummies dummies_notch] [rows_found dummies_notch] \
+        [string match "*row 1 along x, 3 devices: first is a dummy on VSS at (0.325, 0.500); last is NOT a dummy, its gate is on GB at (1.325, 0.500)*" $text] \
+        [string match "*row 2 along x, 3 devices: first is NOT a dummy, its gate is on GB at (1.825, 0.500); last is a dummy*" $text]
+} -result {fail 2 1 1}
+
+# nets in pieces
+proc whole_nets {name} {
+    if {[catch {flatten::whole_nets tests/cases/$name.ext} message]} {
+        return [list error $message]
+    }
+    return whole
+}
+
+named_test flatten-whole "an extraction with one node a net passes the net check" -body {
+    whole_nets flatten_whole
+} -result whole
+
+named_test flatten-dummy-tie "a dummy's gate pad cut off from its tie and labelled VSS fails, naming the net and both pieces" -body {
+    whole_nets flatten_dummy_tie
+} -result {error {net VSS is in 2 unconnected pieces: a node at (4.185, 7.390) um on li, and the substrate at (0.000, 0.500) um on m1}}
+
+named_test flatten-gate-stub "a gate stub cut below its bus, with GA on the cut-off piece, fails, naming the net and both pieces" -body {
+    whole_nets flatten_gate_stub
+} -result {error {net GA is in 2 unconnected pieces: a node at (0.000, 7.900) um on m2, and a node at (4.620, 7.415) um on m1}}
+
+named_test flatten-two-nets "two nets in pieces are both named" -body {
+    lassign [whole_nets flatten_two_nets] verdict message
+    list $verdict [string match "net GA is in 2 unconnected pieces: *; net VSS is in 2 unconnected pieces: *" $message]
+} -result {error 1}
+
+foreach {name message} {
+    flatten_garbled  "flatten_garbled.ext:10: unreadable node line*"
+    flatten_no_node  "flatten_no_node.ext holds no node"
+    flatten_no_scale "flatten_no_scale.ext has no scale line"
+    flatten_absent   "couldn't open*"
+} {
+    named_test flatten-[string map {_ -} [string range $name 8 end]] "the net check fails on $name" -body {
+        lassign [whole_nets $name] verdict text
+        list $verdict [string match $message $text]
+    } -result {error 1}
+}
 
 # ring
 named_test ring-clean "a closed ring passes" -body {
@@ -382,6 +455,25 @@ named_test flatten-elsewhere "flatten takes every path from the project root, no
     }
     list $status $same [entries $dir/elsewhere]
 } -result {0 1 {}}
+
+named_test flatten-split-magic "flatten in Magic fails on a cell with a second, unconnected met1 piece labelled VSS, and writes no flat layout" -body {
+    set dir $::scratch/flatten_split
+    file delete -force $dir
+    file mkdir $dir/cells $dir/build/mag
+    file copy checks $dir/checks
+    file copy cells/rules.tcl $dir/cells/
+    set text [files::read build/mag/cuapair_ring_p10x10.mag]
+    set text [string map [list "<< metal1 >>\n" "<< metal1 >>\nrect 1000 1000 1100 1100\n" \
+        "<< labels >>\n" "<< labels >>\nrlabel metal1 1000 1000 1100 1100 0 VSS\n"] $text]
+    files::write $dir/build/mag/cuapair_ring_p10x10.mag $text
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set status [catch {
+        exec env CUAPAIR_CELL=cuapair_ring_p10x10 PDK_ROOT=$kit sh -c \
+            "cd $dir && magic -dnull -noconsole -rcfile $kit/sky130A/libs.tech/magic/sky130A.magicrc checks/flatten.tcl < /dev/null" 2>@1
+    } output]
+    list $status [regexp -line {^flatten: cuapair_ring_p10x10: net VSS is in 2 unconnected pieces: .*\(5\.000, 5\.000\) um on m1} $output] \
+        [file exists $dir/build/checks/cuapair_ring_p10x10.flat]
+} -result {1 1 0}
 
 # flatten without the tech
 named_test flatten-no-tech "flatten fails, naming PDK_ROOT, when Magic has not loaded sky130A" -body {
