@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, and I1 to I5 by building the idler testbench.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, and F1 to F3 by a held-out draw of layout faults with a new seed.
 
 .. list-table::
    :header-rows: 1
@@ -369,3 +369,18 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - low
      - ``make idler`` runs the bench from a copy of the configuration under ``build/idler`` without the idler rows, and checks the post script's figures against its own reading of the records.
      - ``studies-idler-*`` in ``make test``. ``make idler`` at commit 4667c21.
+   * - F1
+     - A dummy whose li tie to the ring was erased, with a ``VSS`` label on its floating gate pad, passed the dummies and centroid checks. ``checks/flatten.tcl`` took nets by name, and Magic gives a labelled piece that nothing joins to its net a node of its own under the same name.
+     - medium
+     - ``checks/flatten.tcl`` stops when two nodes of one cell share a name, and names the net with a point and the layer of each piece. LVS fails on the same layout, with the port ``VSS`` open.
+     - ``flatten-dummy-tie``, ``flatten-whole``, ``flatten-split-magic`` and the unreadable extractions ``flatten-garbled``, ``flatten-no-node``, ``flatten-no-scale`` and ``flatten-absent`` in ``make test``. The faults ``dummy_tie_cut`` and ``dummy_tie_cut_lvs`` in ``signoff run signoff/primitives.toml``.
+   * - F2
+     - A matched finger whose met1 gate stub was cut, with a ``GA`` label on the piece that holds its gate contact, passed the centroid check for the same reason as F1, although that finger's gate floats.
+     - high
+     - The fix of F1.
+     - ``flatten-gate-stub`` and ``flatten-two-nets`` in ``make test``. The fault ``gate_stub_cut`` in ``signoff run signoff/primitives.toml``.
+   * - F3
+     - Two rows of a switch pair joined by a strip of diffusion at one end, with the dummy at the far end of one row deleted, passed the dummies check. It took one connected piece of diffusion as one row and checked only its first and last device along the axis where the gate centres spread further.
+     - medium
+     - The dummies check finds rows as lines of fingers, two gates being neighbours when diffusion fills the whole space between them, whatever else joins their diffusion. Both ends of every row that holds a matched device must be dummies of the row's size.
+     - ``dummies-joined*`` and ``dummies-notch`` in ``make test``. The fault ``rows_joined`` in ``signoff run signoff/primitives.toml``.

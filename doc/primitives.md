@@ -112,17 +112,23 @@ The areas are from the same run as the switch pairs' (`signoff run signoff/primi
 
 DRC and LVS do not see placement, and extraction here holds only R and C, so a pair whose centroids sit apart, a row without its end dummy or an open guard ring would all sign off. `make check` (part of `make test` and `make`) therefore reads every cell back from its layout. `checks/flatten.tcl` and `checks/run.tcl` take every path from the project root above them, so they may be run from any folder. `checks/flatten.tcl` loads the cell in Magic, flattens and extracts it, and writes `build/checks/NAME.flat`: one line per device with its gate rectangle and its nets, and the rectangles of the tap, n-well (`well n x1 y1 x2 y2`), diffusion, li and met1 layers. The checks in tclsh read that file, print what they measured into `build/checks/NAME.txt` and fail the make when they miss. A missing, empty, cut-short or garbled file fails every check with the line it could not read.
 
+The flat layout names each net by its label, so `checks/flatten.tcl` first makes sure that every net of the extraction is one node. Magic gives a labelled piece that nothing joins to the rest of its net a node of its own under the same label, and a dummy gate cut off from its tie but labelled `VSS` would otherwise read as tied. Two nodes of one name stop the flatten step, which names the net and gives a point and the layer of each piece. With the `dummy_tie_cut` patch below, for example, `make check` stops with
+
+    flatten: cuapair_swpair_w8: net VSS is in 2 unconnected pieces: a node at (4.185, 7.390) um on li, and the substrate at (0.000, 0.500) um on m1
+
 | Check | Passes when | Applies to |
 |---|---|---|
 | centroid | the area-weighted gate centroids of all matched groups agree within 0.005 um (one grid step) in x and in y, and there are at least two groups | `swpair` (and the mirror, pair and MIM array to come) |
-| dummies | in every connected piece of diffusion that holds a matched device, the first and the last device along the row are dummies, and every dummy of the row has the w and l of its matched fingers | `swpair` |
+| dummies | every row ends in dummies: in every row of fingers that holds a matched device, the devices at both ends are dummies, and every dummy of the row has the w and l of its matched fingers | `swpair` |
 | ring | a flood fill from every gate, over a grid compressed to the edges of the walls, never reaches the cell boundary through the tap, through the li strap on it, through its met1 band or, for an n ring, through the n-well under it, for each tap type present | every cell |
 
 A matched group is a set of transistors with the same gate net and the same pair of drain and source nets, or capacitors with the same plate nets. Grouping by the drain nets too matters for a mirror, where the reference and output fingers share one gate net. A transistor whose gate is on `VSS` or `VDD`, or a capacitor with both plates on a supply, is a dummy and belongs to no group.
 
 The ring check floods three walls in turn for each tap type: the tap itself, the li rectangles that overlap it and the met1 rectangles that overlap it. An n ring has a fourth, the n-well under its n+ tap (the well rectangles that overlap the tap and those joined to them), since the well is what isolates the devices inside. A gap of one grid step in any wall lets the fill out, and the check reports the point where it leaves. A ring with no li or met1 over its tap, or an n+ tap with no n-well under it, fails too. Magic joins two rectangles of a layer only along a shared edge, not at a shared corner, so the fill also steps diagonally between two wall cells that meet only at a corner: a ring whose bands touch only at a corner point is open, and the check names that corner. A cell with no device, such as a ring cell, is flooded from the middle of its bounding box.
 
-The dummies check takes each dummy's size from its gate rectangle, l along the row and w across it (so a row along y works too), and compares it with the matched fingers of the same row. Any difference fails, with the dummy's position and both sizes; a row that passes says so:
+The dummies check finds the rows as lines of fingers, not as pieces of diffusion. Two gates are neighbours in a row when their spans across the row overlap and diffusion fills the whole space between them over that overlap, with no other gate in it. A row is a chain of neighbours along x or along y, and a gate without a neighbour is a row of its own. A strip of diffusion that joins two rows at their ends therefore leaves them two rows, each of which must end in dummies, and diffusion that leaves even one grid step of the space between two fingers open splits the row there. A gate with no neighbour before it is a first device of its row, and one with no neighbour after it a last.
+
+The check takes each dummy's size from its gate rectangle, l along the row and w across it (so a row along y works too), and compares it with the matched fingers of the same row. Any difference fails, with the dummy's position and both sizes. A row that passes says so:
 
     dummies: row 1: 2 dummies of w 2.000 l 0.150 um, like its 4 matched fingers
 
@@ -133,17 +139,20 @@ As an example, here is the centroid check on `cuapair_swpair_w8` (`ABBA/BAAB`, f
     centroid: {GB D S} to {GA D S}: dx 0.0000 dy 0.0000 um
     centroid: pass, largest offset 0.0000 um against 0.005 um
 
-With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` becomes `BABABABABABABABA`. The check then reports a largest offset of 0.2400 um, half the 0.48 um finger pitch, and fails. With the `ring_gap` patch, the top segment of every ring is missing, and the ring check reports where the fill leaves the cell, for example `p+ tap open: the fill from (12.430, 6.450) leaves the ring at (8.3500, 20.9000) um` for `cuapair_swpair_w120`. Three more patches plant the kinds of fault that once slipped past the checks:
+With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` becomes `BABABABABABABABA`. The check then reports a largest offset of 0.2400 um, half the 0.48 um finger pitch, and fails. With the `ring_gap` patch, the top segment of every ring is missing, and the ring check reports where the fill leaves the cell, for example `p+ tap open: the fill from (12.430, 6.450) leaves the ring at (8.3500, 20.9000) um` for `cuapair_swpair_w120`. Six more patches plant the kinds of fault that once slipped past the checks:
 
 - `ring_corner`: the left and right tap bands stop at the inside corners, so the tap bands meet only at corner points; li and met1 are whole. On `cuapair_swpair_w8`: `ring: p+ tap open: the fill from (6.670, 3.700) leaves the ring at (10.4400, 9.4000) um, where two of its rectangles meet only at a corner`.
 - `well_gap`: a gap of one grid step across the top band of every n ring's well, under a whole tap, li and met1. On `cuapair_ring_n10x10`: `ring: n-well of the n+ tap open: the fill from (6.000, 6.000) leaves the ring at (6.0025, 12.0000) um`.
 - `dummy_long`: the left dummy of the upper row drawn 0.17 um long beside fingers of 0.15 um. On `cuapair_swpair_w8`: `dummies: row 1: the dummy on VSS at (4.270, 6.200) is w 2.000 l 0.170 um, but the matched fingers are w 2.000 l 0.150 um`.
+- `dummy_tie_cut`: the li tie from the ring to the left dummy of the upper row is left out, and a `VSS` label is placed on that dummy's gate pad. The flatten step stops on the net `VSS` in two pieces, as shown above.
+- `gate_stub_cut`: the met1 stub of the first `GA` finger of the upper row is cut below the `GA` bus, and a `GA` label is placed on the piece that holds the gate contact. On `cuapair_swpair_w8`: `flatten: cuapair_swpair_w8: net GA is in 2 unconnected pieces: a node at (0.000, 7.900) um on m2, and a node at (4.620, 7.415) um on m1`.
+- `rows_joined`: the lower row loses its right dummy, and a strip of diffusion joins the two rows at their left end. On `cuapair_swpair_w8`: `dummies: row 2 along x, 5 devices: first is a dummy on VSS at (4.270, 3.700); last is NOT a dummy, its gate is on GB at (6.190, 3.700)`.
 
 ## Sign-off
 
 `signoff/primitives.toml` lists every cell, and `make listed` (part of `make test` and `make`) fails on a dict in `params/` that no configuration lists, so a new cell can't reach sign-off without its DRC and LVS. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` bench at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
 
-The planted faults `ring_gap`, `pair_off_centroid`, `ring_corner`, `well_gap` and `dummy_long` are caught by the layout checks above, which signoff runs as `make check` on a patched copy. `dummy_long_lvs` plants the `dummy_long` patch once more and must be caught by LVS, because the long dummy is not merged with the other dummies and the device counts differ.
+The planted faults `ring_gap`, `pair_off_centroid`, `ring_corner`, `well_gap`, `dummy_long`, `dummy_tie_cut`, `gate_stub_cut` and `rows_joined` are caught by the layout checks above, which signoff runs as `make check` on a patched copy. `dummy_long_lvs` plants the `dummy_long` patch once more and must be caught by LVS, because the long dummy is not merged with the other dummies and the device counts differ. `dummy_tie_cut_lvs` does the same with the `dummy_tie_cut` patch, which LVS reports as the port `VSS` open.
 
 ## Adding a primitive
 
