@@ -112,7 +112,7 @@ The areas are from the same run as the switch pairs' (`signoff run signoff/primi
 
 DRC and LVS do not see placement, and extraction here holds only R and C, so a pair whose centroids sit apart, a row without its end dummy or an open guard ring would all sign off. `make check` (part of `make test` and `make`) therefore reads every cell back from its layout. `checks/flatten.tcl` and `checks/run.tcl` take every path from the project root above them, so they may be run from any folder. `checks/flatten.tcl` loads the cell in Magic, flattens and extracts it, and writes `build/checks/NAME.flat`: one line per device with its gate rectangle and its nets, and the rectangles of the tap, n-well (`well n x1 y1 x2 y2`), diffusion, li and met1 layers. The checks in tclsh read that file, print what they measured into `build/checks/NAME.txt` and fail the make when they miss. A missing, empty, cut-short or garbled file fails every check with the line it could not read.
 
-The flat layout names each net by its label, so `checks/flatten.tcl` first makes sure that every net of the extraction is one node. Magic gives a labelled piece that nothing joins to the rest of its net a node of its own under the same label, and a dummy gate cut off from its tie but labelled `VSS` would otherwise read as tied. Two nodes of one name stop the flatten step, which names the net and gives a point and the layer of each piece. With the `dummy_tie_cut` patch below, for example, `make check` stops with
+The flat layout names each net by its label, so `checks/flatten.tcl` first makes sure that every net of the extraction is one node. Magic gives a labelled piece that nothing joins to the rest of its net a node of its own under the same label, and a dummy gate cut off from its tie but labelled `VSS` would otherwise read as tied. Two nodes of one name stop the flatten step, which names the net and gives a point and the layer of each piece. With the `dummy_tie_cut` patch below, for example, the flatten step of `cuapair_swpair_w8` stops with
 
     flatten: cuapair_swpair_w8: net VSS is in 2 unconnected pieces: a node at (4.185, 7.390) um on li, and the substrate at (0.000, 0.500) um on m1
 
