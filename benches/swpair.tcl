@@ -1,6 +1,6 @@
 # Switch-pair testbench, run by signoff as a command at each corner and sample
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] lib files.tcl]
+source [file join [file dirname [file normalize [info script]]] lib command.tcl]
 
 namespace eval swpair {
     variable prefix cuapair_swpair_
@@ -73,57 +73,6 @@ proc swpair::deck {header netlist cells} {
     return [join $lines \n]\n
 }
 
-# Figures of the ngspice log
-proc swpair::read_log {text names} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && $name in $names} {
-            if {[dict exists $values $name]} {
-                error "$name is printed twice"
-            }
-            if {![string is double -strict $value]} {
-                error "$name = $value is not a number"
-            }
-            dict set values $name $value
-        }
-    }
-    set lines {}
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "ngspice printed no $name"
-        }
-        lappend lines "$name = [dict get $values $name]"
-    }
-    return $lines
-}
-
-proc swpair::main {} {
-    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($variable)]} {
-            error "$variable is not set; signoff sets it for a command bench"
-        }
-    }
-    # the header is read here only so that a missing one stops the bench by name
-    files::read $::env(SIGNOFF_HEADER)
-    set cells [cells $::env(SIGNOFF_NETLIST)]
-
-    set deck [file join $::env(SIGNOFF_DIR) swpair.sp]
-    set log [file join $::env(SIGNOFF_DIR) swpair.log]
-    files::write $deck [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $cells]
-    if {[catch {exec ngspice -b $deck > $log 2>@1}]} {
-        error "ngspice failed on $deck, see $log"
-    }
-    foreach line [read_log [files::read $log] [figures $cells]] {
-        puts $line
-    }
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch swpair::main message]} {
-        puts stderr "swpair: $message"
-        exit 1
-    }
+    command::script swpair
 }

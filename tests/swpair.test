@@ -21,7 +21,7 @@ proc swpair_run {netlist {header swpair_header}} {
 }
 
 proc swpair_log {text} {
-    if {[catch {swpair::read_log $text {ron_a_x_ohm ron_b_x_ohm ron_match_x_pct}} result]} {
+    if {[catch {command::read_log $text {ron_a_x_ohm ron_b_x_ohm ron_match_x_pct}} result]} {
         return "error: $result"
     }
     return $result
