@@ -36,7 +36,7 @@ proc ring::check {params} {
     }
 }
 
-proc ring::checks {} {
+proc ring::checks {params} {
     return {ring}
 }
 

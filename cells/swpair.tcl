@@ -98,7 +98,7 @@ proc swpair::check {params} {
     }
 }
 
-proc swpair::checks {} {
+proc swpair::checks {params} {
     return {centroid dummies ring}
 }
 

@@ -26,7 +26,7 @@ foreach name $argv {
             error "params/$name.tcl has no key 'kind'"
         }
         set kind [generate::kind [dict get $params kind]]
-        set applied [::${kind}::checks]
+        set applied [::${kind}::checks $params]
         if {[llength $applied] == 0} {
             error "kind '$kind' lists no layout check"
         }

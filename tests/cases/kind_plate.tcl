@@ -15,7 +15,7 @@ proc plate::check {params} {
     params::number $params h
 }
 
-proc plate::checks {} {
+proc plate::checks {params} {
     return {ring}
 }
 

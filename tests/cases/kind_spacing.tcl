@@ -12,7 +12,7 @@ proc spacing::numbers {} {
 
 proc spacing::check {params} {}
 
-proc spacing::checks {} {
+proc spacing::checks {params} {
     return {ring spacing}
 }
 

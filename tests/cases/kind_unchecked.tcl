@@ -12,7 +12,7 @@ proc unchecked::numbers {} {
 
 proc unchecked::check {params} {}
 
-proc unchecked::checks {} {
+proc unchecked::checks {params} {
     return {}
 }
 

@@ -1,0 +1,3 @@
+kind     chosen
+name     cuapair_chosen_both
+checked  {ring centroid}

@@ -1,0 +1,2 @@
+kind     chosen
+name     cuapair_chosen_ring
