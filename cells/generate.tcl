@@ -104,7 +104,7 @@ proc generate::place_box {x1 y1 x2 y2} {
 # Layers are painted before contacts, so that each contact lands on its layers. Magic's save
 # reports a file it cannot write only on its console, so the file is looked for afterwards.
 proc generate::draw {name relative} {
-    set order {nwell ndiff psd nsd poly nfetlvt nfet li m1 m2 ndc psc nsc pc mcon via1}
+    set order {nwell ndiff psd nsd poly nfetlvt nfet li m1 m2 m3 m4 mimcap ndc psc nsc pc mcon via1 via2 via3 mimcc}
     foreach rect $shapes::rects {
         if {[lindex $rect 0] ni $order} {
             error "no paint order for layer [lindex $rect 0]"

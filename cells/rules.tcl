@@ -26,6 +26,30 @@ namespace eval rules {
     # via1
     variable via_1a      0.15   ;# via size
     variable via_4a      0.055  ;# met1 enclosure of via
+
+    # via2
+    variable via2_1a     0.2    ;# via size
+    variable via2_4      0.04   ;# met2 enclosure of via2
+    variable via2_4a     0.085  ;# met2 enclosure, one direction
+    variable met3_4      0.065  ;# met3 enclosure of via2
+
+    # via3
+    variable via3_1      0.2    ;# via size
+    variable via3_4      0.06   ;# met3 enclosure of via3
+    variable via3_5      0.09   ;# met3 enclosure, one direction
+    variable met4_3      0.065  ;# met4 enclosure of via3
+
+    # met3 and met4
+    variable met3_2      0.3    ;# spacing
+    variable met4_2      0.3    ;# spacing
+
+    # capm, the MIM top plate on met3
+    variable capm_1      1.0    ;# width
+    variable capm_2b     1.2    ;# bottom plate to bottom plate, and to any other met3
+    variable capm_3      0.14   ;# met3 enclosure of capm
+    variable capm_4      0.14   ;# capm enclosure of via3
+    variable capm_5      0.14   ;# capm to via3
+    variable capm_8      0.14   ;# capm to via2
 }
 
 # Drawn devices and their model bins

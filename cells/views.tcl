@@ -28,8 +28,8 @@ proc views::lef {params} {
     if {$x1 != 0 || $y1 != 0} {
         error "cell $name is not at the origin"
     }
-    set layer_names {li li1 m1 met1 m2 met2}
-    set images {mcon {li m1} via1 {m1 m2} li li m1 m1 m2 m2}
+    set layer_names {li li1 m1 met1 m2 met2 m3 met3 m4 met4}
+    set images {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} mimcc m4 li li m1 m1 m2 m2 m3 m3 m4 m4}
 
     set pins [dict create]
     set obstructions [dict create]
@@ -51,12 +51,12 @@ proc views::lef {params} {
         "  SIZE [shapes::um $x2] BY [shapes::um $y2] ;"
     foreach port $ports {
         if {![dict exists $pins $port]} {
-            error "port $port of $name has no met1 or met2"
+            error "port $port of $name has no metal from met1 to met4"
         }
         lappend lines "  PIN $port" "    DIRECTION INOUT ;"
         lappend lines "    USE [expr {$port in {VSS VDD} ? [dict get {VSS GROUND VDD POWER} $port] : "SIGNAL"}] ;"
         lappend lines "    PORT"
-        foreach layer {m1 m2} {
+        foreach layer {m1 m2 m3 m4} {
             set rects {}
             foreach entry [dict get $pins $port] {
                 if {[lindex $entry 0] eq $layer} { lappend rects [lindex $entry 1] }
