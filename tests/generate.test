@@ -97,7 +97,7 @@ foreach {case message} {
 named_test generate-refuses-diffpair "make refuses a kind that is not built yet and writes none of its views" -body {
     set dir [scratch diffpair {cuapair_diffpair_early}]
     lassign [run_make $dir cells] status output
-    list [expr {$status != 0}] [string match "*kind 'diffpair' is not built, as cells/diffpair.tcl does not exist (kinds: ring swpair)*" $output] \
+    list [expr {$status != 0}] [string match "*kind 'diffpair' is not built, as cells/diffpair.tcl does not exist (kinds: mimarray ring swpair)*" $output] \
         [views_of $dir cuapair_diffpair_early]
 } -result {1 1 {}}
 

@@ -83,15 +83,15 @@ named_test params-renamed "a name that differs from its file is refused" -body {
 
 named_test params-kind-not-built "a kind that is not built yet is refused, naming the kinds there are" -body {
     check_case cuapair_diffpair_early
-} -result "error: kind 'diffpair' is not built, as cells/diffpair.tcl does not exist (kinds: ring swpair)"
+} -result "error: kind 'diffpair' is not built, as cells/diffpair.tcl does not exist (kinds: mimarray ring swpair)"
 
 named_test params-kind-missing "a dict without a kind names the kinds there are" -body {
     check_case cuapair_swpair_nokind
-} -result "error: key 'kind' is missing (one of: ring swpair)"
+} -result "error: key 'kind' is missing (one of: mimarray ring swpair)"
 
 named_test params-kind-unknown "an unknown kind names the kinds there are" -body {
     check_case cuapair_swpair_opamp
-} -result "error: kind 'opamp' is not built, as cells/opamp.tcl does not exist (kinds: ring swpair)"
+} -result "error: kind 'opamp' is not built, as cells/opamp.tcl does not exist (kinds: mimarray ring swpair)"
 
 named_test params-ring-small "a ring just below its least inside is refused" -body {
     check_case cuapair_ring_small
