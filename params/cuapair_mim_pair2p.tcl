@@ -1,0 +1,9 @@
+# coupling caps A and B, 2.001 pF each at tt (four units of 0.500 pF)
+kind     mimarray
+name     cuapair_mim_pair2p
+device   cap_mim_m3_1
+w        15.65
+l        15.65
+pattern  ABBA/BAAB
+dummies  1
+ring     p
