@@ -1,4 +1,4 @@
-# IF hold cap A, 5.000 pF at tt (four units of 1.250 pF)
+# IF hold cap A, 4.994 pF at tt (four units of 1.2485 pF)
 kind     mimarray
 name     cuapair_mim_hold5p
 device   cap_mim_m3_1

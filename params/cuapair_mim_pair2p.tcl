@@ -1,4 +1,4 @@
-# coupling caps A and B, 2.001 pF each at tt (four units of 0.500 pF)
+# coupling caps A and B, 1.997 pF each at tt (four units of 0.4993 pF)
 kind     mimarray
 name     cuapair_mim_pair2p
 device   cap_mim_m3_1

@@ -4,10 +4,13 @@ source benches/mim.tcl
 
 # Bench status and output
 proc mim_run {netlist {header tests/cases/swpair_header.spice}} {
-    set dir $::scratch/mim/$netlist
+    set dir $::scratch/mim/[file rootname [file tail $netlist]]
     file mkdir $dir
+    if {[file extension $netlist] eq ""} {
+        set netlist tests/cases/$netlist.spice
+    }
     set status [catch {exec env SIGNOFF_HEADER=[file normalize $header] \
-                           SIGNOFF_NETLIST=[file normalize tests/cases/$netlist.spice] \
+                           SIGNOFF_NETLIST=[file normalize $netlist] \
                            SIGNOFF_DIR=$dir tclsh benches/mim.tcl 2>@1} output options]
     if {$status} {
         set code [dict get $options -errorcode]
@@ -62,11 +65,24 @@ named_test mim-refuses-nodir "the bench exits 1 when signoff gives it no folder"
 # sw_cap_mim_dw, 0.15 um, to 15.80 um, and the area coefficient sw_cap_mim_ca is 2.0 fF/um2, so
 # C = 2.0 x 15.80 x 15.80 = 499.28 fF. The edge growth is the library's perimeter term, 0.3 fF
 # for each um of w + l.
-named_test mim-kit-unit "one 15.65 um unit of the kit's cap reads 0.4993 pF at tt within 2 %" -body {
+proc mim_kit_header {} {
     set header $::scratch/mim/kit_header.spice
     file mkdir [file dirname $header]
     files::write $header ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n.param vdd=1.2\n"
-    lassign [mim_run mim_unit $header] status output
+    return $header
+}
+
+named_test mim-kit-unit "one 15.65 um unit of the kit's cap reads 0.4993 pF at tt within 2 %" -body {
+    lassign [mim_run mim_unit [mim_kit_header]] status output
     regexp {c_a_unit_pf = (\S+)} $output -> value
     list $status [expr {abs($value / 0.49928 - 1) <= 0.02}]
 } -result {0 1}
+
+# The coupling pair's committed view holds four such units a cap: 4 x 499.28 fF = 1.9971 pF, and
+# its sixteen dummies, both plates on VSS, reach neither cap.
+named_test mim-kit-pair "each cap of the committed view of cuapair_mim_pair2p reads 1.997 pF at tt within 2 %" -body {
+    lassign [mim_run views/spice/cuapair_mim_pair2p.spice [mim_kit_header]] status output
+    regexp {c_a_pair2p_pf = (\S+)} $output -> first
+    regexp {c_b_pair2p_pf = (\S+)} $output -> second
+    list $status [expr {abs($first / 1.9971 - 1) <= 0.02}] [expr {abs($second / 1.9971 - 1) <= 0.02}]
+} -result {0 1 1}
