@@ -41,6 +41,9 @@ proc centroid::of {rects} {
 # Verdict and report lines
 proc centroid::check {layout} {
     variable tolerance
+    if {[catch {flat::family [dict get $layout devices]} family]} {
+        return [list fail [list "centroid: fail, $family"]]
+    }
     set groups [groups [dict get $layout devices]]
     set lines {}
     if {[dict size $groups] < 2} {

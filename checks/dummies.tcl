@@ -146,6 +146,12 @@ proc dummies::where {gate} {
 
 proc dummies::check {layout} {
     set devices [dict get $layout devices]
+    if {[catch {flat::family $devices} family]} {
+        return [list fail [list "dummies: fail, $family"]]
+    }
+    if {$family eq "capacitor"} {
+        return [units $devices]
+    }
     set gates {}
     foreach device $devices { lappend gates [nm [lrange $device 1 4]] }
     set diffusion {}
@@ -253,6 +259,109 @@ proc dummies::check {layout} {
         if {[llength $devices]} { set verdict fail }
     } elseif {[llength $placed] != [llength $devices]} {
         lappend lines "dummies: [expr {[llength $devices] - [llength $placed]}] devices lie in no row with matched devices"
+    }
+    lappend lines "dummies: $verdict"
+    return [list $verdict $lines]
+}
+
+# MIM units
+
+proc dummies::plates {nets} {
+    return [join $nets /]
+}
+
+proc dummies::extent {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [format "%.3f x %.3f" [expr {($x2 - $x1) / 1000.0}] [expr {($y2 - $y1) / 1000.0}]]
+}
+
+# The units at both ends of a line of units
+proc dummies::ends {devices rects members key names} {
+    set sorted {}
+    foreach i $members { lappend sorted [list [lindex $rects $i $key] $i] }
+    set sorted [lsort -integer -index 0 $sorted]
+    set verdict pass
+    set ends {}
+    foreach name $names i [list [lindex $sorted 0 1] [lindex $sorted end 1]] {
+        set nets [lindex $devices $i 5]
+        set place [where [lindex $rects $i]]
+        if {[flat::dummy $nets]} {
+            lappend ends "$name is a dummy on [plates $nets] at $place"
+        } else {
+            lappend ends "$name is NOT a dummy, its plates are on [plates $nets] at $place"
+            set verdict fail
+        }
+    }
+    return [list $verdict [join $ends {; }]]
+}
+
+# MIM units have no diffusion, so a row is the units that share one y span and a column the
+# units that share one x span. A row or column with a live unit must end in dummies both ways.
+proc dummies::units {devices} {
+    set rects {}
+    foreach device $devices { lappend rects [nm [lrange $device 1 4]] }
+    set lines {}
+    set verdict pass
+
+    set rows [dict create]
+    set columns [dict create]
+    set live {}
+    set index 0
+    foreach rect $rects device $devices {
+        lassign $rect x1 y1 x2 y2
+        dict lappend rows [list $y1 $y2] $index
+        dict lappend columns [list $x1 $x2] $index
+        if {![flat::dummy [lindex $device 5]]} { lappend live $index }
+        incr index
+    }
+    if {[llength $live] == 0} {
+        return [list fail [list "dummies: no MIM unit is live, every one has both plates on a supply" "dummies: fail"]]
+    }
+
+    # rows top to bottom, then columns left to right
+    foreach {what groups order key names} [list \
+        row $rows -decreasing 0 {left right} \
+        column $columns -increasing 1 {bottom top}] {
+        set number 0
+        foreach span [lsort -integer $order -index 0 [dict keys $groups]] {
+            set members [dict get $groups $span]
+            set holds 0
+            foreach i $members {
+                if {$i in $live} { set holds 1 }
+            }
+            if {!$holds} continue
+            incr number
+            lassign [ends $devices $rects $members $key $names] result text
+            if {$result ne "pass"} { set verdict fail }
+            lassign $span low high
+            lappend lines [format "dummies: MIM %s %d (%s %.3f to %.3f um), %d units: %s" \
+                $what $number [expr {$what eq "row" ? "y" : "x"}] [expr {$low / 1000.0}] [expr {$high / 1000.0}] \
+                [llength $members] $text]
+        }
+    }
+
+    # dummies against the live units
+    set sizes {}
+    foreach i $live {
+        set size [extent [lindex $rects $i]]
+        if {$size ni $sizes} { lappend sizes $size }
+    }
+    set described "[join $sizes { and }] um"
+    set dummy_count 0
+    set unlike 0
+    for {set i 0} {$i < [llength $devices]} {incr i} {
+        if {$i in $live} continue
+        incr dummy_count
+        set size [extent [lindex $rects $i]]
+        if {$sizes ne [list $size]} {
+            incr unlike
+            set verdict fail
+            lappend lines "dummies: the dummy unit at [where [lindex $rects $i]] is $size um, but the live units are $described"
+        }
+    }
+    if {$unlike == 0} {
+        set noun [expr {$dummy_count == 1 ? "unit" : "units"}]
+        lappend lines "dummies: $dummy_count dummy $noun of $described, like the [llength $live] live units"
     }
     lappend lines "dummies: $verdict"
     return [list $verdict $lines]

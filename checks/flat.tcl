@@ -36,6 +36,9 @@ proc flat::read {path} {
             device {
                 if {[llength $line] < 8} { error "$path:$number: device line needs a model, a rectangle and nets" }
                 set rect [rectangle $path $number [lrange $line 2 5]]
+                if {[capacitor [lindex $line 1]] && [llength $line] != 8} {
+                    error "$path:$number: a MIM capacitor needs two plate nets, top then bottom"
+                }
                 dict lappend layout devices [list [lindex $line 1] {*}$rect [lrange $line 6 end]]
             }
             tap {
@@ -94,6 +97,27 @@ proc flat::touch {a b} {
 
 proc flat::supply {net} {
     return [expr {$net in {VSS VDD}}]
+}
+
+# MIM units are told from transistors by their model
+proc flat::capacitor {model} {
+    return [expr {$model eq "sky130_fd_pr__cap_mim_m3_1"}]
+}
+
+# Transistors, capacitors or none. A cell of both is refused, because no check here judges a
+# transistor row or a group beside MIM units.
+proc flat::family {devices} {
+    set transistors 0
+    set capacitors 0
+    foreach device $devices {
+        if {[capacitor [lindex $device 0]]} { incr capacitors } else { incr transistors }
+    }
+    if {$transistors && $capacitors} {
+        error "the layout holds $transistors transistors and $capacitors MIM capacitors, and the checks take a cell of one or the other"
+    }
+    if {$capacitors} { return capacitor }
+    if {$transistors} { return transistor }
+    return none
 }
 
 # Dummy devices

@@ -17,6 +17,7 @@ namespace eval flatten {
                  mvndiffc mvpdiffc mvpsubdiffcont mvnsubdiffcont}
         met1    {metal1 viali via1}
         well_n  {nwell}
+        mim     {mimcap mimcapcontact}
         ignored {poly metal2 metal3 metal4 metal5 via2 via3 via4 pwell dnwell
                  checkpaint labels properties end}
     }
@@ -171,45 +172,77 @@ proc flatten::read_ext {path unit} {
     return $resolved
 }
 
-# Gate rectangle of a device
-proc flatten::gate {tiles x y} {
-    set start ""
+# Joined pieces of tiles, each its bounds and area. Tiles are sorted into 2 um buckets first, so
+# that an array of many units stays quick.
+proc flatten::pieces {tiles} {
+    set size 2000
+    set buckets [dict create]
+    set parent {}
+    set index 0
     foreach tile $tiles {
         lassign $tile x1 y1 x2 y2
-        if {$x >= $x1 && $x < $x2 && $y >= $y1 && $y < $y2} {
-            set start $tile
+        for {set i [expr {$x1 / $size}]} {$i <= $x2 / $size} {incr i} {
+            for {set j [expr {$y1 / $size}]} {$j <= $y2 / $size} {incr j} {
+                dict lappend buckets $i,$j $index
+            }
         }
+        lappend parent $index
+        incr index
     }
-    if {$start eq ""} {
-        error "no transistor layer at the device corner ([expr {$x / 1000.0}], [expr {$y / 1000.0}]) um"
-    }
-    set gate [list $start]
-    set grown 1
-    while {$grown} {
-        set grown 0
-        foreach tile $tiles {
-            if {$tile in $gate} continue
-            foreach part $gate {
-                if {[flat::touch $tile $part]} {
-                    lappend gate $tile
-                    set grown 1
-                    break
-                }
+    dict for {bucket members} $buckets {
+        foreach a $members {
+            foreach b $members {
+                if {$b <= $a || ![flat::touch [lindex $tiles $a] [lindex $tiles $b]]} continue
+                set root_a [root $parent $a]
+                set root_b [root $parent $b]
+                if {$root_a != $root_b} { lset parent $root_a $root_b }
             }
         }
     }
-    set area 0
-    lassign [lindex $gate 0] gx1 gy1 gx2 gy2
-    foreach tile $gate {
+    set pieces [dict create]
+    set index 0
+    foreach tile $tiles {
         lassign $tile x1 y1 x2 y2
-        incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
-        set gx1 [expr {min($gx1, $x1)}]
-        set gy1 [expr {min($gy1, $y1)}]
-        set gx2 [expr {max($gx2, $x2)}]
-        set gy2 [expr {max($gy2, $y2)}]
+        set key [root $parent $index]
+        set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        if {[dict exists $pieces $key]} {
+            lassign [dict get $pieces $key] px1 py1 px2 py2 total
+            dict set pieces $key [list [expr {min($px1, $x1)}] [expr {min($py1, $y1)}] \
+                [expr {max($px2, $x2)}] [expr {max($py2, $y2)}] [expr {$total + $area}]]
+        } else {
+            dict set pieces $key [list $x1 $y1 $x2 $y2 $area]
+        }
+        incr index
     }
+    set found {}
+    set index 0
+    foreach tile $tiles {
+        lappend found [dict get $pieces [root $parent $index]]
+        incr index
+    }
+    return $found
+}
+
+proc flatten::root {parent i} {
+    while {[lindex $parent $i] != $i} { set i [lindex $parent $i] }
+    return $i
+}
+
+# Gate or plate rectangle of a device: the joined piece of its layer at the device corner
+proc flatten::outline {tiles pieces x y layer part} {
+    set found ""
+    foreach tile $tiles piece $pieces {
+        lassign $tile x1 y1 x2 y2
+        if {$x >= $x1 && $x < $x2 && $y >= $y1 && $y < $y2} {
+            set found $piece
+        }
+    }
+    if {$found eq ""} {
+        error "no $layer layer at the device corner ([expr {$x / 1000.0}], [expr {$y / 1000.0}]) um"
+    }
+    lassign $found gx1 gy1 gx2 gy2 area
     if {$area != ($gx2 - $gx1) * ($gy2 - $gy1)} {
-        error "the gate at ([expr {$x / 1000.0}], [expr {$y / 1000.0}]) um is not a rectangle"
+        error "the $part at ([expr {$x / 1000.0}], [expr {$y / 1000.0}]) um is not a rectangle"
     }
     return [list $gx1 $gy1 $gx2 $gy2]
 }
@@ -254,16 +287,25 @@ proc flatten::main {name} {
     whole_nets $work/${name}_flat.ext
     set devices [read_ext $work/${name}_flat.ext [ext_unit $work/${name}_flat.ext]]
 
-    set tiles {}
-    foreach type [dict get $flatten::classes fet] {
-        if {[dict exists $layers $type]} { lappend tiles {*}[dict get $layers $type] }
+    # gates on the transistor layers, MIM plates on the capm layer and its contact
+    foreach class {fet mim} {
+        set tiles($class) {}
+        foreach type [dict get $flatten::classes $class] {
+            if {[dict exists $layers $type]} { lappend tiles($class) {*}[dict get $layers $type] }
+        }
+        set pieces($class) [pieces $tiles($class)]
     }
 
     set lines [list "# flat layout of $name, written by checks/flatten.tcl" "cell $name"]
     foreach device $devices {
         lassign $device model x y nets
+        if {[flat::capacitor $model]} {
+            set outline [outline $tiles(mim) $pieces(mim) $x $y MIM plate]
+        } else {
+            set outline [outline $tiles(fet) $pieces(fet) $x $y transistor gate]
+        }
         set rect {}
-        foreach value [gate $tiles $x $y] { lappend rect [um $value] }
+        foreach value $outline { lappend rect [um $value] }
         lappend lines "device $model $rect $nets"
     }
     foreach class {tap_p tap_n well_n diff li met1} {

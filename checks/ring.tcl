@@ -152,33 +152,56 @@ proc closure::joined {rects taps} {
     return $band
 }
 
-proc closure::check {layout} {
-    variable margin
-    set lines {}
-    set verdict pass
-
-    # seeds: gate centres, or the middle of a cell that has no device
-    set all {}
-    foreach key {tap_p tap_n well_n diff li met1} { lappend all {*}[dict get $layout $key] }
-    set seeds {}
-    foreach device [dict get $layout devices] {
-        lassign $device model x1 y1 x2 y2
-        lappend seeds [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-        lappend all [list $x1 $y1 $x2 $y2]
-    }
-    if {[llength $all] == 0} {
-        return [list fail [list "ring: fail, the layout is empty"]]
-    }
-    lassign [lindex $all 0] bx1 by1 bx2 by2
-    foreach rect $all {
+# Middle and bounds of rectangles
+proc closure::middle {rects} {
+    lassign [lindex $rects 0] bx1 by1 bx2 by2
+    foreach rect $rects {
         lassign $rect x1 y1 x2 y2
         set bx1 [expr {min($bx1, $x1)}]
         set by1 [expr {min($by1, $y1)}]
         set bx2 [expr {max($bx2, $x2)}]
         set by2 [expr {max($by2, $y2)}]
     }
+    return [list [expr {($bx1 + $bx2) / 2.0}] [expr {($by1 + $by2) / 2.0}] $bx1 $by1 $bx2 $by2]
+}
+
+proc closure::check {layout} {
+    variable margin
+    set lines {}
+    set verdict pass
+
+    set devices [dict get $layout devices]
+    if {[catch {flat::family $devices} family]} {
+        return [list fail [list "ring: fail, $family"]]
+    }
+
+    # seeds, each a point and how it is named: gate centres, the middle of a MIM array and then
+    # each unit, or the middle of a cell that has no device
+    set all {}
+    foreach key {tap_p tap_n well_n diff li met1} { lappend all {*}[dict get $layout $key] }
+    set seeds {}
+    set units {}
+    foreach device $devices {
+        lassign $device model x1 y1 x2 y2
+        set centre [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        if {$family eq "capacitor"} {
+            lappend units [list {*}$centre "the MIM unit at "]
+        } else {
+            lappend seeds [list {*}$centre ""]
+        }
+        lappend all [list $x1 $y1 $x2 $y2]
+    }
+    if {[llength $all] == 0} {
+        return [list fail [list "ring: fail, the layout is empty"]]
+    }
+    if {[llength $units]} {
+        set middle [list {*}[lrange [middle [lmap device $devices {lrange $device 1 4}]] 0 1] \
+            "the middle of the MIM array at "]
+        set seeds [list $middle {*}$units]
+    }
+    lassign [middle $all] mx my bx1 by1 bx2 by2
     if {[llength $seeds] == 0} {
-        set seeds [list [list [expr {($bx1 + $bx2) / 2.0}] [expr {($by1 + $by2) / 2.0}]]]
+        set seeds [list [list $mx $my ""]]
     }
     set box [list [expr {$bx1 - $margin}] [expr {$by1 - $margin}] [expr {$bx2 + $margin}] [expr {$by2 + $margin}]]
 
@@ -210,17 +233,26 @@ proc closure::check {layout} {
             }
             foreach seed $seeds {
                 if {$open ne ""} break
-                set point [flood $walls $seed $box]
+                lassign $seed sx sy named
+                set point [flood $walls [list $sx $sy] $box]
                 if {$point ne ""} {
                     lassign $point x y how
-                    set open [format "open: the fill from (%.3f, %.3f) leaves the ring at (%.4f, %.4f) um" \
-                        {*}$seed $x $y]
+                    if {$how eq "seed"} {
+                        set open [format "open: the fill from %s(%.3f, %.3f) starts outside the ring" $named $sx $sy]
+                    } else {
+                        set open [format "open: the fill from %s(%.3f, %.3f) leaves the ring at (%.4f, %.4f) um" \
+                            $named $sx $sy $x $y]
+                    }
                     if {$how eq "corner"} {
                         append open ", where two of its rectangles meet only at a corner"
                     }
                 }
             }
-            if {$open eq ""} {
+            if {$open eq "" && [llength $units]} {
+                lassign $middle sx sy named
+                lappend lines [format "ring: %s closed around %s(%.3f, %.3f) and its %d units" \
+                    $layer $named $sx $sy [llength $units]]
+            } elseif {$open eq ""} {
                 lappend lines "ring: $layer closed around [llength $seeds] seed(s)"
             } else {
                 lappend lines "ring: $layer $open"

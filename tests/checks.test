@@ -90,6 +90,15 @@ named_test centroid-mim-abba "MIM units drawn ABBA pass, with the dummy units le
     verdict centroid centroid_mim_abba
 } -result pass
 
+# a cell of transistors and MIM units
+foreach check {centroid dummies ring} {
+    named_test $check-mixed "$check fails on a cell of fingers and MIM units, although both are placed about one middle" -body {
+        list [verdict $check mixed_fet_mim] \
+            [string match "$check: fail, the layout holds 6 transistors and 12 MIM capacitors, and the checks take a cell of one or the other" \
+                [report $check mixed_fet_mim]]
+    } -result {fail 1}
+}
+
 # dummies
 named_test dummies-clean "a row with a dummy at each end passes" -body {
     verdict dummies dummies_clean
@@ -180,6 +189,70 @@ named_test dummies-notch "diffusion that leaves one grid step of the space betwe
         [string match "*row 1 along x, 3 devices: first is a dummy on VSS at (0.325, 0.500); last is NOT a dummy, its gate is on GB at (1.325, 0.500)*" $text] \
         [string match "*row 2 along x, 3 devices: first is NOT a dummy, its gate is on GB at (1.825, 0.500); last is a dummy*" $text]
 } -result {fail 2 1 1}
+
+# MIM arrays: rows share a y span, columns an x span
+proc dummy_sizes {name} {
+    return [regexp -all -line {^dummies: the dummy unit at .* but the live units are} [report dummies $name]]
+}
+
+named_test dummies-mim-clean "a 4x6 pair array with dummy units all round passes, read as 4 rows and 6 columns" -body {
+    set text [report dummies dummies_mim_clean]
+    list [verdict dummies dummies_mim_clean] \
+        [regexp -all -line {^dummies: MIM row \d+ .*: left is a dummy on VSS/VSS at .*; right is a dummy on VSS/VSS at } $text] \
+        [regexp -all -line {^dummies: MIM column \d+ .*: bottom is a dummy on VSS/VSS at .*; top is a dummy on VSS/VSS at } $text] \
+        [string match "*MIM row 1 (y 14.000 to 16.000 um), 8 units: left is a dummy on VSS/VSS at (3.000, 15.000); right is a dummy on VSS/VSS at (24.000, 15.000)*" $text] \
+        [string match "*dummies: 24 dummy units of 2.000 x 2.000 um, like the 24 live units*" $text]
+} -result {pass 4 6 1 1}
+
+named_test dummies-mim-no-left "a pair array row without its left dummy unit fails, naming the live unit at that end" -body {
+    set text [report dummies dummies_mim_no_left]
+    list [verdict dummies dummies_mim_no_left] [regexp -all {NOT a dummy} $text] \
+        [string match "*MIM row 2 (y 11.000 to 13.000 um), 7 units: left is NOT a dummy, its plates are on TB/BB at (6.000, 12.000); right is a dummy on VSS/VSS at (24.000, 12.000)*" $text]
+} -result {fail 1 1}
+
+named_test dummies-mim-no-right "a pair array row without its right dummy unit fails, naming the live unit at that end" -body {
+    set text [report dummies dummies_mim_no_right]
+    list [verdict dummies dummies_mim_no_right] [regexp -all {NOT a dummy} $text] \
+        [string match "*MIM row 3 (y 8.000 to 10.000 um), 7 units: left is a dummy on VSS/VSS at (3.000, 9.000); right is NOT a dummy, its plates are on TA/BA at (21.000, 9.000)*" $text]
+} -result {fail 1 1}
+
+named_test dummies-mim-no-top "a pair array without its dummy row above fails in every column" -body {
+    set text [report dummies dummies_mim_no_top]
+    list [verdict dummies dummies_mim_no_top] [regexp -all -line {^dummies: MIM column .*; top is NOT a dummy} $text] \
+        [regexp -all -line {bottom is NOT a dummy|left is NOT|right is NOT} $text] \
+        [string match "*MIM column 1 (x 5.000 to 7.000 um), 5 units: bottom is a dummy on VSS/VSS at (6.000, 3.000); top is NOT a dummy, its plates are on TA/BA at (6.000, 15.000)*" $text]
+} -result {fail 6 0 1}
+
+named_test dummies-mim-no-bottom "a pair array without its dummy row below fails in every column" -body {
+    set text [report dummies dummies_mim_no_bottom]
+    list [verdict dummies dummies_mim_no_bottom] [regexp -all -line {^dummies: MIM column .*: bottom is NOT a dummy} $text] \
+        [regexp -all -line {top is NOT a dummy|left is NOT|right is NOT} $text] \
+        [string match "*MIM column 6 (x 20.000 to 22.000 um), 5 units: bottom is NOT a dummy, its plates are on TB/BB at (21.000, 3.000); top is a dummy*" $text]
+} -result {fail 6 0 1}
+
+foreach {name what line} {
+    dummies_mim_wide   "one grid step wider"     "the dummy unit at (2.998, 12.000) is 2.005 x 2.000 um, but the live units are 2.000 x 2.000 um"
+    dummies_mim_narrow "one grid step narrower"  "the dummy unit at (23.997, 9.000) is 1.995 x 2.000 um, but the live units are 2.000 x 2.000 um"
+    dummies_mim_tall   "one grid step taller"    "the dummy unit at (12.000, 18.003) is 2.000 x 2.005 um, but the live units are 2.000 x 2.000 um"
+    dummies_mim_short  "one grid step shorter"   "the dummy unit at (15.000, 3.002) is 2.000 x 1.995 um, but the live units are 2.000 x 2.000 um"
+} {
+    named_test [string map {_ -} $name] "a dummy unit $what than the live units fails, naming it and both sizes" -body {
+        set text [report dummies $name]
+        list [verdict dummies $name] [dummy_sizes $name] [string match "*dummies: $line*" $text] \
+            [regexp -all {NOT a dummy} $text]
+    } -result {fail 1 1 0}
+}
+
+named_test dummies-mim-hold "a single cap with dummy units all round passes" -body {
+    set text [report dummies dummies_mim_hold]
+    list [verdict dummies dummies_mim_hold] [regexp -all -line {^dummies: MIM (row|column) } $text] \
+        [string match "*dummies: 16 dummy units of 2.000 x 2.000 um, like the 8 live units*" $text]
+} -result {pass 6 1}
+
+named_test dummies-mim-no-live "MIM units that are all dummies fail" -body {
+    list [verdict dummies dummies_mim_no_live] \
+        [string match "dummies: no MIM unit is live, every one has both plates on a supply*" [report dummies dummies_mim_no_live]]
+} -result {fail 1}
 
 # nets in pieces
 proc whole_nets {name} {
@@ -274,6 +347,26 @@ named_test ring-pn-open-p "an open p ring fails although the n ring around it is
     list [verdict ring ring_pn_open_p] [string match "*p+ tap open*" $text] [string match "*n+ tap closed*" $text] \
         [string match "*n-well of the n+ tap closed*" $text]
 } -result {fail 1 1 1}
+
+# MIM arrays in a ring
+named_test ring-mim-clean "a closed ring around a MIM array passes, flooded from the middle of the array and each unit" -body {
+    set text [report ring ring_mim_clean]
+    list [verdict ring ring_mim_clean] \
+        [regexp -all -line {^ring: .* closed around the middle of the MIM array at \(13\.500, 10\.500\) and its 48 units$} $text]
+} -result {pass 3}
+
+named_test ring-mim-gap "a tap gap of one grid step around a MIM array fails, the fill leaving from the middle of the array" -body {
+    set text [report ring ring_mim_gap]
+    list [verdict ring ring_mim_gap] \
+        [string match "*ring: p+ tap open: the fill from the middle of the MIM array at (13.500, 10.500) leaves the ring at (13.5025, 21.0000) um*" $text] \
+        [string match "*li strap of the p+ tap closed*" $text] [string match "*met1 band of the p+ tap closed*" $text]
+} -result {fail 1 1 1}
+
+named_test ring-mim-outside "a closed ring that leaves a column of MIM units outside fails, naming a unit outside" -body {
+    set text [report ring ring_mim_outside]
+    list [verdict ring ring_mim_outside] \
+        [string match "*ring: p+ tap open: the fill from the MIM unit at (24.000, 18.000) starts outside the ring*" $text]
+} -result {fail 1}
 
 # bands that meet at a corner
 named_test ring-corner-pinch "a p+ tap whose bands meet only at the four corners fails, naming a corner" -body {
@@ -394,6 +487,7 @@ foreach {name message} {
     flat_cut        "*no end line, so the file is cut short"
     flat_open_brace "*unreadable line*"
     flat_well_p     "*well line needs n and a rectangle"
+    mim_three_nets  "*mim_three_nets.flat:4: a MIM capacitor needs two plate nets, top then bottom"
 } {
     foreach check {centroid dummies ring} {
         named_test $check-[string map {_ -} $name] "$check fails on $name" -body {
@@ -491,4 +585,36 @@ named_test flatten-no-tech "flatten fails, naming PDK_ROOT, when Magic has not l
     } output]
     list $status [string match "*not sky130A, because PDK_ROOT ($dir/nopdk) holds no*" $output] \
         [file exists $dir/build/checks/cuapair_ring_p10x10.flat]
+} -result {1 1 0}
+
+# MIM units in Magic
+proc flatten_mim {dir map} {
+    file delete -force $dir
+    file mkdir $dir/cells $dir/build/mag
+    file copy checks $dir/checks
+    file copy cells/rules.tcl $dir/cells/
+    files::write $dir/build/mag/flatten_mim.mag [string map $map [files::read tests/cases/flatten_mim.mag]]
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set status [catch {
+        exec env CUAPAIR_CELL=flatten_mim PDK_ROOT=$kit sh -c \
+            "cd $dir && magic -dnull -noconsole -rcfile $kit/sky130A/libs.tech/magic/sky130A.magicrc checks/flatten.tcl < /dev/null" 2>@1
+    } output]
+    return [list $status $output $dir/build/checks/flatten_mim.flat]
+}
+
+named_test flatten-mim "flatten writes each MIM unit with its capm rectangle, top plate net first" -body {
+    lassign [flatten_mim $::scratch/flatten_mim {}] status output flat
+    set devices {}
+    if {[file exists $flat]} {
+        foreach line [split [files::read $flat] \n] {
+            if {[string match "device *" $line]} { lappend devices $line }
+        }
+    }
+    list $status [lsort $devices]
+} -result {0 {{device sky130_fd_pr__cap_mim_m3_1 0.140 0.140 2.140 2.140 TA BA} {device sky130_fd_pr__cap_mim_m3_1 4.640 0.140 6.640 2.140 TB BB}}}
+
+named_test flatten-mim-split "flatten fails on two MIM top plates labelled TA and not joined, and writes no flat layout" -body {
+    lassign [flatten_mim $::scratch/flatten_mim_split {" 0 TB" " 0 TA"}] status output flat
+    list $status [regexp -line {^flatten: flatten_mim: net TA is in 2 unconnected pieces: a node at \(\S+, \S+\) um on \S+, and a node at \(\S+, \S+\) um on \S+$} $output] \
+        [file exists $flat]
 } -result {1 1 0}
