@@ -473,6 +473,20 @@ foreach {cell side box} {
     } -result {fail 1 1 1 1}
 }
 
+# gaps of one grid step in the rings of the built MIM arrays
+foreach {cell key side box layer} {
+    cuapair_mim_pair2p tap_p top    {61.000 80.600 61.005 81.300}   "p+ tap"
+    cuapair_mim_pair2p li    left   {-0.100 40.000 0.600 40.005}    "li strap of the p+ tap"
+    cuapair_mim_pair2p met1  right  {121.900 40.000 122.600 40.005} "met1 band of the p+ tap"
+    cuapair_mim_hold5p tap_p bottom {58.000 -0.100 58.005 0.600}    "p+ tap"
+} {
+    named_test ring-mim-[string map {_ -} $key]-$cell-$side "a gap of one grid step cut in the $layer on the $side of $cell fails, the fill leaving from the middle of the array" -body {
+        set layout [cut [flat::read build/checks/$cell.flat] $key $box]
+        lassign [closure::check $layout] verdict lines
+        list $verdict [string match "*ring: $layer open: the fill from the middle of the MIM array at *" [join $lines \n]]
+    } -result {fail 1}
+}
+
 named_test ring-met1-cut-misses "a cut that misses every met1 rectangle is an error, not a case" -body {
     catch {cut_met1 [flat::read tests/cases/ring_clean.flat] {2.0 2.0 3.0 3.0}} message
     set message
