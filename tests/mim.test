@@ -26,7 +26,7 @@ proc mim_run {netlist {header tests/cases/swpair_header.spice}} {
 # 2 and 2.02 pF differ by 200 x 0.02 / 4.02 = 0.995 %, whichever is the larger. Each plate's
 # capacitance to VSS is taken over its own cap, so 0.12 pF under 2.02 pF is 5.94 %. The 0.05 pF
 # between the two top plates reaches neither cap.
-named_test mim-standin "ideal caps read as such, A smaller and B smaller, and a single cap" -body {
+named_test mimbench-standin "ideal caps read as such, A smaller and B smaller, and a single cap" -body {
     mim_run mim_standin
 } -result [list 0 [join {
     "c_a_lo_pf = 2" "bottom_a_lo_pct = 5" "top_a_lo_pct = 0.5"
@@ -44,17 +44,17 @@ foreach {case message} {
     mim_missing  "mim: no file */tests/cases/mim_missing.spice"
     mim_nomodel  "mim: ngspice failed on */mim.sp, see */mim.log"
 } {
-    named_test mim-refuses-[string range $case 4 end] "the bench exits 1 on $case.spice" -body {
+    named_test mimbench-refuses-[string range $case 4 end] "the bench exits 1 on $case.spice" -body {
         lassign [mim_run $case] status output
         list $status [string match $message $output]
     } -result {1 1}
 }
 
-named_test mim-refuses-noheader "the bench exits 1 when the header is missing" -body {
+named_test mimbench-refuses-noheader "the bench exits 1 when the header is missing" -body {
     mim_run mim_standin tests/cases/mim_noheader.spice
 } -match glob -result {1 {mim: no file */tests/cases/mim_noheader.spice}}
 
-named_test mim-refuses-nodir "the bench exits 1 when signoff gives it no folder" -body {
+named_test mimbench-refuses-nodir "the bench exits 1 when signoff gives it no folder" -body {
     set status [catch {exec env -u SIGNOFF_DIR SIGNOFF_HEADER=[file normalize tests/cases/swpair_header.spice] \
                            SIGNOFF_NETLIST=[file normalize tests/cases/mim_standin.spice] \
                            tclsh benches/mim.tcl} output]
@@ -72,7 +72,7 @@ proc mim_kit_header {} {
     return $header
 }
 
-named_test mim-kit-unit "one 15.65 um unit of the kit's cap reads 0.4993 pF at tt within 2 %" -body {
+named_test mimbench-kit-unit "one 15.65 um unit of the kit's cap reads 0.4993 pF at tt within 2 %" -body {
     lassign [mim_run mim_unit [mim_kit_header]] status output
     regexp {c_a_unit_pf = (\S+)} $output -> value
     list $status [expr {abs($value / 0.49928 - 1) <= 0.02}]
@@ -80,7 +80,7 @@ named_test mim-kit-unit "one 15.65 um unit of the kit's cap reads 0.4993 pF at t
 
 # The coupling pair's committed view holds four such units a cap: 4 x 499.28 fF = 1.9971 pF, and
 # its sixteen dummies, both plates on VSS, reach neither cap.
-named_test mim-kit-pair "each cap of the committed view of cuapair_mim_pair2p reads 1.997 pF at tt within 2 %" -body {
+named_test mimbench-kit-pair "each cap of the committed view of cuapair_mim_pair2p reads 1.997 pF at tt within 2 %" -body {
     lassign [mim_run views/spice/cuapair_mim_pair2p.spice [mim_kit_header]] status output
     regexp {c_a_pair2p_pf = (\S+)} $output -> first
     regexp {c_b_pair2p_pf = (\S+)} $output -> second

@@ -8,7 +8,7 @@ Each primitive is drawn from a Tcl dict in `params/NAME.tcl`, one cell per file.
 | SPICE subcircuit | `build/views/spice/NAME.spice`, committed in `views/spice/` | the dict alone |
 | LEF abstract | `build/views/lef/NAME.lef`, committed in `views/lef/` | the drawn shapes |
 
-Because the SPICE view never looks at the layout, LVS compares two independent descriptions of the cell. Devices are drawn finger by finger, so the extracted netlist holds one device per finger and each finger gets its own mismatch draw. The SKY130 numbers live once in `cells/rules.tcl`, each named after its rule, and the library's own sizes (ring bands, bus and spine widths) are named once at the top of the file that draws with them. Each kind is one file, `cells/KIND.tcl` (`cells/swpair.tcl`, `cells/ring.tcl`), that holds every proc of the kind, and the generator, the view writers and the layout checks find it by the dict's `kind`.
+Because the SPICE view never looks at the layout, LVS compares two independent descriptions of the cell. Devices are drawn finger by finger, so the extracted netlist holds one device per finger and each finger gets its own mismatch draw. The SKY130 numbers live once in `cells/rules.tcl`, each named after its rule, and the library's own sizes (ring bands, bus and spine widths) are named once at the top of the file that draws with them. Each kind is one file, `cells/KIND.tcl` (`cells/swpair.tcl`, `cells/mimarray.tcl`, `cells/ring.tcl`), that holds every proc of the kind, and the generator, the view writers and the layout checks find it by the dict's `kind`.
 
 A dict that breaks a rule stops the generator with a message that names the key and the limit, and nothing is written for that cell. Views left by an earlier build of the same cell are removed, so `make` fails rather than signing off a stale layout. For example, `w 0.415` gives
 
@@ -108,9 +108,60 @@ The areas are from the same run as the switch pairs' (`signoff run signoff/primi
 
 *`cuapair_ring_n10x10`, rendered by `make pictures`.*
 
+## MIM cap array (`mimarray`)
+
+A `mimarray` is a grid of equal `cap_mim_m3_1` units. Each unit is a met3 bottom plate under a MIM (capm) top plate, which a field of via3 joins to a met4 plate over it. The pattern gives the cap of every unit, top row first, with `A` and `B` for the two caps and `D` for a dummy unit, and `dummies` rings of dummy units go all round it. A 2D pattern such as `ABBA/BAAB` puts the centroids of A and B on the same point, and since its second row read backwards is its first with A and B swapped, the whole array maps onto itself under a turn of 180 degrees with the caps exchanged. A dummy unit has both plates on `VSS`. Its met4 plate drops through via3 to its met3 plate, and a via2 and a met2 strap beside the unit take it to the met1 band of the guard ring, or to a neighbouring dummy. No nwell, diffusion, tap, poly, li or met1 lies under or across a MIM (the kit's capm.10), so these ties and every via stack to the ring lie outside the units, and only met2 runs under a channel.
+
+The units sit on a pitch of the unit side plus a channel of 4.98 um, which holds one met3 track and one met4 track for each cap with the capm spacing of 1.34 um (capm.2b and capm.3) to the plates on either side. Each unit of A takes its top plate up and its bottom plate to the left, to the nearer track of its channel, and each unit of B takes them down and to the right. Every stub has the same width (1.0 um), length (2.34 um on met4, 2.20 um on met3) and layers, and sits on the middle of its unit, so every unit sees the same stubs. The tracks join on spines at the edges of the array: `TA` on the left, `TB` on the right, `BA` below and `BB` above, each leaving on its spine's side. Along tracks and spines a unit further from the pin sees more wire, which is where equal wiring stops. Between the two caps it holds exactly for a pattern that maps onto itself under the turn of 180 degrees, because the generator then draws B's wiring as A's turned, stub for stub and track for track (a test compares every shape and pin of the two). The extracted couplings of `cuapair_mim_pair2p` below are equal for A and B to the last printed digit.
+
+| Key | Meaning | Default | Limits |
+|---|---|---|---|
+| `kind` | `mimarray` | required | |
+| `name` | cell name, equal to the file's name | required | `cuapair_mim_` and a tag of letters and digits, which names the testbench's figures |
+| `device` | kit device | `cap_mim_m3_1` | `cap_mim_m3_1` only |
+| `w`, `l` | unit's sides in um | required | at least 1.0 (capm.1), on the 0.005 um grid |
+| `pattern` | one letter a unit, rows split by `/` | required | `A`, `B` and `D`, rows of equal length, caps lettered from `A`, and every `D` joined to the dummy ring through other `D` units |
+| `dummies` | rings of dummy units all round | 1 | at least 1 |
+| `ring` | guard ring | `p` | `p`, `n`, `pn` or `none`; with `none` or `n` the dummies tie to a met1 frame on `VSS` with no tap |
+
+The routing gives each cap one side of every channel, so an array holds two caps at most.
+
+| Port | Description |
+|---|---|
+| `TA`, `TB` | top plate of cap A and B, met4, `TA` at the left edge and `TB` at the right |
+| `BA`, `BB` | bottom plate of cap A and B, met3, `BA` at the left edge and `BB` at the right |
+| `VSS` | dummy units and the p+ ring, met1 ring |
+| `VDD` | n-well ring, only with `ring n` or `pn` |
+
+A single-cap array has `TA BA VSS`. The SPICE view holds one `sky130_fd_pr__cap_mim_m3_1` a unit, dummies too, with the top plate first.
+
+| Cell | Use | Unit (um) | Pattern | Units with dummies | Size (um) | Area (um2) |
+|---|---|---|---|---|---|---|
+| `cuapair_mim_pair2p` | the two coupling caps | 15.65 x 15.65 | `ABBA/BAAB` | 6 x 4 | 122.48 x 81.22 | 9998.8 |
+| `cuapair_mim_hold5p` | the IF hold cap | 24.835 x 24.835 | `AA/AA` | 4 x 4 | 117.96 x 117.96 | 13974 |
+
+The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff run signoff/primitives.toml` at commit 723a1ad. The rings of dummy units take most of the area. Together the two cells need about 24000 um2, more than the mixer's stretch area row of 20000 um2 allows for the whole block.
+
+![cuapair_mim_pair2p](pictures/cuapair_mim_pair2p.png)
+
+*`cuapair_mim_pair2p`, rendered by `make pictures`.*
+
+The `mim` testbench (`benches/mim.tcl`) is a command like the `swpair` one. It holds every port of each array on a source of its own and runs one AC point at 1 MHz, where the units' series resistance does not show. With the top plate of a cap driven, the current at its bottom plate gives the cap, and the current into `VSS` gives the top plate's capacitance to `VSS`. With the bottom plate driven, the current into `VSS` gives the bottom plate's. For an array `cuapair_mim_TAG` it prints `c_X_TAG_pf` for each cap X, `bottom_X_TAG_pct` and `top_X_TAG_pct`, each plate's capacitance to `VSS` as a percentage of its cap, and for two caps `match_TAG_pct`, their difference over their mean. The table below is the one that `signoff run signoff/primitives.toml` wrote at commit 723a1ad on the extracted arrays, at tt, `ss_1v10` and `ff_1v32` (where the MIM corner is high at ss and low at ff), with 20 mismatch samples at each corner for the match row. The limits are the library's own datasheet values: about 2 pF and 5 pF within 20 percent over the corners, and at most a tenth of each cap on the bottom plate. The match row's 0.2 % leaves room for the random spread (below) and fails a systematic difference between the two caps of about 0.15 % or more.
+
+| Row | Limit | tt | ss_1v10 | ff_1v32 |
+|---|---|---|---|---|
+| `mim_pair_a`, cap A of `cuapair_mim_pair2p` (pF) | 1.6 to 2.4 | 2.0855 | 2.3420 | 1.8445 |
+| `mim_pair_b`, cap B (pF) | 1.6 to 2.4 | 2.0855 | 2.3420 | 1.8445 |
+| `mim_pair_bottom_a`, `mim_pair_bottom_b`, bottom plate to `VSS` over the cap (%) | at most 10 | 1.47 | 1.31 | 1.66 |
+| `mim_pair_match`, difference of A and B over their mean, mean + 3 sigma of 20 samples (%) | at most 0.2 | 0.054 | 0.054 | 0.054 |
+| `mim_hold`, cap of `cuapair_mim_hold5p` (pF) | 4 to 6 | 5.2096 | 5.8263 | 4.6265 |
+| `mim_hold_bottom`, bottom plate to `VSS` over the cap (%) | at most 10 | 1.01 | 0.91 | 1.14 |
+
+The kit's combined library models the unit as `sw_cap_mim_ca (w + sw_cap_mim_dw) (l + sw_cap_mim_dw)`, 2.0 fF/um2 with the sides grown by 0.15 um at tt, which is its area and perimeter term in one. By hand a 15.65 um unit is then 2.0 x 15.80 x 15.80 = 499.28 fF, and four of them 1.9971 pF. The committed SPICE view of `cuapair_mim_pair2p` reads 1.997 pF for each cap at tt in the same testbench (`mimbench-kit-pair` in `make test`, within the 2 % it asks). The extracted cell reads 4.4 % more, 2.0855 pF, and almost all of the difference is one term: Magic's sky130A extraction rules give met4 over met3 an overlap capacitance of 84 aF/um2 also inside a unit, where the capm plate, on the met4 net, lies between them. That adds about 88 fF between each cap's two plates in the extracted netlist, which silicon does not have, so the extracted values above read about 4 % high. The match is not affected, because both caps carry the same term. The mismatch model draws each unit on its own, with a spread of 0.47 % over the square root of the unit's area in um2, so two caps of four 250 um2 units differ by about 0.02 % (one sigma), which is what the match row reads.
+
 ## Layout checks
 
-DRC and LVS do not see placement, and extraction here holds only R and C, so a pair whose centroids sit apart, a row without its end dummy or an open guard ring would all sign off. `make check` (part of `make test` and `make`) therefore reads every cell back from its layout. `checks/flatten.tcl` and `checks/run.tcl` take every path from the project root above them, so they may be run from any folder. `checks/flatten.tcl` loads the cell in Magic, flattens and extracts it, and writes `build/checks/NAME.flat`: one line per device with its gate rectangle and its nets, and the rectangles of the tap, n-well (`well n x1 y1 x2 y2`), diffusion, li and met1 layers. The checks in tclsh read that file, print what they measured into `build/checks/NAME.txt` and fail the make when they miss. A missing, empty, cut-short or garbled file fails every check with the line it could not read.
+DRC and LVS do not see placement, and extraction here holds only R and C, so a pair whose centroids sit apart, a row without its end dummy or an open guard ring would all sign off. `make check` (part of `make test` and `make`) therefore reads every cell back from its layout. `checks/flatten.tcl` and `checks/run.tcl` take every path from the project root above them, so they may be run from any folder. `checks/flatten.tcl` loads the cell in Magic, flattens and extracts it, and writes `build/checks/NAME.flat`: one line per device with its gate rectangle and its nets, or for a MIM unit its capm plate and its top and bottom plate nets, and the rectangles of the tap, n-well (`well n x1 y1 x2 y2`), diffusion, li and met1 layers. The checks in tclsh read that file, print what they measured into `build/checks/NAME.txt` and fail the make when they miss. A missing, empty, cut-short or garbled file fails every check with the line it could not read.
 
 The flat layout names each net by its label, so `checks/flatten.tcl` first makes sure that every net of the extraction is one node. Magic gives a labelled piece that nothing joins to the rest of its net a node of its own under the same label, and a dummy gate cut off from its tie but labelled `VSS` would otherwise read as tied. Two nodes of one name stop the flatten step, which names the net and gives a point and the layer of each piece. With the `dummy_tie_cut` patch below, for example, the flatten step of `cuapair_swpair_w8` stops with
 
@@ -118,15 +169,17 @@ The flat layout names each net by its label, so `checks/flatten.tcl` first makes
 
 | Check | Passes when | Applies to |
 |---|---|---|
-| centroid | the area-weighted gate centroids of all matched groups agree within 0.005 um (one grid step) in x and in y, and there are at least two groups | `swpair` (and the mirror, pair and MIM array to come) |
-| dummies | every row ends in dummies: in every row of fingers that holds a matched device, the devices at both ends are dummies, and every dummy of the row has the w and l of its matched fingers | `swpair` |
-| ring | a flood fill from every gate, over a grid compressed to the edges of the walls, never reaches the cell boundary through the tap, through the li strap on it, through its met1 band or, for an n ring, through the n-well under it, for each tap type present | every cell |
+| centroid | the area-weighted gate or plate centroids of all matched groups agree within 0.005 um (one grid step) in x and in y, and there are at least two groups | `swpair`, `mimarray` with two caps (and the mirror and pair to come) |
+| dummies | every row ends in dummies: in every row of fingers that holds a matched device, the devices at both ends are dummies, and every dummy of the row has the w and l of its matched fingers. In a MIM array every row and every column of units that holds a live unit begins and ends with a dummy unit, and every dummy unit has the size of the live units | `swpair`, `mimarray` |
+| ring | a flood fill from every gate, or from the middle of a MIM array and from each of its units, over a grid compressed to the edges of the walls, never reaches the cell boundary through the tap, through the li strap on it, through its met1 band or, for an n ring, through the n-well under it, for each tap type present | every cell |
 
 A matched group is a set of transistors with the same gate net and the same pair of drain and source nets, or capacitors with the same plate nets. Grouping by the drain nets too matters for a mirror, where the reference and output fingers share one gate net. A transistor whose gate is on `VSS` or `VDD`, or a capacitor with both plates on a supply, is a dummy and belongs to no group.
 
-The ring check floods three walls in turn for each tap type: the tap itself, the li rectangles that overlap it and the met1 rectangles that overlap it. An n ring has a fourth, the n-well under its n+ tap (the well rectangles that overlap the tap and those joined to them), since the well is what isolates the devices inside. A gap of one grid step in any wall lets the fill out, and the check reports the point where it leaves. A ring with no li or met1 over its tap, or an n+ tap with no n-well under it, fails too. Magic joins two rectangles of a layer only along a shared edge, not at a shared corner, so the fill also steps diagonally between two wall cells that meet only at a corner: a ring whose bands touch only at a corner point is open, and the check names that corner. A cell with no device, such as a ring cell, is flooded from the middle of its bounding box.
+The ring check floods three walls in turn for each tap type: the tap itself, the li rectangles that overlap it and the met1 rectangles that overlap it. An n ring has a fourth, the n-well under its n+ tap (the well rectangles that overlap the tap and those joined to them), since the well is what isolates the devices inside. A gap of one grid step in any wall lets the fill out, and the check reports the point where it leaves. A ring with no li or met1 over its tap, or an n+ tap with no n-well under it, fails too. Magic joins two rectangles of a layer only along a shared edge, not at a shared corner, so the fill also steps diagonally between two wall cells that meet only at a corner: a ring whose bands touch only at a corner point is open, and the check names that corner. A cell with no device, such as a ring cell, is flooded from the middle of its bounding box. A MIM array holds no gate, so it is flooded from the middle of the array, and from every unit as well, so that a unit drawn outside the ring fails as starting outside it.
 
 The dummies check finds the rows as lines of fingers, not as pieces of diffusion. Two gates are neighbours in a row when their spans across the row overlap and diffusion fills the whole space between them over that overlap, with no other gate in it. A row is a chain of neighbours along x or along y, and a gate without a neighbour is a row of its own. A strip of diffusion that joins two rows at their ends therefore leaves them two rows, each of which must end in dummies, and diffusion that leaves even one grid step of the space between two fingers open splits the row there. A gate with no neighbour before it is a first device of its row, and one with no neighbour after it a last.
+
+A MIM array has no diffusion, so there a row is the units that share one y span and a column the units that share one x span, and the array must have dummy units at both ends of both. An array of dummy units alone fails. A cell that holds both transistors and MIM units fails all three checks, which take a cell of one or the other.
 
 The check takes each dummy's size from its gate rectangle, l along the row and w across it (so a row along y works too), and compares it with the matched fingers of the same row. Any difference fails, with the dummy's position and both sizes. A row that passes says so:
 
@@ -139,27 +192,28 @@ As an example, here is the centroid check on `cuapair_swpair_w8` (`ABBA/BAAB`, f
     centroid: {GB D S} to {GA D S}: dx 0.0000 dy 0.0000 um
     centroid: pass, largest offset 0.0000 um against 0.005 um
 
-With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` becomes `BABABABABABABABA`. The check then reports a largest offset of 0.2400 um, half the 0.48 um finger pitch, and fails. With the `ring_gap` patch, the top segment of every ring is missing, and the ring check reports where the fill leaves the cell, for example `p+ tap open: the fill from (12.430, 6.450) leaves the ring at (8.3500, 20.9000) um` for `cuapair_swpair_w120`. Six more patches plant the kinds of fault that once slipped past the checks:
+With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` becomes `BABABABABABABABA`. The check then reports a largest offset of 0.2400 um, half the 0.48 um finger pitch, and fails. With the `ring_gap` patch, the top segment of every ring is missing, and the ring check reports where the fill leaves the cell, for example `p+ tap open: the fill from (12.430, 6.450) leaves the ring at (8.3500, 20.9000) um` for `cuapair_swpair_w120`. Seven more patches plant the kinds of fault that the checks must see:
 
 - `ring_corner`: the left and right tap bands stop at the inside corners, so the tap bands meet only at corner points; li and met1 are whole. On `cuapair_swpair_w8`: `ring: p+ tap open: the fill from (6.670, 3.700) leaves the ring at (10.4400, 9.4000) um, where two of its rectangles meet only at a corner`.
 - `well_gap`: a gap of one grid step across the top band of every n ring's well, under a whole tap, li and met1. On `cuapair_ring_n10x10`: `ring: n-well of the n+ tap open: the fill from (6.000, 6.000) leaves the ring at (6.0025, 12.0000) um`.
 - `dummy_long`: the left dummy of the upper row drawn 0.17 um long beside fingers of 0.15 um. On `cuapair_swpair_w8`: `dummies: row 1: the dummy on VSS at (4.270, 6.200) is w 2.000 l 0.170 um, but the matched fingers are w 2.000 l 0.150 um`.
 - `dummy_tie_cut`: the li tie from the ring to the left dummy of the upper row is left out, and a `VSS` label is placed on that dummy's gate pad. The flatten step stops on the net `VSS` in two pieces, as shown above.
 - `gate_stub_cut`: the met1 stub of the first `GA` finger of the upper row is cut below the `GA` bus, and a `GA` label is placed on the piece that holds the gate contact. On `cuapair_swpair_w8`: `flatten: cuapair_swpair_w8: net GA is in 2 unconnected pieces: a node at (0.000, 7.900) um on m2, and a node at (4.620, 7.415) um on m1`.
+- `mim_off_centroid`: `cuapair_mim_pair2p` drawn `AABB/AABB`, with A's two columns on the left and B's on the right. The centroid check reports `{TB BB} to {TA BA}: dx -20.6300 dy 0.0000 um`, two unit pitches, and fails.
 - `rows_joined`: the lower row loses its right dummy, and a strip of diffusion joins the two rows at their left end. On `cuapair_swpair_w8`: `dummies: row 2 along x, 5 devices: first is a dummy on VSS at (4.270, 3.700); last is NOT a dummy, its gate is on GB at (6.190, 3.700)`.
 
 ## Sign-off
 
-`signoff/primitives.toml` lists every cell, and `make listed` (part of `make test` and `make`) fails on a dict in `params/` that no configuration lists, so a new cell can't reach sign-off without its DRC and LVS. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` bench at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
+`signoff/primitives.toml` lists every cell, and `make listed` (part of `make test` and `make`) fails on a dict in `params/` that no configuration lists, so a new cell can't reach sign-off without its DRC and LVS. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` and `mim` benches at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
 
-The planted faults `ring_gap`, `pair_off_centroid`, `ring_corner`, `well_gap`, `dummy_long`, `dummy_tie_cut`, `gate_stub_cut` and `rows_joined` are caught by the layout checks above, which signoff runs as `make check` on a patched copy. `dummy_long_lvs` plants the `dummy_long` patch once more and must be caught by LVS, because the long dummy is not merged with the other dummies and the device counts differ. `dummy_tie_cut_lvs` does the same with the `dummy_tie_cut` patch, which LVS reports as the port `VSS` open.
+The planted faults `ring_gap`, `pair_off_centroid`, `mim_off_centroid`, `ring_corner`, `well_gap`, `dummy_long`, `dummy_tie_cut`, `gate_stub_cut` and `rows_joined` are caught by the layout checks above, which signoff runs as `make check` on a patched copy. `dummy_long_lvs` plants the `dummy_long` patch once more and must be caught by LVS, because the long dummy is not merged with the other dummies and the device counts differ. `dummy_tie_cut_lvs` does the same with the `dummy_tie_cut` patch, which LVS reports as the port `VSS` open.
 
 ## Adding a primitive
 
 A new cell of a kind that is built already needs no change of the generator, the Makefile or the checks. The Makefile builds every dict in `params/`, and `checks/run.tcl` takes the layout checks from the file of the dict's `kind`. The cell's name is given in these places, in this order:
 
 1. `params/NAME.tcl`, the dict, whose `name` equals the file's name.
-2. `signoff/primitives.toml`. A switch pair goes at the end of the `cell` list of the `swpair` bench, and gets a `[[cell]]` table and its datasheet rows before `# Planted faults`. The `[[cell]]` table names the bench that stands in for the logic check, with its reason, and asks for RC extraction. A ring goes into the `cells` list of `[library]`, and needs no bench.
+2. `signoff/primitives.toml`. A switch pair goes at the end of the `cell` list of the `swpair` bench, and gets a `[[cell]]` table and its datasheet rows before `# Planted faults`. The `[[cell]]` table names the bench that stands in for the logic check, with its reason, and asks for RC extraction. A MIM array goes at the end of the `cell` list of the `mim` bench, with a `[[cell]]` table that asks for C extraction alone, since Magic's resistance extraction can fail on a cell with no MOS. A ring goes into the `cells` list of `[library]`, and needs no bench.
 3. `views/spice/NAME.spice` and `views/lef/NAME.lef`, which `make views` copies from the build. They are committed with the dict, and the sign-off compares them with the views it has just built.
 
 As an example, here is a third switch pair, `cuapair_swpair_w16`, with 4 fingers of 4/0.15 um a switch. Its dict is `params/cuapair_swpair_w16.tcl`:
@@ -237,7 +291,7 @@ A new kind is one new file, `cells/KIND.tcl`, besides its dicts in `params/` and
 | `KIND::draw params` | nothing, and adds the cell's shapes and pin labels |
 | `KIND::ports params` | the ports of the SPICE and LEF views in order, the ring's `VSS` and `VDD` included |
 | `KIND::devices params` | the device lines of the SPICE subcircuit, written from the dict alone |
-| `KIND::checks` | the layout checks that apply, for example `{centroid dummies ring}` |
+| `KIND::checks` | the layout checks that apply to a dict, for example `{centroid dummies ring}` (a MIM array of one cap leaves out `centroid`) |
 
 A kind with a guard ring draws it with the procs of `cells/ring.tcl`, as `cells/swpair.tcl` does. The other files in `cells/` (`rules`, `shapes`, `params`, `route`, `device`, `views` and `generate`) are parts of the generator, and a dict whose kind names one of them is refused. A kind without a file stops the generator with the kinds there are:
 
