@@ -25,6 +25,7 @@ Rif if 0 1k
 * record, with the sources for the available powers
 .control
 set num_threads = 1
+save if xdut.ga xdut.gb vsupply#branch rf_source lop_source lon_source
 tran $record_step $record_stop $record_start
 linearize v(if) v(xdut.ga) v(xdut.gb) i(vsupply) v(rf_source) v(lop_source) v(lon_source)
 let if_out = v(if)

@@ -58,6 +58,7 @@ Xopen open_in idler_trap
 * the times quoted, as in benches/lib/record.sp.
 .control
 set num_threads = 1
+save if xdut.ga xdut.gb rf rf_source vtrap#branch z_short z_open
 set idler_start = "400n"
 set idler_stop = "599.951171875n"
 set wr_singlescale

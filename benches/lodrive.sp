@@ -20,6 +20,7 @@ Rif if 0 1k
 
 .control
 set num_threads = 1
+save xdut.ga xdut.gb vsupply#branch
 tran $record_step $record_stop $record_start
 linearize v(xdut.ga) v(xdut.gb) i(vsupply)
 let gate_a = v(xdut.ga)

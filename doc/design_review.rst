@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, F1 to F3 by a held-out draw of layout faults with a new seed, and T1 to T3 by fitting the compression row into CI's time on two cores.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, F1 to F3 by a held-out draw of layout faults with a new seed, and T1 to T4 by fitting the compression row and the conversion runs into CI's time on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +388,7 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - The row ``p1db`` ran the 38-step sweep at eight corners, which spread over about 25 minutes of a CI run held to two cores, so the whole run took 51 minutes and left too little of its 60 for the extracted block.
      - high
      - The sign-off's testbench searches for the point in one run a corner (T2), and stops after 12 steps at most. The sweep stays as ``benches/compression_sweep.sp``, which no row reads, for ``make compression``.
-     - ``make compression`` at commit c198e1e: the search takes 5 or 6 steps a corner and lies within 0.003 dB of the sweep at all eight corners. ``compression-search-steps`` in ``make test``.
+     - ``make compression`` at commit 12acb44: the search takes 5 or 6 steps a corner and lies within 0.003 dB of the sweep at all eight corners. ``compression-search-steps`` in ``make test``.
    * - T2
      - A search that steers itself by its own measure could stop with the point bracketed by steps far apart, and still print a point off by tenths of a dB.
      - medium
@@ -399,3 +399,8 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - low
      - The measurement sorts the steps by power before that check, which still stops on two steps at one power.
      - ``compression-search-steps``, ``compression-standin`` and ``compression-repeated`` in ``make test``.
+   * - T4
+     - The conversion, drive and idler testbenches kept every node and branch of the block at every time step, although their records take six or seven vectors. At 248 conversion runs a sign-off, the writing adds up to minutes on two cores.
+     - low
+     - Each of these decks saves only the vectors that it records, as the compression and LO sweep decks already did. The records are unchanged to the last digit.
+     - One conversion run at tt, timed on an otherwise idle core before and after the change: 11.3 s and 10.8 s, with byte-identical records. ``signoff sim signoff/shm2x.toml idler --corner tt --schematic`` and the same for ``lodrive`` before and after: byte-identical records. The CI run of section *Cost of CI* in the datasheet.

@@ -98,14 +98,14 @@ The LO-to-IF isolation has the widest margin, because the two gates' LO terms ca
 
 ## Compression
 
-![IF power and conversion loss against available RF power at tt and ss_cold_1v10, drawn by make compression (tclsh analysis/compression_study.tcl) at commit 61f1e53](results/compression.png)
+![IF power and conversion loss against available RF power at tt and ss_cold_1v10, drawn by make compression (tclsh analysis/compression_study.tcl) at commit 12acb44](results/compression.png)
 
-*IF power at 10 MHz and conversion loss against available RF power at tt and at `ss_cold_1v10`, the corner of least P1dB. The picture is drawn by `make compression` (`tclsh analysis/compression_study.tcl`) at commit 61f1e53, whose report, [Input 1 dB compression of the mixer](results/compression.md), gives the point at all eight corners.*
+*IF power at 10 MHz and conversion loss against available RF power at tt and at `ss_cold_1v10`, the corner of least P1dB, from the sweep, with the steps of the sign-off's search as rings. The picture is drawn by `make compression` (`tclsh analysis/compression_study.tcl`) at commit 12acb44, whose report, [Input 1 dB compression of the mixer](results/compression.md), gives the point of the sweep and of the search at all eight corners.*
 
 | Corner | tt | ss_1v10 | ss_1v32 | ff_1v10 | ff_1v32 |
 |---|---|---|---|---|---|
 | `p1db_dbm`, `signoff run signoff/shm2x.toml` at commit 9d5833e | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 |
-| `p1db_dbm`, `make compression` at commit 61f1e53 | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 |
+| `p1db_dbm`, `make compression` at commit 12acb44 | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 |
 
 At the five corners the IF power reaches -15.4 to -12.8 dBm at most, at 0 to +3 dBm of RF, and falls beyond. As a second source, the same study runs the conversion testbench at tt with its 410 MHz tone at the point found there, -4.01 dBm. It reads a loss of 11.996 dB, 1.005 dB above the 10.992 dB of the testbench as it stands, where 1 dB within 0.2 dB is asked.
 
