@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, F1 to F3 by a held-out draw of layout faults with a new seed, and T1 to T4 by fitting the compression row and the conversion runs into CI's time on two cores.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, F1 to F3 by a held-out draw of layout faults with a new seed, T1 to T4 by fitting the compression row and the conversion runs into CI's time on two cores, and X1 to X4 by building the MIM array.
 
 .. list-table::
    :header-rows: 1
@@ -404,3 +404,23 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - low
      - Each of these decks saves only the vectors that it records, as the compression and LO sweep decks already did. The records are unchanged to the last digit.
      - One conversion run at tt, timed on an otherwise idle core before and after the change: 11.3 s and 10.8 s, with byte-identical records. ``signoff sim signoff/shm2x.toml idler --corner tt --schematic`` and the same for ``lodrive`` before and after: byte-identical records. The CI run of section *Cost of CI* in the datasheet.
+   * - X1
+     - Magic's sky130A extraction gives met4 over met3 an overlap capacitance of 84 aF/um2 inside a MIM unit too, where the capm plate on the met4 net lies between them. The extracted caps then read about 4 % high (88 fF on each 2 pF cap of ``cuapair_mim_pair2p``), while silicon has no such term.
+     - low
+     - No change of the layout: a met4 plate smaller than the capm would cut the term but raise the top plate's resistance, and the kit's own via3 coverage is kept. The datasheet names the term, and the hand calculation is compared with the committed SPICE view, which the extraction does not touch. The match is not affected, because both caps carry the same term.
+     - ``mimbench-kit-unit`` and ``mimbench-kit-pair`` in ``make test``. ``signoff run signoff/primitives.toml`` at commit 723a1ad reads 2.0855 pF at tt against 1.9971 pF by hand.
+   * - X2
+     - The hold cap is one cap, so the centroid check, which fails a cell with fewer than two matched groups, would fail it although nothing in it is matched.
+     - medium
+     - A kind's ``checks`` proc takes the cell's dict, and a MIM array of one cap leaves out the centroid check. The dummies and ring checks still apply.
+     - ``mim-checks`` in ``make test``. ``make check`` on ``cuapair_mim_hold5p``.
+   * - X3
+     - The dummy units need a tie to ``VSS`` and the met1 band of the ring, and a via stack or met1 under a unit would break the kit's capm.10.
+     - high
+     - Each dummy ties its top plate to its bottom plate with a via3 beside the capm, and reaches the ring by via2 and met2 outside the units. The generator's tests look under every capm of each cell for anything but its own plates and via.
+     - ``mim-clear-*`` and ``mim-clear-fault`` in ``make test``. DRC in ``signoff run signoff/primitives.toml``.
+   * - X4
+     - With a ring of dummy units all round, the coupling pair and the hold cap take about 24000 um2 together, more than the mixer's stretch area row of 20000 um2 for the whole block.
+     - medium
+     - No fix in the primitive, which draws what the dict asks. The block's layout will weigh larger units and fewer dummies on the unmatched hold cap, and the area row stays open with what limits it.
+     - ``area_um2`` of both cells in ``signoff run signoff/primitives.toml``. ``brief:stretch:area`` in ``signoff/pending``.
