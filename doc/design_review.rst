@@ -53,7 +53,7 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - The conversion runs first planned would not fit CI's 60 minutes on 2 cores.
      - high
      - The widened-switch faults are release-only, and sweeps stay inside one run.
-     - At commit 24376b5, ``.ci/run`` under ``taskset -c 0,1`` took 1577 s, 1442 s of it in 247 conversion runs. It has not been timed since ``ff_hot_1v10`` was added.
+     - ``.ci/run`` on a clean clone of main at commit ca09035 under ``taskset -c 0,1``, with the other cores idle: 34 min 53 s in all, 248 conversion runs of 11.7 s each on average (datasheet, section *Cost of CI*).
    * - S1
      - A gate-bias trim that exists only in the testbench would let the bench search each sample's best offset, while the block has no trim.
      - high
@@ -388,7 +388,7 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - The row ``p1db`` ran the 38-step sweep at eight corners, which spread over about 25 minutes of a CI run held to two cores, so the whole run took 51 minutes and left too little of its 60 for the extracted block.
      - high
      - The sign-off's testbench searches for the point in one run a corner (T2), and stops after 12 steps at most. The sweep stays as ``benches/compression_sweep.sp``, which no row reads, for ``make compression``.
-     - ``make compression`` at commit 12acb44: the search takes 5 or 6 steps a corner and lies within 0.003 dB of the sweep at all eight corners. ``compression-search-steps`` in ``make test``.
+     - ``make compression`` at commit 12acb44: the search takes 5 or 6 steps a corner and lies within 0.003 dB of the sweep at all eight corners. The CI run of commit ca09035: the eight searches take 428 s of CPU, and the whole run 34 min 53 s on two cores. ``compression-search-steps`` in ``make test``.
    * - T2
      - A search that steers itself by its own measure could stop with the point bracketed by steps far apart, and still print a point off by tenths of a dB.
      - medium

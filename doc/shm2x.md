@@ -104,14 +104,30 @@ The LO-to-IF isolation has the widest margin, because the two gates' LO terms ca
 
 | Corner | tt | ss_1v10 | ss_1v32 | ff_1v10 | ff_1v32 |
 |---|---|---|---|---|---|
-| `p1db_dbm`, `signoff run signoff/shm2x.toml` at commit 9d5833e | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 |
-| `p1db_dbm`, `make compression` at commit 12acb44 | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 |
+| `p1db_dbm`, the search in `signoff run signoff/shm2x.toml` (the CI run of commit ca09035) | -4.01 | -4.02 | -2.41 | -5.52 | -3.89 |
+| `p1db_dbm`, the sweep in `make compression` at commit 12acb44 | -4.01 | -4.02 | -2.42 | -5.52 | -3.89 |
 
 At the five corners the IF power reaches -15.4 to -12.8 dBm at most, at 0 to +3 dBm of RF, and falls beyond. As a second source, the same study runs the conversion testbench at tt with its 410 MHz tone at the point found there, -4.01 dBm. It reads a loss of 11.996 dB, 1.005 dB above the 10.992 dB of the testbench as it stands, where 1 dB within 0.2 dB is asked.
 
 The SiGe 2x mixer of *340 GHz 2x and 4x sub-harmonic down-mixers using anti-parallel Schottky diode pairs in 0.13 um SiGe BiCMOS* has a measured input P1dB of -8 dBm at 325 GHz with 7 dBm of LO (its Section 4, Figure 8 and Table 1). Ours is a simulation of the schematic, not a measurement, and it reads 2.5 to 5.6 dB higher at the five corners. The two compress for different reasons. In the diode pair the LO alone swings the diodes' conductance, so the RF compresses it once its own swing on the diodes is no longer small against the LO's, and the point follows the LO power. In our mixer the buffer drives the gates from rail to rail about the replica's bias whatever the LO power, and the RF swings the switches' sources. At the step nearest the point the study's report reads the RF node at 0.24 to 0.46 V below ground, while the lower of the two gate levels is 0.01 to 0.36 V above it. On the RF's negative peaks an off switch then sees 0.47 to 0.60 V from gate to source, a narrower spread over the corners than either voltage alone has. The point is least at `ss_cold_1v10`, whose gates sit highest between pulses (0.36 V). This suggests that an off switch that begins to conduct on the RF's negative peaks sets the point, but no run of the project separates that from the on switch's resistance moving with the RF. A lower gate level between pulses may raise the point, and no run of the project has tried one.
 
-The sweep is the dearest bench of the sign-off. In `.ci/run` on a clean clone of main at commit b99236d, held to two cores, each of the eight compression runs took 302 to 371 s, the mixer's specification check 2658 s and the whole CI run 47 min 31 s, which leaves 12 of the 60 minutes that CI may take for the layout and its extraction.
+## Cost of CI
+
+CI must end within 60 minutes on two cores, and the extracted block will need much of that. The table gives each step of `.ci/run` on a clean clone of main at commit ca09035, held to two cores (`taskset -c 0,1`) with an empty HOME, while the machine's other cores were idle. The times within the mixer's sign-off are read from its run folders: each run's time from its deck to its post script's log, and each bench's span from the first run's start to the last run's end.
+
+| Step | Time | What runs |
+|---|---|---|
+| packages, tools and every view from source | 1 s | the five primitives drawn in Magic |
+| `make test` | 2 min 37 s | the layout checks of the five primitives and 580 unit tests |
+| `signoff run signoff/primitives.toml` | 37 s | DRC, LVS, extraction, LEF, the `swpair` bench and 11 planted faults |
+| `signoff run signoff/shm2x.toml`, rows | 30 min 12 s | 257 ngspice runs on the schematic, two at a time |
+| of which conversion | 248 runs, 2895 s of CPU (11.7 s a run), 27 min 50 s from first start to last end | 8 plain runs and 40 mismatch samples at each of six corners |
+| of which compression | 8 runs of 5 or 6 steps, 428 s of CPU, 3 min 34 s span | the search at every corner, begun with the first conversion runs |
+| of which idler | 1 run, 151 s | the four cases at tt, begun after the last conversion run, so that one core stood idle meanwhile |
+| `signoff run signoff/shm2x.toml`, planted faults | 1 min 23 s | `slow_gate_bias` on the settling row at every corner |
+| whole run | 34 min 53 s | |
+
+Before the compression row ran the search (commit b99236d), the 38-step sweep took 302 to 371 s a corner in the same kind of run and the whole run 47 min 31 s.
 
 ## LO drive
 
