@@ -152,13 +152,8 @@ lappend lines "|---|---|---|---|---|---|"
 foreach corner $corners {
     set entry [dict get $data $corner]
     set found [dict get $entry found]
-    set threshold [expr {[lindex $found 0 1] + $compression::rise_db}]
-    set pair ""
-    foreach before [lrange $found 0 end-1] after [lrange $found 1 end] {
-        if {$pair eq "" && [lindex $before 1] < $threshold && [lindex $after 1] >= $threshold} {
-            set pair [format "%.3f, %.3f" [lindex $before 0] [lindex $after 0]]
-        }
-    }
+    set k [compression::crossing $found]
+    set pair [format "%.3f, %.3f" [lindex $found $k-1 0] [lindex $found $k 0]]
     lappend lines [format "| `%s` | %.3f | %.3f | %+.3f | %d | %s |" $corner [dict get $entry point] \
         [dict get $entry searched] [expr {[dict get $entry searched] - [dict get $entry point]}] \
         [dict get $entry count] $pair]

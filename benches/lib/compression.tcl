@@ -153,6 +153,24 @@ proc compression::check {table size what numbers} {
     }
 }
 
+# Index of the step at which the loss first rises through its value at the first step plus
+# rise_db, coming from below; a table in order of power, whose first step is the reference
+proc compression::crossing {table} {
+    variable rise_db
+    lassign [lindex $table 0] first reference
+    set target [expr {$reference + $rise_db}]
+    set most $reference
+    for {set k 1} {$k < [llength $table]} {incr k} {
+        set loss [lindex $table $k 1]
+        if {[lindex $table $k-1 1] < $target && $loss >= $target} {
+            return $k
+        }
+        set most [expr {max($most, $loss)}]
+    }
+    error [format "the loss rises at most %.3g dB above its %.3f dB at %g dBm, up to the last step at %g dBm, so the sweep does not reach compression" \
+        [expr {$most - $reference}] $reference $first [lindex $table end 0]]
+}
+
 # The available power at which the loss first rises through its value at the reference step plus
 # rise_db, linear between the two steps that bracket it, which may lie widest dB apart at most
 # when widest is given. The first step must be the reference, and each step's power above the one
@@ -163,28 +181,19 @@ proc compression::p1db {table {widest ""}} {
     variable tolerance_db
     # every step, also those past the point, before the search
     check $table 2 "a power and a loss" {0 1}
-    lassign [lindex $table 0] first reference
+    set first [lindex $table 0 0]
     if {abs($first - $reference_dbm) > $tolerance_db} {
         error [format "the sweep starts at %g dBm, not at the reference step of %g dBm" $first $reference_dbm]
     }
-    set target [expr {$reference + $rise_db}]
-    set most $reference
-    lassign [lindex $table 0] before_power before_loss
-    foreach row [lrange $table 1 end] {
-        lassign $row power loss
-        if {$before_loss < $target && $loss >= $target} {
-            if {$widest ne "" && $power - $before_power > $widest + 1e-9} {
-                error [format "the steps that bracket the point, at %.3f and %.3f dBm, lie %.3f dB apart, more than %g dB" \
-                    $before_power $power [expr {$power - $before_power}] $widest]
-            }
-            return [expr {$before_power + ($target - $before_loss) * ($power - $before_power) / ($loss - $before_loss)}]
-        }
-        set most [expr {max($most, $loss)}]
-        set before_power $power
-        set before_loss $loss
+    set k [crossing $table]
+    lassign [lindex $table $k-1] before_power before_loss
+    lassign [lindex $table $k] power loss
+    if {$widest ne "" && $power - $before_power > $widest + 1e-9} {
+        error [format "the steps that bracket the point, at %.3f and %.3f dBm, lie %.3f dB apart, more than %g dB" \
+            $before_power $power [expr {$power - $before_power}] $widest]
     }
-    error [format "the loss rises at most %.3g dB above its %.3f dB at %g dBm, up to the last step at %g dBm, so the sweep does not reach compression" \
-        [expr {$most - $reference}] $reference $first $before_power]
+    set target [expr {[lindex $table 0 1] + $rise_db}]
+    return [expr {$before_power + ($target - $before_loss) * ($power - $before_power) / ($loss - $before_loss)}]
 }
 
 # Corner of the least point, of a dict of points by corner; the first of equal ones
