@@ -121,12 +121,16 @@ proc generate::draw {name relative} {
         }
     }
 
-    set index 0
+    # labels of one net share a port
+    set ports [dict create]
     foreach label $shapes::labels {
         lassign $label net layer x1 y1 x2 y2
+        if {![dict exists $ports $net]} {
+            dict set ports $net [expr {[dict size $ports] + 1}]
+        }
         place_box $x1 $y1 $x2 $y2
         magic::label $net c $layer
-        magic::port make [incr index]
+        magic::port make [dict get $ports $net]
     }
 
     magic::save [path $relative]

@@ -139,20 +139,26 @@ proc ring::around {type box} {
     return $outer
 }
 
-# Supply labels
-proc ring::labels {type inner} {
+# Supply labels at the lower left inside corner, and with images also at the upper right, where a
+# rotation of the cell by 180 degrees takes the first
+proc ring::labels {type inner {images 0}} {
     variable band
     variable well_band
     variable pn_gap
-    lassign $inner x1 y1
     if {$type in {p pn}} {
-        shapes::label VSS m1 [expr {$x1 - $band}] $y1 $x1 [expr {$y1 + $route::label}]
+        label VSS $inner $band $images
         set inner [grow $inner $band]
     }
     if {$type in {n pn}} {
         if {$type eq "pn"} { set inner [grow $inner $pn_gap] }
-        set inset [expr {($well_band - $band) / 2}]
-        lassign [grow $inner $inset] x1 y1
-        shapes::label VDD m1 [expr {$x1 - $band}] $y1 $x1 [expr {$y1 + $route::label}]
+        label VDD [grow $inner [expr {($well_band - $band) / 2}]] $band $images
+    }
+}
+
+proc ring::label {net inner band images} {
+    lassign $inner x1 y1 x2 y2
+    shapes::label $net m1 [expr {$x1 - $band}] $y1 $x1 [expr {$y1 + $route::label}]
+    if {$images} {
+        shapes::label $net m1 $x2 [expr {$y2 - $route::label}] [expr {$x2 + $band}] $y2
     }
 }
