@@ -8,7 +8,7 @@ namespace eval swpair {
     variable bus_inset 150          ;# D/S bus inside its share of the finger width
     variable bus_overhang 100       ;# D/S bus past the straps at the row ends
     variable gate_bus 400           ;# GA and GB bus width
-    variable gate_bus_rise {GA 700 GB 1400}  ;# gate bus above the diffusion, GA nearer
+    variable gate_bus_rise {near 700 far 1400}  ;# gate buses above the diffusion
     variable back_space 500         ;# diffusion to diffusion of two rows back to back
     variable region_space 300       ;# gate region to gate region of two row pairs
     variable gate_spine 400         ;# GA and GB spine width
@@ -150,8 +150,8 @@ proc swpair::draw {params} {
     set inner [ring::grow [shapes::bbox] $clearance]
     set outer [ring::around [dict get $params ring] $inner]
     tie_dummies $routed $metrics $inner [dict get $params dummies]
-    pins [lindex $routed 0] $spines $outer
-    ring::labels [dict get $params ring] $inner
+    pins $routed $spines $outer
+    ring::labels [dict get $params ring] $inner 1
 }
 
 # Gate and strip nets of a row
@@ -172,8 +172,10 @@ proc swpair::row_nets {letters dummies} {
     return [list $gates $strips]
 }
 
-# Rows are placed bottom-up and returned top row first. Odd rows are mirrored, so that two rows
-# sit back to back with their gate regions (contacts and both gate buses) outside.
+# Rows are placed bottom-up and returned top row first. Every other row is mirrored, so that two
+# rows sit back to back with their gate regions (contacts and both gate buses) outside. The two
+# middle rows are always such a pair, which leaves the gap between them at the middle of the cell
+# for the D and S pins.
 proc swpair::rows {params metrics} {
     variable gate_bus
     variable gate_bus_rise
@@ -182,13 +184,14 @@ proc swpair::rows {params metrics} {
     set w [dict get $metrics w]
     set dummies [dict get $params dummies]
     set layer [dict get $rules::devices [dict get $params device] layer]
-    set region [expr {[dict get $gate_bus_rise GB] + $gate_bus}]
+    set region [expr {[dict get $gate_bus_rise far] + $gate_bus}]
     set patterns [split [dict get $params pattern] /]
+    set count [llength $patterns]
 
     set places {}
     set cursor 0
-    for {set index [expr {[llength $patterns] - 1}]} {$index >= 0} {incr index -1} {
-        set mirrored [expr {$index % 2}]
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        set mirrored [expr {$count > 1 && ($index + $count / 2 + 1) % 2}]
         if {$mirrored} {
             set base [expr {$cursor + $region}]
             set cursor [expr {$base + $w + $back_space}]
@@ -202,35 +205,51 @@ proc swpair::rows {params metrics} {
     return $places
 }
 
-# Spine spans, D and GA left
+# Spine spans of each net, from the rows outward GA, S and D on the left and GB, S and D on the
+# right. D and S have a spine on each side because the rotation takes each side onto the other.
 proc swpair::spines {metrics count} {
     variable gate_spine
     variable current_spine
     variable spine_space
     set strap_half [expr {$route::via / 2}]
-    set left_inner [expr {-$strap_half - $spine_space}]
-    set right_inner [expr {$count * [dict get $metrics pitch] + $strap_half + $spine_space}]
-    set left_outer [expr {$left_inner - $gate_spine - $spine_space}]
-    set right_outer [expr {$right_inner + $gate_spine + $spine_space}]
-    return [dict create \
-        GA [list [expr {$left_inner - $gate_spine}] $left_inner] \
-        D  [list [expr {$left_outer - $current_spine}] $left_outer] \
-        GB [list $right_inner [expr {$right_inner + $gate_spine}]] \
-        S  [list $right_outer [expr {$right_outer + $current_spine}]]]
+    set left [expr {-$strap_half - $spine_space}]
+    set right [expr {$count * [dict get $metrics pitch] + $strap_half + $spine_space}]
+    set spines [dict create]
+    foreach {net width} [list G $gate_spine S $current_spine D $current_spine] {
+        set left_span [list [expr {$left - $width}] $left]
+        set right_span [list $right [expr {$right + $width}]]
+        if {$net eq "G"} {
+            dict set spines GA [list $left_span]
+            dict set spines GB [list $right_span]
+        } else {
+            dict set spines $net [list $left_span $right_span]
+        }
+        set left [expr {$left - $width - $spine_space}]
+        set right [expr {$right + $width + $spine_space}]
+    }
+    return $spines
 }
 
-# D and S buses over a row
+# Gate bus heights of a row. The rotation takes a row onto a mirrored one with A and B swapped,
+# so GA runs nearer in an unmirrored row and GB in a mirrored one.
+proc swpair::rises {place} {
+    variable gate_bus_rise
+    set near [dict get $gate_bus_rise near]
+    set far [dict get $gate_bus_rise far]
+    if {[dict get $place mirrored]} {
+        return [dict create GA $far GB $near]
+    }
+    return [dict create GA $near GB $far]
+}
+
+# D and S buses over a row, each from its left spine to its right one
 proc swpair::source_drain_buses {place metrics spines} {
     variable bus_pitch
     variable bus_inset
-    variable bus_overhang
     variable spine_via_inset
     set w [dict get $metrics w]
     set pitch [dict get $metrics pitch]
     set strips [dict get $place strips]
-    set strap_half [expr {$route::via / 2}]
-    set first [expr {-$strap_half - $bus_overhang}]
-    set last [expr {([llength $strips] - 1) * $pitch + $strap_half + $bus_overhang}]
     set count [expr {2 * max(1, $w / $bus_pitch)}]
     set share [shapes::grid_down [expr {$w / $count}]]
 
@@ -238,9 +257,12 @@ proc swpair::source_drain_buses {place metrics spines} {
     for {set i 0} {$i < $count} {incr i} {
         set net [expr {$i % 2 ? "D" : "S"}]
         lassign [device::row_span $place [expr {$i * $share + $bus_inset}] [expr {($i + 1) * $share - $bus_inset}]] y1 y2
-        lassign [dict get $spines $net] x1 x2
-        route::bus [expr {min($x1, $first)}] [expr {max($x2, $last)}] $y1 $y2 $net
-        route::via1_area [expr {$x1 + $spine_via_inset}] $y1 [expr {$x2 - $spine_via_inset}] $y2 $net
+        set spans [dict get $spines $net]
+        route::bus [lindex $spans 0 0] [lindex $spans end 1] $y1 $y2 $net
+        foreach span $spans {
+            lassign $span x1 x2
+            route::via1_area [expr {$x1 + $spine_via_inset}] $y1 [expr {$x2 - $spine_via_inset}] $y2 $net
+        }
         set k 0
         foreach strip $strips {
             if {$strip eq $net} {
@@ -256,14 +278,13 @@ proc swpair::source_drain_buses {place metrics spines} {
 # GA and GB buses
 proc swpair::gate_buses {place metrics spines} {
     variable gate_bus
-    variable gate_bus_rise
     set w [dict get $metrics w]
     set via_half [expr {$route::via / 2}]
 
     set buses {}
-    dict for {net rise} $gate_bus_rise {
+    dict for {net rise} [rises $place] {
         lassign [device::row_span $place [expr {$w + $rise}] [expr {$w + $rise + $gate_bus}]] y1 y2
-        lassign [dict get $spines $net] x1 x2
+        lassign [lindex [dict get $spines $net] 0] x1 x2
         set stubs {}
         foreach gate [dict get $place gates] contact [dict get $place gate_x] {
             if {$gate eq $net} {
@@ -285,17 +306,17 @@ proc swpair::gate_buses {place metrics spines} {
 # Gate stubs in met1
 proc swpair::gate_stubs {place metrics} {
     variable gate_bus
-    variable gate_bus_rise
     set w [dict get $metrics w]
     set via_half [expr {$route::via / 2}]
     set low [dict get $place contact_low]
     set high [dict get $place contact_high]
     set enclosure [shapes::nm $rules::met1_5]
+    set rises [rises $place]
     foreach gate [dict get $place gates] contact [dict get $place gate_x] {
         if {$gate eq "VSS"} continue
         lassign $contact x1 x2
         device::row_rect $place mcon $x1 $low $x2 $high $gate
-        set top [expr {$w + [dict get $gate_bus_rise $gate] + $gate_bus}]
+        set top [expr {$w + [dict get $rises $gate] + $gate_bus}]
         set middle [expr {($x1 + $x2) / 2}]
         device::row_rect $place m1 [expr {$middle - $via_half}] [expr {$low - $enclosure}] \
             [expr {$middle + $via_half}] $top $gate
@@ -304,7 +325,7 @@ proc swpair::gate_stubs {place metrics} {
 
 # Spines across their buses
 proc swpair::draw_spines {places spines} {
-    foreach net {GA D GB S} {
+    foreach net {GA GB D S} {
         set ys {}
         foreach place $places {
             foreach bus [dict get $place buses] {
@@ -313,8 +334,9 @@ proc swpair::draw_spines {places spines} {
             }
         }
         set ys [lsort -integer $ys]
-        lassign [dict get $spines $net] x1 x2
-        route::spine $x1 $x2 [lindex $ys 0] [lindex $ys end] $net
+        foreach span [dict get $spines $net] {
+            route::spine {*}$span [lindex $ys 0] [lindex $ys end] $net
+        }
     }
 }
 
@@ -334,23 +356,80 @@ proc swpair::tie_dummies {places metrics inner dummies} {
     }
 }
 
-# Pins at the cell edges
-proc swpair::pins {top spines outer} {
+# Pins. GA leaves on the left at the top row's GA bus and GB on the right at the bottom row's GB
+# bus, each the other's image. The S buses on either side of the gap between the two middle rows
+# are joined across it into one plate, labelled S at the middle of the cell, and D leaves on both
+# sides along the middle line. The horizontal mirror also swaps A and B, and it leaves every D and
+# S label in place, so the extracted A and B on-resistances come out equal.
+proc swpair::pins {places spines outer} {
+    variable spine_via_inset
+    set top [lindex $places 0]
+    set bottom [lindex $places end]
+    foreach {net place side} [list GA $top left GB $bottom right] {
+        edge_pin $net $side {*}[first_bus $place $net] [lindex [dict get $spines $net] 0] $outer
+    }
+
+    # A single row has no middle gap, and no image either
+    set count [llength $places]
+    if {$count == 1} {
+        edge_pin D left {*}[first_bus $top D] [lindex [dict get $spines D] 0] $outer
+        edge_pin S right {*}[first_bus $top S] [lindex [dict get $spines S] end] $outer
+        return
+    }
+
+    # S plate across the middle gap
+    set upper [lindex $places [expr {$count / 2 - 1}]]
+    set lower [lindex $places [expr {$count / 2}]]
+    set low [lindex [first_bus $lower S] 0]
+    set high [lindex [first_bus $upper S] 1]
+    set spans [dict get $spines S]
+    set left [lindex $spans 0 0]
+    set right [lindex $spans end 1]
+    route::bus $left $right $low $high S
+    foreach span $spans {
+        lassign $span x1 x2
+        route::via1_area [expr {$x1 + $spine_via_inset}] $low [expr {$x2 - $spine_via_inset}] $high S
+    }
+    set middle_x [expr {($left + $right) / 2}]
+    set middle_y [expr {($low + $high) / 2}]
+    set half [expr {$route::label / 2}]
+    shapes::label S m2 [expr {$middle_x - $half}] [expr {$middle_y - $half}] \
+        [expr {$middle_x + $half}] [expr {$middle_y + $half}]
+
+    # D plates from the edges over the D spines, joining the D buses beside the S plate
+    set low [lindex [first_bus $lower D] 0]
+    set high [lindex [first_bus $upper D] 1]
     lassign $outer outer_left - outer_right
-    foreach bus [dict get $top buses] {
-        lassign $bus net y1 y2
-        dict set top_bus $net [list $y1 $y2]
+    lassign [dict get $spines D] left_span right_span
+    route::bus $outer_left [lindex $left_span 1] $low $high D
+    route::bus [lindex $right_span 0] $outer_right $low $high D
+    foreach span [list $left_span $right_span] {
+        lassign $span x1 x2
+        route::via1_area [expr {$x1 + $spine_via_inset}] $low [expr {$x2 - $spine_via_inset}] $high D
     }
-    foreach net {GA D} {
-        lassign [dict get $top_bus $net] y1 y2
-        set spine_left [lindex [dict get $spines $net] 0]
-        route::bus $outer_left $spine_left $y1 $y2 $net
+    set y1 [expr {$middle_y - $half}]
+    set y2 [expr {$middle_y + $half}]
+    shapes::label D m2 $outer_left $y1 [expr {$outer_left + $route::label}] $y2
+    shapes::label D m2 [expr {$outer_right - $route::label}] $y1 $outer_right $y2
+}
+
+proc swpair::first_bus {place net} {
+    foreach bus [dict get $place buses] {
+        lassign $bus bus_net y1 y2
+        if {$bus_net eq $net} { return [list $y1 $y2] }
+    }
+    error "a row has no $net bus"
+}
+
+# met2 from across a spine to the cell edge, labelled at the edge
+proc swpair::edge_pin {net side y1 y2 span outer} {
+    lassign $outer outer_left - outer_right
+    lassign $span spine_left spine_right
+    if {$side eq "left"} {
+        route::bus $outer_left $spine_right $y1 $y2 $net
         shapes::label $net m2 $outer_left $y1 [expr {$outer_left + $route::label}] $y2
-    }
-    foreach net {GB S} {
-        lassign [dict get $top_bus $net] y1 y2
-        set spine_right [lindex [dict get $spines $net] 1]
-        route::bus $spine_right $outer_right $y1 $y2 $net
+    } else {
+        route::bus $spine_left $outer_right $y1 $y2 $net
         shapes::label $net m2 [expr {$outer_right - $route::label}] $y1 $outer_right $y2
     }
 }
