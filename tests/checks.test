@@ -445,7 +445,7 @@ foreach {cell side box type} {
     cuapair_ring_pn10x10 top-of-p-ring   {6.405 11.800 6.505 12.300} p
     cuapair_ring_n10x10  top             {3.245 11.250 3.815 11.750} n
     cuapair_swpair_w8    top             {8.855 9.400 9.515 9.900}   p
-    cuapair_swpair_w8    right           {10.440 3.890 10.940 4.240} p
+    cuapair_swpair_w8    right           {15.040 3.890 15.540 4.240} p
 } {
     named_test ring-met1-$cell-$side "a met1 gap cut in the $side of $cell fails" -body {
         set layout [cut_met1 [flat::read build/checks/$cell.flat] $box]
