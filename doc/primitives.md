@@ -22,7 +22,17 @@ The same holds for a `PDK_ROOT` that does not hold the sky130A magicrc. Magic th
 
 Two nfet switches, A and B, sit between the same drain (`D`) and source (`S`) nets with separate gates. The fingers share one diffusion strip per row, so the two switches differ only in gate order. The pattern gives the gate order of each row, top row first, and rows are split by `/`. A 2D pattern such as `ABBAABBA/BAABBAAB` puts the centroids of A and B on the same point. Each row ends in dummy fingers whose gate is tied to `VSS` and whose drain and source are shorted onto the strip next to them, so both ends of every matched finger see the same neighbourhood.
 
-The S/D strips are contacted along their whole width and strapped in met1. Over each row, alternate met2 buses collect `D` and `S` (one pair per 2.5 um of finger width). The gates are contacted on the outer side of their row and run in met1 to the `GA` and `GB` buses, and met1 spines at the sides join the buses of all rows. The `D` and `S` spines are 2 um wide because they carry the switch current from the far row to the pins. A p+ tap ring on `VSS` surrounds the pair and ties the bodies; the dummy gates reach it in li.
+The S/D strips are contacted along their whole width and strapped in met1. Over each row, alternate met2 buses collect `D` and `S` (one pair per 2.5 um of finger width). The gates are contacted on the outer side of their row and run in met1 to the `GA` and `GB` buses, and met1 spines at the sides join the buses of all rows. A p+ tap ring on `VSS` surrounds the pair and ties the bodies, and the dummy gates reach it in li.
+
+The whole cell maps onto itself when it is rotated by 180 degrees about the middle of its drawn area, with A and B, and `GA` and `GB`, swapped and `D`, `S` and `VSS` kept. The pattern already does this, since the last row read backwards is the first row with A and B swapped, and the wiring is drawn to follow it:
+
+- The two gate buses of a row run 0.7 um and 1.4 um beyond its diffusion, on the side of its gate contacts. `GA` takes the nearer one in an unmirrored row and `GB` in a mirrored one, so the rotation, which takes each row onto a mirrored one, takes every `GA` bus and stub onto a `GB` one.
+- The `GA` spine is on the left and the `GB` spine on the right. `GA` leaves at the left edge beside the top row's `GA` bus, and `GB` at the right edge beside the bottom row's `GB` bus, each the image of the other.
+- `D` and `S` each have a 2 um spine on both sides (`S` inner, `D` outer), and each of their buses runs from its left spine to its right one.
+- The two middle rows sit back to back. Their `S` buses next to the gap are joined across it into one met2 plate, labelled `S` at the middle of the cell. The `D` buses beyond them are joined over the `D` spines into plates that reach both edges, labelled `D` on the middle line.
+- `VSS` is labelled at the lower left and the upper right inside corners of the ring.
+
+Every `D` and `S` label lies on the horizontal middle line, and a mirror about that line also takes A onto B (the wiring of the gates aside, which carries no current when the switches are on), so the extracted on-resistances of A and B come out equal. By the rotation the extracted capacitances of `D` to `GA` and to `GB` are equal too. `signoff extract signoff/primitives.toml cuapair_swpair_w120` at commit 32d3083 reads 4.44 fF from `D` to `GA` and 4.44 fF from `D` to `GB`, where the first drawing, with `GA` nearer in both rows and the pins on fixed sides, read 4.92 fF and 2.18 fF.
 
 | Key | Meaning | Default | Limits |
 |---|---|---|---|
@@ -38,41 +48,50 @@ The S/D strips are contacted along their whole width and strapped in met1. Over 
 
 | Port | Description |
 |---|---|
-| `D` | common drain, met2 at the left edge |
-| `S` | common source, met2 at the right edge |
-| `GA` | gate of switch A, met2 at the left edge |
-| `GB` | gate of switch B, met2 at the right edge |
+| `D` | common drain, met2 at the left and right edges on the middle line |
+| `S` | common source, met2 plate at the middle of the cell |
+| `GA` | gate of switch A, met2 at the left edge by the top row |
+| `GB` | gate of switch B, met2 at the right edge by the bottom row |
 | `VSS` | bodies, dummy gates and the p+ ring, met1 ring |
 | `VDD` | n-well ring, only with `ring pn` |
 
 | Cell | Fingers a switch | Finger W/L (um) | Pattern | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
-| `cuapair_swpair_w8` | 4 | 2.0/0.15 | `ABBA/BAAB` | 10.94 x 9.90 | 113.6 |
-| `cuapair_swpair_w120` | 16 | 7.5/0.15 | `ABBAABBAABBAABBA/BAABBAABBAABBAAB` | 16.70 x 20.90 | 358.5 |
+| `cuapair_swpair_w8` | 4 | 2.0/0.15 | `ABBA/BAAB` | 15.54 x 9.90 | 160.3 |
+| `cuapair_swpair_w120` | 16 | 7.5/0.15 | `ABBAABBAABBAABBA/BAABBAABBAABBAAB` | 21.30 x 20.90 | 455.8 |
 
-The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff run signoff/primitives.toml` at commit c47e6b7, which include the implant around the ring.
+The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff run signoff/primitives.toml --only drc,lvs,pex,lef,rebuilt` at commit 32d3083, which include the implant around the ring. The second pair of D and S spines makes the cells 4.6 um wider than the first drawing, which had one spine for each and was 10.94 x 9.90 um and 16.70 x 20.90 um.
 
 ![cuapair_swpair_w120](pictures/cuapair_swpair_w120.png)
 
 *`cuapair_swpair_w120`, rendered by `make pictures`.*
 
-The `swpair` testbench (`benches/swpair.tcl`) is a command that signoff runs at each corner and sample. It takes the switch pairs from the extracted netlist that signoff gives it, in the order of the bench's `cell` list, and writes one ngspice deck that turns each switch on in turn with its gate at VDD and 10 mV across it. For a pair `cuapair_swpair_TAG` it prints `ron_a_TAG_ohm`, `ron_b_TAG_ohm` and `ron_match_TAG_pct`, the difference of the two as a percentage of their mean. A pair must have the ports `D S GA GB VSS`, with `VDD` after them for `ring pn`, which the bench ties to the supply. All pairs share one run because a sample's mismatch draws follow the devices drawn before them, so a pair listed anywhere but at the end would move the figures of the pairs after it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is the one that `signoff run signoff/primitives.toml` wrote on those netlists at commit c47e6b7 (the CI run of that commit), at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
+The `swpair` testbench (`benches/swpair.tcl`) is a command that signoff runs at each corner and sample. It takes the switch pairs from the extracted netlist that signoff gives it, in the order of the bench's `cell` list, and writes one ngspice deck that turns each switch on in turn with its gate at VDD and 10 mV across it. For a pair `cuapair_swpair_TAG` it prints `ron_a_TAG_ohm`, `ron_b_TAG_ohm` and `ron_match_TAG_pct`, the difference of the two as a percentage of their mean. A pair must have the ports `D S GA GB VSS`, with `VDD` after them for `ring pn`, which the bench ties to the supply. All pairs share one run because a sample's mismatch draws follow the devices drawn before them, so a pair listed anywhere but at the end would move the figures of the pairs after it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is from `signoff sim signoff/primitives.toml swpair --corner CORNER` on those netlists at commit e22e0b5, run at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
 
 | Row | Limit | Worst | Unit | Where |
 |---|---|---|---|---|
-| On-resistance of switch A of `cuapair_swpair_w8` | at most 320 | 275.2 | ohm | ss_1v10 |
-| On-resistance of switch B of `cuapair_swpair_w8` | at most 320 | 275.3 | ohm | ss_1v10 |
-| On-resistance of switch A of `cuapair_swpair_w120` | at most 20 | 18.82 | ohm | ss_1v10 |
-| On-resistance of switch B of `cuapair_swpair_w120` | at most 20 | 18.82 | ohm | ss_1v10 |
-| A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 2.50 | % | ss_1v10, 20 samples |
-| A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.63 | % | ss_1v10, 20 samples |
+| On-resistance of switch A of `cuapair_swpair_w8` | at most 320 | 274.0 | ohm | ss_1v10 |
+| On-resistance of switch B of `cuapair_swpair_w8` | at most 320 | 274.0 | ohm | ss_1v10 |
+| On-resistance of switch A of `cuapair_swpair_w120` | at most 20 | 17.80 | ohm | ss_1v10 |
+| On-resistance of switch B of `cuapair_swpair_w120` | at most 20 | 17.80 | ohm | ss_1v10 |
+| A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 3.08 | % | ss_1v10, 20 samples |
+| A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.71 | % | ss_1v10, 20 samples |
 
-The match rows are run at every corner because mismatch grows as the overdrive falls. The same run gave these mean + 3 sigma figures at each corner:
+Without mismatch, A and B read the same to every printed digit at every corner, as the symmetry of the drawing leads us to expect. The same runs gave these on-resistances, A and B alike:
+
+| Cell | tt (ohm) | ss_1v10 (ohm) | ff_1v32 (ohm) |
+|---|---|---|---|
+| `cuapair_swpair_w8` | 179.35 | 274.05 | 119.42 |
+| `cuapair_swpair_w120` | 12.004 | 17.797 | 8.1841 |
+
+The first drawing, with its pins at the top row's buses, read 13.018 ohm for A against 13.027 ohm for B in `cuapair_swpair_w120` at tt (the same command at commit 34842b4). The match rows are run at every corner because mismatch grows as the overdrive falls. The same runs gave these mean + 3 sigma figures at each corner:
 
 | Cell | tt (%) | ss_1v10 (%) | ff_1v32 (%) |
 |---|---|---|---|
-| `cuapair_swpair_w8` | 1.81 | 2.50 | 1.30 |
-| `cuapair_swpair_w120` | 0.42 | 0.63 | 0.34 |
+| `cuapair_swpair_w8` | 2.20 | 3.08 | 1.51 |
+| `cuapair_swpair_w120` | 0.51 | 0.71 | 0.33 |
+
+These are larger than the first drawing's (1.81, 2.50 and 1.30 %, and 0.42, 0.63 and 0.34 %, in the CI run of commit c47e6b7), although the devices are the same. We read this as a change of draws rather than of the design: a sample's draws follow the order of the devices in the extracted netlist, which depends on the drawing, and 20 samples leave the 3 sigma figure that uncertain.
 
 ## Guard rings (`ring`)
 
@@ -102,7 +121,7 @@ A `p` ring is a closed p+ tap band on `VSS`. An `n` ring is an n-well band holdi
 | `cuapair_ring_n10x10` | 10 x 10 | 12.0 x 12.0 | 144.0 |
 | `cuapair_ring_pn10x10` | 10 x 10 | 13.6 x 13.6 | 185.0 |
 
-The areas are from the same run as the switch pairs' (`signoff run signoff/primitives.toml` at commit c47e6b7).
+The areas are from `signoff run signoff/primitives.toml` at commit c47e6b7.
 
 ![cuapair_ring_n10x10](pictures/cuapair_ring_n10x10.png)
 
