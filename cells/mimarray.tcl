@@ -14,7 +14,8 @@ proc mimarray::numbers {} {
 }
 
 proc mimarray::defaults {} {
-    return {kind mimarray name "" device cap_mim_m3_1 w "" l "" pattern "" dummies 1 ring p}
+    return {kind mimarray name "" device cap_mim_m3_1 w "" l "" pattern "" dummies 1 ring p
+            exchange none partners none}
 }
 
 proc mimarray::check {params} {
@@ -76,6 +77,7 @@ proc mimarray::check {params} {
             error "pattern '$pattern' has a D at row $row, column $column that no chain of D units joins to the dummy ring, so its plates cannot reach VSS"
         }
     }
+    params::exchange $params [ports $params] [expr {[llength $caps] > 1}]
 }
 
 # Cap letters of a pattern, in port order
@@ -91,7 +93,7 @@ proc mimarray::caps {pattern} {
 # The layout checks read the dict as written, so the defaults fill it first
 proc mimarray::checks {params} {
     set params [dict merge [defaults] $params]
-    set checks [expr {[llength [caps [dict get $params pattern]]] > 1 ? {centroid dummies} : {dummies}}]
+    set checks [expr {[llength [caps [dict get $params pattern]]] > 1 ? {centroid dummies symmetry} : {dummies}}]
     if {[dict get $params ring] ne "none"} { lappend checks ring }
     return $checks
 }

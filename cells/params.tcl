@@ -102,3 +102,56 @@ proc params::check {params stem} {
     ::${kind}::check $full
     return $full
 }
+
+# Exchange and partners of a cell. A bare none is the default and stands for a missing key, so
+# a matched cell must name its move, or none with a reason. A common-centroid cell puts each
+# device on both sides of any mirror line, where a mirror would join a net to its partner, so
+# it takes the rotation.
+proc params::exchange {params ports matched} {
+    set exchange [dict get $params exchange]
+    set partners [dict get $params partners]
+    if {[catch {llength $exchange}] || [catch {llength $partners}]} {
+        error "exchange '$exchange' or partners '$partners' is not a Tcl list"
+    }
+    set move [lindex $exchange 0]
+    if {$move ni {rotation horizontal vertical none}} {
+        error "exchange '$exchange' is not one of: rotation, horizontal, vertical, none with a reason"
+    }
+    if {!$matched} {
+        if {$move ne "none" || $partners ne "none"} {
+            error "exchange and partners name the move of matched devices, and this cell holds one device alone"
+        }
+        return
+    }
+    if {$exchange eq "none"} {
+        error "key 'exchange' is missing: a matched cell names its move (rotation) or none with a reason"
+    }
+    if {$move eq "none"} {
+        return
+    }
+    if {[llength $exchange] != 1} {
+        error "exchange '$exchange' takes no words after the move"
+    }
+    if {$move ne "rotation"} {
+        error "exchange '$move' cannot serve a common-centroid cell, whose devices lie on both sides of any mirror line; use rotation"
+    }
+
+    if {$partners eq "none" || [llength $partners] == 0 || [llength $partners] % 2} {
+        error "partners '$partners' must list the swapped nets in pairs, such as {GA GB}"
+    }
+    set seen {}
+    foreach {first second} $partners {
+        if {$first eq $second} {
+            error "partners pairs $first with itself"
+        }
+        foreach net [list $first $second] {
+            if {$net ni $ports} {
+                error "partners names $net, which is not a port of the cell (ports: $ports)"
+            }
+            if {$net in $seen} {
+                error "partners names $net twice"
+            }
+            lappend seen $net
+        }
+    }
+}

@@ -26,7 +26,8 @@ proc swpair::numbers {} {
 proc swpair::defaults {} {
     set device nfet_01v8_lvt
     return [dict create kind swpair name "" device $device w "" \
-                l [dict get $rules::devices $device lmin] fingers "" pattern "" dummies 1 ring p]
+                l [dict get $rules::devices $device lmin] fingers "" pattern "" dummies 1 ring p \
+                exchange none partners none]
 }
 
 # Least width in um for two buses with via1
@@ -96,10 +97,11 @@ proc swpair::check {params} {
     if {$ring ni {p pn}} {
         error "ring '$ring' leaves the nfet bodies without a p+ tap (allowed: p pn)"
     }
+    params::exchange $params [ports $params] 1
 }
 
 proc swpair::checks {params} {
-    return {centroid dummies ring}
+    return {centroid dummies ring symmetry}
 }
 
 proc swpair::ports {params} {

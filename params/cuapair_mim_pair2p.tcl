@@ -7,3 +7,5 @@ l        15.65
 pattern  ABBA/BAAB
 dummies  1
 ring     p
+exchange rotation
+partners {TA TB BA BB}

@@ -8,3 +8,5 @@ fingers  16
 pattern  ABBAABBAABBAABBA/BAABBAABBAABBAAB
 dummies  1
 ring     p
+exchange rotation
+partners {GA GB}

@@ -8,3 +8,5 @@ fingers  4
 pattern  ABBA/BAAB
 dummies  1
 ring     p
+exchange rotation
+partners {GA GB}

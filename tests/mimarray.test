@@ -161,7 +161,7 @@ foreach {case message} {
     short       "l 0.995 um is below 1.0 um, the least MIM width (capm.1)"
     offgrid     "w 15.652 is off the 0.005 um manufacturing grid"
     rows        "pattern 'ABBA/BAA' has rows of different lengths"
-    unknown_key "unknown key 'fingers' for kind mimarray (keys: kind name device w l pattern dummies ring)"
+    unknown_key "unknown key 'fingers' for kind mimarray (keys: kind name device w l pattern dummies ring exchange partners)"
     letter      "pattern 'ACCA/CAAC' holds C, which is neither a cap letter (A, B) nor D"
     small       "pattern 'abba/baab' may hold only capital letters, one a unit, rows split by /"
     nocap       "pattern 'DD/DD' holds no cap letter (A, B)"
@@ -182,7 +182,7 @@ named_test mim-checks "two caps take the centroid check and one does not, and ri
     lmap name {example single reach} {
         mimarray::checks [params::load tests/cases/cuapair_mim_$name.tcl]
     }
-} -result {{centroid dummies ring} {dummies ring} {centroid dummies}}
+} -result {{centroid dummies symmetry ring} {dummies ring} {centroid dummies symmetry}}
 
 named_test mim-ports "top plates, then bottom plates, then VSS, and VDD for an n ring" -body {
     lmap name {example single odd reach} {

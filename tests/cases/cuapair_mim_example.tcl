@@ -4,3 +4,5 @@ name     cuapair_mim_example
 w        15.65
 l        15.65
 pattern  ABBA/BAAB
+exchange rotation
+partners {TA TB BA BB}

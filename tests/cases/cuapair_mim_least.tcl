@@ -4,3 +4,5 @@ name     cuapair_mim_least
 w        1.0
 l        1.0
 pattern  AB/BA
+exchange rotation
+partners {TA TB BA BB}

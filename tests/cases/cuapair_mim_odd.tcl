@@ -6,3 +6,5 @@ l        2.015
 pattern  ABBA/BAAB
 dummies  2
 ring     pn
+exchange rotation
+partners {TA TB BA BB}

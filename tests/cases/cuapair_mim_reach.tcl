@@ -5,3 +5,5 @@ w        2.0
 l        2.0
 pattern  ABBA/DDDD/BAAB
 ring     none
+exchange rotation
+partners {TA TB BA BB}

@@ -8,3 +8,5 @@ fingers  8
 pattern  ABBAABBA/BAABBAAB
 dummies  1
 ring     p
+exchange rotation
+partners {GA GB}

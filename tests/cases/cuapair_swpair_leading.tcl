@@ -6,3 +6,5 @@ l        0.150
 fingers  010
 pattern  ABBAABBAAB/BAABBAABBA
 dummies  01
+exchange rotation
+partners {GA GB}
