@@ -263,3 +263,17 @@ named_test mim-lef "the cap pins lie on met4 for the top plates and met3 for the
     }
     set layers
 } -result {TA met4 TB met4 BA met3 BB met3 VSS {met1 met2 met3 met4}}
+
+# exchange and partners
+foreach {case message} {
+    noexchange      "key 'exchange' is missing: a matched cell names its move (rotation) or none with a reason"
+    single_rotation "exchange and partners name the move of matched devices, and this cell holds one device alone"
+} {
+    named_test mim-exchange-$case "the dict cuapair_mim_$case is refused by its exchange" -body {
+        mim_case cuapair_mim_$case
+    } -result "error: $message"
+}
+
+named_test mim-exchange-single "a single cap needs no exchange" -body {
+    mim_case cuapair_mim_single
+} -result ok

@@ -192,3 +192,23 @@ named_test grid-shape "a shape one nm off the grid is refused" -body {
 named_test grid-garbled "a length that is no number is refused" -body {
     list [catch {params::number {w 2.0um} w} message] $message
 } -result {1 {w '2.0um' is not a positive number}}
+
+# exchange and partners
+named_test params-exchange-none "exchange none with a reason is accepted, and the partners may be left out" -body {
+    check_case cuapair_swpair_none
+} -result ok
+
+foreach {case message} {
+    noexchange    "key 'exchange' is missing: a matched cell names its move (rotation) or none with a reason"
+    mirror        "exchange 'horizontal' cannot serve a common-centroid cell, whose devices lie on both sides of any mirror line; use rotation"
+    spin          "exchange 'spin' is not one of: rotation, horizontal, vertical, none with a reason"
+    nopartners    "partners 'none' must list the swapped nets in pairs, such as {GA GB}"
+    odd_partners  "partners 'GA GB S' must list the swapped nets in pairs, such as {GA GB}"
+    self_partner  "partners pairs GA with itself"
+    twice_partner "partners names GA twice"
+    stranger      "partners names GC, which is not a port of the cell (ports: D S GA GB VSS)"
+} {
+    named_test params-exchange-$case "the dict cuapair_swpair_$case is refused by its exchange or partners" -body {
+        check_case cuapair_swpair_$case
+    } -result "error: $message"
+}

@@ -228,6 +228,8 @@ As an example, here is a third switch pair, `cuapair_swpair_w16`, with 4 fingers
     pattern  ABBA/BAAB
     dummies  1
     ring     p
+    exchange rotation
+    partners {GA GB}
 
 Its name goes on a line of its own at the end of the `cell` list of the `swpair` bench:
 
