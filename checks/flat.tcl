@@ -14,7 +14,8 @@ proc flat::read {path} {
     set lines [split [::read $channel] \n]
     close $channel
 
-    set layout [dict create cell "" devices {} tap_p {} tap_n {} well_n {} diff {} li {} met1 {}]
+    set layout [dict create cell "" devices {} tap_p {} tap_n {} well_n {} diff {} li {} met1 {} \
+                    shapes {} labels {} exchange {} partners {}]
     set ended 0
     set number 0
     foreach line $lines {
@@ -57,6 +58,25 @@ proc flat::read {path} {
                 if {[llength $line] != 5} { error "$path:$number: $keyword line needs a rectangle" }
                 dict lappend layout $keyword [rectangle $path $number [lrange $line 1 4]]
             }
+            shape - label {
+                if {[llength $line] != 7} { error "$path:$number: $keyword line needs a layer, a net and a rectangle" }
+                set values [lrange $line 3 6]
+                if {$keyword eq "shape"} {
+                    set rect [rectangle $path $number $values]
+                } else {
+                    set rect [point_or_rectangle $path $number $values]
+                }
+                dict lappend layout ${keyword}s [list [lindex $line 1] [lindex $line 2] {*}$rect]
+            }
+            exchange {
+                if {[dict get $layout exchange] ne ""} { error "$path:$number: a second exchange line" }
+                if {[llength $line] < 2} { error "$path:$number: exchange line needs a move" }
+                dict set layout exchange [lrange $line 1 end]
+            }
+            partners {
+                if {[llength $line] != 3} { error "$path:$number: partners line needs two nets" }
+                dict lappend layout partners [lrange $line 1 2]
+            }
             end {
                 set ended 1
             }
@@ -83,6 +103,20 @@ proc flat::rectangle {path number values} {
     lassign $values x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "$path:$number: empty rectangle $values"
+    }
+    return $values
+}
+
+# A label may be a point or a line
+proc flat::point_or_rectangle {path number values} {
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$path:$number: '$value' is not a number"
+        }
+    }
+    lassign $values x1 y1 x2 y2
+    if {$x2 < $x1 || $y2 < $y1} {
+        error "$path:$number: inverted rectangle $values"
     }
     return $values
 }

@@ -53,6 +53,44 @@ proc flatten::read_mag {path} {
     return $layers
 }
 
+# Rectangles of every layer and the port labels of a .mag file, in nm, with its unit
+proc flatten::read_drawn {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set unit 10
+    set layer ""
+    set layers [dict create]
+    set labels {}
+    set label ""
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {10.0 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            set rect {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend rect [expr {round($value * $unit)}]
+            }
+            if {$layer ni {checkpaint labels properties}} {
+                dict lappend layers $layer $rect
+            }
+        } elseif {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (.+)$} $line -> type x1 y1 x2 y2 text]
+                  || [regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ -?\d+ -?\d+ (.+)$} $line -> type x1 y1 x2 y2 text]} {
+            set label [list $type $text]
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend label [expr {round($value * $unit)}]
+            }
+        } elseif {[string match "port *" $line] && $label ne ""} {
+            lappend labels $label
+            set label ""
+        } elseif {[regexp {^[rf]label } $line]} {
+            error "[file tail $path]: unreadable label line '$line'"
+        }
+    }
+    return [list $unit $layers $labels]
+}
+
 # Node names after merging
 proc flatten::find {aliases name} {
     while {[dict exists $aliases $name]} {
@@ -247,6 +285,82 @@ proc flatten::outline {tiles pieces x y layer part} {
     return [list $gx1 $gy1 $gx2 $gy2]
 }
 
+# Shapes of every net, each {layer net x1 y1 x2 y2} in nm. Magic selects each extracted node's
+# net from the tile that its record names and saves it as a cell of its own, so the nets are
+# Magic's own connectivity. The nets together must cover the drawn layers exactly. The box is
+# set in Magic's internal unit, which is the .ext file's unit, since a saved .mag may be in
+# lambda.
+proc flatten::net_shapes {work name nodes unit drawn} {
+    set shapes {}
+    set index 0
+    foreach node $nodes {
+        lassign $node net kind x y layer
+        if {$layer eq "space"} continue
+        set ix [expr {round($x / $unit)}]
+        set iy [expr {round($y / $unit)}]
+        magic::box values $ix $iy [expr {$ix + 1}] [expr {$iy + 1}]
+        magic::select clear
+        magic::select net $layer
+        set file $work/net[incr index]
+        magic::select save $file
+        if {![file exists $file.mag]} {
+            error "Magic saved no selection of net $net"
+        }
+        dict for {type rects} [lindex [read_drawn $file.mag] 1] {
+            foreach rect $rects { lappend shapes [list $type $net {*}$rect] }
+        }
+    }
+    magic::select clear
+
+    set covered [dict create]
+    foreach shape $shapes {
+        lassign $shape type net x1 y1 x2 y2
+        dict incr covered $type [expr {($x2 - $x1) * ($y2 - $y1)}]
+    }
+    dict for {type rects} $drawn {
+        set area 0
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        }
+        set found [expr {[dict exists $covered $type] ? [dict get $covered $type] : 0}]
+        if {$found != $area} {
+            error "the nets cover [format %.6f [expr {$found / 1e6}]] um2 of $type, which is drawn over [format %.6f [expr {$area / 1e6}]] um2"
+        }
+    }
+    foreach type [dict keys $covered] {
+        if {![dict exists $drawn $type]} {
+            error "the nets hold $type, which the flat layout does not draw"
+        }
+    }
+    return $shapes
+}
+
+# Exchange and partners of the cell's dict, when there is one
+proc flatten::declared {name} {
+    variable root
+    set path [file join $root params $name.tcl]
+    if {![file exists $path]} {
+        return {}
+    }
+    set channel [open $path r]
+    set body {}
+    foreach line [split [read $channel] \n] {
+        if {![string match "#*" [string trim $line]]} { append body $line \n }
+    }
+    close $channel
+    set lines {}
+    if {[dict exists $body exchange]} {
+        lappend lines "exchange [join [dict get $body exchange]]"
+    }
+    if {[dict exists $body partners] && [dict get $body partners] ne "none"} {
+        foreach {first second} [dict get $body partners] {
+            lappend lines [list partners $first $second]
+        }
+    }
+    return $lines
+}
+
 proc flatten::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
@@ -273,6 +387,15 @@ proc flatten::main {name} {
         magic::save ${name}_flat
         magic::extract path $work
         magic::extract all
+        if {![file exists $work/${name}_flat.ext]} {
+            error "Magic wrote no extraction of ${name}_flat"
+        }
+        whole_nets $work/${name}_flat.ext
+        set unit [ext_unit $work/${name}_flat.ext]
+        lassign [read_drawn $work/${name}_flat.mag] - drawn labels
+        magic::units internal
+        magic::snap internal
+        set shapes [net_shapes $work $name [read_nodes $work/${name}_flat.ext $unit] $unit $drawn]
     } message options]
     cd $here
     if {$failed} {
@@ -280,11 +403,6 @@ proc flatten::main {name} {
     }
 
     set layers [read_mag $work/${name}_flat.mag]
-    if {![file exists $work/${name}_flat.ext]} {
-        error "Magic wrote no extraction of ${name}_flat"
-    }
-
-    whole_nets $work/${name}_flat.ext
     set devices [read_ext $work/${name}_flat.ext [ext_unit $work/${name}_flat.ext]]
 
     # gates on the transistor layers, MIM plates on the capm layer and its contact
@@ -320,6 +438,17 @@ proc flatten::main {name} {
             }
         }
     }
+
+    # every drawn layer by net, the port labels, and the dict's exchange
+    foreach shape [lsort -index 0 [lsort -index 1 $shapes]] {
+        lassign $shape type net x1 y1 x2 y2
+        lappend lines [list shape $type $net [um $x1] [um $y1] [um $x2] [um $y2]]
+    }
+    foreach label $labels {
+        lassign $label type net x1 y1 x2 y2
+        lappend lines [list label $type $net [um $x1] [um $y1] [um $x2] [um $y2]]
+    }
+    lappend lines {*}[declared $name]
     lappend lines end
 
     set channel [open $output w]
