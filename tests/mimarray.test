@@ -161,7 +161,7 @@ foreach {case message} {
     short       "l 0.995 um is below 1.0 um, the least MIM width (capm.1)"
     offgrid     "w 15.652 is off the 0.005 um manufacturing grid"
     rows        "pattern 'ABBA/BAA' has rows of different lengths"
-    unknown_key "unknown key 'fingers' for kind mimarray (keys: kind name device w l pattern dummies ring)"
+    unknown_key "unknown key 'fingers' for kind mimarray (keys: kind name device w l pattern dummies ring exchange partners)"
     letter      "pattern 'ACCA/CAAC' holds C, which is neither a cap letter (A, B) nor D"
     small       "pattern 'abba/baab' may hold only capital letters, one a unit, rows split by /"
     nocap       "pattern 'DD/DD' holds no cap letter (A, B)"
@@ -182,7 +182,7 @@ named_test mim-checks "two caps take the centroid check and one does not, and ri
     lmap name {example single reach} {
         mimarray::checks [params::load tests/cases/cuapair_mim_$name.tcl]
     }
-} -result {{centroid dummies ring} {dummies ring} {centroid dummies}}
+} -result {{centroid dummies symmetry ring} {dummies ring} {centroid dummies symmetry}}
 
 named_test mim-ports "top plates, then bottom plates, then VSS, and VDD for an n ring" -body {
     lmap name {example single odd reach} {
@@ -263,3 +263,17 @@ named_test mim-lef "the cap pins lie on met4 for the top plates and met3 for the
     }
     set layers
 } -result {TA met4 TB met4 BA met3 BB met3 VSS {met1 met2 met3 met4}}
+
+# exchange and partners
+foreach {case message} {
+    noexchange      "key 'exchange' is missing: a matched cell names its move (rotation) or none with a reason"
+    single_rotation "exchange and partners name the move of matched devices, and this cell holds one device alone"
+} {
+    named_test mim-exchange-$case "the dict cuapair_mim_$case is refused by its exchange" -body {
+        mim_case cuapair_mim_$case
+    } -result "error: $message"
+}
+
+named_test mim-exchange-single "a single cap needs no exchange" -body {
+    mim_case cuapair_mim_single
+} -result ok
