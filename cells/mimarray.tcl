@@ -291,16 +291,16 @@ proc mimarray::plates {metrics place top bottom} {
 proc mimarray::enclose {type inner} {
     if {$type in {p pn}} {
         set outer [ring::around $type $inner]
-        ring::labels $type $inner
+        ring::labels $type $inner 1
         return $outer
     }
     foreach side {left right bottom top} {
         shapes::rect m1 {*}[ring::side $inner $ring::band $side] VSS
     }
-    ring::labels p $inner
+    ring::labels p $inner 1
     set outer [ring::grow $inner $ring::band]
     if {$type eq "n"} {
-        ring::labels n $outer
+        ring::labels n $outer 1
         set outer [ring::around n $outer]
     }
     return $outer
