@@ -79,7 +79,21 @@ build/checks/%.flat: build/mag/%.mag checks/flatten.tcl checks/flat.tcl cells/ru
 	@[ -f $@ ] || { echo "flatten: $*: Magic returned without writing $@" >&2; \
 		tail -5 build/log/$*.flatten.log >&2; exit 1; }
 
-check: $(FLATS)
+# Netlists of the matched cells for the balance check. signoff's exit status is not trusted
+# either, so the netlist is removed first and looked for afterwards.
+MATCHED := $(shell tclsh checks/run.tcl --matched $(CELLS))
+EXTRACTED := $(MATCHED:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/mag/%.mag build/views/spice/%.spice signoff/primitives.toml
+	@mkdir -p build/log
+	@echo "extract $*"
+	@rm -f $@
+	@signoff extract signoff/primitives.toml $* > build/log/$*.extract.log 2>&1 \
+		|| { tail -5 build/log/$*.extract.log >&2; exit 1; }
+	@[ -f $@ ] || { echo "extract: $*: signoff returned without writing $@" >&2; \
+		tail -5 build/log/$*.extract.log >&2; exit 1; }
+
+check: $(FLATS) $(EXTRACTED)
 	@tclsh checks/run.tcl $(CELLS)
 
 # dicts against configurations

@@ -11,9 +11,49 @@ foreach path [lsort [glob -directory $here *.tcl]] {
     }
 }
 
+# The balance check reads signoff's extracted netlist rather than the flat layout, and it runs
+# on every matched cell (one with the centroid check) whatever its kind lists.
+proc matched {params kind} {
+    return [expr {"centroid" in [::${kind}::checks $params]}]
+}
+
+# The dict's partners, as a list of pairs ({{GA GB}}) or as nets taken two at a time ({GA GB})
+proc partners {params kind name} {
+    set full [dict merge [::${kind}::defaults] $params]
+    if {![dict exists $full partners] || [llength [dict get $full partners]] == 0} {
+        error "params/$name.tcl has no key 'partners' (a list of net pairs, such as {{GA GB}}), which the balance check of a matched cell needs"
+    }
+    set value [dict get $full partners]
+    if {[llength [lindex $value 0]] == 1 && [llength $value] % 2 == 0} {
+        return [lmap {a b} $value { list $a $b }]
+    }
+    return $value
+}
+
+proc balance {name params kind} {
+    global root
+    if {[catch {partners $params $kind $name} pairs]} {
+        return [list fail [list "balance: fail, $pairs"]]
+    }
+    return [balance::check [file join $root build extracted $name.spice] $pairs]
+}
+
 if {[llength $argv] == 0} {
-    puts stderr "usage: tclsh checks/run.tcl NAME ..."
+    puts stderr "usage: tclsh checks/run.tcl NAME ... | tclsh checks/run.tcl --matched NAME ..."
     exit 2
+}
+
+# matched cells, whose netlists make extracts first
+if {[lindex $argv 0] eq "--matched"} {
+    foreach name [lrange $argv 1 end] {
+        if {![catch {
+            set params [params::load [file join $root params $name.tcl]]
+            matched $params [generate::kind [dict get $params kind]]
+        } yes] && $yes} {
+            puts $name
+        }
+    }
+    exit 0
 }
 set checks [file join $root build checks]
 file mkdir $checks
@@ -40,6 +80,11 @@ foreach name $argv {
             lassign [[dict get $flat::checks $check]::check $layout] verdict report
             lappend lines {*}$report
             if {$verdict ne "pass"} { lappend failed "$name:$check" }
+        }
+        if {[matched $params $kind]} {
+            lassign [balance $name $params $kind] verdict report
+            lappend lines {*}$report
+            if {$verdict ne "pass"} { lappend failed "$name:balance" }
         }
     } message]} {
         lappend lines "checks: fail, $message"
