@@ -534,13 +534,16 @@ proc entries {dir} {
 named_test checks-run-elsewhere "the check runner takes every path from the project root, not the folder it runs in" -body {
     set dir $::scratch/checks_elsewhere
     file delete -force $dir
-    file mkdir $dir/project/params $dir/project/build/checks $dir/elsewhere
+    file mkdir $dir/project/params $dir/project/build/checks $dir/project/build/extracted $dir/elsewhere
     foreach folder {cells checks lib} { file copy $folder $dir/project/$folder }
-    file copy params/cuapair_swpair_w8.tcl $dir/project/params/
-    file copy build/checks/cuapair_swpair_w8.flat $dir/project/build/checks/
-    set status [catch {exec sh -c "cd $dir/elsewhere && tclsh $dir/project/checks/run.tcl cuapair_swpair_w8" 2>@1} output]
-    list $status [string match "*cuapair_swpair_w8 dummies: pass*" $output] \
-        [file exists $dir/project/build/checks/cuapair_swpair_w8.txt] \
+    set text [files::read params/cuapair_mim_pair2p.tcl]
+    if {![regexp -line {^partners\s} $text]} { append text "partners {{TA TB} {BA BB}}\n" }
+    files::write $dir/project/params/cuapair_mim_pair2p.tcl $text
+    file copy build/checks/cuapair_mim_pair2p.flat $dir/project/build/checks/
+    file copy build/extracted/cuapair_mim_pair2p.spice $dir/project/build/extracted/
+    set status [catch {exec sh -c "cd $dir/elsewhere && tclsh $dir/project/checks/run.tcl cuapair_mim_pair2p" 2>@1} output]
+    list $status [string match "*cuapair_mim_pair2p dummies: pass*cuapair_mim_pair2p balance: pass*" $output] \
+        [file exists $dir/project/build/checks/cuapair_mim_pair2p.txt] \
         [entries $dir/elsewhere]
 } -result {0 1 1 {}}
 
