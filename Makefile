@@ -79,19 +79,21 @@ build/checks/%.flat: build/mag/%.mag checks/flatten.tcl checks/flat.tcl cells/ru
 	@[ -f $@ ] || { echo "flatten: $*: Magic returned without writing $@" >&2; \
 		tail -5 build/log/$*.flatten.log >&2; exit 1; }
 
-# Netlists of the matched cells for the balance check. signoff's exit status is not trusted
-# either, so the netlist is removed first and looked for afterwards.
+# Netlists of the matched cells for the balance check. signoff extract stops on a layout that
+# does not match its schematic, so a failed extraction leaves no netlist and make goes on, and
+# the balance check fails on the missing netlist while every other check still runs. The views
+# are made with the .mag, so only the .mag is named, which keeps make from removing the views
+# as intermediate files.
 MATCHED := $(shell tclsh checks/run.tcl --matched $(CELLS))
 EXTRACTED := $(MATCHED:%=build/extracted/%.spice)
 
-build/extracted/%.spice: build/mag/%.mag build/views/spice/%.spice signoff/primitives.toml
+build/extracted/%.spice: build/mag/%.mag signoff/primitives.toml
 	@mkdir -p build/log
 	@echo "extract $*"
 	@rm -f $@
-	@signoff extract signoff/primitives.toml $* > build/log/$*.extract.log 2>&1 \
-		|| { tail -5 build/log/$*.extract.log >&2; exit 1; }
-	@[ -f $@ ] || { echo "extract: $*: signoff returned without writing $@" >&2; \
-		tail -5 build/log/$*.extract.log >&2; exit 1; }
+	@signoff extract signoff/primitives.toml $* > build/log/$*.extract.log 2>&1 && [ -f $@ ] \
+		|| { echo "extract: $*: no netlist from signoff extract, see build/log/$*.extract.log" >&2; \
+			tail -3 build/log/$*.extract.log >&2; rm -f $@; }
 
 check: $(FLATS) $(EXTRACTED)
 	@tclsh checks/run.tcl $(CELLS)
