@@ -2,7 +2,7 @@
 
 cuapair-cells is a library of matched layout primitives for SKY130 low-threshold devices at a 1.2 V supply (1.1 V minimum), drawn by Magic Tcl scripts, and the blocks built from them. The first block is a 2x sub-harmonic down-mixer whose anti-parallel switch pair cancels even-order products only as well as its layout is symmetric. Every primitive is therefore generated from a small Tcl dict, read back and signed off from its layout.
 
-The library so far holds the common-centroid switch pair (`swpair`), the MIM cap array (`mimarray`) with the mixer's coupling pair and IF hold cap, and the p+ and n-well guard rings (`ring`). Each cell in `params/` is drawn by `cells/generate.tcl` into a Magic layout, a SPICE subcircuit written from the dict alone, and a LEF abstract. Each primitive kind is one file, `cells/KIND.tcl`, which holds its defaults, dict check, drawing, ports, SPICE devices and layout checks, and the generator, views and checks find a kind by its name. The layout checks in `checks/` read each cell back from its layout and check that the matched devices share one centroid, that every row ends in dummies and that the guard ring is closed. They read nets by their labels, so a net that the layout leaves in pieces under one label stops them before any check. `doc/primitives.md` describes the cells and the checks. The project's shared Tcl code is in `lib/`, where `files.tcl` reads and writes text files and `config.tcl` reads the sign-off configurations.
+The library so far holds the common-centroid switch pair (`swpair`), the MIM cap array (`mimarray`) with the mixer's coupling pair and IF hold cap, and the p+ and n-well guard rings (`ring`). Each cell in `params/` is drawn by `cells/generate.tcl` into a Magic layout, a SPICE subcircuit written from the dict alone, and a LEF abstract. Each primitive kind is one file, `cells/KIND.tcl`, which holds its defaults, dict check, drawing, ports, SPICE devices and layout checks, and the generator, views and checks find a kind by its name. The layout checks in `checks/` read each cell back from its layout and check that the matched devices share one centroid, that every row ends in dummies and that the guard ring is closed. The balance check reads the netlist that `signoff extract` writes for each matched cell and checks that partner nets (GA and GB) have the same capacitance to every other net and to ground. They read nets by their labels, so a net that the layout leaves in pieces under one label stops them before any check. `doc/primitives.md` describes the cells and the checks. The project's shared Tcl code is in `lib/`, where `files.tcl` reads and writes text files and `config.tcl` reads the sign-off configurations.
 
 The mixer, `cuapair_shm2x`, exists so far as a SPICE schematic kept as source, `blocks/shm2x/shm2x.spice`, and is signed off on it by `signoff/shm2x.toml` until it is laid out. Its conversion testbench, `benches/conversion.sp`, reads the conversion loss, 1x rejection, LO leakage, supply current and the switch gates' drive from one coherent record. The record and the testbench tones are defined once, in `benches/lib/record.sp`, which the decks and `benches/lib/spectrum.tcl` share, and the FFT bins are computed from the tone frequencies. `benches/compression.sp` searches for the input 1 dB compression point in at most 12 steps of the available power of one RF tone, inside one ngspice run, and `benches/lib/compression.tcl` reads the point from its records. `benches/compression_sweep.sp` steps the same tone from -30 dBm to +6 dBm in 38 steps for `make compression`, and no row reads it. `benches/losweep.sp` steps the available LO power from -30 dBm to +6 dBm in the same way, and `benches/lib/losweep.tcl` finds the least loss and the knee below which the buffer stops making pulses. `benches/idler.sp` runs the pair and a single switch with the RF port's idlers in 50 ohm and shorted by an ideal network of the testbench, `benches/lib/idler_trap.sp`, written by `tclsh analysis/idler_network.tcl`, and `benches/lib/idler.tcl` prints the change of loss of each. `benches/lodrive.sp` holds the LO drive alone and is read by no row; neither is `benches/losweep.sp`. `doc/shm2x.md` is the mixer's datasheet, `doc/rejection.md` explains its 1x rejection over mismatch, `doc/conductance.md` draws the conclusions of the conductance study, and `doc/design_review.rst` keeps the design review as a table of failing cases.
 
