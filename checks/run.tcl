@@ -17,11 +17,12 @@ proc matched {params kind} {
     return [expr {"centroid" in [::${kind}::checks $params]}]
 }
 
-# The dict's partners, as a list of pairs ({{GA GB}}) or as nets taken two at a time ({GA GB})
+# The dict's partners, as nets taken two at a time ({TA TB BA BB}) or as a list of pairs
+# ({{TA TB} {BA BB}}). A bare none stands for a missing key.
 proc partners {params kind name} {
     set full [dict merge [::${kind}::defaults] $params]
-    if {![dict exists $full partners] || [llength [dict get $full partners]] == 0} {
-        error "params/$name.tcl has no key 'partners' (a list of net pairs, such as {{GA GB}}), which the balance check of a matched cell needs"
+    if {![dict exists $full partners] || [dict get $full partners] in {{} none}} {
+        error "params/$name.tcl gives no partners (the swapped nets in pairs, such as {GA GB}), which the balance check of a matched cell needs"
     }
     set value [dict get $full partners]
     if {[llength [lindex $value 0]] == 1 && [llength $value] % 2 == 0} {

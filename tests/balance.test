@@ -90,7 +90,7 @@ proc balance_project {dir cell partners} {
 
 named_test balance-run-pass "the runner checks the MIM pair's extraction with its partners, and it passes" -body {
     set dir $::scratch/balance_pass
-    balance_project $dir cuapair_mim_pair2p {{TA TB} {BA BB}}
+    balance_project $dir cuapair_mim_pair2p {TA TB BA BB}
     set status [catch {exec tclsh $dir/checks/run.tcl cuapair_mim_pair2p 2>@1} output]
     list $status [regexp -line {^cuapair_mim_pair2p balance: pass, worst } $output]
 } -result {0 1}
@@ -99,12 +99,26 @@ named_test balance-run-no-partners "the runner fails a matched cell whose dict h
     set dir $::scratch/balance_no_partners
     balance_project $dir cuapair_swpair_w8 {}
     set status [catch {exec tclsh $dir/checks/run.tcl cuapair_swpair_w8 2>@1} output]
-    list $status [string match "*cuapair_swpair_w8 balance: fail, params/cuapair_swpair_w8.tcl has no key 'partners'*" $output]
+    list $status [string match "*cuapair_swpair_w8 balance: fail, params/cuapair_swpair_w8.tcl gives no partners (*" $output]
 } -result {1 1}
+
+named_test balance-run-none "the runner fails a matched cell whose partners are none" -body {
+    set dir $::scratch/balance_none
+    balance_project $dir cuapair_swpair_w8 none
+    set status [catch {exec tclsh $dir/checks/run.tcl cuapair_swpair_w8 2>@1} output]
+    list $status [string match "*cuapair_swpair_w8 balance: fail, params/cuapair_swpair_w8.tcl gives no partners (*" $output]
+} -result {1 1}
+
+named_test balance-run-pairs "the runner takes partners as a list of pairs too" -body {
+    set dir $::scratch/balance_pairs
+    balance_project $dir cuapair_mim_pair2p {{TA TB} {BA BB}}
+    set status [catch {exec tclsh $dir/checks/run.tcl cuapair_mim_pair2p 2>@1} output]
+    list $status [regexp -line {^cuapair_mim_pair2p balance: pass, worst TA/TB to BA/BB: } $output]
+} -result {0 1}
 
 named_test balance-run-no-netlist "the runner fails a matched cell with no extracted netlist" -body {
     set dir $::scratch/balance_no_netlist
-    balance_project $dir cuapair_mim_pair2p {{TA TB} {BA BB}}
+    balance_project $dir cuapair_mim_pair2p {TA TB BA BB}
     file delete $dir/build/extracted/cuapair_mim_pair2p.spice
     set status [catch {exec tclsh $dir/checks/run.tcl cuapair_mim_pair2p 2>@1} output]
     list $status [string match "*cuapair_mim_pair2p balance: fail, no extracted netlist */build/extracted/cuapair_mim_pair2p.spice*" $output]

@@ -537,7 +537,7 @@ named_test checks-run-elsewhere "the check runner takes every path from the proj
     file mkdir $dir/project/params $dir/project/build/checks $dir/project/build/extracted $dir/elsewhere
     foreach folder {cells checks lib} { file copy $folder $dir/project/$folder }
     set text [files::read params/cuapair_mim_pair2p.tcl]
-    if {![regexp -line {^partners\s} $text]} { append text "partners {{TA TB} {BA BB}}\n" }
+    if {![regexp -line {^partners\s} $text]} { append text "partners {TA TB BA BB}\n" }
     files::write $dir/project/params/cuapair_mim_pair2p.tcl $text
     file copy build/checks/cuapair_mim_pair2p.flat $dir/project/build/checks/
     file copy build/extracted/cuapair_mim_pair2p.spice $dir/project/build/extracted/
