@@ -204,13 +204,13 @@ With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` beco
 
 ### Wiring balance
 
-Coinciding centroids do not make two partner nets alike. In `cuapair_swpair_w120` the GA bus runs 0.7 um above the diffusion and the GB bus 1.4 um, so the centroid check passes while GA and GB carry different wiring capacitance. The balance check therefore reads the netlist that `signoff extract signoff/primitives.toml NAME` writes to `build/extracted/NAME.spice`, and `make check` runs that extraction first for every matched cell (one whose kind lists the centroid check). Rings and a MIM array of one cap get no balance check.
+Coinciding centroids do not make two partner nets alike. In the first drawing of `cuapair_swpair_w120` the GA bus ran 0.7 um above the diffusion and the GB bus 1.4 um, so the centroid check passed while GA and GB carried different wiring capacitance. The balance check therefore reads the netlist that `signoff extract signoff/primitives.toml NAME` writes to `build/extracted/NAME.spice`, and `make check` runs that extraction first for every matched cell (one whose kind lists the centroid check). Rings and a MIM array of one cap get no balance check.
 
-Magic splits a net into nodes joined by wiring resistors, so the check merges every node that an R line joins into one net, named after its port, and sums parallel capacitors between two nets. `VSS` and the node `0` are ground, because the extraction puts the substrate on `VSS`. The partner pairs come from the dict's `partners` (`{GA GB}` for a switch pair, `{TA TB BA BB}` for the MIM pair, read two at a time). For each pair, the first net's capacitance to every other net is compared with the second net's capacitance to that net's image, where the image of a partner is its own partner and any other net stays itself. TA to BA is thus compared with TB to BB, not with TB to BA. Two values agree when they are within 0.01 fF or 0.1 percent of the larger, whichever is larger. The last line gives the worst comparison, measured against its own tolerance. On `cuapair_swpair_w120` with the bus heights above it reads
+Magic splits a net into nodes joined by wiring resistors, so the check merges every node that an R line joins into one net, named after its port, and sums parallel capacitors between two nets. `VSS` and the node `0` are ground, because the extraction puts the substrate on `VSS`. The partner pairs come from the dict's `partners` (`{GA GB}` for a switch pair, `{TA TB BA BB}` for the MIM pair, read two at a time). For each pair, the first net's capacitance to every other net is compared with the second net's capacitance to that net's image, where the image of a partner is its own partner and any other net stays itself. TA to BA is thus compared with TB to BB, not with TB to BA. Two values agree when they are within 0.01 fF or 0.1 percent of the larger, whichever is larger. The last line gives the worst comparison, measured against its own tolerance. On that first drawing it read
 
     balance: fail, worst GA/GB to D: 4.9217 and 2.1844 fF, 2.7373 fF apart against 0.0100 fF, too far
 
-while `cuapair_mim_pair2p` passes with every coupling equal. A matched cell whose dict has no `partners`, a missing netlist, a line the check cannot read, a partner net that is not in the netlist and two ports joined by a wiring resistor all fail. signoff extract stops on a layout that does not match its schematic. `make check` then goes on without that netlist, so the other checks still report and the balance check fails. The check can also be run alone, as `tclsh checks/balance.tcl build/extracted/NAME.spice GA GB`.
+The pair redrawn for the rotation passes with 3.4040 fF from D to each gate, and `cuapair_mim_pair2p` passes with every coupling equal. A matched cell whose dict has no `partners`, a missing netlist, a line the check cannot read, a partner net that is not in the netlist and two ports joined by a wiring resistor all fail. signoff extract stops on a layout that does not match its schematic. `make check` then goes on without that netlist, so the other checks still report and the balance check fails. The check can also be run alone, as `tclsh checks/balance.tcl build/extracted/NAME.spice GA GB`.
 
 ## Sign-off
 
