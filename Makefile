@@ -119,9 +119,20 @@ $(SIGNOFFS): signoff-%: check listed
 clean:
 	rm -rf build
 
-# pictures for doc/primitives.md
-PICTURES := $(CELLS:%=doc/pictures/%.png)
+# pictures for doc/primitives.md, and the switch pair's image under its exchange
+PICTURES := $(CELLS:%=doc/pictures/%.png) doc/pictures/cuapair_swpair_w120_image.png
 pictures: $(PICTURES)
+
+# the turned copy takes its partners from the dict, so a dict without them stops here
+doc/pictures/%_image.png: build/mag/%.mag params/%.tcl doc/image.py doc/render.py doc/gds.tcl
+	@mkdir -p build/log build/pictures
+	@CUAPAIR_CELL=$* $(MAGIC) doc/gds.tcl < /dev/null > build/log/$*.gds.log 2>&1 \
+		|| { tail -5 build/log/$*.gds.log >&2; exit 1; }
+	@partners=$$(sed -n 's/^partners *{\(.*\)}/\1/p' params/$*.tcl); \
+		[ -n "$$partners" ] || { echo "pictures: params/$*.tcl names no partners" >&2; exit 1; }; \
+		klayout -zz -r doc/image.py -rd gds=build/gds/$*.gds -rd out=build/gds/$*_image.gds -rd partners="$$partners"
+	klayout -zz -r doc/render.py -rd gds=build/gds/$*_image.gds -rd png=build/pictures/$*_image.png
+	mv build/pictures/$*_image.png $@
 
 # each picture is drawn under build/ and moved in whole, so a failed render keeps the old one
 doc/pictures/%.png: build/mag/%.mag doc/render.py doc/gds.tcl

@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, F1 to F3 by a held-out draw of layout faults with a new seed, T1 to T4 by fitting the compression row and the conversion runs into CI's time on two cores, and X1 to X4 by building the MIM array.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, F1 to F3 by a held-out draw of layout faults with a new seed, T1 to T4 by fitting the compression row and the conversion runs into CI's time on two cores, X1 to X4 by building the MIM array, and B1 to B6 by a review of the plan for the block's layout, carried here with the tests and runs that cover each, where later parts of the work close some.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +424,33 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - medium
      - No fix in the primitive, which draws what the dict asks. The block's layout will weigh larger units and fewer dummies on the unmatched hold cap, and the area row stays open with what limits it.
      - ``area_um2`` of both cells in ``signoff run signoff/primitives.toml``. ``brief:stretch:area`` in ``signoff/pending``.
+   * - B1
+     - A mirror about the block's axis cannot exchange a common-centroid cell. In ``ABBA.../BAAB...`` each switch has fingers on both sides of the axis, so GA crosses it, a mirror keeps every point of the axis in place, and GA's shape there would have to be GB's too.
+     - critical
+     - Common-centroid cells use a turn of 180 degrees about their middle (``exchange rotation``), which keeps one point in place. The switch pair was redrawn so that GA's buses, spines and pin are GB's turned, and D and S map onto themselves, which made each cell 4.6 um wider. Its D to GA and D to GB capacitances went from 4.92 and 2.18 fF to 3.40 fF each, and A's and B's on-resistance now agree to every printed digit at all three corners. The block, which holds several such cells, is judged electrically by the wiring-balance check on its extracted netlist.
+     - The symmetry check's unit cases (``symmetry-*``, among them ``symmetry-touch``, ``symmetry-wrong-move`` and ``symmetry-step-hand``) and the balance check's (``balance-*``, among them ``balance-off-first`` and ``balance-off-second``) in ``make test``. ``make check`` on every matched cell. The fault ``pair_gate_asymmetry`` in ``signoff run signoff/primitives.toml``. The block's balance check comes with its layout.
+   * - B2
+     - MIM caps over the LO buffer's devices would break the kit's capm.10 (no nwell, diffusion, tap, poly, li or met1 under or across a MIM), which the plan records that signoff's deck does not run. The caps' area was also counted without the units' pitch and dummy rings.
+     - high
+     - No MIM over devices, only met2 and the caps' own plates under a MIM. The MIM array generator keeps its dummy ties and via stacks beside the units (X3), and the area is counted with pitch and dummy rings (X4). The MIM-clearance check of the block, with its ``tool:`` row, comes with the block's layout.
+     - ``mim-clear-*`` and ``mim-clear-fault`` in ``make test`` for the arrays. The block's MIM-clearance check and its unit cases are not written yet (``brief:cell:shm2x``).
+   * - B3
+     - Faults that must fail a row patched the schematic. Once rows simulate the extracted block, ``slow_gate_bias`` would leave the simulated gate resistors unchanged and fail LVS instead of ``drive_settle``.
+     - high
+     - Row faults will patch dicts or the generator, so that both views change together. Today the block has no layout, and ``slow_gate_bias`` still patches the schematic, which is what its rows simulate.
+     - ``slow_gate_bias`` in ``signoff run signoff/shm2x.toml`` today. The move to the gate resistors' dict comes with the block's layout (``shm2x:faults:slow_gate_bias`` in the shared list of open items).
+   * - B4
+     - CI time. A drawn block of about 222 transistors ran a conversion run in 43 s against 12 s on the schematic, which would put the conversion runs near 88 minutes on two cores.
+     - high
+     - "c" extraction, and the rows simulate a reduced netlist of our own. The compression row's search (T1) and the testbenches' saves (T4) cut the schematic's run to 34 min 53 s on two cores.
+     - The CI run of commit ca09035 (datasheet, section *Cost of CI*). The reducer and its comparison are not written yet (``brief:study:extraction``).
+   * - B5
+     - Neighbouring fingers share a diffusion strip, so some patterns of the block's finger arrays cannot be drawn (in ``ABCD`` the squarer devices A and B share the VSS strip, and the NAND's upper devices of the two paths share no net).
+     - high
+     - Patterns are drawn in runs that share their common net, and the finger-array generator rejects neighbours that share no net.
+     - Not built yet: the finger-array generator and its unit case come with the finger arrays (``brief:cell:diffpair``, ``brief:cell:mirror``).
+   * - B6
+     - With ``extracted`` set, signoff refuses a netlist that does not match the schematic, and a refusal is no catch, so ``bias_short_cl`` could never be caught on a reduced netlist.
+     - high
+     - The fault's patch also removes ``extracted`` from its copy's configuration, so its row simulates signoff's own extraction of the shorted layout.
+     - Not built yet: ``bias_short_cl`` stands in ``signoff/pending`` until the block is laid out.

@@ -190,6 +190,8 @@ The flat layout names each net by its label, so `checks/flatten.tcl` first makes
 |---|---|---|
 | centroid | the area-weighted gate or plate centroids of all matched groups agree within 0.005 um (one grid step) in x and in y, and there are at least two groups | `swpair`, `mimarray` with two caps (and the mirror and pair to come) |
 | dummies | every row ends in dummies: in every row of fingers that holds a matched device, the devices at both ends are dummies, and every dummy of the row has the w and l of its matched fingers. In a MIM array every row and every column of units that holds a live unit begins and ends with a dummy unit, and every dummy unit has the size of the live units | `swpair`, `mimarray` |
+| symmetry | the dict's `exchange` move (for every matched cell today a turn of 180 degrees about the middle of the drawn area) maps every drawn shape onto the same layer of its partner net, as merged areas with nothing left over, every device onto one of the same type and size whose nets are the partners of its own, and every port label onto its partner's label | `swpair`, `mimarray` with two caps |
+| balance | in the netlist that `signoff extract` writes, each net of a partner pair has the same capacitance to every other net (partners swapped) and to ground, within 0.01 fF or 0.1 percent | `swpair`, `mimarray` with two caps |
 | ring | a flood fill from every gate, or from the middle of a MIM array and from each of its units, over a grid compressed to the edges of the walls, never reaches the cell boundary through the tap, through the li strap on it, through its met1 band or, for an n ring, through the n-well under it, for each tap type present | every cell |
 
 A matched group is a set of transistors with the same gate net and the same pair of drain and source nets, or capacitors with the same plate nets. Grouping by the drain nets too matters for a mirror, where the reference and output fingers share one gate net. A transistor whose gate is on `VSS` or `VDD`, or a capacitor with both plates on a supply, is a dummy and belongs to no group.
@@ -221,6 +223,26 @@ With the `pair_off_centroid` patch, the second row of `cuapair_swpair_w120` beco
 - `mim_off_centroid`: `cuapair_mim_pair2p` drawn `AABB/AABB`, with A's two columns on the left and B's on the right. The centroid check reports `{TB BB} to {TA BA}: dx -20.6300 dy 0.0000 um`, two unit pitches, and fails.
 - `rows_joined`: the lower row loses its right dummy, and a strip of diffusion joins the two rows at their left end. On `cuapair_swpair_w8`: `dummies: row 2 along x, 5 devices: first is a dummy on VSS at (4.270, 3.700); last is NOT a dummy, its gate is on GB at (6.190, 3.700)`.
 
+### Exchange symmetry
+
+Coinciding centroids do not make the two halves of a pair alike, and an anti-parallel pair cancels even-order products only as well as its halves are alike. The dict therefore names the move that exchanges its matched devices, `exchange rotation`, and the net pairs that the move swaps, `partners` (`{GA GB}` for a switch pair, `{TA TB BA BB}` for the MIM pair, read two at a time). A common-centroid cell must be turned, not mirrored: each of its devices has fingers on both sides of any mirror line, so its gate net crosses the line, and a mirror would map that piece onto itself and short it to its partner. A turn of 180 degrees keeps only its middle point in place. A cell that has no exchange says `exchange none` and a reason, which the check prints.
+
+For this check `checks/flatten.tcl` also writes every rectangle of every drawn layer with its net (`shape LAYER NET x1 y1 x2 y2`), taken from Magic's own selection of each extracted net, every port label (`label LAYER NET x1 y1 x2 y2`), and the dict's `exchange` and `partners`. The check turns the layout about the middle of its drawn area, renames every partner net to its partner and leaves every other net as it is, and compares the result with the layout layer by layer as merged areas, so that Magic's tiling cannot matter. It also maps every device onto one of the same type, w and l whose nets are the partners of its own, and every port label onto its partner's label (a net that maps onto itself, such as `D`, `S` or `VSS`, needs a label at its own image too). It prints the first differing shapes with layer, net, coordinates and area, and fails on any difference. On the redrawn pair it reads
+
+    symmetry: pass, rotation about (10.6500, 10.4500) um swapping GA with GB maps 1957 shapes, 36 devices and 7 labels onto their partners
+
+and the picture of `cuapair_swpair_w120` turned by 180 degrees with its `GA` and `GB` labels swapped, rendered by `make pictures` (`doc/image.py`), is the same file byte for byte as the picture of the cell above:
+
+![cuapair_swpair_w120 turned by 180 degrees, GA and GB swapped](pictures/cuapair_swpair_w120_image.png)
+
+*`cuapair_swpair_w120` turned by 180 degrees about its middle, with `GA` and `GB` swapped.*
+
+The planted fault `pair_gate_asymmetry` draws the GB bus of every row one grid step nearer its row, with its vias, spine and pin, and leaves GA where it is. The check then finds slivers 0.005 um wide along the bus, for example
+
+    symmetry: metal2 GA (5.830, 19.295)-(14.380, 19.300) um, 0.042750 um2, drawn where the image of GB is not
+
+where the area is the moved edge's length times the step, 8.55 um x 0.005 um. A matched cell with no `exchange`, a bare `exchange none`, a missing, empty or garbled file and a layout without shape lines all fail.
+
 ### Wiring balance
 
 Coinciding centroids do not make two partner nets alike. In the first drawing of `cuapair_swpair_w120` the GA bus ran 0.7 um above the diffusion and the GB bus 1.4 um, so the centroid check passed while GA and GB carried different wiring capacitance. The balance check therefore reads the netlist that `signoff extract signoff/primitives.toml NAME` writes to `build/extracted/NAME.spice`, and `make check` runs that extraction first for every matched cell (one whose kind lists the centroid check). Rings and a MIM array of one cap get no balance check.
@@ -229,13 +251,13 @@ Magic splits a net into nodes joined by wiring resistors, so the check merges ev
 
     balance: fail, worst GA/GB to D: 4.9217 and 2.1844 fF, 2.7373 fF apart against 0.0100 fF, too far
 
-The pair redrawn for the rotation passes with 3.4040 fF from D to each gate, and `cuapair_mim_pair2p` passes with every coupling equal. A matched cell whose dict has no `partners`, a missing netlist, a line the check cannot read, a partner net that is not in the netlist and two ports joined by a wiring resistor all fail. signoff extract stops on a layout that does not match its schematic. `make check` then goes on without that netlist, so the other checks still report and the balance check fails. The check can also be run alone, as `tclsh checks/balance.tcl build/extracted/NAME.spice GA GB`.
+The pair redrawn for the rotation passes with 3.4040 fF from D to each gate (`make check`, from `build/checks/cuapair_swpair_w120.txt`), and `cuapair_mim_pair2p` passes with every coupling equal. A matched cell whose dict has no `partners`, a missing netlist, a line the check cannot read, a partner net that is not in the netlist and two ports joined by a wiring resistor all fail. signoff extract stops on a layout that does not match its schematic. `make check` then goes on without that netlist, so the other checks still report and the balance check fails. The check can also be run alone, as `tclsh checks/balance.tcl build/extracted/NAME.spice GA GB`.
 
 ## Sign-off
 
 `signoff/primitives.toml` lists every cell, and `make listed` (part of `make test` and `make`) fails on a dict in `params/` that no configuration lists, so a new cell can't reach sign-off without its DRC and LVS. `signoff run signoff/primitives.toml` runs the kit's DRC (KLayout and Magic's full rules), LVS with device sizes, extraction, the LEF check, the `swpair` and `mim` benches at three corners and under mismatch, and compares the committed views with the rebuilt ones. The planted fault `stale_view` changes one finger width in a committed SPICE view and must be caught by that comparison.
 
-The planted faults `ring_gap`, `pair_off_centroid`, `mim_off_centroid`, `ring_corner`, `well_gap`, `dummy_long`, `dummy_tie_cut`, `gate_stub_cut` and `rows_joined` are caught by the layout checks above, which signoff runs as `make check` on a patched copy. `dummy_long_lvs` plants the `dummy_long` patch once more and must be caught by LVS, because the long dummy is not merged with the other dummies and the device counts differ. `dummy_tie_cut_lvs` does the same with the `dummy_tie_cut` patch, which LVS reports as the port `VSS` open.
+The planted faults `ring_gap`, `pair_off_centroid`, `pair_gate_asymmetry`, `mim_off_centroid`, `ring_corner`, `well_gap`, `dummy_long`, `dummy_tie_cut`, `gate_stub_cut` and `rows_joined` are caught by the layout checks above, which signoff runs as `make check` on a patched copy. `dummy_long_lvs` plants the `dummy_long` patch once more and must be caught by LVS, because the long dummy is not merged with the other dummies and the device counts differ. `dummy_tie_cut_lvs` does the same with the `dummy_tie_cut` patch, which LVS reports as the port `VSS` open.
 
 ## Adding a primitive
 
