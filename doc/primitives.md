@@ -231,7 +231,7 @@ For this check `checks/flatten.tcl` also writes every rectangle of every drawn l
 
     symmetry: pass, rotation about (10.6500, 10.4500) um swapping GA with GB maps 1957 shapes, 36 devices and 7 labels onto their partners
 
-and the picture of `cuapair_swpair_w120` turned by 180 degrees with its `GA` and `GB` labels swapped, rendered by `make pictures` (`doc/image.py`), is the same file byte for byte as the picture of the cell above:
+(`make check` at commit c04efb3), and the picture of `cuapair_swpair_w120` turned by 180 degrees with its `GA` and `GB` labels swapped, rendered by `make pictures` (`doc/image.py`), is the same file byte for byte as the picture of the cell above:
 
 ![cuapair_swpair_w120 turned by 180 degrees, GA and GB swapped](pictures/cuapair_swpair_w120_image.png)
 
@@ -251,7 +251,7 @@ Magic splits a net into nodes joined by wiring resistors, so the check merges ev
 
     balance: fail, worst GA/GB to D: 4.9217 and 2.1844 fF, 2.7373 fF apart against 0.0100 fF, too far
 
-The pair redrawn for the rotation passes with 3.4040 fF from D to each gate (`make check`, from `build/checks/cuapair_swpair_w120.txt`), and `cuapair_mim_pair2p` passes with every coupling equal. A matched cell whose dict has no `partners`, a missing netlist, a line the check cannot read, a partner net that is not in the netlist and two ports joined by a wiring resistor all fail. signoff extract stops on a layout that does not match its schematic. `make check` then goes on without that netlist, so the other checks still report and the balance check fails. The check can also be run alone, as `tclsh checks/balance.tcl build/extracted/NAME.spice GA GB`.
+The pair redrawn for the rotation passes with 3.4040 fF from D to each gate (`make check` at commit c04efb3, from `build/checks/cuapair_swpair_w120.txt`), and `cuapair_mim_pair2p` passes with every coupling equal. A matched cell whose dict has no `partners`, a missing netlist, a line the check cannot read, a partner net that is not in the netlist and two ports joined by a wiring resistor all fail. signoff extract stops on a layout that does not match its schematic. `make check` then goes on without that netlist, so the other checks still report and the balance check fails. The check can also be run alone, as `tclsh checks/balance.tcl build/extracted/NAME.spice GA GB`.
 
 ## Sign-off
 
