@@ -32,7 +32,7 @@ The whole cell maps onto itself when it is rotated by 180 degrees about the midd
 - The two middle rows sit back to back. Their `S` buses next to the gap are joined across it into one met2 plate, labelled `S` at the middle of the cell. The `D` buses beyond them are joined over the `D` spines into plates that reach both edges, labelled `D` on the middle line.
 - `VSS` is labelled at the lower left and the upper right inside corners of the ring.
 
-Every `D` and `S` label lies on the horizontal middle line, and a mirror about that line also takes A onto B (the wiring of the gates aside, which carries no current when the switches are on), so the extracted on-resistances of A and B come out equal. By the rotation the extracted capacitances of `D` to `GA` and to `GB` are equal too. `signoff extract signoff/primitives.toml cuapair_swpair_w120` at commit 32d3083 reads 4.44 fF from `D` to `GA` and 4.44 fF from `D` to `GB`, where the first drawing, with `GA` nearer in both rows and the pins on fixed sides, read 4.92 fF and 2.18 fF.
+Every `D` and `S` label lies on the horizontal middle line, and a mirror about that line also takes A onto B (the wiring of the gates aside, which carries no current when the switches are on), so the extracted on-resistances of A and B come out equal. By the rotation the extracted capacitances of `D` to `GA` and to `GB` are equal too. The balance check of `make check` at commit c04efb3, on the netlist of `signoff extract signoff/primitives.toml cuapair_swpair_w120`, reads 3.40 fF from `D` to `GA` and 3.40 fF from `D` to `GB`, where the first drawing, with `GA` nearer in both rows and the pins on fixed sides, read 4.92 fF and 2.18 fF.
 
 | Key | Meaning | Default | Limits |
 |---|---|---|---|
@@ -231,7 +231,7 @@ For this check `checks/flatten.tcl` also writes every rectangle of every drawn l
 
     symmetry: pass, rotation about (10.6500, 10.4500) um swapping GA with GB maps 1957 shapes, 36 devices and 7 labels onto their partners
 
-(`make check` at commit c04efb3), and the picture of `cuapair_swpair_w120` turned by 180 degrees with its `GA` and `GB` labels swapped, rendered by `make pictures` (`doc/image.py`), is the same file byte for byte as the picture of the cell above:
+That line is from `make check` at commit c04efb3. The picture of `cuapair_swpair_w120` turned by 180 degrees with its `GA` and `GB` labels swapped, rendered by `make pictures` (`doc/image.py`), is the same file byte for byte as the picture of the cell above:
 
 ![cuapair_swpair_w120 turned by 180 degrees, GA and GB swapped](pictures/cuapair_swpair_w120_image.png)
 
