@@ -3,7 +3,7 @@ Design review
 
 Each row is a failing case found in the architecture of the library or the mixer, with its severity, the fix or the reason for none, and the test or run that covers it. No limit of the specification was eased. Where a case was first worked in a run that the project does not hold, its figures are left out and the row names the run that covers the case now. The mixer's figures are given once, in the datasheet *cuapair_shm2x, the 2x sub-harmonic down-mixer*, section Figures.
 
-R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, F1 to F3 by a held-out draw of layout faults with a new seed, T1 to T4 by fitting the compression row and the conversion runs into CI's time on two cores, X1 to X4 by building the MIM array, and B1 to B6 by a review of the plan for the block's layout, carried here with the tests and runs that cover each, where later parts of the work close some.
+R1 to R8 were found in the architecture before any design work, with small ngspice runs on the kit's models and with arithmetic, and S1 to S5 by reading the architecture again against the specification. P1 to P5 were found by trying the built primitives as a new user would. L1 to L5 came with the change to a pulse buffer, D1 to D7 from reading the first drawn buffer (with nfet comparators in front of the squarers), and E1 to E4 from reading the changed one. C1 to C5 were found by running the conversion testbench on the block and on stand-ins, K1 to K3 by a second random draw of layout faults, G1 to G11 by a trial of the build as a new user would run it, N1 to N6 by reading the project's files side by side with the field's model codebases, M1 to M4 by building the compression testbench, W1 to W3 by running the LO drive sweep, I1 to I5 by building the idler testbench, F1 to F3 by a held-out draw of layout faults with a new seed, T1 to T4 by fitting the compression row and the conversion runs into CI's time on two cores, X1 to X4 by building the MIM array, B1 to B6 by a review of the plan for the block's layout, and U1 by runs of the block with an unbalanced LO, which the project does not hold, carried here with the tests and runs that cover each, where later parts of the work close some.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +45,9 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - The generator writes only into ``build/views/``, and ``make views`` copies into ``views/``.
      - The fault ``stale_view`` in ``signoff run signoff/primitives.toml``.
    * - R7
-     - A 20 % wider switch leaves the LO leakage and 1x rejection rows met at most corners, because the IF hold cap shunts the unbalanced gate coupling.
+     - A 20 % wider switch leaves the LO leakage and 1x rejection rows met at every corner of the specification, because the IF hold cap shunts the unbalanced gate coupling.
      - medium
-     - No fix, because the design is not weakened to catch a fault. Both entries are to run only with ``--release``, with their misses listed.
+     - No fix, because the design is not weakened to catch a fault. Both entries are to run only with ``--release``. When the patch is written it stays a listed miss with its figures.
      - None yet. The patch is not written (``brief:fault:wide_switch_iso``, ``brief:fault:wide_switch_rej``).
    * - R8
      - The conversion runs first planned would not fit CI's 60 minutes on 2 cores.
@@ -58,7 +58,7 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - A gate-bias trim that exists only in the testbench would let the bench search each sample's best offset, while the block has no trim.
      - high
      - No bench search. A trim, if needed, is built into the block with a control port and a written calibration.
-     - No trim is built, because ``rej1x`` is met by sizing alone with one run a sample.
+     - No trim is built, because ``rej1x`` is met by sizing alone with one run a sample, for ``LON`` exactly ``-LOP``.
    * - S2
      - The centroid check grouped devices by gate net only, so a 1:1 mirror drawn ``RROO`` passes and matched caps have no groups.
      - high
@@ -454,3 +454,8 @@ R1 to R8 were found in the architecture before any design work, with small ngspi
      - high
      - The fault's patch also removes ``extracted`` from its copy's configuration, so its row simulates signoff's own extraction of the shorted layout.
      - Not built yet: ``bias_short_cl`` stands in ``signoff/pending`` until the block is laid out.
+   * - U1
+     - A few degrees of phase error between ``LOP`` and ``LON`` adds a 1x term that can take ``rej1x`` under its limit; the datasheet gave no tolerance.
+     - medium
+     - The ports table states ``LON`` exactly ``-LOP``.
+     - No bench of the project unbalances the LO.

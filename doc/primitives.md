@@ -66,7 +66,7 @@ The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff ru
 
 *`cuapair_swpair_w120`, rendered by `make pictures`.*
 
-The `swpair` testbench (`benches/swpair.tcl`) is a command that signoff runs at each corner and sample. It takes the switch pairs from the extracted netlist that signoff gives it, in the order of the bench's `cell` list, and writes one ngspice deck that turns each switch on in turn with its gate at VDD and 10 mV across it. For a pair `cuapair_swpair_TAG` it prints `ron_a_TAG_ohm`, `ron_b_TAG_ohm` and `ron_match_TAG_pct`, the difference of the two as a percentage of their mean. A pair must have the ports `D S GA GB VSS`, with `VDD` after them for `ring pn`, which the bench ties to the supply. All pairs share one run because a sample's mismatch draws follow the devices drawn before them, so a pair listed anywhere but at the end would move the figures of the pairs after it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is from `signoff sim signoff/primitives.toml swpair --corner CORNER` on those netlists at commit e22e0b5, run at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
+The `swpair` testbench (`benches/swpair.tcl`) is a command that signoff runs at each corner and sample. It takes the switch pairs from the extracted netlist that signoff gives it, in the order of the bench's `cell` list, and writes one ngspice deck that turns each switch on in turn with its gate at VDD and 10 mV across it. For a pair `cuapair_swpair_TAG` it prints `ron_a_TAG_ohm`, `ron_b_TAG_ohm` and `ron_match_TAG_pct`, the absolute difference of the two as a percentage of their mean. The match rows' statistic, mean + 3 sigma over the samples, is thus taken of the absolute value, which reads below |mean| + 3 sigma of the signed difference. A pair must have the ports `D S GA GB VSS`, with `VDD` after them for `ring pn`, which the bench ties to the supply. All pairs share one run because a sample's mismatch draws follow the devices drawn before them, so a pair listed anywhere but at the end would move the figures of the pairs after it. The switch pairs are extracted with wiring resistance (`parasitics = "rc"`), so the figures include the straps, buses and spines. The table below is from `signoff sim signoff/primitives.toml swpair --corner CORNER` on those netlists at commit e22e0b5, run at tt, `ss_1v10` and `ff_1v32`, with 20 mismatch samples at each of the three corners for the match rows. The limits are the library's own datasheet values.
 
 | Row | Limit | Worst | Unit | Where |
 |---|---|---|---|---|
@@ -74,8 +74,8 @@ The `swpair` testbench (`benches/swpair.tcl`) is a command that signoff runs at 
 | On-resistance of switch B of `cuapair_swpair_w8` | at most 320 | 274.0 | ohm | ss_1v10 |
 | On-resistance of switch A of `cuapair_swpair_w120` | at most 20 | 17.80 | ohm | ss_1v10 |
 | On-resistance of switch B of `cuapair_swpair_w120` | at most 20 | 17.80 | ohm | ss_1v10 |
-| A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma | at most 5 | 3.08 | % | ss_1v10, 20 samples |
-| A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma | at most 1 | 0.71 | % | ss_1v10, 20 samples |
+| A/B on-resistance difference of `cuapair_swpair_w8`, mean + 3 sigma of its absolute value | at most 5 | 3.08 | % | ss_1v10, 20 samples |
+| A/B on-resistance difference of `cuapair_swpair_w120`, mean + 3 sigma of its absolute value | at most 1 | 0.71 | % | ss_1v10, 20 samples |
 
 Without mismatch, A and B read the same to every printed digit at every corner, as the symmetry of the drawing leads us to expect. The same runs gave these on-resistances, A and B alike:
 
@@ -84,7 +84,7 @@ Without mismatch, A and B read the same to every printed digit at every corner, 
 | `cuapair_swpair_w8` | 179.35 | 274.05 | 119.42 |
 | `cuapair_swpair_w120` | 12.004 | 17.797 | 8.1841 |
 
-The first drawing, with its pins at the top row's buses, read 13.018 ohm for A against 13.027 ohm for B in `cuapair_swpair_w120` at tt (the same command at commit 34842b4). The match rows are run at every corner because mismatch grows as the overdrive falls. The same runs gave these mean + 3 sigma figures at each corner:
+The first drawing, with its pins at the top row's buses, read 13.018 ohm for A against 13.027 ohm for B in `cuapair_swpair_w120` at tt (the same command at commit 34842b4). The match rows are run at every corner because mismatch grows as the overdrive falls. The same runs gave these figures of the A/B on-resistance difference, mean + 3 sigma of its absolute value, at each corner:
 
 | Cell | tt (%) | ss_1v10 (%) | ff_1v32 (%) |
 |---|---|---|---|
@@ -165,18 +165,18 @@ The sizes are the LEF's, and the areas are the `area_um2` figures of `signoff ru
 
 *`cuapair_mim_pair2p`, rendered by `make pictures`.*
 
-The `mim` testbench (`benches/mim.tcl`) is a command like the `swpair` one. It holds every port of each array on a source of its own and runs one AC point at 1 MHz, where the units' series resistance does not show. With the top plate of a cap driven, the current at its bottom plate gives the cap, and the current into `VSS` gives the top plate's capacitance to `VSS`. With the bottom plate driven, the current into `VSS` gives the bottom plate's. For an array `cuapair_mim_TAG` it prints `c_X_TAG_pf` for each cap X, `bottom_X_TAG_pct` and `top_X_TAG_pct`, each plate's capacitance to `VSS` as a percentage of its cap, and for two caps `match_TAG_pct`, their difference over their mean. The table below is the one that `signoff run signoff/primitives.toml` wrote at commit 723a1ad on the extracted arrays, at tt, `ss_1v10` and `ff_1v32` (where the MIM corner is high at ss and low at ff), with 20 mismatch samples at each corner for the match row. The limits are the library's own datasheet values: about 2 pF and 5 pF within 20 percent over the corners, and at most a tenth of each cap on the bottom plate. The match row's 0.2 % leaves room for the random spread (below) and fails a systematic difference between the two caps of about 0.15 % or more.
+The `mim` testbench (`benches/mim.tcl`) is a command like the `swpair` one. It holds every port of each array on a source of its own and runs one AC point at 1 MHz, where the units' series resistance does not show. With the top plate of a cap driven, the current at its bottom plate gives the cap, and the current into `VSS` gives the top plate's capacitance to `VSS`. With the bottom plate driven, the current into `VSS` gives the bottom plate's. For an array `cuapair_mim_TAG` it prints `c_X_TAG_pf` for each cap X, `bottom_X_TAG_pct` and `top_X_TAG_pct`, each plate's capacitance to `VSS` as a percentage of its cap, and for two caps `match_TAG_pct`, their absolute difference over their mean, whose row takes mean + 3 sigma of that absolute value as the switch pairs' match rows do. The table below is the one that `signoff run signoff/primitives.toml` wrote at commit 723a1ad on the extracted arrays, at tt, `ss_1v10` and `ff_1v32` (where the MIM corner is high at ss and low at ff), with 20 mismatch samples at each corner for the match row. The limits are the library's own datasheet values: about 2 pF and 5 pF within 20 percent over the corners, and at most a tenth of each cap on the bottom plate. The match row's 0.2 % leaves room for the random spread (below) and fails a systematic difference between the two caps of about 0.15 % or more.
 
 | Row | Limit | tt | ss_1v10 | ff_1v32 |
 |---|---|---|---|---|
 | `mim_pair_a`, cap A of `cuapair_mim_pair2p` (pF) | 1.6 to 2.4 | 2.0855 | 2.3420 | 1.8445 |
 | `mim_pair_b`, cap B (pF) | 1.6 to 2.4 | 2.0855 | 2.3420 | 1.8445 |
 | `mim_pair_bottom_a`, `mim_pair_bottom_b`, bottom plate to `VSS` over the cap (%) | at most 10 | 1.47 | 1.31 | 1.66 |
-| `mim_pair_match`, difference of A and B over their mean, mean + 3 sigma of 20 samples (%) | at most 0.2 | 0.054 | 0.054 | 0.054 |
+| `mim_pair_match`, difference of A and B over their mean, mean + 3 sigma of its absolute value over 20 samples (%) | at most 0.2 | 0.054 | 0.054 | 0.054 |
 | `mim_hold`, cap of `cuapair_mim_hold5p` (pF) | 4 to 6 | 5.2096 | 5.8263 | 4.6265 |
 | `mim_hold_bottom`, bottom plate to `VSS` over the cap (%) | at most 10 | 1.01 | 0.91 | 1.14 |
 
-The kit's combined library models the unit as `sw_cap_mim_ca (w + sw_cap_mim_dw) (l + sw_cap_mim_dw)`, 2.0 fF/um2 with the sides grown by 0.15 um at tt, which is its area and perimeter term in one. By hand a 15.65 um unit is then 2.0 x 15.80 x 15.80 = 499.28 fF, and four of them 1.9971 pF. The committed SPICE view of `cuapair_mim_pair2p` reads 1.997 pF for each cap at tt in the same testbench (`mimbench-kit-pair` in `make test`, within the 2 % it asks). The extracted cell reads 4.4 % more, 2.0855 pF, and almost all of the difference is one term: Magic's sky130A extraction rules give met4 over met3 an overlap capacitance of 84 aF/um2 also inside a unit, where the capm plate, on the met4 net, lies between them. That adds about 88 fF between each cap's two plates in the extracted netlist, which silicon does not have, so the extracted values above read about 4 % high. The match is not affected, because both caps carry the same term. The mismatch model draws each unit on its own, with a spread of 0.47 % over the square root of the unit's area in um2, so two caps of four 250 um2 units differ by about 0.02 % (one sigma), which is what the match row reads.
+The kit's combined library models the unit as `sw_cap_mim_ca (w + sw_cap_mim_dw) (l + sw_cap_mim_dw)`, 2.0 fF/um2 with the sides grown by 0.15 um at tt, which is its area and perimeter term in one. By hand a 15.65 um unit is then 2.0 x 15.80 x 15.80 = 499.28 fF, and four of them 1.9971 pF. The committed SPICE view of `cuapair_mim_pair2p` reads 1.997 pF for each cap at tt in the same testbench (`mimbench-kit-pair` in `make test`, within the 2 % it asks). The extracted cell reads 4.4 % more, 2.0855 pF, and almost all of the difference is one term: Magic's sky130A extraction rules give met4 over met3 an overlap capacitance of 84 aF/um2 also inside a unit, where the capm plate, on the met4 net, lies between them. That adds about 88 fF between each cap's two plates in the extracted netlist, which silicon does not have, so the extracted values above read about 4 % high. The match is not affected, because both caps carry the same term. The mismatch model draws each unit on its own, with a spread of 0.47 % over the square root of the unit's area in um2, so two caps of four 250 um2 units differ by about 0.021 % (one sigma). By hand, the absolute value of such a spread about zero has a mean of 0.80 sigma and a sigma of 0.60 sigma, so its mean + 3 sigma is 2.6 sigma, 0.055 %, against the 0.054 % that the match row reads.
 
 ## Layout checks
 

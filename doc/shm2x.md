@@ -9,7 +9,7 @@ The schematic is the SPICE netlist `blocks/shm2x/shm2x.spice`, kept as source ra
 | Port | Direction | Description |
 |---|---|---|
 | `RF` | in | 410 MHz from a 50 ohm source, DC at ground through the source |
-| `LOP`, `LON` | in | 200 MHz in anti-phase from ground-referenced 50 ohm sources, 0 dBm available in total. No DC level is needed |
+| `LOP`, `LON` | in | 200 MHz in anti-phase from ground-referenced 50 ohm sources, 0 dBm available in total. No DC level is needed. The figures are for `LON` exactly `-LOP`: a phase or amplitude error between the two LO sides moves pulse B off half a period after pulse A and adds a 1x term, and an error of a few degrees can take `rej1x` under its limit |
 | `IF` | out | 10 MHz into 1 kohm to ground |
 | `VDD` | supply | 1.2 V nominal, 1.1 V to 1.32 V |
 | `VSS` | ground | substrate |
@@ -90,7 +90,7 @@ The rows with a statistic take 40 mismatch samples at each corner where a value 
 | Skew, `drive_skew`, sigma (ps) | at most 3 | 1.98 | 2.53 | 1.62 | 2.50 | 1.63 | 3.72 | | |
 | Width difference, `drive_width`, sigma (ps) | at most 6 | 4.27 | 5.48 | 3.67 | 5.20 | 3.54 | 8.32 | | |
 
-Every binding row of the specification is met on the schematic at every corner that it runs, with no trim. The supply current has the least margin, at `ff_hot_1v32`. The input P1dB is least at `ss_cold_1v10`, 2.27 dB above its limit, and at the five corners of the specification at ff_1v10, 4.48 dB above it.
+Every binding row of the specification is met on the schematic at every corner that it runs, with no trim, for `LON` exactly `-LOP` (section Ports). The supply current has the least margin, at `ff_hot_1v32`. The input P1dB is least at `ss_cold_1v10`, 2.27 dB above its limit, and at the five corners of the specification at ff_1v10, 4.48 dB above it.
 
 Over the eight corners that were run, the duty of both gates is least at `ss_cold_1v10` and greatest at `ff_hot_1v10`, the corners that combine cold with low passives and heat with high passives. It is over its limit at both fast and hot crossings, and the skew and width-difference sigmas are over their limits at `ss_cold_1v10`. These misses stand in `signoff/pending` under the drive rows. The fault `slow_gate_bias`, which makes both gate resistors ten times their value, fails the settling row in the same run. At the five corners of the specification every drive row is met, and the width difference has the least margin, at ss_1v10.
 
@@ -191,4 +191,4 @@ With the LO off, the squarers sit at their trip points and draw their full crowb
 
 ## Open items
 
-The single switch's degradation under idlers in 50 ohm is 0.73 dB, under the 1 dB of its row. The knee of the buffer lies 1 dB under the specified LO at `ss_cold_1v10` (*Design review*, case W1). The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. Every row of the block stands in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout. The drive misses at the crossings stand there with them.
+The single switch's degradation under idlers in 50 ohm is 0.73 dB, under the 1 dB of its row. The knee of the buffer lies 1 dB under the specified LO at `ss_cold_1v10` (*Design review*, case W1). The MIM caps will be drawn as `mimarray` units, and the block will then be laid out with its two paths as mirror images. Every row of the block stands in `signoff/pending` until the layout exists, because a row is signed off only on the extracted layout. The drive misses at the crossings stand there with them. The specification's planted patch that widens one switch by 20 percent must fail the isolation and rejection rows, but a switch 20 % wider meets both rows at every corner of the specification, so neither row catches the patch (*Design review*, case R7). The patch is not written yet, and when it is written it stays a listed miss with its figures (`brief:fault:wide_switch_iso`, `brief:fault:wide_switch_rej`).
